@@ -1,0 +1,37 @@
+# ocobpf: benches, tests and sign-off
+SIGNOFF ?= signoff
+CONFIG := signoff/ocobpf.toml
+PYTHON ?= python3
+
+.PHONY: all benches sim test unit pending clean
+
+all: benches
+
+# op.sp is typed out from the cells' device lists
+benches: benches/op.sp
+
+benches/op.sp: benches/make_op.py cells/ocobpf_cf.spice cells/ocobpf_vf.spice cells/ocobpf_buf.spice
+	$(PYTHON) benches/make_op.py
+
+# main, ac and thd at tt, schematic, no mismatch
+sim: benches
+	for bench in main ac thd; do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 --out build/sim/$$bench || exit 1; \
+	done
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# what CI runs: unit tests, the generated deck against its generator, then the whole sign-off
+test: unit
+	$(PYTHON) benches/make_op.py
+	git diff --exit-code -- benches/op.sp
+	$(SIGNOFF) run $(CONFIG) -j $$(nproc)
+	@$(MAKE) --no-print-directory pending
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

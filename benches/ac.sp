@@ -1,0 +1,34 @@
+* ocobpf ac: Q and gain at f0 with Itune placed, both ranges
+.include benches/fixture.inc
+vsig vin_src vin_dc 0
+ven en 0 {vdd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out) v(xdut.t) v(vdd)
+op
+let rail = v(vdd)
+set rail = "$&rail"
+
+alter vrange dc = 0
+set carrier = 1.25e6
+.endc
+.include benches/place.inc
+.control
+let microamps = $itune * 1e6
+echo "itune_r0_ua = $&microamps"
+ac dec 400 200k 8meg
+wrdata ac_r0.txt v(out) v(xdut.t)
+
+alter vrange dc = $rail
+set carrier = 2.5e6
+.endc
+.include benches/place.inc
+.control
+let microamps = $itune * 1e6
+echo "itune_r1_ua = $&microamps"
+ac dec 400 400k 16meg
+wrdata ac_r1.txt v(out) v(xdut.t)
+.endc
+.end

@@ -1,0 +1,14 @@
+* ocobpf bench fixture: supplies, pins and the ADC load
+.include cells/ocobpf.spice
+.include cells/ocobpf_core.spice
+
+vdd vdd 0 {vdd}
+vref_src vref_src 0 {vdd/2}
+rref vref_src vref 100
+rin vin_src vin 50
+vbias vin_dc 0 dc {vdd/2} ac 1
+iitune itune 0 dc 16u
+vrange range 0 0
+xdut vdd 0 vin vref itune range en out ocobpf
+rload out adc 200
+cadc adc 0 5p

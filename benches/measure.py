@@ -1,0 +1,472 @@
+#!/usr/bin/env python3
+"""Figures of the ocobpf benches, from the vectors that each deck writes with wrdata."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+_integrate = getattr(np, "trapezoid", None) or np.trapz
+
+
+class MeasureError(Exception):
+    """A figure that can't be taken from the data; the bench run must fail."""
+
+
+# reading
+
+def read_table(path):
+    """Columns of a wrdata file (wr_singlescale, wr_vecnames): the header names and an array of rows."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two rows of data")
+    names = lines[0].split()
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise MeasureError(f"{path}: rows don't match the header {names}")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: holds nan or inf")
+    return names, rows
+
+
+def read_ac(path):
+    """Frequency and one complex vector per name, from an AC wrdata file."""
+    names, rows = read_table(path)
+    if names[0] != "frequency" or (len(names) - 1) % 2:
+        raise MeasureError(f"{path}: not an AC table (frequency, then re and im of each vector)")
+    frequency = rows[:, 0]
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError(f"{path}: frequency is not rising")
+    vectors = {}
+    for column in range(1, len(names), 2):
+        if names[column] != names[column + 1]:
+            raise MeasureError(f"{path}: column {names[column]} has no imaginary part")
+        vectors[names[column]] = rows[:, column] + 1j * rows[:, column + 1]
+    return frequency, vectors
+
+
+def read_tran(path):
+    """Time and one real vector per name, from a transient wrdata file."""
+    names, rows = read_table(path)
+    if names[0] != "time":
+        raise MeasureError(f"{path}: not a transient table")
+    time = rows[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return time, {name: rows[:, column] for column, name in enumerate(names[1:], 1)}
+
+
+def vector(vectors, name, path="data"):
+    try:
+        return vectors[name]
+    except KeyError:
+        raise MeasureError(f"{path}: no vector {name} (has {', '.join(vectors)})") from None
+
+
+# frequency response
+
+def _crossing(x, y, level, falling):
+    """x where y first crosses level in the given direction, interpolated linearly; None if never."""
+    above = y > level
+    for index in range(len(y) - 1):
+        if (above[index] and not above[index + 1]) if falling else (not above[index] and above[index + 1]):
+            share = (level - y[index]) / (y[index + 1] - y[index])
+            return x[index] + share * (x[index + 1] - x[index])
+    return None
+
+
+def zero_phase(frequency, response):
+    """Resonance of a band-pass: the first frequency where its phase falls through zero."""
+    phase = np.unwrap(np.angle(response))
+    found = _crossing(np.log(frequency), phase, 0.0, falling=True)
+    if found is None:
+        raise MeasureError("the phase never falls through zero inside the sweep")
+    return math.exp(found)
+
+
+def at_frequency(frequency, values, where):
+    """values interpolated on a log frequency axis; the point must lie inside the sweep."""
+    if not frequency[0] <= where <= frequency[-1]:
+        raise MeasureError(f"{where:g} Hz lies outside the sweep {frequency[0]:g} to {frequency[-1]:g} Hz")
+    return float(np.interp(math.log(where), np.log(frequency), values))
+
+
+def band(frequency, response):
+    """Peak gain (dB), lower and upper -3 dB frequencies and Q = sqrt(fl*fh)/(fh - fl) of a band-pass."""
+    gain = 20 * np.log10(np.abs(response))
+    peak = int(np.argmax(gain))
+    level = gain[peak] - 3.0
+    logf = np.log(frequency)
+    lower = _crossing(logf[peak::-1], gain[peak::-1], level, falling=True)
+    upper = _crossing(logf[peak:], gain[peak:], level, falling=True)
+    if lower is None or upper is None:
+        raise MeasureError("the -3 dB band is not inside the sweep")
+    low, high = math.exp(lower), math.exp(upper)
+    return float(gain[peak]), low, high, math.sqrt(low * high) / (high - low)
+
+
+def gain_db(frequency, response, where):
+    return at_frequency(frequency, 20 * np.log10(np.abs(response)), where)
+
+
+# waveforms
+
+def window(time, values, start, stop):
+    """Samples from start to stop on a uniform grid, interpolated from the simulator's own time points."""
+    if start < time[0] or stop > time[-1] * (1 + 1e-9) or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run {time[0]:g} to {time[-1]:g} s")
+    count = max(64, int(round((stop - start) / np.min(np.diff(time)[np.diff(time) > 0]))))
+    count = min(count, 200000)
+    grid = start + (stop - start) * np.arange(count) / count
+    return grid, np.interp(grid, time, values)
+
+
+def tone(time, values, frequency, start, periods):
+    """Peak amplitude of the component at frequency, over a whole number of its periods from start."""
+    stop = start + periods / frequency
+    grid, samples = window(time, values, start, stop)
+    phasor = np.mean(samples * np.exp(-2j * math.pi * frequency * grid))
+    return 2 * abs(phasor)
+
+
+def thd_dbc(time, values, fundamental, start, periods, harmonics=9):
+    """Total harmonic distortion of harmonics 2 to harmonics, relative to the fundamental, in dBc."""
+    first = tone(time, values, fundamental, start, periods)
+    if first <= 0:
+        raise MeasureError("no fundamental")
+    rest = [tone(time, values, order * fundamental, start, periods * order) for order in range(2, harmonics + 1)]
+    return 20 * math.log10(math.sqrt(sum(amplitude ** 2 for amplitude in rest)) / first)
+
+
+def peak_to_peak(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no samples between {start:g} and {stop:g} s")
+    return float(np.ptp(values[inside]))
+
+
+def average(time, values, start, stop):
+    grid, samples = window(time, values, start, stop)
+    return float(np.mean(samples))
+
+
+def settle_time(time, values, target, tolerance, start):
+    """Time after start from which values stay within tolerance (a share) of target; inf if they never do."""
+    if target == 0:
+        raise MeasureError("a settling target of zero has no relative band")
+    return settle_within(time, values - target, abs(target) * tolerance, start)
+
+
+def settle_within(time, deviation, band, start):
+    """Time after start from which |deviation| stays within band; inf if it is outside at the end."""
+    outside = np.abs(deviation) > band
+    after = time >= start
+    if not np.any(after):
+        raise MeasureError(f"the run ends before {start:g} s")
+    if outside[after][-1]:
+        return math.inf
+    last = np.nonzero(outside & after)[0]
+    if len(last) == 0:
+        return 0.0
+    return float(time[last[-1] + 1] - start)
+
+
+def larger_shift(reference, others):
+    """Relative shift (%) from reference of the one of others that moves furthest, with its sign."""
+    if reference <= 0:
+        raise MeasureError("reference must be positive")
+    shifts = [100.0 * (value / reference - 1.0) for value in others]
+    return max(shifts, key=abs)
+
+
+# benches
+
+def _directory():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+CARRIER = {"r0": 1.25e6, "r1": 2.5e6}
+STEP_TIME = 1e-6
+
+
+def bench_tune(folder):
+    figures = {}
+    for tag in ("r0_imin", "r0_imax", "r1_imin", "r1_imax"):
+        frequency, vectors = read_ac(folder / f"tune_{tag}.txt")
+        figures[f"f0_{tag}_mhz"] = zero_phase(frequency, vector(vectors, "v(xdut.t)")) / 1e6
+    return figures
+
+
+def bench_ac(folder):
+    figures = {}
+    for rng in ("r0", "r1"):
+        carrier = CARRIER[rng]
+        frequency, vectors = read_ac(folder / f"ac_{rng}.txt")
+        placed = zero_phase(frequency, vector(vectors, "v(xdut.t)"))
+        if abs(placed / carrier - 1) > 0.005:
+            raise MeasureError(f"range {rng[1]}: f0 {placed:g} Hz is not within 0.5% of the carrier {carrier:g} Hz")
+        out = vector(vectors, "v(out)")
+        _, _, _, quality = band(frequency, out)
+        figures[f"q_{rng}"] = quality
+        figures[f"gain_{rng}_db"] = gain_db(frequency, out, carrier)
+    return figures
+
+
+def bench_main(folder):
+    figures = {}
+    for rng in ("r0", "r1"):
+        carrier = CARRIER[rng]
+        time, vectors = read_tran(folder / f"main_{rng}.txt")
+        out, source = vector(vectors, "v(out)"), vector(vectors, "v(vin_src)")
+        start = time[-1] - 8 * 2 / carrier
+        carrier_in = tone(time, source, carrier, start, 16)
+        tone_in = tone(time, source, carrier / 2, start, 8)
+        carrier_out = tone(time, out, carrier, start, 16)
+        tone_out = tone(time, out, carrier / 2, start, 8)
+        if min(carrier_in, tone_in, carrier_out) <= 0 or tone_out <= 0:
+            raise MeasureError(f"range {rng[1]}: a tone is missing")
+        gain = 20 * math.log10(carrier_out / carrier_in)
+        figures[f"carrier_{rng}_db"] = gain
+        figures[f"reject_{rng}_db"] = gain - 20 * math.log10(tone_out / tone_in)
+    return figures
+
+
+def bench_thd(folder):
+    figures = {}
+    for rng in ("r0", "r1"):
+        carrier = CARRIER[rng]
+        time, vectors = read_tran(folder / f"thd_{rng}.txt")
+        start = time[-1] - 10 / carrier
+        figures[f"thd_{rng}_dbc"] = thd_dbc(time, vector(vectors, "v(out)"), carrier, start, 10)
+    return figures
+
+
+def ring_decay_db(time, out, step_time, early=2e-6, late=(40e-6, 50e-6), least=0.02):
+    """Late over early peak-to-peak of a step response, in dB; a response without early ringing fails."""
+    first = peak_to_peak(time, out, step_time, step_time + early)
+    if first < least:
+        raise MeasureError(f"early ringing {first * 1e3:.3g} mV is under {least * 1e3:g} mV: the tank did not ring")
+    last = peak_to_peak(time, out, step_time + late[0], step_time + late[1])
+    return 20 * math.log10(max(last, 1e-12) / first)
+
+
+def bench_ring(folder):
+    figures = {}
+    for rng in ("r0", "r1"):
+        time, vectors = read_tran(folder / f"ring_{rng}.txt")
+        figures[f"decay_{rng}_db"] = ring_decay_db(time, vector(vectors, "v(out)"), STEP_TIME)
+    return figures
+
+
+def bench_psens(folder):
+    figures = {}
+    for rng in ("r0", "r1"):
+        found = {}
+        for supply in ("nom", "low", "high"):
+            frequency, vectors = read_ac(folder / f"psens_{rng}_{supply}.txt")
+            found[supply] = zero_phase(frequency, vector(vectors, "v(xdut.t)"))
+        figures[f"f0_vdd_{rng}_pct"] = larger_shift(found["nom"], [found["low"], found["high"]])
+    return figures
+
+
+def bench_tdrift(folder):
+    figures, shifts = {}, []
+    for rng in ("r0", "r1"):
+        found = {}
+        for temperature in ("nom", "cold", "hot"):
+            frequency, vectors = read_ac(folder / f"tdrift_{rng}_{temperature}.txt")
+            found[temperature] = zero_phase(frequency, vector(vectors, "v(xdut.t)"))
+        shifts.append(larger_shift(found["nom"], [found["cold"], found["hot"]]))
+        figures[f"f0_temp_{rng}_pct"] = shifts[-1]
+    figures["f0_temp_pct"] = max(shifts, key=abs)
+    return figures
+
+
+def bench_idd(folder):
+    currents = []
+    for rng in ("r0", "r1"):
+        time, vectors = read_tran(folder / f"idd_{rng}.txt")
+        supply = vector(vectors, "i(vdd)")
+        currents.append(-average(time, supply, time[-1] - 5e-6, time[-1]))
+    if min(currents) <= 0:
+        raise MeasureError("the supply delivers no current")
+    return {"idd_r0_ma": currents[0] * 1e3, "idd_r1_ma": currents[1] * 1e3, "idd_ma": max(currents) * 1e3}
+
+
+def noise_uvrms(frequency, density, response, carrier):
+    """Input-referred noise over the -3 dB band: output noise density (V/rtHz) integrated, over the gain at f0."""
+    _, low, high, _ = band(frequency, response)
+    inside = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(inside) < 4:
+        raise MeasureError("too few noise points inside the band")
+    power = _integrate(density[inside] ** 2, frequency[inside])
+    gain = 10 ** (gain_db(frequency, response, carrier) / 20)
+    return math.sqrt(power) / gain * 1e6
+
+
+def bench_noise(folder):
+    figures, found = {}, []
+    for rng in ("r0", "r1"):
+        carrier = CARRIER[rng]
+        frequency, vectors = read_ac(folder / f"noise_ac_{rng}.txt")
+        names, rows = read_table(folder / f"noise_{rng}.txt")
+        if names[:2] != ["frequency", "onoise_spectrum"]:
+            raise MeasureError(f"noise_{rng}.txt: expected frequency and onoise_spectrum, got {names}")
+        density = np.interp(frequency, rows[:, 0], rows[:, 1])
+        found.append(noise_uvrms(frequency, density, vector(vectors, "v(out)"), carrier))
+        figures[f"vn_in_{rng}_uvrms"] = found[-1]
+    figures["vn_in_uvrms"] = max(found)
+    return figures
+
+
+def least_margin(names, values):
+    """The smallest Vds - Vdsat of the listed devices, in mV, and which device it is."""
+    if len(names) != len(values) or not names:
+        raise MeasureError("no devices to judge")
+    index = int(np.argmin(values))
+    return 1e3 * float(values[index]), names[index]
+
+
+def bench_op(folder):
+    figures = {}
+    for case in ("placed", "imax"):
+        path = folder / f"op_{case}.txt"
+        if not path.is_file():
+            raise MeasureError(f"{path}: missing")
+        names, margins = [], []
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if not words:
+                continue
+            try:
+                names.append(words[0])
+                margins.append(float(words[1]))
+            except (IndexError, ValueError):
+                raise MeasureError(f"{path}: unreadable line {line!r}") from None
+        figures[f"sat_margin_{case}_mv"], worst = least_margin(names, margins)
+        print(f"* least margin, {case}: {worst}")
+    figures["sat_margin_mv"] = min(figures["sat_margin_placed_mv"], figures["sat_margin_imax_mv"])
+    return figures
+
+
+def series_resistance(frequency, impedance, where):
+    """Re(Zin) and L = Im(Zin)/w at one frequency of an AC impedance."""
+    real = at_frequency(frequency, impedance.real, where)
+    inductance = at_frequency(frequency, impedance.imag / (2 * math.pi * frequency), where)
+    return real, inductance
+
+
+def bench_core(folder):
+    figures = {}
+    for rng, carrier in (("r0", 1.25e6), ("r1", 2.5e6)):
+        frequency, vectors = read_ac(folder / f"core_{rng}.txt")
+        voltage, current = vector(vectors, "v(t)"), vector(vectors, "i(vsense)")
+        if np.any(np.abs(current) == 0):
+            raise MeasureError("no current into the core")
+        real, inductance = series_resistance(frequency, voltage / current, carrier)
+        figures[f"rs_{rng}_ohm"] = real
+        figures[f"l_{rng}_mh"] = inductance * 1e3
+    return figures
+
+
+START_EVENTS = {"ramp1u": 1e-6, "ramp1ms": 1e-3, "en": 10e-6, "p_low": 10e-6, "p_high": 10e-6,
+                "range_low": 30e-6, "range_high": 30e-6}
+
+
+def start_time_us(time, deviation, band, event):
+    """Settling time after the event in us; a run that has not settled by its end reads its window plus 1 us."""
+    found = settle_within(time, deviation, band, event)
+    if math.isinf(found):
+        return (time[-1] - event) * 1e6 + 1.0
+    return found * 1e6
+
+
+def bench_startup(folder):
+    time, vectors = read_tran(folder / "startup_forced.txt")
+    reference = average(time, np.abs(vector(vectors, "i(vcbn)")), 30e-6, 40e-6)
+    # A bias that does not run even when forced has not started: each case then reads its window plus 1 us.
+    dead = reference < 1e-6
+    if dead:
+        print(f"* the forced start gives {reference * 1e6:.3g} uA of bias current")
+    block = np.abs(vector(vectors, "i(vbiasdd)")) - np.abs(vector(vectors, "i(vitune)"))
+    figures = {"bias_forced_ua": reference * 1e6, "bias_idd_ua": average(time, block, 30e-6, 40e-6) * 1e6}
+    bias, core, ranges = [], [], []
+    for case, event in START_EVENTS.items():
+        time, vectors = read_tran(folder / f"startup_{case}.txt")
+        if "i(vcbn)" in vectors:
+            current = np.abs(vector(vectors, "i(vcbn)"))
+            if dead:
+                bias.append((time[-1] - event) * 1e6 + 1.0)
+            else:
+                bias.append(start_time_us(time, current - reference, 0.1 * reference, event))
+            figures[f"bias_start_{case}_us"] = bias[-1]
+        error = vector(vectors, "v(t)") - vector(vectors, "v(vref)")
+        (ranges if case.startswith("range") else core).append(start_time_us(time, error, 0.01, event))
+        figures[f"core_start_{case}_us"] = (ranges if case.startswith("range") else core)[-1]
+        if case == "en":
+            off = np.abs(vector(vectors, "i(vbiasdd)")) - np.abs(vector(vectors, "i(vitune)"))
+            figures["bias_off_na"] = average(time, off, 5e-6, 9.9e-6) * 1e9
+    figures.update(bias_start_us=max(bias), core_start_us=max(core), core_range_us=max(ranges))
+    return figures
+
+
+def phase_margin(frequency, loop):
+    """Unity-gain frequency and phase margin of a loop gain whose DC phase is near zero."""
+    gain = 20 * np.log10(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if gain[0] <= 0:
+        raise MeasureError("the loop gain starts below 0 dB")
+    if abs(phase[0]) > 30:
+        raise MeasureError(f"the loop phase starts at {phase[0]:.3g} deg, so its sign is wrong")
+    logf = np.log(frequency)
+    crossing = _crossing(logf, gain, 0.0, falling=True)
+    if crossing is None:
+        raise MeasureError("the loop gain never falls through 0 dB")
+    unity = math.exp(crossing)
+    if np.any(gain[frequency > 1.25 * unity] > 0):
+        raise MeasureError("the loop gain comes back above 0 dB")
+    return unity, 180.0 + float(np.interp(crossing, logf, phase))
+
+
+def bench_buf_pm(folder):
+    frequency, vectors = read_ac(folder / "buf_pm.txt")
+    unity, margin = phase_margin(frequency, -vector(vectors, "v(out)") / vector(vectors, "v(fb)"))
+    return {"ugb_mhz": unity / 1e6, "pm_deg": margin}
+
+
+BENCHES = {"startup": bench_startup, "buf_pm": bench_buf_pm, "tune": bench_tune, "ac": bench_ac, "main": bench_main, "thd": bench_thd, "ring": bench_ring,
+           "psens": bench_psens, "tdrift": bench_tdrift, "idd": bench_idd, "noise": bench_noise, "op": bench_op,
+           "core": bench_core}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](_directory())
+    except MeasureError as error:
+        print(f"measure {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"measure {argv[1]}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

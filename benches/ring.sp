@@ -1,0 +1,34 @@
+* ocobpf ring: 100 mV step on VIN at 1 us, late over early ringing at OUT
+.include benches/fixture.inc
+vsig vin_src vin_dc dc 0 pulse(0 100m 1u 1n 1n 1 2)
+ven en 0 {vdd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out) v(xdut.t) v(vdd)
+op
+let rail = v(vdd)
+set rail = "$&rail"
+
+alter vrange dc = 0
+set carrier = 1.25e6
+.endc
+.include benches/place.inc
+.control
+let microamps = $itune * 1e6
+echo "itune_r0_ua = $&microamps"
+tran 20n 51u 0 20n
+wrdata ring_r0.txt v(out)
+
+alter vrange dc = $rail
+set carrier = 2.5e6
+.endc
+.include benches/place.inc
+.control
+let microamps = $itune * 1e6
+echo "itune_r1_ua = $&microamps"
+tran 20n 51u 0 20n
+wrdata ring_r1.txt v(out)
+.endc
+.end

@@ -1,0 +1,137 @@
+ocobpf startup: bias and core from VDD ramps, EN and RANGE
+
+.include cells/ocobpf_core.spice
+
+.param tramp=1u vstart=0 ena=1 ten=10u ngic=0
+.param forceon=0 forcelevel=0 rangehigh=0 tfall=30u parklevel=0.5
+
+* supply, enable and reference
+vsup vdd 0 pwl(0 {vdd*vstart} {tramp} {vdd})
+vbiasdd vdd vddb 0
+ven enin 0 pwl(0 {vdd*vstart*ena} {tramp} {vdd*ena} {ten} {vdd*ena} {ten+1n} {vdd})
+ren enin en 100
+vrefsrc vrefin 0 pwl(0 {vdd*vstart/2} {tramp} {vdd/2})
+rref vrefin vref 1k
+vmid mid 0 pwl(0 {vdd*vstart/2} {tramp} {vdd/2})
+
+* Itune sink, 16 uA
+* A mirror fed from the tester's own supply, so that the pin sees a real
+* compliance while VDD or EN is low.
+vtest vtest 0 3.3
+isink vtest isref 16u
+xsinkref isref isref 0 0 sg13_hv_nmos w=10u l=2u ng=2
+xsink itsink isref 0 0 sg13_hv_nmos w=10u l=2u ng=2
+vitune itune itsink 0
+
+xbias vddb 0 en itune vref vc vbn vbp vcasp vcasn ocobpf_bias
+
+* consumers, drains at VDD/2
+* The VBN copy through vcbn is the bias current that the cases judge. The
+* 160 um copy stands in for the buffer's bias devices on VBN.
+xcvc dvc vc vdd vdd sg13_hv_pmos w=40u l=2u ng=8
+vcvc dvc mid 0
+xcbn dbn vbn 0 0 sg13_hv_nmos w=10u l=2u ng=2
+vcbn mid dbn 0
+xbuf mid vbn 0 0 sg13_hv_nmos w=160u l=2u ng=32
+xcbp dbp vbp vdd vdd sg13_hv_pmos w=20u l=2u ng=4
+vcbp dbp mid 0
+xmirn sn vbn 0 0 sg13_hv_nmos w=10u l=2u ng=2
+xcasn mid vcasn sn 0 sg13_hv_nmos w=10u l=1u ng=2
+xmirp sp vbp vdd vdd sg13_hv_pmos w=20u l=2u ng=4
+xcasp mid vcasp sp vdd sg13_hv_pmos w=10u l=1u ng=2
+
+
+* core: the filter as blocks, so that P and the parked plate are bench nodes
+* It shares the supply ramp and EN with the bias above but has its own
+* supply branch, so the bias supply current is still read alone.
+vfdd vdd vddf 0
+xfsinkc itf isref 0 0 sg13_hv_nmos w=10u l=2u ng=2
+vitf itunef itf 0
+xfbias vddf 0 en itunef vref vcf vbnf vbpf vcaspf vcasnf ocobpf_bias
+xfcore vddf 0 en vcf vref vcaspf vcasnf t p ocobpf_core
+xfbank vddf 0 rng vref t p ocobpf_cbank
+xfbuf vddf 0 en vbnf t out out ocobpf_buf
+xfrf vinf t 0 rppd w=2u l=306u
+rfin vref vinf 50
+rload out adc 200
+cadc adc 0 5p
+cwt t 0 60f
+cwp p 0 80f
+vrng rng 0 pwl(0 {vdd*rangehigh*vstart} {tramp} {vdd*rangehigh} {tfall} {vdd*rangehigh} {tfall+1n} 0)
+
+* P forced to a rail through a bench switch until 50 ns after EN rises
+vpforce pforce 0 pwl(0 {vdd*forcelevel*vstart} {tramp} {vdd*forcelevel})
+vfctl fctl 0 pwl(0 {forceon} {ten+50n} {forceon} {ten+51n} 0)
+sforce p pforce fctl 0 swforce
+.model swforce sw vt=0.5 vh=0.1 ron=10 roff=1e12
+.ic v(xfbank.p_switched)={parklevel*vdd}
+
+* Forced start: NG is held at ngic for the initial operating point. The
+* start-up cases keep ngic at 0, which is where NG sits anyway (no supply at
+* t = 0, or EN low with NG clamped).
+.ic v(xbias.ng)={ngic}
+
+.options method=gear reltol=1e-4
+
+.control
+set wr_singlescale
+set wr_vecnames
+save vcbn#branch vbiasdd#branch vitune#branch v(t) v(vref)
+
+* forced-start reference
+alterparam vstart=1
+alterparam ena=1
+alterparam ngic=0.9
+reset
+tran 10n 40u 0 10n
+wrdata startup_forced.txt i(vcbn) i(vbiasdd) i(vitune)
+
+* VDD ramp of 1 us, EN tied high
+alterparam vstart=0
+alterparam tramp=1u
+alterparam ena=1
+alterparam ngic=0
+reset
+tran 10n 51u 0 10n
+wrdata startup_ramp1u.txt i(vcbn) v(t) v(vref)
+
+* VDD ramp of 1 ms, EN tied high
+alterparam tramp=1m
+reset
+tran 20n 1.05m 0 20n
+wrdata startup_ramp1ms.txt i(vcbn) v(t) v(vref)
+
+* VDD up, EN rises at 10 us
+alterparam tramp=1u
+alterparam ena=0
+alterparam ten=10u
+reset
+tran 10n 60u 0 10n
+wrdata startup_en.txt i(vcbn) v(t) v(vref) i(vbiasdd) i(vitune)
+
+* P forced to 0 V, then to VDD, until just after the hold switches open
+alterparam forceon=1
+alterparam forcelevel=0
+reset
+tran 10n 60u 0 10n
+wrdata startup_p_low.txt v(t) v(vref)
+alterparam forcelevel=1
+reset
+tran 10n 60u 0 10n
+wrdata startup_p_high.txt v(t) v(vref)
+
+* RANGE falls at 30 us with the parked C plate started at VSS, then at VDD
+alterparam forceon=0
+alterparam vstart=1
+alterparam ena=1
+alterparam rangehigh=1
+alterparam parklevel=0
+reset
+tran 10n 80u 0 10n
+wrdata startup_range_low.txt v(t) v(vref)
+alterparam parklevel=1
+reset
+tran 10n 80u 0 10n
+wrdata startup_range_high.txt v(t) v(vref)
+.endc
+.end

@@ -1,0 +1,15 @@
+* ocobpf: tunable band-pass, active-inductor tank and output buffer
+.subckt ocobpf VDD VSS VIN VREF ITUNE RANGE EN OUT
+
+XBIAS VDD VSS EN ITUNE VREF VC VBN VBP VCASP VCASN ocobpf_bias
+XCORE VDD VSS EN VC VREF VCASP VCASN T P ocobpf_core
+XBANK VDD VSS RANGE VREF T P ocobpf_cbank
+XBUF VDD VSS EN VBN T OUT OUT ocobpf_buf
+
+* series Rf, 40 kohm
+XRF VIN T VSS rppd w=2u l=306u                 ; 153 squares, Q = Rf*w0*Cf = 3.5
+
+* estimated wiring between the core and the banks
+CWT T VSS 60f
+CWP P VSS 80f
+.ends ocobpf

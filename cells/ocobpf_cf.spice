@@ -1,0 +1,60 @@
+* ocobpf_cf: dual-output current follower, class-AB X stage, Z+ 1:1 and Z- 2:1
+.subckt ocobpf_cf VDD VSS EN VC VREF VCASP VCASN X ZP ZN
+
+* enable inverter
+XMI1 ENB EN VSS VSS sg13_hv_nmos w=1u l=0.45u          $ minimum, drives one gate
+XMI2 ENB EN VDD VDD sg13_hv_pmos w=2u l=0.4u
+
+* NMOS bias from the Itune copy
+XMB1 VCN VC VDD VDD sg13_hv_pmos w=40u l=2u ng=8       $ replica density, Itune/4
+XMB2 VCN VCN VSS VSS sg13_hv_nmos w=32u l=2u ng=4      $ W/L 16: sinks stay saturated at 50 uA
+XMB3 VCN ENB VSS VSS sg13_hv_nmos w=1u l=0.45u         $ holds the sinks off while disabled
+
+* level shifters
+* XMS1 takes its gate from B, so its source sits near X and its body effect matches XMO4. The
+* PMOS diode XMS5 then drops to A. With body effect equal on both NMOS, the idle current no longer
+* follows VDD.
+XMS2 VSS VREF B B sg13_hv_pmos w=12u l=1u              $ sets the X offset near -0.25 V, room for XMS4
+XMS4 B VC VDD VDD sg13_hv_pmos w=80u l=2u ng=16        $ replica density, Ib = Itune/2
+XMS1 VDD B S1 VSS sg13_hv_nmos w=4.8u l=1u             $ XMO4 over 1.25
+XMS5 A A S1 S1 sg13_hv_pmos w=24u l=1u ng=4            $ XMO3 over 1.25
+XMS3 A VCN VSS VSS sg13_hv_nmos w=64u l=2u ng=8        $ twice XMB2, Ib = Itune/2
+
+* X output pair, Rx = 1/(gmn + gmp)
+* The PMOS is five times the NMOS so that both halves have equal K with the NMOS body effect
+* counted, which cancels the second harmonic.
+XMO3 DN A X X sg13_hv_pmos w=30u l=1u ng=4             $ Iq about 1.25 Ib
+XMO4 DP B X VSS sg13_hv_nmos w=6u l=1u                 $ overdrive near 0.3 V at tt for THD
+
+* top mirror, input from XMO4
+XMP1 DP1 DP VDD VDD sg13_hv_pmos w=40u l=0.5u ng=8     $ short L keeps the Z+ lag low
+XMP1C DP VCASP DP1 VDD sg13_hv_pmos w=60u l=1u ng=12   $ density under the VCASP reference at 50 uA
+XMP2 DP2 DP VDD VDD sg13_hv_pmos w=40u l=0.5u ng=8     $ Z+ source, 1:1
+XMP2C ZP VCASP DP2 VDD sg13_hv_pmos w=60u l=1u ng=12
+XMP3 DP3 DP VDD VDD sg13_hv_pmos w=40u l=0.5u ng=8     $ In copy to the Z- sink
+XMP3C NI VCASP DP3 VDD sg13_hv_pmos w=60u l=1u ng=12
+
+* bottom mirror, input from XMO3
+XMN1 DN1 DN VSS VSS sg13_hv_nmos w=15u l=0.5u ng=4     $ short L keeps the Z+ lag low, DN near 0.8 V
+XMN1C DN VCASN DN1 VSS sg13_hv_nmos w=30u l=1u ng=6    $ density under the VCASN reference at 50 uA
+XMN2 DN2 DN VSS VSS sg13_hv_nmos w=15u l=0.5u ng=4     $ Z+ sink, 1:1
+XMN2C ZP VCASN DN2 VSS sg13_hv_nmos w=30u l=1u ng=6
+XMN3 DN3 DN VSS VSS sg13_hv_nmos w=15u l=0.5u ng=4     $ Ip copy to the Z- source
+XMN3C PI VCASN DN3 VSS sg13_hv_nmos w=30u l=1u ng=6
+
+* Z- sink, 2 In, from two repeated units
+XMQ1 NI1 NI VSS VSS sg13_hv_nmos w=30u l=1u ng=6       $ 1 um for the 2:1 match
+XMQ1C NI VCASN NI1 VSS sg13_hv_nmos w=30u l=1u ng=6
+XMQ2 NQ2 NI VSS VSS sg13_hv_nmos w=30u l=1u ng=6
+XMQ2C ZN VCASN NQ2 VSS sg13_hv_nmos w=30u l=1u ng=6
+XMQ3 NQ3 NI VSS VSS sg13_hv_nmos w=30u l=1u ng=6
+XMQ3C ZN VCASN NQ3 VSS sg13_hv_nmos w=30u l=1u ng=6
+
+* Z- source, 2 Ip, from two repeated units
+XMR1 PI1 PI VDD VDD sg13_hv_pmos w=80u l=1u ng=16      $ 1 um for the 2:1 match
+XMR1C PI VCASP PI1 VDD sg13_hv_pmos w=80u l=1u ng=16
+XMR2 PR2 PI VDD VDD sg13_hv_pmos w=80u l=1u ng=16
+XMR2C ZN VCASP PR2 VDD sg13_hv_pmos w=80u l=1u ng=16
+XMR3 PR3 PI VDD VDD sg13_hv_pmos w=80u l=1u ng=16
+XMR3C ZN VCASP PR3 VDD sg13_hv_pmos w=80u l=1u ng=16
+.ends ocobpf_cf

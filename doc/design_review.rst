@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading and hand calculation. Each finding below was
+worked against the first plan with a concrete failing case, the plan was fixed, and the run named in the
+last column covers the fix. Status is that of the first cut on the schematic, from
+``signoff run signoff/ocobpf.toml`` at the four corners (tt, ss_hot, ss_cold, ff_cold).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 20 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - THD at 100 mV peak with a single PMOS follower per X terminal: its current swings by about 60 % at
+       tt and it cuts off at ff_cold, about -26 to -31 dBc after the tank.
+     - fatal
+     - Complementary (class-AB) X stages in both followers, sized at ff_cold.
+     - ``thd`` at every corner
+     - Met. An unequal PMOS/NMOS pair first gave -25.5 dBc (design notes); the balanced pair gives
+       -45.6 dBc at worst.
+   * - R2
+     - Headroom at ss_hot, range 1, f0 placed: the PMOS follower with P = VREF + Vsg leaves 0 to 0.13 V
+       for the current sources, so f0 tops out near 1.9 MHz.
+     - fatal
+     - Class-AB X stages put P near VREF. Stacks are written down, and a bench prints the least
+       Vds - Vdsat.
+     - ``tune`` at ss_hot, ``psens`` at tt and both temperature ends, ``op`` (project row
+       ``sat_margin``) at every corner
+     - Met. The stack still binds at 2.7 V and the X offset is set near -0.25 V for it (design notes).
+   * - R3
+     - Itune span: the ff_cold placement lands below 5 uA while ss_hot needs the top.
+     - serious
+     - tt placement near the span's log middle, ss_hot and ff_cold placements inside the span with 10 %
+       to spare.
+     - ``ac`` at every corner (``itune_r0_ua``, ``itune_r1_ua``)
+     - Met. Placements run from about 12 uA (ff_cold) to 32 uA (ss_hot), tt about 18.5 uA.
+   * - R4
+     - The gyrator has a dead DC state with P low, and a dead filter read 0 mV of ringing and passed.
+     - serious
+     - T and P are held at VREF while EN is low. Ringing is judged late over early and a run without
+       early ringing fails. A core start-up row.
+     - ``startup`` (``core_start_us``), ``ring`` over 20 seeds, ``main`` at every corner
+     - Met.
+   * - R5
+     - The Itune search cannot bracket the carrier at ss_hot and reads Q at the tank's own peak. A failed
+       .meas keeps an old f0.
+     - serious
+     - Both span ends first and a failing run when unbracketed, secant steps, placed f0 within 0.5 % or
+       the run fails.
+     - ``ac`` at ss_hot, measurement tests (``test_bench_ac_unplaced_fails``, ``test_band_unbracketed_fails``)
+     - Met. An unbracketed search prints an error line, which voids the run.
+   * - R6
+     - The first start-up figure passes a bias stuck at zero, and timing from t = 0 reads 800 us for a
+       1 ms ramp.
+     - serious
+     - Judge against a forced-start operating point, two-sided 10 %, timed from the ramp's end or EN's
+       edge.
+     - ``startup``, and the planted fault ``no_startup.patch``, which must fail ``bias_startup``
+     - Met. The fault reads 51 us.
+   * - R7
+     - The Q budget leaves out the Z+ mirror lag: Rs = -tau/Cf, so a slow mirror raises Q and gain.
+     - serious
+     - Short-L mirror in the Z+ path, a series rppd with each C unit (R*C near the lag), a core row on
+       Re(Zin), and the lags in the model.
+     - ``ac`` (q, gain) at every corner, ``core`` (project rows ``core_series_r0``, ``core_series_r1``)
+     - Met on the schematic. The model is not built yet.
+   * - R8
+     - The two Rx devices matched in size and current but not in drain voltage, giving Rx1/Rx2 of about
+       1.05.
+     - serious
+     - The voltage follower's output devices drain into dummy loads equal to the current follower's
+       mirror inputs.
+     - ``ac`` (q_r0, q_r1) at tt and ff_cold, ``core``
+     - Met.
+   * - R9
+     - CI time: a 15-step bisection in every placed bench and 1 ns steps, 30 to 40 minutes on 8 cores.
+     - minor
+     - Secant search, 10 to 20 ns step caps on long transients, CPU time printed.
+     - one timed CI run
+     - Met. The whole sign-off takes about 7 minutes on 8 cores.
+   * - R10
+     - The main bench's 2*f0 tone shares its bin with the carrier's second harmonic.
+     - minor
+     - The tone moves to f0/2.
+     - ``main``
+     - Met.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 16 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - A successive-approximation tuning search that starts at mid-code can lock near the clock's third
+       harmonic at ff_cold, where code 32 puts f0 at 2.26 times the carrier and the square wave's
+       harmonics flip the sampled sign.
+     - serious
+     - Search upward from the lowest code and stop at the first sign change; drive ctrl_sim with a square
+       wave under the model parameters of all four corners.
+     - ``ctrl_sim``
+     - Not built yet. The rule stands in the pending list under ``tune_logic``.
+   * - S2
+     - The core start-up bench erased its own initial condition: the hold switches pull P to VREF before
+       EN rises, so a core that sticks at a rail passes. EN tied high through a ramp and RANGE falling
+       after a parked unit leaked were not run.
+     - serious
+     - P is forced to 0 V and to VDD through a bench switch until 50 ns after EN rises. Runs with EN high
+       through both VDD ramps. Keepers hold each parked plate at VREF, and a run starts the parked C
+       plate at VSS and at VDD before RANGE falls.
+     - ``startup`` (``core_start_us``, project row ``core_range_startup``)
+     - Fixed. ``core_start_us`` is 4.9 us at tt.
+
+Changes after the review
+------------------------
+
+The first cut changed three block interfaces from the plan, and these changes were not put through a
+second review: ``ocobpf_cbank`` takes VREF for the keepers of its parked units, ``ocobpf_buf`` brings its
+inverting input out as FB so that the loop can be broken in its bench (the top ties FB to OUT), and the
+Itune replica in ``ocobpf_bias`` is W/L 80 so that the followers' copies keep a small Vdsat at 50 uA.

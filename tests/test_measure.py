@@ -1,0 +1,371 @@
+"""Known-answer tests of benches/measure.py."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+
+F0 = 2.5e6
+
+
+def band_pass(frequency, f0=F0, quality=3.5, gain=1.0):
+    s = 2j * math.pi * frequency
+    w0 = 2 * math.pi * f0
+    return gain * (s * w0 / quality) / (s * s + s * w0 / quality + w0 * w0)
+
+
+def sweep(start=2e5, stop=3e7, points=2000):
+    return np.geomspace(start, stop, points)
+
+
+def write_ac(path, frequency, vectors):
+    names = ["frequency"] + [name for name in vectors for _ in (0, 1)]
+    rows = [frequency]
+    for values in vectors.values():
+        rows += [values.real, values.imag]
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in np.array(rows).T]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_tran(path, time, vectors):
+    names = ["time", *vectors]
+    rows = np.array([time, *vectors.values()]).T
+    path.write_text("\n".join([" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]) + "\n")
+
+
+# reading
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.read_table(tmp_path / "none.txt")
+
+
+def test_garbled_number_fails(tmp_path):
+    path = tmp_path / "bad.txt"
+    path.write_text("time v(out)\n0 1\n1e-9 x.5\n2e-9 1\n")
+    with pytest.raises(measure.MeasureError, match="unreadable"):
+        measure.read_table(path)
+
+
+def test_short_row_fails(tmp_path):
+    path = tmp_path / "short.txt"
+    path.write_text("time v(out)\n0 1\n1e-9\n2e-9 1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path)
+
+
+def test_nan_fails(tmp_path):
+    path = tmp_path / "nan.txt"
+    path.write_text("time v(out)\n0 1\n1e-9 nan\n2e-9 1\n")
+    with pytest.raises(measure.MeasureError, match="nan"):
+        measure.read_table(path)
+
+
+def test_ac_without_imaginary_part_fails(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text("frequency v(out) v(t)\n1 1 0\n2 1 0\n3 1 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_ac(path)
+
+
+def test_absent_vector_fails():
+    with pytest.raises(measure.MeasureError, match="no vector"):
+        measure.vector({"v(out)": np.zeros(3)}, "v(t)")
+
+
+# frequency response
+
+@pytest.mark.parametrize("f0", [1.25e6, 2.5e6])
+def test_zero_phase_known_answer(f0):
+    frequency = sweep()
+    assert measure.zero_phase(frequency, band_pass(frequency, f0)) == pytest.approx(f0, rel=1e-3)
+
+
+def test_zero_phase_needs_a_crossing():
+    frequency = sweep(3e6, 3e7)
+    with pytest.raises(measure.MeasureError, match="phase"):
+        measure.zero_phase(frequency, band_pass(frequency))
+
+
+def test_zero_phase_of_inverted_response_is_not_f0():
+    frequency = sweep()
+    with pytest.raises(measure.MeasureError):
+        measure.zero_phase(frequency, -band_pass(frequency))
+
+
+@pytest.mark.parametrize("quality", [2.5, 3.5, 7.0])
+def test_band_known_q(quality):
+    frequency = sweep()
+    peak, low, high, found = measure.band(frequency, band_pass(frequency, quality=quality))
+    assert found == pytest.approx(quality, rel=5e-3)
+    assert peak == pytest.approx(0.0, abs=1e-3)
+    assert math.sqrt(low * high) == pytest.approx(F0, rel=1e-3)
+
+
+def test_band_unbracketed_fails():
+    frequency = sweep(2.4e6, 2.6e6, 200)
+    with pytest.raises(measure.MeasureError, match="band"):
+        measure.band(frequency, band_pass(frequency))
+
+
+def test_gain_factor_of_two():
+    frequency = sweep()
+    assert measure.gain_db(frequency, band_pass(frequency, gain=2.0), F0) == pytest.approx(20 * math.log10(2), abs=1e-3)
+    assert measure.gain_db(frequency, band_pass(frequency, gain=0.5), F0) == pytest.approx(-20 * math.log10(2), abs=1e-3)
+
+
+def test_gain_outside_sweep_fails():
+    frequency = sweep(3e6, 3e7)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.gain_db(frequency, band_pass(frequency), F0)
+
+
+# waveforms
+
+def test_tone_amplitudes_of_two_tones():
+    time = np.linspace(0, 20e-6, 20001)
+    values = 1.65 + 0.05 * np.sin(2 * math.pi * F0 * time) + 0.1 * np.sin(2 * math.pi * F0 / 2 * time + 0.3)
+    assert measure.tone(time, values, F0, 10e-6, 16) == pytest.approx(0.05, rel=1e-3)
+    assert measure.tone(time, values, F0 / 2, 10e-6, 8) == pytest.approx(0.1, rel=1e-3)
+
+
+def test_tone_window_outside_run_fails():
+    time = np.linspace(0, 5e-6, 5001)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.tone(time, np.sin(2 * math.pi * F0 * time), F0, 4e-6, 16)
+
+
+@pytest.mark.parametrize("share, expected", [(0.01, -40.0), (0.02, -33.98), (0.001, -60.0)])
+def test_thd_known_answer(share, expected):
+    time = np.linspace(0, 8e-6, 40001)
+    values = 0.1 * np.sin(2 * math.pi * F0 * time) + share * 0.1 * np.sin(2 * 2 * math.pi * F0 * time)
+    assert measure.thd_dbc(time, values, F0, 4e-6, 10) == pytest.approx(expected, abs=0.05)
+
+
+def test_thd_sums_harmonics():
+    time = np.linspace(0, 8e-6, 40001)
+    values = (np.sin(2 * math.pi * F0 * time) + 0.01 * np.sin(2 * 2 * math.pi * F0 * time)
+              + 0.01 * np.cos(3 * 2 * math.pi * F0 * time))
+    assert measure.thd_dbc(time, values, F0, 4e-6, 10) == pytest.approx(20 * math.log10(0.01 * math.sqrt(2)), abs=0.05)
+
+
+def ringing(decay, early=0.1):
+    time = np.linspace(0, 51e-6, 51001)
+    after = time >= measure.STEP_TIME
+    values = np.where(after, early * np.exp(-(time - measure.STEP_TIME) / decay) * np.cos(2 * math.pi * F0 * time), 0.0)
+    return time, 1.65 + values
+
+
+def test_ring_decay_known_answer():
+    time, values = ringing(20e-6)
+    expected = 20 * math.log10(math.exp(-40e-6 / 20e-6))
+    assert measure.ring_decay_db(time, values, measure.STEP_TIME) == pytest.approx(expected, abs=0.3)
+
+
+def test_ring_growing_is_positive():
+    time, values = ringing(-40e-6, early=0.05)
+    assert measure.ring_decay_db(time, values, measure.STEP_TIME) > 0
+
+
+def test_ring_without_early_ringing_fails():
+    time, values = ringing(1e-6, early=0.005)
+    with pytest.raises(measure.MeasureError, match="did not ring"):
+        measure.ring_decay_db(time, values, measure.STEP_TIME)
+
+
+def test_average_sign():
+    time = np.linspace(0, 10e-6, 101)
+    assert measure.average(time, -1e-3 * np.ones_like(time), 5e-6, 10e-6) == pytest.approx(-1e-3)
+
+
+def test_settle_time_known_answer():
+    time = np.linspace(0, 10e-6, 10001)
+    values = 1.0 - np.exp(-time / 1e-6)
+    assert measure.settle_time(time, values, 1.0, 0.1, 0.0) == pytest.approx(1e-6 * math.log(10), rel=1e-2)
+
+
+def test_settle_time_never():
+    time = np.linspace(0, 10e-6, 101)
+    assert measure.settle_time(time, np.zeros_like(time), 1.0, 0.1, 0.0) == math.inf
+
+
+# worst of unequal values
+
+def test_larger_shift_both_orders():
+    assert measure.larger_shift(100.0, [102.0, 97.0]) == pytest.approx(-3.0)
+    assert measure.larger_shift(100.0, [97.0, 102.0]) == pytest.approx(-3.0)
+    assert measure.larger_shift(100.0, [104.0, 97.0]) == pytest.approx(4.0)
+    assert measure.larger_shift(100.0, [97.0, 104.0]) == pytest.approx(4.0)
+
+
+def test_larger_shift_needs_reference():
+    with pytest.raises(measure.MeasureError):
+        measure.larger_shift(0.0, [1.0])
+
+
+def test_least_margin_both_orders():
+    assert measure.least_margin(["a", "b"], [0.3, 0.1]) == (pytest.approx(100.0), "b")
+    assert measure.least_margin(["b", "a"], [0.1, 0.3]) == (pytest.approx(100.0), "b")
+    assert measure.least_margin(["a", "b"], [0.2, -0.05]) == (pytest.approx(-50.0), "b")
+
+
+def test_least_margin_empty_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.least_margin([], [])
+
+
+def test_noise_of_white_density():
+    frequency = sweep()
+    response = band_pass(frequency)
+    density = 10e-9 * np.ones_like(frequency)
+    _, low, high, _ = measure.band(frequency, response)
+    assert measure.noise_uvrms(frequency, density, response, F0) == pytest.approx(10e-9 * math.sqrt(high - low) * 1e6, rel=1e-2)
+    doubled = measure.noise_uvrms(frequency, density, 0.5 * response, F0)
+    assert doubled == pytest.approx(2 * 10e-9 * math.sqrt(high - low) * 1e6, rel=1e-2)
+
+
+def test_series_resistance_known_answer():
+    frequency = sweep(1e5, 1e7)
+    impedance = -150.0 + 2j * math.pi * frequency * 0.73e-3
+    real, inductance = measure.series_resistance(frequency, impedance, F0)
+    assert real == pytest.approx(-150.0, rel=1e-6)
+    assert inductance == pytest.approx(0.73e-3, rel=1e-6)
+
+
+# benches end to end
+
+def ac_folder(tmp_path, f0_r0=1.25e6, f0_r1=2.5e6, quality=3.5):
+    frequency = sweep(1e5, 2e7, 4000)
+    for rng, f0 in (("r0", f0_r0), ("r1", f0_r1)):
+        response = band_pass(frequency, f0, quality)
+        write_ac(tmp_path / f"ac_{rng}.txt", frequency, {"v(out)": response, "v(xdut.t)": response})
+    return tmp_path
+
+
+def test_bench_ac_known_answer(tmp_path):
+    figures = measure.bench_ac(ac_folder(tmp_path))
+    assert figures["q_r0"] == pytest.approx(3.5, rel=5e-3)
+    assert figures["q_r1"] == pytest.approx(3.5, rel=5e-3)
+    assert figures["gain_r1_db"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_bench_ac_unplaced_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="0.5%"):
+        measure.bench_ac(ac_folder(tmp_path, f0_r1=2.55e6))
+
+
+def test_bench_ac_missing_file_fails(tmp_path):
+    ac_folder(tmp_path)
+    (tmp_path / "ac_r0.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.bench_ac(tmp_path)
+
+
+def test_bench_main_known_answer(tmp_path):
+    for rng, carrier in measure.CARRIER.items():
+        time = np.linspace(0, 40e-6, 80001)
+        source = 1.65 + 0.05 * np.sin(2 * math.pi * carrier * time) + 0.05 * np.sin(math.pi * carrier * time)
+        out = 1.65 + 0.045 * np.sin(2 * math.pi * carrier * time) + 0.0125 * np.sin(math.pi * carrier * time)
+        write_tran(tmp_path / f"main_{rng}.txt", time, {"v(out)": out, "v(vin_src)": source})
+    figures = measure.bench_main(tmp_path)
+    assert figures["carrier_r1_db"] == pytest.approx(20 * math.log10(0.9), abs=1e-3)
+    assert figures["reject_r0_db"] == pytest.approx(20 * math.log10(0.9 / 0.25), abs=1e-3)
+
+
+def test_main_cli_without_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main(["measure.py", "ac"]) == 1
+    assert measure.main(["measure.py", "nobench"]) == 2
+
+
+def test_main_cli_prints_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(ac_folder(tmp_path)))
+    assert measure.main(["measure.py", "ac"]) == 0
+    assert "q_r1 = 3.5" in capsys.readouterr().out
+
+
+# loop gain and start-up
+
+def two_pole_loop(frequency, dc=1000.0, first=1e4, second=60e6):
+    s = 2j * math.pi * frequency
+    return dc / ((1 + s / (2 * math.pi * first)) * (1 + s / (2 * math.pi * second)))
+
+
+def test_phase_margin_known_answer():
+    frequency = np.geomspace(10, 2e9, 4000)
+    unity, margin = measure.phase_margin(frequency, two_pole_loop(frequency))
+    # unity near dc*first for a dominant pole; the margin follows from the second pole there
+    expected_unity = 1e7 / math.sqrt(1 + (1e7 / 60e6) ** 2)
+    assert unity == pytest.approx(expected_unity, rel=2e-2)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(unity / 60e6)), abs=0.5)
+
+
+def test_phase_margin_lower_second_pole_is_worse():
+    frequency = np.geomspace(10, 2e9, 4000)
+    _, wide = measure.phase_margin(frequency, two_pole_loop(frequency, second=60e6))
+    _, narrow = measure.phase_margin(frequency, two_pole_loop(frequency, second=5e6))
+    assert narrow < wide - 20
+
+
+def test_phase_margin_inverted_loop_fails():
+    frequency = np.geomspace(10, 2e9, 400)
+    with pytest.raises(measure.MeasureError, match="sign"):
+        measure.phase_margin(frequency, -two_pole_loop(frequency))
+
+
+def test_phase_margin_without_crossing_fails():
+    frequency = np.geomspace(10, 1e5, 400)
+    with pytest.raises(measure.MeasureError, match="never"):
+        measure.phase_margin(frequency, two_pole_loop(frequency))
+
+
+def test_start_time_settles_and_times_out():
+    time = np.linspace(0, 60e-6, 6001)
+    deviation = np.where(time < 15e-6, 0.5, 0.0)
+    assert measure.start_time_us(time, deviation, 0.01, 10e-6) == pytest.approx(5.0, abs=0.02)
+    stuck = np.full_like(time, 0.5)
+    assert measure.start_time_us(time, stuck, 0.01, 10e-6) == pytest.approx(51.0)
+
+
+def test_bench_startup_catches_a_dead_bias(tmp_path):
+    time = np.linspace(0, 80e-6, 8001)
+    write_tran(tmp_path / "startup_forced.txt", time[time <= 40e-6],
+               {"i(vcbn)": np.full(4001, -10e-6), "i(vbiasdd)": np.full(4001, 70e-6), "i(vitune)": np.full(4001, 16e-6)})
+    for case, event in measure.START_EVENTS.items():
+        settled = np.where(time > event + 2e-6, 0.0, 0.2)
+        columns = {"v(t)": 1.65 + settled, "v(vref)": np.full_like(time, 1.65)}
+        if case in ("ramp1u", "ramp1ms", "en"):
+            columns["i(vcbn)"] = np.full_like(time, -10e-6) if case != "en" else np.zeros_like(time)
+        if case == "en":
+            columns |= {"i(vbiasdd)": np.full_like(time, 16e-6), "i(vitune)": np.full_like(time, 16e-6)}
+        stop = 1.05e-3 if case == "ramp1ms" else 80e-6
+        grid = np.linspace(0, stop, 8001)
+        write_tran(tmp_path / f"startup_{case}.txt", grid,
+                   {name: np.interp(grid, time, values) if len(values) == len(time) else values for name, values in columns.items()})
+    figures = measure.bench_startup(tmp_path)
+    assert figures["bias_start_ramp1u_us"] == 0.0
+    assert figures["bias_start_en_us"] > 20
+    assert figures["bias_start_us"] == figures["bias_start_en_us"]
+
+
+def test_bench_startup_with_a_dead_forced_start_reads_past_the_window(tmp_path):
+    time = np.linspace(0, 80e-6, 8001)
+    write_tran(tmp_path / "startup_forced.txt", time[time <= 40e-6],
+               {"i(vcbn)": np.zeros(4001), "i(vbiasdd)": np.zeros(4001), "i(vitune)": np.zeros(4001)})
+    for case in measure.START_EVENTS:
+        stop = 1.05e-3 if case == "ramp1ms" else 80e-6
+        grid = np.linspace(0, stop, 8001)
+        columns = {"v(t)": np.full_like(grid, 1.65), "v(vref)": np.full_like(grid, 1.65)}
+        if case in ("ramp1u", "ramp1ms", "en"):
+            columns["i(vcbn)"] = np.zeros_like(grid)
+        if case == "en":
+            columns |= {"i(vbiasdd)": np.zeros_like(grid), "i(vitune)": np.zeros_like(grid)}
+        write_tran(tmp_path / f"startup_{case}.txt", grid, columns)
+    figures = measure.bench_startup(tmp_path)
+    assert figures["bias_start_en_us"] == pytest.approx(71.0)
+    assert figures["bias_start_us"] > 20

@@ -1,0 +1,71 @@
+# Design notes
+
+These notes keep each design failure met while building the first cut of ocobpf, with its cause and the
+fix that went in. Figures are from `signoff sim signoff/ocobpf.toml BENCH --corner C --samples 0` on the
+schematic unless a note says otherwise.
+
+## Active inductor
+
+**X offset and supply sensitivity from the body effect.** The first X stage drove the PMOS output's gate
+from an NMOS follower on Y. That follower's source sat about 0.9 V below the NMOS output's source, so the
+two NMOS saw different body effect, the idle current moved with VDD and f0 moved by -11.3 % at 2.7 V and
++5.4 % at 3.6 V (psens, tt, -40 C). The NMOS follower (XMS1) now takes its gate from B, so its source sits
+near X and its body effect matches the output NMOS, and a PMOS diode (XMS5) drops from there to A. The
+shift fell to -2.6 % (-40 C) and -1.7 % (125 C).
+
+**Even-order distortion from unequal halves.** With a PMOS/NMOS aspect ratio of 2 in the X pair the NMOS
+half carried most of the signal and nearly cut off. HD2 was 5.3 % (THD -25.5 dBc, tt, range 1). Class-AB
+cancellation needs equal K, and the NMOS follower's effective K includes its body effect, so the PMOS is
+now five times the NMOS (30u against 6u, both 1 um long), with a larger overdrive. THD is -45.6 dBc at
+worst (ff_cold, range 1).
+
+**Tuning collapse at 2.7 V.** Once the overdrive was raised, f0 at 50 uA reached only 0.64 MHz (range 0,
+ss_hot). The level-shifter sources and the mirror mains were in triode, because the stack from VDD through
+B, the NMOS output, X, the PMOS output and A to VSS leaves about 0.8 V of overdrive in all at ss_hot. The
+Itune replica went to W/L 80 so that its copies have a small Vdsat, the mirror mains and cascodes were
+widened until their current density at 50 uA sits below that of the VCASN reference, and the X offset
+was set near -0.2 V so that both ends of the stack have room. f0 at 50 uA is now 1.57 MHz (range 0,
+ss_hot). The op bench prints the least margin.
+
+**Lag in the follower halves.** With the shifter current at Itune/4 the A side, which runs through two
+followers, lagged the B side enough at 2.5 MHz to spoil the even-order cancellation (THD -38.6 dBc,
+ff_cold, range 1). The shifters now run at Itune/2 with twice the width, which brought it to -45.6 dBc.
+
+**Negative series resistance from the follower lag.** The voltage follower's gain lags by 1.5 to 3 ns,
+which leaves Re(Zin) = -w^2*L*tau in the inductor. At tt this raised Q to 3.8 and the gain at f0 to
++0.7 dB, and later to +1.7 dB once the devices grew. Each C unit now has a series rppd with R*C close to
+the lag (about 150 ohm on the fixed unit, 130 ohm plus the gate's Ron on the switched one), which cancels
+the term at both carriers. The gain at f0 is now -1.1 to +0.4 dB over the corners.
+
+## Benches
+
+- ngspice reads `<` and `>` in a `.control` expression as redirection, so the Itune search first ran on
+  an empty vector. The decks use `lt`, `gt`, `le` and `ge`.
+- A parameter named `rhigh` collides with the kit's resistor subcircuit of that name and stops the deck
+  with "Undefined parameter". The startup deck names it `rangehigh`.
+- A `save` list without the noise sources leaves `noise` with no data, and after `noise` the current plot
+  is the integrated one. The noise deck saves everything and steps back one plot before writing the
+  spectrum.
+- Vectors made with `let` are lost at each new analysis, so the Itune search keeps its state in `set`
+  variables.
+
+## Capacitor banks
+
+- The first C-bank gate (NMOS 100 um, PMOS 200 um) reached 60.4 ohm at ss_hot, where hot mobility makes it
+  worse than at ss_cold. It is now NMOS 160 um and PMOS 240 um (51 ohm at ss_hot).
+- A parked unit left floating would pull P by about 0.8 V when RANGE falls. Small keepers hold the parked
+  plates at VREF, and P now moves by under 3 mV.
+
+## Output buffer
+
+- The output sink first mirrored VBN into a local NMOS diode, so both devices sank current and the sink
+  gate sat at 0 V. A PMOS 1:1 mirror now sits between the copy and the local diode.
+- With a 7 uA bias at ss_hot the unity-gain bandwidth was 19.9 MHz. The input pair went to 40 um on a
+  50 uA tail and Cc to 0.73 pF.
+- With Rz near 1 kohm the phase margin fell to 61.8 deg at ff_cold with a low bias. Rz is now 2.6 kohm.
+
+## Bias
+
+- A small diode (1u/1u) for VCASN and VCASP did not track the 10u/1u reference over the corners (margins
+  0.14 to 0.71 V). Each is now a reference-sized diode plus an rppd drop carrying 10 uA (0.26 to 0.44 V).
+- The ITUNE series switch (10u/0.5u) dropped 57 mV at 50 uA. It is now 20u with 4 fingers.
