@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ocobpf.toml
 PYTHON ?= python3
 
-.PHONY: all benches sim test unit pending clean
+.PHONY: all benches sim test unit pending plots clean
 
 all: benches
 
@@ -32,6 +32,10 @@ test: unit
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# datasheet plot, from the ac runs of the last whole sign-off
+plots:
+	$(PYTHON) doc/plot_response.py build/signoff/ocobpf/spec/ac
 
 clean:
 	rm -rf build
