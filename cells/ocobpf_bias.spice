@@ -38,7 +38,7 @@ XMN5 CN CN VSS VSS sg13_hv_nmos w=10u l=1u ng=2        $ same as the cascode it 
 
 * VCASP output
 XMN6 VCASP NG VSS VSS sg13_hv_nmos w=10u l=2u ng=2     $ copy of XMN1
-XR3 CP VCASP VSS rppd w=1u l=151u                       $ about 35 kohm, 0.35 V at 10 uA
+XR3 CP VCASP VSS rppd w=1u l=115u                       $ about 27 kohm, 0.27 V at 10 uA: the input cascodes stay saturated at 125 C
 XMP6 CP CP VDD VDD sg13_hv_pmos w=10u l=1u ng=2        $ same as the cascode it biases
 
 * Itune replica

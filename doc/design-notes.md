@@ -24,7 +24,7 @@ ss_hot). The level-shifter sources and the mirror mains were in triode, because 
 B, the NMOS output, X, the PMOS output and A to VSS leaves about 0.8 V of overdrive in all at ss_hot. The
 Itune replica went to W/L 80 so that its copies have a small Vdsat, the mirror mains and cascodes were
 widened until their current density at 50 uA sits below that of the VCASN reference, and the X offset
-was set near -0.2 V so that both ends of the stack have room. f0 at 50 uA is now 1.57 MHz (range 0,
+was set near -0.25 V so that both ends of the stack have room. f0 at 50 uA is now 1.60 MHz (range 0,
 ss_hot). The op bench prints the least margin.
 
 **Lag in the follower halves.** With the shifter current at Itune/4 the A side, which runs through two
@@ -36,6 +36,35 @@ which leaves Re(Zin) = -w^2*L*tau in the inductor. At tt this raised Q to 3.8 an
 +0.7 dB, and later to +1.7 dB once the devices grew. Each C unit now has a series rppd with R*C close to
 the lag (about 150 ohm on the fixed unit, 130 ohm plus the gate's Ron on the switched one), which cancels
 the term at both carriers. The gain at f0 is now -1.1 to +0.4 dB over the corners.
+
+**Shifter source in triode at 50 uA.** The first whole sign-off read a least margin of 16.5 mV at ss_hot
+with Itune at 50 uA, on the source that feeds B (XMS4). XMS2 went from 4 um to 12 um, which lowers B and
+the X offset by about 50 mV, and the margin rose to 66 mV.
+
+**Input cascodes in triode at 125 C and 2.7 V.** At tt, 125 C and 2.7 V (the supply row's low end) the
+cascode of the top mirror's input branch (XMP1C) read -39 mV with Itune placed. VCASP sat 0.43 V beyond
+its reference there, which leaves the main device more Vds than it needs and the cascode too little. The
+VCASP resistor went from 35 to 27 kohm, and the margin rose to 34 mV.
+
+## Headroom
+
+The op bench prints the least Vds - Vdsat over every device of both followers and the buffer, with Itune
+placed for range 1 and with Itune at 50 uA. These are its figures after the fixes above
+(`signoff sim signoff/ocobpf.toml op`, schematic).
+
+| condition | Itune placed | device | Itune 50 uA | device |
+|---|---|---|---|---|
+| tt | 183 mV | XMP1 (top mirror input) | 96 mV | XMP1 |
+| ss_hot | 136 mV | XMS3 of the VF (A sink) | 66 mV | XMS3 of the VF |
+| ss_cold | 126 mV | XMP1 | 53 mV | XMP1 |
+| ff_cold | 203 mV | XMN1C (bottom input cascode) | 107 mV | XMP1 |
+| tt, 125 C, 2.7 V | 34 mV | XMP1C (top input cascode) | 121 mV | XMP1C |
+
+The stack that binds at 2.7 V runs from VDD through the shifter source (XMS4), B, the NMOS output's Vgs
+with its body effect (about 0.9 V threshold), X, the PMOS output's Vsg and A to the A sink (XMS3). At
+ss_hot with Itune placed (about 32 uA) it leaves roughly 0.8 V of overdrive for both outputs together,
+so the sizes above are a balance between this stack and the THD row, which wants more overdrive at
+ff_cold. The last row is not one of the sign-off corners and is not judged in CI.
 
 ## Benches
 
@@ -69,3 +98,11 @@ the term at both carriers. The gain at f0 is now -1.1 to +0.4 dB over the corner
 - A small diode (1u/1u) for VCASN and VCASP did not track the 10u/1u reference over the corners (margins
   0.14 to 0.71 V). Each is now a reference-sized diode plus an rppd drop carrying 10 uA (0.26 to 0.44 V).
 - The ITUNE series switch (10u/0.5u) dropped 57 mV at 50 uA. It is now 20u with 4 fingers.
+
+## Open notes
+
+- The main and startup benches start their transients with EN low or the supply at 0 V, and ngspice
+  reaches that operating point only through its transient fallback. Sign-off prints this as a note.
+  The figures are taken well after the start, but the state at t = 0 is not a converged operating point.
+- The noise stretch row is missed (271 to 461 uVrms against 150). Its sources have not been broken down,
+  and the rppd's own contribution has not been printed yet.
