@@ -38,7 +38,7 @@ the lag (about 150 ohm on the fixed unit, 130 ohm plus the gate's Ron on the swi
 the term at both carriers. The gain at f0 is now -1.1 to +0.4 dB over the corners.
 
 **Shifter source in triode at 50 uA.** The first whole sign-off read a least margin of 16.5 mV at ss_hot
-with Itune at 50 uA, on the source that feeds B (XMS4). XMS2 went from 4 um to 12 um, which lowers B and
+with Itune at 50 uA, on the source that feeds B (XMS4). XMS2 went from 8 um to 12 um, which lowers B and
 the X offset by about 50 mV, and the margin rose to 66 mV.
 
 **Input cascodes in triode at 125 C and 2.7 V.** At tt, 125 C and 2.7 V (the supply row's low end) the
