@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ocobpf.toml
 PYTHON ?= python3
 
-.PHONY: all benches sim test unit pending plots clean
+.PHONY: all benches sim test unit pending cputime plots clean
 
 all: benches
 
@@ -27,7 +27,15 @@ test: unit
 	$(PYTHON) benches/make_op.py
 	git diff --exit-code -- benches/op.sp
 	$(SIGNOFF) run $(CONFIG) -j $$(nproc)
-	@$(MAKE) --no-print-directory pending
+	@$(MAKE) --no-print-directory cputime pending
+
+# ngspice analysis time of each bench in the last whole sign-off, summed over its corners and samples
+cputime:
+	@echo "bench CPU time (ngspice analysis time):"
+	@for folder in build/signoff/ocobpf/spec/*/; do \
+	  awk -v bench=$$(basename $$folder) 'FNR == 1 { seen = 0 } /Total analysis time/ && !seen { total += $$NF; runs++; seen = 1 } \
+	    END { printf "  %-8s %8.1f s in %d runs\n", bench, total, runs }' $$folder*/run.log; \
+	done
 
 pending:
 	@echo "signoff/pending:"

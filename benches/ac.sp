@@ -30,5 +30,6 @@ let microamps = $itune * 1e6
 echo "itune_r1_ua = $&microamps"
 ac dec 400 400k 16meg
 wrdata ac_r1.txt v(out) v(xdut.t)
+rusage time
 .endc
 .end

@@ -27,5 +27,6 @@ set wr_vecnames
 save v(out) v(fb)
 ac dec 50 10 2G
 wrdata buf_pm.txt v(out) v(fb)
+rusage time
 .endc
 .end

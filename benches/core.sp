@@ -32,5 +32,6 @@ wrdata core_r0.txt v(t) i(vsense)
 alter vrange dc = $rail
 ac dec 100 500k 5meg
 wrdata core_r1.txt v(t) i(vsense)
+rusage time
 .endc
 .end

@@ -26,5 +26,6 @@ set carrier = 2.5e6
 .control
 tran 20n 30u 0 20n
 wrdata idd_r1.txt i(vdd)
+rusage time
 .endc
 .end

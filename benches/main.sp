@@ -35,5 +35,6 @@ alter @vcarrier[sin] = [ 0 50m 2.5e6 ]
 alter @vtone[sin] = [ 0 50m 1.25e6 ]
 tran 5n 27.4u 0 5n
 wrdata main_r1.txt v(out) v(vin_src)
+rusage time
 .endc
 .end

@@ -54,7 +54,7 @@ def case(label):
 
 
 def main():
-    deck = HEAD + case("placed") + case("imax") + ".end\n"
+    deck = HEAD + case("placed") + case("imax") + ".control\nrusage time\n.endc\n.end\n"
     (ROOT / "benches" / "op.sp").write_text(deck)
 
 

@@ -32,5 +32,6 @@ wrdata noise_ac_r1.txt v(out)
 noise v(out) vbias dec 400 400k 16meg
 setplot previous
 wrdata noise_r1.txt onoise_spectrum
+rusage time
 .endc
 .end

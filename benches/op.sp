@@ -240,4 +240,7 @@ echo "@n.xdut.xbuf.xm5.nsg13_hv_nmos[vsat] $&margin" >> op_imax.txt
 let margin = @n.xdut.xbuf.xm6.nsg13_hv_pmos[vsat]
 echo "@n.xdut.xbuf.xm6.nsg13_hv_pmos[vsat] $&margin" >> op_imax.txt
 .endc
+.control
+rusage time
+.endc
 .end

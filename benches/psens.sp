@@ -57,5 +57,6 @@ alter vref_src dc = 1.8
 alter vbias dc = 1.8
 ac dec 200 400k 16meg
 wrdata psens_r1_high.txt v(xdut.t)
+rusage time
 .endc
 .end

@@ -30,5 +30,6 @@ let microamps = $itune * 1e6
 echo "itune_r1_ua = $&microamps"
 tran 20n 51u 0 20n
 wrdata ring_r1.txt v(out)
+rusage time
 .endc
 .end

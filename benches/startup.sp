@@ -133,5 +133,6 @@ alterparam parklevel=1
 reset
 tran 10n 80u 0 10n
 wrdata startup_range_high.txt v(t) v(vref)
+rusage time
 .endc
 .end

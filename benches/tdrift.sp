@@ -39,5 +39,6 @@ wrdata tdrift_r1_cold.txt v(xdut.t)
 option temp = 125
 ac dec 200 200k 20meg
 wrdata tdrift_r1_hot.txt v(xdut.t)
+rusage time
 .endc
 .end

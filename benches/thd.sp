@@ -31,5 +31,6 @@ echo "itune_r1_ua = $&microamps"
 alter @vsig[sin] = [ 0 100m 2.5e6 ]
 tran 2n 24u 0 2n
 wrdata thd_r1.txt v(out)
+rusage time
 .endc
 .end

@@ -26,5 +26,6 @@ wrdata tune_r1_imin.txt v(xdut.t)
 alter iitune dc = 50e-6
 ac dec 100 50k 30meg
 wrdata tune_r1_imax.txt v(xdut.t)
+rusage time
 .endc
 .end
