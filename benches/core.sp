@@ -20,6 +20,8 @@ xbuf vdd 0 en vbn t out out ocobpf_buf
 rload out adc 200
 cadc adc 0 5p
 
+.nodeset v(t)={vdd/2} v(p)={vdd/2-0.25}
+
 .control
 set wr_singlescale
 set wr_vecnames

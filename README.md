@@ -38,9 +38,9 @@ over the four corners tt, ss_hot, ss_cold and ff_cold unless the row names fewer
 | carrier gain started by EN at tt, range 0 / 1 | -2 to +1 dB | -0.21 / -0.35 dB | tt |
 | f0/2 tone rejection, range 0 / 1 | at least 10 dB | 13.1 / 13.2 dB | ff_cold |
 | Q, range 0 / 1 | 2.5 to 5.0 | 2.89 to 3.87 / 2.93 to 3.74 | all corners |
-| Q over 20 seeds, range 0 / 1 | 2.5 to 5.0 | 2.86 to 4.24 / 2.83 to 4.18 | tt |
+| Q over 20 seeds, range 0 / 1 | 2.5 to 5.0 | 2.91 to 4.33 / 2.88 to 4.27 | tt |
 | gain at f0, range 0 / 1 | -2 to +1 dB | -0.90 to +0.22 / -1.21 to +0.32 dB | all corners |
-| ringing, late over early, range 0 / 1 (20 seeds) | at most -40 dB | -156 / -148 dB | ss_hot, tt seeds |
+| ringing, late over early, range 0 / 1 (20 seeds) | at most -40 dB | -154 / -161 dB | tt seeds / ff_cold |
 | THD, 100 mV peak, range 0 / 1 | at most -40 dBc | -46.2 / -45.6 dBc | ss_hot / ff_cold |
 | f0 shift from 3.3 V to 2.7 V or 3.6 V, range 0 / 1 | within 3 % | -2.67 / -2.84 % | tt, -40 C |
 | supply current, Itune placed | at most 2.4 mA | 0.70 mA | tt |
@@ -48,9 +48,9 @@ over the four corners tt, ss_hot, ss_cold and ff_cold unless the row names fewer
 | bias start-up | at most 20 us | 0.12 us | ss_hot |
 | core start-up, P started at 0 V and at VDD | at most 20 us | 6.1 us | ss_hot |
 | noise over the -3 dB band (stretch) | at most 150 uVrms | 461 uVrms, missed | ss_hot |
-| f0 shift from 27 C to -40 C or 125 C (stretch) | within 20 % | -16.5 % | tt |
-| least Vds - Vdsat, Itune placed and at 50 uA (own row) | at least 50 mV | 66 mV | ss_hot |
-| Re(Zin) of the core at 1.25 / 2.5 MHz (own row) | -270 to 500 ohm | -35 to 188 / -8 to 360 ohm | all corners |
+| f0 shift from 27 C to -40 C or 125 C (stretch) | within 20 % | -16.1 % | tt |
+| least Vds - Vdsat, Itune placed and at 50 uA (own row) | at least 50 mV | 53 mV | ss_cold |
+| Re(Zin) of the core at 1.25 / 2.5 MHz (own row) | -270 to 500 ohm | -35 to 191 / -9 to 359 ohm | all corners |
 | core settling after RANGE falls (own row) | at most 20 us | 4.0 us | ss_hot |
 
 Not built yet, and listed in `signoff/pending`: the drawn core and its extracted runs, the real-number

@@ -74,9 +74,9 @@ VIN to T) lies within 0.5 % of the carrier, unless the row says otherwise.
 | noise over the -3 dB band (uVrms, stretch) | larger | 345 | 461 | 336 | 271 | at most 150 |
 
 At tt only: the supply current with Itune placed is 0.70 mA (limit 2.4 mA). At fixed Itune, f0 moves by
--2.67 % (range 0) and -2.84 % (range 1) from 3.3 V to 2.7 V at -40 C, and by -1.77 % and -1.88 % at 125 C
-(limit 3 %). From 27 C to the temperature ends f0 moves by at most -16.5 % (stretch limit 20 %). Over 20
-mismatch seeds at tt, Q stays between 2.83 and 4.24 and the late ringing stays below -148 dB of the early
+-2.67 % (range 0) and -2.84 % (range 1) from 3.3 V to 2.7 V at -40 C, and by -1.81 % and -1.95 % at 125 C
+(limit 3 %). From 27 C to the temperature ends f0 moves by at most -16.1 % (stretch limit 20 %). Over 20
+mismatch seeds at tt, Q stays between 2.88 and 4.33 and the late ringing stays below -153 dB of the early
 ringing.
 
 ![VIN to OUT at each corner, Itune placed](plots/response.png)

@@ -77,6 +77,12 @@ ff_cold. The last row is not one of the sign-off corners and is not judged in CI
   spectrum.
 - Vectors made with `let` are lost at each new analysis, so the Itune search keeps its state in `set`
   variables.
+- On mismatch sample 17 at tt, in range 1 of the ac bench, Newton settled on a non-physical operating
+  point with T near -122 V, and the Itune search stopped with the carrier not bracketed (seen in a spec
+  run of `signoff run`, schematic). The ac and ring benches, which run at the nominal supply only, now
+  give a `.nodeset` of T, P and the switched plates near VREF, and all 20 samples pass in both ranges.
+  The guess is not put in the shared fixture: after `alter vdd` the guess is stale, and the psens and
+  tdrift benches then reached their operating points only through the transient fallback.
 
 ## Capacitor banks
 
