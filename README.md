@@ -37,7 +37,7 @@ over the four corners tt, ss_hot, ss_cold and ff_cold unless the row names fewer
 | carrier gain started by EN, range 0 / 1 | -2 to +1 dB | -0.92 to +0.16 / -1.23 to +0.27 dB | all corners |
 | carrier gain started by EN at tt, range 0 / 1 | -2 to +1 dB | -0.21 / -0.35 dB | tt |
 | f0/2 tone rejection, range 0 / 1 | at least 10 dB | 13.1 / 13.2 dB | ff_cold |
-| Q, range 0 / 1 | 2.5 to 5.0 | 2.89 to 3.87 / 2.93 to 3.74 | all corners |
+| Q, range 0 / 1 | 2.5 to 5.0 | 2.89 to 3.87 / 2.93 to 3.75 | all corners |
 | Q over 20 seeds, range 0 / 1 | 2.5 to 5.0 | 2.91 to 4.33 / 2.88 to 4.27 | tt |
 | gain at f0, range 0 / 1 | -2 to +1 dB | -0.90 to +0.22 / -1.21 to +0.32 dB | all corners |
 | ringing, late over early, range 0 / 1 (20 seeds) | at most -40 dB | -154 / -161 dB | tt seeds / ff_cold |

@@ -60,7 +60,7 @@ VIN to T) lies within 0.5 % of the carrier, unless the row says otherwise.
 | f0 at Itune 5 uA (MHz) | 1 | 1.07 | 0.77 | 1.05 | 1.41 | at most 2.5 |
 | f0 at Itune 50 uA (MHz) | 1 | 4.43 | 3.16 | 4.21 | 5.73 | at least 2.5 |
 | Q | 0 | 3.43 | 3.87 | 3.84 | 2.89 | 2.5 to 5.0 |
-| Q | 1 | 3.38 | 3.74 | 3.68 | 2.93 | 2.5 to 5.0 |
+| Q | 1 | 3.38 | 3.75 | 3.68 | 2.93 | 2.5 to 5.0 |
 | gain at f0 (dB) | 0 | -0.17 | -0.90 | -0.72 | +0.22 | -2 to +1 |
 | gain at f0 (dB) | 1 | -0.31 | -1.21 | -1.11 | +0.32 | -2 to +1 |
 | carrier gain, started by EN (dB) | 0 | -0.21 | -0.92 | -0.77 | +0.16 | -2 to +1 |
