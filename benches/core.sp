@@ -20,6 +20,7 @@ xbuf vdd 0 en vbn t out out ocobpf_buf
 rload out adc 200
 cadc adc 0 5p
 
+* starting guess for the operating point near VREF, as the ac and ring benches give (the supply is not altered here)
 .nodeset v(t)={vdd/2} v(p)={vdd/2-0.25}
 
 .control

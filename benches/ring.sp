@@ -1,9 +1,6 @@
 * ocobpf ring: 100 mV step on VIN at 1 us, late over early ringing at OUT
 .include benches/fixture.inc
-* Starting guess for the operating point. Without it Newton settled on a non-physical solution, with T
-* far below VSS, on one mismatch sample in range 1, and the Itune search then read a false f0. This
-* bench runs at the nominal supply only, so the guess at VDD/2 stays valid.
-.nodeset v(xdut.t)={vdd/2} v(xdut.p)={vdd/2-0.25} v(xdut.xbank.p_switched)={vdd/2} v(xdut.xbank.t_switched)={vdd/2}
+.include benches/nominal_guess.inc
 vsig vin_src vin_dc dc 0 pulse(0 100m 1u 1n 1n 1 2)
 ven en 0 {vdd}
 

@@ -65,6 +65,7 @@ vfctl fctl 0 pwl(0 {forceon} {ten+50n} {forceon} {ten+51n} 0)
 sforce p pforce fctl 0 swforce
 .model swforce sw vt=0.5 vh=0.1 ron=10 roff=1e12
 .ic v(xfbank.p_switched)={parklevel*vdd}
+* starting guess near VREF for the first Newton steps; the operating point itself still comes from the circuit
 .nodeset v(t)={vdd/2} v(p)={vdd/2-0.25}
 
 * Forced start: NG is held at ngic for the initial operating point. The
