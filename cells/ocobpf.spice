@@ -7,7 +7,7 @@ XBANK VDD VSS RANGE VREF T P ocobpf_cbank
 XBUF VDD VSS EN VBN T OUT OUT ocobpf_buf
 
 * series Rf, 40 kohm
-XRF VIN T VSS rppd w=2u l=306u                 ; 153 squares, Q = Rf*w0*Cf = 3.5
+XRF VIN T VSS rppd w=2u l=306u   $ 153 squares, Q = Rf*w0*Cf = 3.5
 
 * estimated wiring between the core and the banks
 CWT T VSS 60f

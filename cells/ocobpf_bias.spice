@@ -29,21 +29,23 @@ XMN3 VBN VBN VSS VSS sg13_hv_nmos w=10u l=2u ng=2      $ consumers: l=2u w=k*5u 
 XMN4 VBP NG VSS VSS sg13_hv_nmos w=10u l=2u ng=2       $ copy of XMN1
 XMP4 VBP VBP VDD VDD sg13_hv_pmos w=20u l=2u ng=4      $ consumers: l=2u w=k*5u ng=k gives k*2.5 uA
 
-* VCASN output
-* VCASN sits one reference Vgs plus an IR drop above VSS. The drop follows
-* the core's I*R, which moves least over the corners (about +/-80 mV here).
-XMP5 VCASN PG VDD VDD sg13_hv_pmos w=20u l=2u ng=4     $ copy of XMP1
-XR2 VCASN CN VSS rppd w=1u l=153u                       $ about 35 kohm, 0.35 V at 10 uA
-XMN5 CN CN VSS VSS sg13_hv_nmos w=10u l=1u ng=2        $ same as the cascode it biases
-
-* VCASP output
-XMN6 VCASP NG VSS VSS sg13_hv_nmos w=10u l=2u ng=2     $ copy of XMN1
-XR3 CP VCASP VSS rppd w=1u l=115u                       $ about 27 kohm, 0.27 V at 10 uA: the input cascodes stay saturated at 125 C
-XMP6 CP CP VDD VDD sg13_hv_pmos w=10u l=1u ng=2        $ same as the cascode it biases
+* cascode biases from an Itune copy
+* Each bias is a Sooch stack at the density of the mirrors it serves, so the mirror mains keep about
+* their own Vdsat plus a margin wherever Itune, process and temperature put them.
+XMCN1 VCASN VC CNS VDD sg13_hv_pmos w=20u l=2u ng=4        $ Itune/8 at the low end of the span
+XRCN1 VDD CNS VSS rppd w=1u l=38u                          $ about 10 kohm, holds the copy back at high Itune
+XMCN2 VCASN VCASN CN VSS sg13_hv_nmos w=12u l=1u ng=2     $ XMN1C density
+XMCN3 CN VCASN VSS VSS sg13_hv_nmos w=1u l=2.7u ng=1       $ XMN1 density over 13, sets the mains' Vds
+XMCP1 CPN VC CPS VDD sg13_hv_pmos w=20u l=2u ng=4          $ Itune/8 at the low end of the span
+XRCP1 VDD CPS VSS rppd w=1u l=38u                          $ as XRCN1
+XMCP2 CPN CPN VSS VSS sg13_hv_nmos w=4u l=2u ng=1
+XMCP3 VCASP CPN VSS VSS sg13_hv_nmos w=4u l=2u ng=1       $ copy of XMCP2
+XMCP4 VCASP VCASP CP VDD sg13_hv_pmos w=24u l=1u ng=4     $ XMP1C density
+XMCP5 CP VCASP VDD VDD sg13_hv_pmos w=1u l=1u ng=1         $ XMP1 density over 16, sets the mains' Vds
 
 * Itune replica
 XMSW ITUNE ENB VC VDD sg13_hv_pmos w=20u l=0.5u ng=4   $ drops 30 mV (tt) to 90 mV (ss_cold) at 50 uA
-XMR VC VC VDD VDD sg13_hv_pmos w=160u l=2u ng=32      ; W/L 80 keeps the copies out of triode at 50 uA
+XMR VC VC VDD VDD sg13_hv_pmos w=160u l=2u ng=32   $ W/L 80 keeps the copies out of triode at 50 uA
 
 * power-down clamps
 XMD1 NG ENB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1

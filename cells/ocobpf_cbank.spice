@@ -3,22 +3,22 @@
 .subckt ocobpf_cbank VDD VSS RANGE VREF T P
 
 * range drive
-XMIN range_n RANGE VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1   ; small load on RANGE
+XMIN range_n RANGE VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1   $ small load on RANGE
 XMIP range_n RANGE VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1
-XMBN range_buf range_n VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1   ; drives the wide PMOS gates, about 0.4 pF
+XMBN range_buf range_n VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1   $ drives the wide PMOS gates, about 0.4 pF
 XMBP range_buf range_n VDD VDD sg13_hv_pmos w=12u l=0.4u ng=2
 
 * C bank switch, closed in range 0
-XMCN P range_n p_switched VSS sg13_hv_nmos w=160u l=0.45u ng=16   ; Ron 51 ohm worst (ss_hot) against 60
-XMCP P range_buf p_switched VDD sg13_hv_pmos w=240u l=0.4u ng=24   ; a wider PMOS adds more off capacitance than it saves in Ron
+XMCN P range_n p_switched VSS sg13_hv_nmos w=160u l=0.45u ng=16   $ Ron 51 ohm worst (ss_hot) against 60
+XMCP P range_buf p_switched VDD sg13_hv_pmos w=240u l=0.4u ng=24   $ a wider PMOS adds more off capacitance than it saves in Ron
 
 * Cf bank switch, closed in range 0
-XMFN T range_n t_switched VSS sg13_hv_nmos w=26u l=0.45u ng=2   ; C bank switch scaled, Ron 313 ohm worst against 390
+XMFN T range_n t_switched VSS sg13_hv_nmos w=26u l=0.45u ng=2   $ C bank switch scaled, Ron 313 ohm worst against 390
 XMFP T range_buf t_switched VDD sg13_hv_pmos w=40u l=0.4u ng=4
 
 * keepers, closed in range 1
 * A parked unit is held at VREF so that it joins P or T at the node's own DC level when RANGE falls.
-XMCKN p_switched range_buf VREF VSS sg13_hv_nmos w=2u l=0.45u ng=1   ; settles 44 pF from a rail within 2 us
+XMCKN p_switched range_buf VREF VSS sg13_hv_nmos w=2u l=0.45u ng=1   $ settles 44 pF from a rail within 2 us
 XMCKP p_switched range_n VREF VDD sg13_hv_pmos w=2u l=0.4u ng=1
 XMFKN t_switched range_buf VREF VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMFKP t_switched range_n VREF VDD sg13_hv_pmos w=2u l=0.4u ng=1
@@ -26,8 +26,8 @@ XMFKP t_switched range_n VREF VDD sg13_hv_pmos w=2u l=0.4u ng=1
 * lag compensation
 * Each C unit carries a series rppd with R*C near the follower lag (about 1.5 ns at tt), which cancels
 * the negative series resistance that the lag leaves in the inductor. The switched unit's gate adds its own Ron.
-XRCP P p_fixed VSS rppd w=10u l=5.4u           ; about 150 ohm with the heads
-XRCS p_switched p_switched_r VSS rppd w=10u l=4.6u   ; about 130 ohm, the gate gives the rest
+XRCP P p_fixed VSS rppd w=10u l=5.4u   $ about 150 ohm with the heads
+XRCS p_switched p_switched_r VSS rppd w=10u l=4.6u   $ about 130 ohm, the gate gives the rest
 
 * C unit, 6 x cap_cmim 61.5u x 61.5u (34.1 pF at typ), fixed
 XCP1 p_fixed VSS cap_cmim w=61.5u l=61.5u
