@@ -47,3 +47,8 @@ plots:
 
 clean:
 	rm -rf build
+
+# our own measurement of LU.b and the wide-metal spacing on the drawn core
+.PHONY: rules
+rules:
+	$(PYTHON) layout/check_rules.py build/gds/ocobpf_core.gds
