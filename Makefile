@@ -58,3 +58,7 @@ layout:
 	rm -f build/gds/ocobpf_core.gds
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ocobpf_core.tcl < /dev/null
 	test -s build/gds/ocobpf_core.gds
+
+.PHONY: layout-plot
+layout-plot:
+	$(PYTHON) layout/plot_core.py build/gds/ocobpf_core.gds doc/plots/ocobpf_core.png

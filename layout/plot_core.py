@@ -1,0 +1,32 @@
+"""Picture of the drawn core for the documents: python3 layout/plot_core.py GDS PNG"""
+import os
+import sys
+
+import klayout.lay as lay
+
+LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+
+# drawn layers only: wells, diffusion, poly, contacts, Metal1 to Metal4 and their vias
+SHOWN = {(31, 0), (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)}
+
+
+def main(gds, png):
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(LAYER_PROPERTIES)
+    view.max_hier()
+    layers = view.begin_layers()
+    while not layers.at_end():
+        node = layers.current()
+        info = view.cellview(0).layout().get_info(node.layer_index()) if node.layer_index() >= 0 else None
+        node.visible = info is not None and (info.layer, info.datatype) in SHOWN
+        layers.next()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.zoom_fit()
+    view.save_image(png, 700, 1000)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1], sys.argv[2])
