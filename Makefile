@@ -52,8 +52,8 @@ clean:
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout
 # Magic exits 0 when the script stops on an error, so the GDS is checked for.
+.PHONY: layout
 layout:
 	rm -f build/gds/ocobpf_core.gds
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ocobpf_core.tcl < /dev/null

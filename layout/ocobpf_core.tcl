@@ -17,6 +17,7 @@ set via_size 0.2
 set channel_margin 0.5
 set row_clearance 3.5
 set trunk_space 0.5
+set ring_half 0.08
 
 # devices
 # name, kind, finger width, length, fingers, drain, gate, source, body
@@ -298,7 +299,6 @@ foreach {name kind width length fingers drain gate source body} $device_table {
 # draw the islands
 set islands {}
 set placed_devices {}
-set row_index 0
 foreach row $row_table {
     lassign $row room members
     set row_islands {}
@@ -341,7 +341,6 @@ foreach row $row_table {
         lappend row_islands $geometry
     }
     lappend islands [list $room $row_islands]
-    incr row_index
 }
 foreach name [dict keys $devices] {
     if {$name ni $placed_devices} {
@@ -407,7 +406,7 @@ foreach row $islands {
         }
         set body [dict get $island body]
         lassign [dict get $island ring] rx1 ry1
-        lappend sd_pins [list $body [expr {$x0 + $rx1 + 0.08}] $island ring]
+        lappend sd_pins [list $body [expr {$x0 + $rx1 + $ring_half}] $island ring]
         if {$body ni $sd_nets} {lappend sd_nets $body}
     }
 
@@ -450,8 +449,9 @@ set layout_top $y_cursor
 # routing
 # Sources and drains drop on Metal2 to Metal3 tracks below their row, gates rise to tracks above it.
 # Ports reach Metal4 trunks right of the rows. Any other net that spans channels is joined by a short
-# Metal4 link over the rows, because the level-shifter and mirror nodes are high-impedance: about
-# 70 fF of wiring on one B node gave the inductor 250 ohm more negative series resistance at 2.5 MHz.
+# Metal4 link over the rows. We keep these nets off the side trunks because the level-shifter and
+# mirror nodes are high-impedance: with every net taken to the side, the 68 fF on the VF's B node
+# alone moved Re(Zin) at 2.5 MHz by about -250 ohm at tt.
 set net_pins {}
 set net_tracks {}
 foreach row $rows {
@@ -491,6 +491,7 @@ dict for {net ys} $net_tracks {
     set low [expr {[tcl::mathfunc::min {*}$ys] - $track_width}]
     set high [expr {[tcl::mathfunc::max {*}$ys] + $track_width}]
     set chosen ""
+    set candidates {}
     foreach x [lsort -real -unique $xs] {
         lappend candidates [list [expr {abs($x - $mean)}] $x]
     }
@@ -509,7 +510,6 @@ dict for {net ys} $net_tracks {
             break
         }
     }
-    unset candidates
     if {$chosen eq ""} {
         error "no room for the link of $net"
     }
@@ -535,7 +535,7 @@ foreach row $rows {
                 set end [expr {$track_y + $half_track}]
             } elseif {$where eq "ring"} {
                 lassign [dict get $island ring] rx1 ry1
-                set corner_y [expr {$y_origin + $ry1 + 0.08}]
+                set corner_y [expr {$y_origin + $ry1 + $ring_half}]
                 set start [expr {$corner_y + 0.15}]
                 set end [expr {$track_y - $half_track}]
                 paint_rect metal1 [expr {$x - 0.15}] [expr {$corner_y - 0.15}] [expr {$x + 0.15}] $start
@@ -559,6 +559,7 @@ foreach row $rows {
             }
             set low [expr {[tcl::mathfunc::min {*}$xs] - $half_stub}]
             set high [expr {[tcl::mathfunc::max {*}$xs] + $half_stub}]
+            # Metal3 minimum area
             set short [expr {0.6 - ($high - $low)}]
             if {$short > 0} {
                 set low [expr {$low - $short / 2.0}]

@@ -26,7 +26,8 @@ notes (each failure met and its fix) are `doc/design-notes.md`.
 
 ## Results
 
-All figures are from `signoff run signoff/ocobpf.toml` on the schematic (no block is drawn yet), worst
+All figures are from `signoff run signoff/ocobpf.toml` on the schematic (the core is drawn, but this
+configuration still simulates the schematic of every block), worst
 over the four corners tt, ss_hot, ss_cold and ff_cold unless the row names fewer. The mismatch rows are
 20 fixed seeds at tt.
 
@@ -53,10 +54,48 @@ over the four corners tt, ss_hot, ss_cold and ff_cold unless the row names fewer
 | Re(Zin) of the core at 1.25 / 2.5 MHz (own row) | -270 to 500 ohm | -35 to 191 / -9 to 359 ohm | all corners |
 | core settling after RANGE falls (own row) | at most 20 us | 4.0 us | ss_hot |
 
-Not built yet, and listed in `signoff/pending`: the drawn core and its extracted runs, the real-number
+Not built yet, and listed in `signoff/pending`: the filter's runs on the extracted core, the real-number
 SystemVerilog model (so the model's f0 row is not measured), the tuning-loop controller with its bench
-and flow, and the planted faults that go with them. The noise row is a stretch row and is missed. Its sources have not been
+and flow, and the planted faults that go with the model and the controller. The noise row is a stretch row and is missed. Its sources have not been
 broken down yet.
+
+## Layout
+
+The active-inductor core (`ocobpf_core`: both followers with their mirrors, level shifters, bias devices
+and enable inverters, and the core's hold switches) is drawn by `layout/ocobpf_core.tcl` from the kit's
+Magic device generators as one flat cell of 20,165 um2 (111.5 um by 183.8 um). Every device, or matched
+group of devices, is an island of fingers in its own guard ring, and the islands stand in nine rows.
+Sources and drains drop on Metal2 to Metal3 tracks under their row and gates rise to tracks above it.
+Short Metal4 links join a net's channels, and the ports run on Metal4 trunks at the right edge, where
+they are labelled.
+
+The X-stage pairs of the two followers (XMO3, XMO4) and the units that share a mirror input (XMP1 to
+XMP3, XMN1 to XMN3, XMQ1 to XMQ3, XMR1 to XMR3) sit in common-centroid rows with a shorted dummy finger
+at each end. For example, XMP1, XMP2 and XMP3 take two fingers at a time in the order ABCCBA ABCCBA.
+Some devices are folded differently from the schematic, and netgen merges their fingers back into the
+schematic's widths: XMS2 as 2 x 6 um, XMS4 as 8 x 10 um, XMO4 as 4 x 1.5 um and XMS1 as 4 x 1.2 um.
+XMS1 is split with XMO4 because it sets the X-stage current against it, and 1.5 um fingers in XMO4
+alone lowered the inductance by about a fifth.
+
+Wiring on the level-shifter nodes (A, B, S1) and the mirror inputs adds lag, which drives Re(Zin)
+negative. With every net taken to trunks at the side, the 68 fF on the voltage follower's B node alone
+moved Re(Zin) at 2.5 MHz by about -250 ohm at tt, so these nets must stay short in any revision.
+
+`signoff run signoff/ocobpf_core.toml` gives the following, Re(Zin) on the extracted core over the four
+corners:
+
+| check | result |
+|---|---|
+| DRC, kit KLayout decks | no errors |
+| LVS, netgen | match |
+| Re(Zin) at 1.25 MHz, range 0 (-270 to 500 ohm) | -31.9 ohm at ff_cold to 170.5 ohm at ss_cold |
+| Re(Zin) at 2.5 MHz, range 1 (-270 to 500 ohm) | -3.2 ohm at ff_cold to 356.8 ohm at ss_cold |
+| planted fault, crossed X-stage gates | caught by LVS |
+
+```
+make layout        # build/gds/ocobpf_core.gds
+make layout-plot   # doc/plots/ocobpf_core.png
+```
 
 ## Use
 
@@ -78,5 +117,6 @@ make test    # what CI runs: the measurement tests, then signoff run on signoff/
 | `cells/` | one hand-written SPICE subcircuit per block, and the core and top levels |
 | `benches/` | ngspice decks, the shared fixture and Itune search, `measure.py` (every judged figure comes from it; the decks print only the placed Itune) and `make_op.py`, which types out `op.sp` |
 | `signoff/` | the locked limits (copied unchanged), the configuration and the pending list |
+| `layout/` | the Magic script that draws the core, and its plot script |
 | `tests/` | tests of `measure.py`; `tests/faults/` holds the planted faults |
 | `doc/` | datasheet, design notes, review table and plots |
