@@ -48,6 +48,21 @@ plots:
 clean:
 	rm -rf build
 
+# drawn core: GDS under build/gds
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# Magic exits 0 when the script stops on an error, so the GDS is checked for.
+.PHONY: layout
+layout:
+	rm -f build/gds/ocobpf_core.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ocobpf_core.tcl < /dev/null
+	test -s build/gds/ocobpf_core.gds
+
+.PHONY: layout-plot
+layout-plot:
+	$(PYTHON) layout/plot_core.py build/gds/ocobpf_core.gds doc/plots/ocobpf_core.png
+
 # our own measurement of LU.b and the wide-metal spacing on the drawn core
 .PHONY: rules
 rules:
