@@ -3,18 +3,12 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ocobpf.toml
 PYTHON ?= python3
 
-.PHONY: all benches sim test unit pending cputime plots clean
+.PHONY: all sim test unit pending cputime plots clean
 
-all: benches
+all: layout
 
-# op.sp is typed out from the cells' device lists
-benches: benches/op.sp
-
-benches/op.sp: benches/make_op.py cells/ocobpf_cf.spice cells/ocobpf_vf.spice cells/ocobpf_buf.spice
-	$(PYTHON) benches/make_op.py
-
-# main, ac and thd at tt, schematic, no mismatch
-sim: benches
+# main, ac and thd at tt, no mismatch
+sim: layout
 	for bench in main ac thd; do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 --out build/sim/$$bench || exit 1; \
 	done
@@ -22,19 +16,21 @@ sim: benches
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# what CI runs: unit tests, the generated deck against its generator, then the whole sign-off
-test: unit
-	$(PYTHON) benches/make_op.py
-	git diff --exit-code -- benches/op.sp
+# what CI runs: unit tests, the drawn core and our own rule check on it, then both whole sign-offs
+test: unit layout rules
+	$(SIGNOFF) run signoff/ocobpf_core.toml -j $$(nproc)
 	$(SIGNOFF) run $(CONFIG) -j $$(nproc)
 	@$(MAKE) --no-print-directory cputime pending
 
-# ngspice analysis time of each bench in the last whole sign-off, summed over its corners and samples
+# ngspice analysis time of each bench in the last whole sign-offs, summed over its corners and samples
 cputime:
 	@echo "bench CPU time (ngspice analysis time):"
-	@for folder in build/signoff/ocobpf/spec/*/; do \
-	  awk -v bench=$$(basename $$folder) 'FNR == 1 { seen = 0 } /Total analysis time/ && !seen { total += $$NF; runs++; seen = 1 } \
-	    END { printf "  %-8s %8.1f s in %d runs\n", bench, total, runs }' $$folder*/run.log; \
+	@for folder in build/signoff/ocobpf_core/spec/*/ build/signoff/ocobpf/spec/*/; do \
+	  [ -d "$$folder" ] || continue; \
+	  awk -v bench=$$(basename $$(dirname $$(dirname $$folder)))/$$(basename $$folder) \
+	    'FNR == 1 { seen = 0 } /Total analysis time/ && !seen { total += $$NF; runs++; seen = 1 } \
+	    END { printf "  %-20s %8.1f s in %d runs\n", bench, total, runs }' \
+	    $$(ls $$folder*/run.log $$folder*/op.log 2>/dev/null); \
 	done
 
 pending:

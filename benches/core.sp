@@ -1,5 +1,4 @@
 * ocobpf core: Zin of the active inductor with its C bank, at 1.25 and 2.5 MHz
-.include cells/ocobpf_core.spice
 .include cells/ocobpf_bias.spice
 .include cells/ocobpf_cbank.spice
 .include cells/ocobpf_buf.spice

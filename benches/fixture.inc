@@ -1,6 +1,5 @@
 * ocobpf bench fixture: supplies, pins and the ADC load
 .include cells/ocobpf.spice
-.include cells/ocobpf_core.spice
 
 vdd vdd 0 {vdd}
 vref_src vref_src 0 {vdd/2}

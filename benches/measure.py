@@ -339,7 +339,8 @@ def least_margin(names, values):
     return 1e3 * float(values[index]), names[index]
 
 
-def bench_op(folder):
+def bench_op(folder, labels=None):
+    """Margins from op_placed.txt and op_imax.txt; with labels, each line starts with a device's index."""
     figures = {}
     for case in ("placed", "imax"):
         path = folder / f"op_{case}.txt"
@@ -351,10 +352,12 @@ def bench_op(folder):
             if not words:
                 continue
             try:
-                names.append(words[0])
+                names.append(labels[int(words[0])] if labels is not None else words[0])
                 margins.append(float(words[1]))
             except (IndexError, ValueError):
                 raise MeasureError(f"{path}: unreadable line {line!r}") from None
+        if labels is not None and sorted(names) != sorted(labels):
+            raise MeasureError(f"{path}: {len(names)} lines for {len(labels)} devices")
         figures[f"sat_margin_{case}_mv"], worst = least_margin(names, margins)
         print(f"* least margin, {case}: {worst}")
     figures["sat_margin_mv"] = min(figures["sat_margin_placed_mv"], figures["sat_margin_imax_mv"])

@@ -39,29 +39,29 @@ set device_table {
     cf.XMO3   pmos 7.5  1.0   4 cf.DN  cf.A     P       P
     cf.XMO4   nmos 1.5  1.0   4 cf.DP  cf.B     P       VSS
     cf.XMP1   pmos 5.0  0.5   8 cf.DP1 cf.DP    VDD     VDD
-    cf.XMP1C  pmos 5.0  1.0  12 cf.DP  VCASP    cf.DP1  VDD
+    cf.XMP1C  pmos 5.0  1.0  24 cf.DP  VCASP    cf.DP1  VDD
     cf.XMP2   pmos 5.0  0.5   8 cf.DP2 cf.DP    VDD     VDD
-    cf.XMP2C  pmos 5.0  1.0  12 T      VCASP    cf.DP2  VDD
+    cf.XMP2C  pmos 5.0  1.0  24 T      VCASP    cf.DP2  VDD
     cf.XMP3   pmos 5.0  0.5   8 cf.DP3 cf.DP    VDD     VDD
-    cf.XMP3C  pmos 5.0  1.0  12 cf.NI  VCASP    cf.DP3  VDD
+    cf.XMP3C  pmos 5.0  1.0  24 cf.NI  VCASP    cf.DP3  VDD
     cf.XMN1   nmos 3.75 0.5   4 cf.DN1 cf.DN    VSS     VSS
-    cf.XMN1C  nmos 5.0  1.0   6 cf.DN  VCASN    cf.DN1  VSS
+    cf.XMN1C  nmos 5.0  1.0   12 cf.DN  VCASN    cf.DN1  VSS
     cf.XMN2   nmos 3.75 0.5   4 cf.DN2 cf.DN    VSS     VSS
-    cf.XMN2C  nmos 5.0  1.0   6 T      VCASN    cf.DN2  VSS
+    cf.XMN2C  nmos 5.0  1.0   12 T      VCASN    cf.DN2  VSS
     cf.XMN3   nmos 3.75 0.5   4 cf.DN3 cf.DN    VSS     VSS
-    cf.XMN3C  nmos 5.0  1.0   6 cf.PI  VCASN    cf.DN3  VSS
+    cf.XMN3C  nmos 5.0  1.0   12 cf.PI  VCASN    cf.DN3  VSS
     cf.XMQ1   nmos 5.0  1.0   6 cf.NI1 cf.NI    VSS     VSS
-    cf.XMQ1C  nmos 5.0  1.0   6 cf.NI  VCASN    cf.NI1  VSS
+    cf.XMQ1C  nmos 5.0  1.0   12 cf.NI  VCASN    cf.NI1  VSS
     cf.XMQ2   nmos 5.0  1.0   6 cf.NQ2 cf.NI    VSS     VSS
-    cf.XMQ2C  nmos 5.0  1.0   6 P      VCASN    cf.NQ2  VSS
+    cf.XMQ2C  nmos 5.0  1.0   12 P      VCASN    cf.NQ2  VSS
     cf.XMQ3   nmos 5.0  1.0   6 cf.NQ3 cf.NI    VSS     VSS
-    cf.XMQ3C  nmos 5.0  1.0   6 P      VCASN    cf.NQ3  VSS
+    cf.XMQ3C  nmos 5.0  1.0   12 P      VCASN    cf.NQ3  VSS
     cf.XMR1   pmos 5.0  1.0  16 cf.PI1 cf.PI    VDD     VDD
-    cf.XMR1C  pmos 5.0  1.0  16 cf.PI  VCASP    cf.PI1  VDD
+    cf.XMR1C  pmos 5.0  1.0  32 cf.PI  VCASP    cf.PI1  VDD
     cf.XMR2   pmos 5.0  1.0  16 cf.PR2 cf.PI    VDD     VDD
-    cf.XMR2C  pmos 5.0  1.0  16 P      VCASP    cf.PR2  VDD
+    cf.XMR2C  pmos 5.0  1.0  32 P      VCASP    cf.PR2  VDD
     cf.XMR3   pmos 5.0  1.0  16 cf.PR3 cf.PI    VDD     VDD
-    cf.XMR3C  pmos 5.0  1.0  16 P      VCASP    cf.PR3  VDD
+    cf.XMR3C  pmos 5.0  1.0  32 P      VCASP    cf.PR3  VDD
     vf.XMI1   nmos 1.0  0.45  1 vf.ENB EN       VSS     VSS
     vf.XMI2   pmos 2.0  0.4   1 vf.ENB EN       VDD     VDD
     vf.XMB1   pmos 5.0  2.0   8 vf.VCN VC       VDD     VDD
