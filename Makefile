@@ -47,3 +47,15 @@ plots:
 
 clean:
 	rm -rf build
+
+# each block's shortest bench at the crossings of the operating range, outside CI, three runs at a time
+.PHONY: crossings
+crossings: benches
+	rm -rf build/crossings
+	$(PYTHON) benches/crossings_table.py --pairs | xargs -P 3 -L 1 sh -c ' \
+	  folder=build/crossings/$$0/$$1; mkdir -p $$folder; \
+	  /usr/bin/time -o $$folder/time -f "%e %U %S" \
+	    $(SIGNOFF) sim benches/crossings.toml $$0 --corner $$1 --samples 0 -j 1 --out $$folder/sim \
+	    > $$folder/signoff.log 2>&1; \
+	  echo $$? > $$folder/exit; echo "$$0 $$1: exit $$(cat $$folder/exit)"'
+	$(PYTHON) benches/crossings_table.py

@@ -1,0 +1,134 @@
+"""Tests of benches/crossings_table.py on small run folders of known content."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import crossings_table as table  # noqa: E402
+
+CROSSING = "ff_bcs_hot_2v7"
+MARGIN = [table.Row("sat_margin", "at least 50", "mV")]
+PHASE = [table.Row("buffer_phase_margin", "at least 55", "deg")]
+
+
+def make_run(folder, log=None, code=None, post=None, bench="op", time="4.32 4.24 0.33\n"):
+    folder.mkdir(parents=True, exist_ok=True)
+    if log is not None:
+        (folder / "signoff.log").write_text(log)
+    if code is not None:
+        (folder / "exit").write_text(f"{code}\n")
+    if time is not None:
+        (folder / "time").write_text(time)
+    if post is not None:
+        runs = folder / "sim" / "spec" / bench / CROSSING
+        runs.mkdir(parents=True)
+        (runs / "post.log").write_text(post)
+    return folder
+
+
+# config
+
+def test_config_has_the_crossings_and_the_locked_rows():
+    config = table.read_config(table.ROOT / table.CONFIG)
+    names = table.crossings(config)
+    assert len(names) == 8 and CROSSING in names
+    assert "tt" not in names
+    margin = table.bench_rows(config, "op")
+    assert [(row.name, row.limit, row.unit) for row in margin] == [("sat_margin", "at least 50", "mV")]
+    assert [row.name for row in table.bench_rows(config, "ac")] == ["q_r0", "q_r1", "gain_r0", "gain_r1"]
+    assert [row.name for row in table.bench_rows(config, "buf_pm")] == ["buffer_phase_margin"]
+
+
+# one run
+
+def test_known_figure_is_met(tmp_path):
+    log = (f"buf_pm {CROSSING}: ugb_mhz=49.428, pm_deg=79.946\n"
+           f"row buffer_phase_margin, met on the schematic: 79.9457 deg (at least 55) at {CROSSING}\n"
+           "Not a sign-off. Schematic of ocobpf_bias, ocobpf_buf; runs in build/x/spec\n")
+    run = table.read_run(make_run(tmp_path / "run", log, 0), PHASE, CROSSING)
+    verdict = run.verdicts["buffer_phase_margin"]
+    assert (verdict.status, verdict.value, verdict.unit) == ("MET", 79.9457, "deg")
+    assert run.simulated == "Schematic of ocobpf_bias, ocobpf_buf"
+    assert run.wall == pytest.approx(4.32) and run.cpu == pytest.approx(4.57)
+
+
+def test_missed_limit_names_the_worst_device(tmp_path):
+    log = f"row sat_margin, missed on the schematic: -74.806 mV (at least 50) at {CROSSING}\n"
+    post = ("* least margin, placed: @n.xdut.xcore.xcf.xmp1c.nsg13_hv_pmos[vsat]\n"
+            "* least margin, imax: @n.xdut.xbuf.xm3.nsg13_hv_pmos[vsat]\n"
+            "sat_margin_placed_mv = -74.806\nsat_margin_imax_mv = 32.6383\nsat_margin_mv = -74.806\n")
+    run = table.read_run(make_run(tmp_path / "run", log, 1, post), MARGIN, CROSSING)
+    assert run.verdicts["sat_margin"].status == "MISSED"
+    assert run.devices == {"placed": "XMP1C (CF)", "imax": "XM3 (buffer)"}
+    found = table.misses("op", MARGIN, [CROSSING], {CROSSING: run})
+    assert found == [f"{CROSSING}, op: sat_margin -74.81 mV missed (at least 50), XMP1C (CF) with Itune placed"]
+
+
+def test_missing_log_fails(tmp_path):
+    run = table.read_run(make_run(tmp_path / "run", None, 1), MARGIN, CROSSING)
+    assert run.verdicts["sat_margin"].status == "FAILED"
+    assert "no signoff log" in run.verdicts["sat_margin"].reason
+
+
+def test_absent_folder_fails(tmp_path):
+    run = table.read_run(tmp_path / "never_ran", MARGIN, CROSSING)
+    assert run.verdicts["sat_margin"].status == "FAILED"
+
+
+@pytest.mark.parametrize("line", [
+    f"row sat_margin, met on the schematic: 5x.2 mV (at least 50) at {CROSSING}",
+    f"row sat_margin, met on the schematic: nan mV (at least 50) at {CROSSING}",
+    "row sat_margin, met on the sch",
+    f"row sat_margin, met on the schematic: 60 mV (at least 50) at tt",
+])
+def test_garbled_verdict_fails(tmp_path, line):
+    run = table.read_run(make_run(tmp_path / "run", line + "\n", 0), MARGIN, CROSSING)
+    assert run.verdicts["sat_margin"].status == "FAILED"
+    assert "unreadable" in run.verdicts["sat_margin"].reason
+
+
+def test_log_without_verdict_fails(tmp_path):
+    run = table.read_run(make_run(tmp_path / "run", "op ff: fzero=1\n", 0), MARGIN, CROSSING)
+    assert run.verdicts["sat_margin"].status == "FAILED"
+    assert run.verdicts["sat_margin"].reason == "no verdict in the log"
+
+
+def test_unmeasured_row_fails_with_its_reason(tmp_path):
+    log = (f"row sat_margin, not measured: 1 of 1 runs gave no value: at {CROSSING}, the post of bench op "
+           f"exited with 1: measure op: /work/x/build/crossings/op/{CROSSING}/op_placed.txt: missing; "
+           f"see build/crossings/op/{CROSSING}/post.log\n")
+    run = table.read_run(make_run(tmp_path / "run", log, 1), MARGIN, CROSSING)
+    verdict = run.verdicts["sat_margin"]
+    assert verdict.status == "FAILED"
+    assert verdict.reason == "the post of bench op exited with 1: measure op: op_placed.txt: missing"
+
+
+def test_unfinished_run_fails(tmp_path):
+    log = f"row sat_margin, met on the schematic: 60 mV (at least 50) at {CROSSING}\n"
+    run = table.read_run(make_run(tmp_path / "run", log, None), MARGIN, CROSSING)
+    assert run.verdicts["sat_margin"].status == "FAILED"
+
+
+def test_error_exit_with_met_rows_fails(tmp_path):
+    log = f"row sat_margin, met on the schematic: 60 mV (at least 50) at {CROSSING}\nTraceback: boom\n"
+    run = table.read_run(make_run(tmp_path / "run", log, 2), MARGIN, CROSSING)
+    assert run.verdicts["sat_margin"].status == "FAILED"
+    assert "exited with 2" in run.verdicts["sat_margin"].reason
+
+
+# document
+
+def test_failed_run_is_written_as_failed(tmp_path):
+    config = table.read_config(table.ROOT / table.CONFIG)
+    names = table.crossings(config)
+    good = f"row buffer_phase_margin, met on the schematic: 79.9457 deg (at least 55) at {names[0]}\n"
+    make_run(tmp_path / "buf_pm" / names[0], good, 0)
+    text, found = table.render(config, table.gather(config, tmp_path), "abc1234")
+    assert text.splitlines()[0] == "This file is written by benches/crossings_table.py from the runs of `make crossings`."
+    assert "commit abc1234" in text
+    assert f"| {names[0]} | 79.95 MET |  |" in text
+    assert f"| {names[1]} | FAILED | no signoff log |" in text
+    assert any(line.startswith(f"{names[1]}, buf_pm: buffer_phase_margin FAILED") for line in found)
+    assert not any(line.startswith(f"{names[0]}, buf_pm") for line in found)
