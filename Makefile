@@ -52,6 +52,7 @@ clean:
 .PHONY: crossings
 crossings: benches
 	rm -rf build/crossings
+	mkdir -p build/crossings && git describe --always --dirty > build/crossings/commit
 	$(PYTHON) benches/crossings_table.py --pairs | xargs -P 3 -L 1 sh -c ' \
 	  folder=build/crossings/$$0/$$1; mkdir -p $$folder; \
 	  /usr/bin/time -o $$folder/time -f "%e %U %S" \

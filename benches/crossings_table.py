@@ -3,8 +3,8 @@
 
 import argparse
 import re
-import subprocess
 import sys
+import textwrap
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -48,7 +48,7 @@ ROW_MEASURED = re.compile(
     r"(?P<value>\S+)(?: (?P<unit>[^\s(]+))? \((?P<limit>[^)]*)\) at (?P<corner>\S+)$")
 ROW_UNMEASURED = re.compile(r"^row (?P<name>\w+), not measured: (?P<reason>.*)$")
 SIMULATED = re.compile(r"^Not a sign-off\. (?P<what>.+?); runs in ")
-FIGURE = re.compile(r"^(?P<name>\w+) = (?P<value>\S+)$")
+FIGURES = re.compile(r"^\w+ (?P<corner>\S+): (?P<figures>\w+=\S+(?:, \w+=\S+)*)$")
 WORST_DEVICE = re.compile(r"^\* least margin, (?P<case>\w+): (?P<path>\S+)$")
 
 
@@ -82,20 +82,17 @@ class Run:
 # configuration
 
 def read_config(path, seen=None):
-    """The configuration with its includes merged: corners by file, benches and rows in order."""
+    """The file's own corners, and the rows of the file and its includes in order."""
     seen = seen or set()
     path = Path(path)
     if path in seen:
         raise ValueError(f"{path} includes itself")
     seen.add(path)
     data = tomllib.loads(path.read_text())
-    merged = {"own_corners": data.get("corner", []), "corners": [], "spec": []}
+    merged = {"own_corners": data.get("corner", []), "spec": []}
     includes = data.get("include", [])
     for name in [includes] if isinstance(includes, str) else includes:
-        inner = read_config(ROOT / name, seen)
-        merged["corners"] += inner["corners"]
-        merged["spec"] += inner["spec"]
-    merged["corners"] += data.get("corner", [])
+        merged["spec"] += read_config(ROOT / name, seen)["spec"]
     merged["spec"] += data.get("spec", [])
     return merged
 
@@ -146,6 +143,13 @@ def read_log(run, log, crossing):
         if found:
             run.simulated = found["what"]
             continue
+        found = FIGURES.match(line)
+        if found and found["corner"] == crossing:
+            for pair in found["figures"].split(", "):
+                name, value = pair.split("=", 1)
+                if read_number(value) is not None:
+                    run.shown[name] = float(value)
+            continue
         if not line.startswith("row "):
             continue
         found = ROW_MEASURED.match(line)
@@ -163,12 +167,9 @@ def read_log(run, log, crossing):
         run.failure = f"unreadable verdict: {line}"
 
 
-def read_post(run, folder):
+def read_devices(run, folder):
     for path in folder.glob("sim/spec/*/*/post.log"):
         for line in path.read_text(errors="replace").splitlines():
-            found = FIGURE.match(line.strip())
-            if found and read_number(found["value"]) is not None:
-                run.shown[found["name"]] = float(found["value"])
             found = WORST_DEVICE.match(line.strip())
             if found:
                 run.devices[found["case"]] = device_name(found["path"])
@@ -203,7 +204,7 @@ def read_run(folder, rows, crossing):
         run.failure = "no signoff log"
     else:
         read_log(run, log.read_text(errors="replace"), crossing)
-        read_post(run, folder)
+        read_devices(run, folder)
 
     exit_file = folder / "exit"
     code = read_number(exit_file.read_text().strip()) if exit_file.is_file() else None
@@ -312,7 +313,7 @@ def render(config, results, commit):
         "`signoff sim benches/crossings.toml BENCH --corner CROSSING --samples 0`. A run that crashed or gave",
         "no figure reads FAILED with its reason.",
         "",
-        f"The runs were made at commit {commit}. {simulated_text(results)}",
+        *textwrap.wrap(f"The runs were made at commit {commit}. {simulated_text(results)}", 105),
         "",
         "| crossing | process | res, cap, hbt | VDD (V) | temp (C) |",
         "|---|---|---|---|---|",
@@ -331,11 +332,12 @@ def render(config, results, commit):
 
     for bench, (title, description) in BENCHES.items():
         rows = bench_rows(config, bench)
-        lines += ["", f"## {title} ({bench})", "", description, ""]
+        lines += ["", f"## {title} ({bench})", "", *textwrap.wrap(description, 105), ""]
         lines += bench_table(bench, rows, names, results[bench])
 
     lines += ["", "## Run times", "",
-              "Wall and CPU time of each run in seconds (signoff, ngspice and the post step together), three runs at a time.",
+              "Wall and CPU time of each run in seconds, for signoff, ngspice and the post step together. Three",
+              "runs shared the machine at a time.",
               "",
               "| bench | " + " | ".join(names) + " |", "|" + "---|" * (len(names) + 1)]
     for bench in BENCHES:
@@ -353,15 +355,14 @@ def gather(config, runs_folder):
             for bench in BENCHES}
 
 
-def commit_text():
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches", "signoff", "Makefile"],
-                                 cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown (git could not be read)"
-    return f"{commit} with uncommitted changes to cells, benches or signoff" if changed else commit
+def commit_text(runs_folder):
+    """The commit that `make crossings` recorded before its runs (git describe --always --dirty)."""
+    path = Path(runs_folder) / "commit"
+    words = path.read_text().split() if path.is_file() else []
+    if len(words) != 1:
+        return "unknown, since the runs recorded none"
+    commit = words[0]
+    return f"{commit[:-len('-dirty')]} with uncommitted changes" if commit.endswith("-dirty") else commit
 
 
 def main(argv):
@@ -379,7 +380,7 @@ def main(argv):
                 print(bench, name)
         return 0
 
-    text, found = render(config, gather(config, arguments.runs), commit_text())
+    text, found = render(config, gather(config, arguments.runs), commit_text(arguments.runs))
     Path(arguments.out).write_text(text)
     print(f"{arguments.out}: {len(found)} missed or failed figures")
     for line in found:

@@ -55,7 +55,9 @@ def test_known_figure_is_met(tmp_path):
 
 
 def test_missed_limit_names_the_worst_device(tmp_path):
-    log = f"row sat_margin, missed on the schematic: -74.806 mV (at least 50) at {CROSSING}\n"
+    log = (f"op {CROSSING}: fzero=9.5738e+05..4.1418e+06, sat_margin_placed_mv=-74.806, "
+           "sat_margin_imax_mv=32.638, sat_margin_mv=-74.806\n"
+           f"row sat_margin, missed on the schematic: -74.806 mV (at least 50) at {CROSSING}\n")
     post = ("* least margin, placed: @n.xdut.xcore.xcf.xmp1c.nsg13_hv_pmos[vsat]\n"
             "* least margin, imax: @n.xdut.xbuf.xm3.nsg13_hv_pmos[vsat]\n"
             "sat_margin_placed_mv = -74.806\nsat_margin_imax_mv = 32.6383\nsat_margin_mv = -74.806\n")
@@ -64,6 +66,15 @@ def test_missed_limit_names_the_worst_device(tmp_path):
     assert run.devices == {"placed": "XMP1C (CF)", "imax": "XM3 (buffer)"}
     found = table.misses("op", MARGIN, [CROSSING], {CROSSING: run})
     assert found == [f"{CROSSING}, op: sat_margin -74.81 mV missed (at least 50), XMP1C (CF) with Itune placed"]
+
+
+def test_printed_figures_are_shown(tmp_path):
+    log = (f"ac {CROSSING}: fzero=4.9185e+05..4.1418e+06, itune_r0_ua=20.449, itune_r1_ua=21.052, q_r0=2.9228\n"
+           f"row q_r0, met on the schematic: 2.92284 (at least 2.5, at most 5) at {CROSSING}\n")
+    rows = [table.Row("q_r0", "at least 2.5, at most 5")]
+    run = table.read_run(make_run(tmp_path / "run", log, 0), rows, CROSSING)
+    assert run.verdicts["q_r0"].unit == ""
+    assert run.shown == {"itune_r0_ua": 20.449, "itune_r1_ua": 21.052, "q_r0": 2.9228}
 
 
 def test_missing_log_fails(tmp_path):
@@ -119,6 +130,17 @@ def test_error_exit_with_met_rows_fails(tmp_path):
 
 
 # document
+
+@pytest.mark.parametrize("recorded, expected", [
+    ("755e7d1\n", "755e7d1"),
+    ("755e7d1-dirty\n", "755e7d1 with uncommitted changes"),
+    (None, "unknown, since the runs recorded none"),
+])
+def test_commit_of_the_runs(tmp_path, recorded, expected):
+    if recorded is not None:
+        (tmp_path / "commit").write_text(recorded)
+    assert table.commit_text(tmp_path) == expected
+
 
 def test_failed_run_is_written_as_failed(tmp_path):
     config = table.read_config(table.ROOT / table.CONFIG)
