@@ -63,3 +63,16 @@ layout-plot:
 .PHONY: rules
 rules:
 	$(PYTHON) layout/check_rules.py build/gds/ocobpf_core.gds
+
+# each block's shortest bench at the crossings of the operating range, outside CI, three runs at a time
+.PHONY: crossings
+crossings: layout
+	rm -rf build/crossings
+	mkdir -p build/crossings && git describe --always --dirty > build/crossings/commit
+	$(PYTHON) benches/crossings_table.py --pairs | xargs -P 3 -L 1 sh -c ' \
+	  folder=build/crossings/$$0/$$1; mkdir -p $$folder; \
+	  /usr/bin/time -o $$folder/time -f "%e %U %S" \
+	    $(SIGNOFF) sim benches/crossings.toml $$0 --corner $$1 --samples 0 -j 1 --out $$folder/sim \
+	    > $$folder/signoff.log 2>&1; \
+	  echo $$? > $$folder/exit; echo "$$0 $$1: exit $$(cat $$folder/exit)"'
+	$(PYTHON) benches/crossings_table.py
