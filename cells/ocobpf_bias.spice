@@ -35,13 +35,15 @@ XMP4 VBP VBP VDD VDD sg13_hv_pmos w=20u l=2u ng=4      $ consumers: l=2u w=k*5u 
 XMCN1 VCASN VC CNS VDD sg13_hv_pmos w=20u l=2u ng=4        $ Itune/8 at the low end of the span
 XRCN1 VDD CNS VSS rppd w=1u l=38u                          $ about 10 kohm, holds the copy back at high Itune
 XMCN2 VCASN VCASN CN VSS sg13_hv_nmos w=12u l=1u ng=2     $ XMN1C density
-XMCN3 CN VCASN VSS VSS sg13_hv_nmos w=1u l=2.7u ng=1       $ XMN1 density over 13, sets the mains' Vds
+XMCN3 CN VCASN CNR VSS sg13_hv_nmos w=1u l=2.7u ng=1       $ XMN1 density over 13, sets the mains' Vds
+XRCN3 CNR VSS VSS rppd w=1u l=26u                          $ XRN1 scaled to the stack's current
 XMCP1 CPN VC CPS VDD sg13_hv_pmos w=20u l=2u ng=4          $ Itune/8 at the low end of the span
 XRCP1 VDD CPS VSS rppd w=1u l=38u                          $ as XRCN1
 XMCP2 CPN CPN VSS VSS sg13_hv_nmos w=4u l=2u ng=1
 XMCP3 VCASP CPN VSS VSS sg13_hv_nmos w=4u l=2u ng=1       $ copy of XMCP2
 XMCP4 VCASP VCASP CP VDD sg13_hv_pmos w=24u l=1u ng=4     $ XMP1C density
-XMCP5 CP VCASP VDD VDD sg13_hv_pmos w=1u l=1u ng=1         $ XMP1 density over 16, sets the mains' Vds
+XMCP5 CP VCASP CPR VDD sg13_hv_pmos w=1u l=1u ng=1         $ XMP1 density over 16, sets the mains' Vds
+XRCP5 VDD CPR VSS rppd w=1u l=92u                          $ XRP1 scaled to the stack's current
 
 * Itune replica
 XMSW ITUNE ENB VC VDD sg13_hv_pmos w=20u l=0.5u ng=4   $ drops 30 mV (tt) to 90 mV (ss_cold) at 50 uA

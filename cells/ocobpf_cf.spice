@@ -27,34 +27,46 @@ XMO3 DN A X X sg13_hv_pmos w=30u l=1u ng=4             $ Iq about 1.25 Ib
 XMO4 DP B X VSS sg13_hv_nmos w=6u l=1u                 $ overdrive near 0.3 V at tt for THD
 
 * top mirror, input from XMO4
-XMP1 DP1 DP VDD VDD sg13_hv_pmos w=40u l=0.5u ng=8     $ short L keeps the Z+ lag low
+XMP1 DP1 DP SP1 VDD sg13_hv_pmos w=40u l=0.5u ng=8     $ short L keeps the Z+ lag low
+XRP1 VDD SP1 VSS rppd w=1u l=18.5u                    $ 4.9 kohm, gm*R near 1 at ff_cold
 XMP1C DP VCASP DP1 VDD sg13_hv_pmos w=120u l=1u ng=24   $ wide for a small Vdsat at 125 C and 2.7 V
-XMP2 DP2 DP VDD VDD sg13_hv_pmos w=40u l=0.5u ng=8     $ Z+ source, 1:1
+XMP2 DP2 DP SP2 VDD sg13_hv_pmos w=40u l=0.5u ng=8     $ Z+ source, 1:1
+XRP2 VDD SP2 VSS rppd w=1u l=18.5u
 XMP2C ZP VCASP DP2 VDD sg13_hv_pmos w=120u l=1u ng=24
-XMP3 DP3 DP VDD VDD sg13_hv_pmos w=40u l=0.5u ng=8     $ In copy to the Z- sink
+XMP3 DP3 DP SP3 VDD sg13_hv_pmos w=40u l=0.5u ng=8     $ In copy to the Z- sink
+XRP3 VDD SP3 VSS rppd w=1u l=18.5u
 XMP3C NI VCASP DP3 VDD sg13_hv_pmos w=120u l=1u ng=24
 
 * bottom mirror, input from XMO3
-XMN1 DN1 DN VSS VSS sg13_hv_nmos w=15u l=0.5u ng=4     $ short L keeps the Z+ lag low, DN near 0.8 V
+XMN1 DN1 DN SN1 VSS sg13_hv_nmos w=15u l=0.5u ng=4     $ short L keeps the Z+ lag low, DN near 0.8 V
+XRN1 SN1 VSS VSS rppd w=1u l=5.2u                     $ 1.4 kohm, all the DN node can spare at 2.7 V
 XMN1C DN VCASN DN1 VSS sg13_hv_nmos w=60u l=1u ng=12    $ wide for a small Vdsat at 125 C and 2.7 V
-XMN2 DN2 DN VSS VSS sg13_hv_nmos w=15u l=0.5u ng=4     $ Z+ sink, 1:1
+XMN2 DN2 DN SN2 VSS sg13_hv_nmos w=15u l=0.5u ng=4     $ Z+ sink, 1:1
+XRN2 SN2 VSS VSS rppd w=1u l=5.2u
 XMN2C ZP VCASN DN2 VSS sg13_hv_nmos w=60u l=1u ng=12
-XMN3 DN3 DN VSS VSS sg13_hv_nmos w=15u l=0.5u ng=4     $ Ip copy to the Z- source
+XMN3 DN3 DN SN3 VSS sg13_hv_nmos w=15u l=0.5u ng=4     $ Ip copy to the Z- source
+XRN3 SN3 VSS VSS rppd w=1u l=5.2u
 XMN3C PI VCASN DN3 VSS sg13_hv_nmos w=60u l=1u ng=12
 
 * Z- sink, 2 In, from two repeated units
-XMQ1 NI1 NI VSS VSS sg13_hv_nmos w=30u l=1u ng=6       $ 1 um for the 2:1 match
+XMQ1 NI1 NI SQ1 VSS sg13_hv_nmos w=30u l=1u ng=6       $ 1 um for the 2:1 match
+XRQ1 SQ1 VSS VSS rppd w=1u l=5.2u                     $ as XRN1, whose cascodes share VCASN
 XMQ1C NI VCASN NI1 VSS sg13_hv_nmos w=60u l=1u ng=12
-XMQ2 NQ2 NI VSS VSS sg13_hv_nmos w=30u l=1u ng=6
+XMQ2 NQ2 NI SQ2 VSS sg13_hv_nmos w=30u l=1u ng=6
+XRQ2 SQ2 VSS VSS rppd w=1u l=5.2u
 XMQ2C ZN VCASN NQ2 VSS sg13_hv_nmos w=60u l=1u ng=12
-XMQ3 NQ3 NI VSS VSS sg13_hv_nmos w=30u l=1u ng=6
+XMQ3 NQ3 NI SQ3 VSS sg13_hv_nmos w=30u l=1u ng=6
+XRQ3 SQ3 VSS VSS rppd w=1u l=5.2u
 XMQ3C ZN VCASN NQ3 VSS sg13_hv_nmos w=60u l=1u ng=12
 
 * Z- source, 2 Ip, from two repeated units
-XMR1 PI1 PI VDD VDD sg13_hv_pmos w=80u l=1u ng=16      $ 1 um for the 2:1 match
+XMR1 PI1 PI SR1 VDD sg13_hv_pmos w=80u l=1u ng=16      $ 1 um for the 2:1 match
+XRR1 VDD SR1 VSS rppd w=1u l=18.5u                    $ 4.9 kohm, gm*R near 1 at ff_cold
 XMR1C PI VCASP PI1 VDD sg13_hv_pmos w=160u l=1u ng=32
-XMR2 PR2 PI VDD VDD sg13_hv_pmos w=80u l=1u ng=16
+XMR2 PR2 PI SR2 VDD sg13_hv_pmos w=80u l=1u ng=16
+XRR2 VDD SR2 VSS rppd w=1u l=18.5u
 XMR2C ZN VCASP PR2 VDD sg13_hv_pmos w=160u l=1u ng=32
-XMR3 PR3 PI VDD VDD sg13_hv_pmos w=80u l=1u ng=16
+XMR3 PR3 PI SR3 VDD sg13_hv_pmos w=80u l=1u ng=16
+XRR3 VDD SR3 VSS rppd w=1u l=18.5u
 XMR3C ZN VCASP PR3 VDD sg13_hv_pmos w=160u l=1u ng=32
 .ends ocobpf_cf

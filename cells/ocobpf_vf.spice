@@ -24,6 +24,8 @@ XMO4 DP B X VSS sg13_hv_nmos w=6u l=1u
 * dummy loads
 * The output devices drain into copies of the follower's mirror inputs, so both Rx pairs see the same
 * drain voltages.
-XMP1 DP DP VDD VDD sg13_hv_pmos w=40u l=0.5u ng=8      $ as XMP1 of ocobpf_cf
-XMN1 DN DN VSS VSS sg13_hv_nmos w=15u l=0.5u ng=4      $ as XMN1 of ocobpf_cf
+XMP1 DP DP SP1 VDD sg13_hv_pmos w=40u l=0.5u ng=8      $ as XMP1 of ocobpf_cf
+XMN1 DN DN SN1 VSS sg13_hv_nmos w=15u l=0.5u ng=4      $ as XMN1 of ocobpf_cf
+XRP1 VDD SP1 VSS rppd w=1u l=18.5u                   $ as XRP1 of ocobpf_cf
+XRN1 SN1 VSS VSS rppd w=1u l=5.2u                    $ as XRN1 of ocobpf_cf
 .ends ocobpf_vf
