@@ -38,29 +38,29 @@ set device_table {
     cf.XMS3   nmos 8.0  2.0   8 cf.A   cf.VCN   VSS     VSS
     cf.XMO3   pmos 7.5  1.0   4 cf.DN  cf.A     P       P
     cf.XMO4   nmos 1.5  1.0   4 cf.DP  cf.B     P       VSS
-    cf.XMP1   pmos 5.0  0.5   8 cf.DP1 cf.DP    VDD     VDD
+    cf.XMP1   pmos 5.0  0.5   8 cf.DP1 cf.DP    cf.SP1  VDD
     cf.XMP1C  pmos 5.0  1.0  24 cf.DP  VCASP    cf.DP1  VDD
-    cf.XMP2   pmos 5.0  0.5   8 cf.DP2 cf.DP    VDD     VDD
+    cf.XMP2   pmos 5.0  0.5   8 cf.DP2 cf.DP    cf.SP2  VDD
     cf.XMP2C  pmos 5.0  1.0  24 T      VCASP    cf.DP2  VDD
-    cf.XMP3   pmos 5.0  0.5   8 cf.DP3 cf.DP    VDD     VDD
+    cf.XMP3   pmos 5.0  0.5   8 cf.DP3 cf.DP    cf.SP3  VDD
     cf.XMP3C  pmos 5.0  1.0  24 cf.NI  VCASP    cf.DP3  VDD
-    cf.XMN1   nmos 3.75 0.5   4 cf.DN1 cf.DN    VSS     VSS
+    cf.XMN1   nmos 3.75 0.5   4 cf.DN1 cf.DN    cf.SN1  VSS
     cf.XMN1C  nmos 5.0  1.0   12 cf.DN  VCASN    cf.DN1  VSS
-    cf.XMN2   nmos 3.75 0.5   4 cf.DN2 cf.DN    VSS     VSS
+    cf.XMN2   nmos 3.75 0.5   4 cf.DN2 cf.DN    cf.SN2  VSS
     cf.XMN2C  nmos 5.0  1.0   12 T      VCASN    cf.DN2  VSS
-    cf.XMN3   nmos 3.75 0.5   4 cf.DN3 cf.DN    VSS     VSS
+    cf.XMN3   nmos 3.75 0.5   4 cf.DN3 cf.DN    cf.SN3  VSS
     cf.XMN3C  nmos 5.0  1.0   12 cf.PI  VCASN    cf.DN3  VSS
-    cf.XMQ1   nmos 5.0  1.0   6 cf.NI1 cf.NI    VSS     VSS
+    cf.XMQ1   nmos 5.0  1.0   6 cf.NI1 cf.NI    cf.SQ1  VSS
     cf.XMQ1C  nmos 5.0  1.0   12 cf.NI  VCASN    cf.NI1  VSS
-    cf.XMQ2   nmos 5.0  1.0   6 cf.NQ2 cf.NI    VSS     VSS
+    cf.XMQ2   nmos 5.0  1.0   6 cf.NQ2 cf.NI    cf.SQ2  VSS
     cf.XMQ2C  nmos 5.0  1.0   12 P      VCASN    cf.NQ2  VSS
-    cf.XMQ3   nmos 5.0  1.0   6 cf.NQ3 cf.NI    VSS     VSS
+    cf.XMQ3   nmos 5.0  1.0   6 cf.NQ3 cf.NI    cf.SQ3  VSS
     cf.XMQ3C  nmos 5.0  1.0   12 P      VCASN    cf.NQ3  VSS
-    cf.XMR1   pmos 5.0  1.0  16 cf.PI1 cf.PI    VDD     VDD
+    cf.XMR1   pmos 5.0  1.0  16 cf.PI1 cf.PI    cf.SR1  VDD
     cf.XMR1C  pmos 5.0  1.0  32 cf.PI  VCASP    cf.PI1  VDD
-    cf.XMR2   pmos 5.0  1.0  16 cf.PR2 cf.PI    VDD     VDD
+    cf.XMR2   pmos 5.0  1.0  16 cf.PR2 cf.PI    cf.SR2  VDD
     cf.XMR2C  pmos 5.0  1.0  32 P      VCASP    cf.PR2  VDD
-    cf.XMR3   pmos 5.0  1.0  16 cf.PR3 cf.PI    VDD     VDD
+    cf.XMR3   pmos 5.0  1.0  16 cf.PR3 cf.PI    cf.SR3  VDD
     cf.XMR3C  pmos 5.0  1.0  32 P      VCASP    cf.PR3  VDD
     vf.XMI1   nmos 1.0  0.45  1 vf.ENB EN       VSS     VSS
     vf.XMI2   pmos 2.0  0.4   1 vf.ENB EN       VDD     VDD
@@ -74,8 +74,8 @@ set device_table {
     vf.XMS3   nmos 8.0  2.0   8 vf.A   vf.VCN   VSS     VSS
     vf.XMO3   pmos 7.5  1.0   4 vf.DN  vf.A     P       P
     vf.XMO4   nmos 1.5  1.0   4 vf.DP  vf.B     P       VSS
-    vf.XMP1   pmos 5.0  0.5   8 vf.DP  vf.DP    VDD     VDD
-    vf.XMN1   nmos 3.75 0.5   4 vf.DN  vf.DN    VSS     VSS
+    vf.XMP1   pmos 5.0  0.5   8 vf.DP  vf.DP    vf.SP1  VDD
+    vf.XMN1   nmos 3.75 0.5   4 vf.DN  vf.DN    vf.SN1  VSS
     XMI1      nmos 1.0  0.45  1 ENB    EN       VSS     VSS
     XMI2      pmos 2.0  0.4   1 ENB    EN       VDD     VDD
     XMHT1     nmos 2.0  0.45  1 T      ENB      VREF    VSS
@@ -84,38 +84,73 @@ set device_table {
     XMHP2     pmos 4.0  0.4   1 P      EN       VREF    VDD
 }
 
+# resistors, drawn by the kit's rppd generator and turned so that their bars lie along x
+# name, width, length, left net, right net, body
+set resistor_table {
+    cf.XRP1   1.0 18.5 VDD    cf.SP1 VSS
+    cf.XRP2   1.0 18.5 VDD    cf.SP2 VSS
+    cf.XRP3   1.0 18.5 VDD    cf.SP3 VSS
+    cf.XRN1   1.0 5.2  cf.SN1 VSS    VSS
+    cf.XRN2   1.0 5.2  cf.SN2 VSS    VSS
+    cf.XRN3   1.0 5.2  cf.SN3 VSS    VSS
+    cf.XRQ1   1.0 5.2  cf.SQ1 VSS    VSS
+    cf.XRQ2   1.0 5.2  cf.SQ2 VSS    VSS
+    cf.XRQ3   1.0 5.2  cf.SQ3 VSS    VSS
+    cf.XRR1   1.0 18.5 VDD    cf.SR1 VSS
+    cf.XRR2   1.0 18.5 VDD    cf.SR2 VSS
+    cf.XRR3   1.0 18.5 VDD    cf.SR3 VSS
+    vf.XRP1   1.0 18.5 VDD    vf.SP1 VSS
+    vf.XRN1   1.0 5.2  vf.SN1 VSS    VSS
+}
+
 # rows, bottom to top
-# Each row gives its extra room (um, left below its source channel for series resistors) and its
-# islands. An island is a device name, or a matched group: a finger pattern (d for a dummy, A for
-# the first device) and the devices. A letter stands for one finger, and the fingers that share a
-# drain must belong to one device.
+# Each row gives the resistor islands that lie in a room below its source channel, and the islands in
+# the row. A room island names the device that it is centred under, then its resistors from the lowest
+# bar up. An island in the row is a device name, a resistor island (its resistors from the lowest bar
+# up), or a matched group: a finger pattern (d for a dummy, A for the first device, | for a break in
+# the diffusion) and the devices. A letter stands for one finger, and fingers that share a diffusion
+# column must share its net.
+# Every mirror unit has its own degeneration resistor, so the units of a group no longer share a
+# source and the diffusion is broken wherever the device changes. The input unit's resistor takes the
+# middle bar of its island. The XMP row is the widest, so its resistors go in its room and the other
+# mirror rows take theirs in line.
 set row_table {
-    {3 {
-        {dAABBCCCCAABBBBCCAAd cf.XMQ1 cf.XMQ2 cf.XMQ3}
+    {{} {
+        {cf.XRQ2 cf.XRQ1 cf.XRQ3}
+        {dAA|BB|CCCC|AA|BBBB|CC|AAd cf.XMQ1 cf.XMQ2 cf.XMQ3}
         cf.XMQ1C cf.XMQ2C cf.XMQ3C
     }}
-    {3 {
-        {dAABBCCCCBBAAd cf.XMN1 cf.XMN2 cf.XMN3}
-        cf.XMN1C cf.XMN2C cf.XMN3C vf.XMN1
+    {{} {
+        {cf.XRN3 cf.XRN1 cf.XRN2}
+        {dAA|BB|CCCC|BB|AAd cf.XMN1 cf.XMN2 cf.XMN3}
+        cf.XMN1C cf.XMN2C cf.XMN3C vf.XMN1 vf.XRN1
     }}
-    {0 {cf.XMB2 cf.XMB3 cf.XMI1 XMI1 XMHT1 XMHP1 vf.XMI1 vf.XMB3 vf.XMB2}}
-    {0 {cf.XMS3 cf.XMS1 {dAABBBBAAd cf.XMO4 vf.XMO4} vf.XMS1 vf.XMS3}}
-    {0 {cf.XMS5 cf.XMS2 cf.XMS4 {dAABBBBAAd cf.XMO3 vf.XMO3} vf.XMS4 vf.XMS2 vf.XMS5}}
-    {3 {
-        {dAABBCCCCBBAAAABBCCCCBBAAd cf.XMP1 cf.XMP2 cf.XMP3}
+    {{} {cf.XMB2 cf.XMB3 cf.XMI1 XMI1 XMHT1 XMHP1 vf.XMI1 vf.XMB3 vf.XMB2}}
+    {{} {cf.XMS3 cf.XMS1 {dAABBBBAAd cf.XMO4 vf.XMO4} vf.XMS1 vf.XMS3}}
+    {{} {cf.XMS5 cf.XMS2 cf.XMS4 {dAABBBBAAd cf.XMO3 vf.XMO3} vf.XMS4 vf.XMS2 vf.XMS5}}
+    {{{cf.XMP1 cf.XRP3 cf.XRP1 cf.XRP2} {vf.XMP1 vf.XRP1}} {
+        {dAA|BB|CCCC|BB|AAAA|BB|CCCC|BB|AAd cf.XMP1 cf.XMP2 cf.XMP3}
         cf.XMP1C cf.XMP2C cf.XMP3C vf.XMP1
     }}
-    {0 {cf.XMB1 cf.XMI2 XMI2 XMHT2 XMHP2 vf.XMI2 vf.XMB1}}
-    {3 {
-        {dAABBCCCCBBAAAABBCCCCBBAAAABBCCCCBBAAAABBCCCCBBAAd cf.XMR1 cf.XMR2 cf.XMR3}
+    {{} {cf.XMB1 cf.XMI2 XMI2 XMHT2 XMHP2 vf.XMI2 vf.XMB1}}
+    {{} {
+        {cf.XRR2 cf.XRR1 cf.XRR3}
+        {dAA|BB|CCCC|BB|AAAA|BB|CCCC|BB|AAAA|BB|CCCC|BB|AAAA|BB|CCCC|BB|AAd cf.XMR1 cf.XMR2 cf.XMR3}
     }}
-    {0 {cf.XMR1C cf.XMR2C cf.XMR3C}}
+    {{} {cf.XMR1C cf.XMR2C cf.XMR3C}}
 }
 
 # ports in the schematic's order, and their trunks on Metal4 from left to right
 set ports {VDD VSS EN VC VREF VCASP VCASN T P}
 set trunk_order {VSS VDD EN VC VREF VCASP VCASN T P}
 set wide_trunks {VDD VSS}
+
+# diffusion breaks, resistor room and stubs (um)
+set piece_gap 0.3
+set room_margin 0.5
+set stub_space 0.22
+set jog_reach 0.6
+set stub_step 0.01
 
 # helpers
 
@@ -148,6 +183,14 @@ proc device {name} {
     return [dict get $devices $name]
 }
 
+proc resistor {name} {
+    global resistors
+    if {![dict exists $resistors $name]} {
+        error "no resistor $name in the table"
+    }
+    return [dict get $resistors $name]
+}
+
 # intervals that touch or overlap become one
 proc merge_spans {spans} {
     set merged {}
@@ -162,147 +205,387 @@ proc merge_spans {spans} {
     return $merged
 }
 
-# Read back an island's geometry from its saved .mag (units of 5 nm): the gates, the gate contacts and
-# the guard ring contacts.
-proc read_island {cell kind} {
+# rectangles of a saved .mag by layer, in um
+# Magic saves a cell in units of 10 nm, or of 5 nm with "magscale 1 2" when anything needs them.
+proc read_rects {cell} {
     set handle [open $cell.mag]
     set text [read $handle]
     close $handle
-    if {![regexp {magscale 1 2} $text]} {
-        error "$cell.mag is not at magscale 1 2"
+    set unit 0.01
+    if {[regexp {\nmagscale (\d+) (\d+)} $text -> numerator denominator]} {
+        set unit [expr {0.01 * $numerator / $denominator}]
     }
-    set gate_type [expr {$kind eq "pmos" ? "hvpmos" : "hvnmos"}]
-    set ring_type [expr {$kind eq "pmos" ? "hvnsubdiffcont" : "hvpsubdiffcont"}]
     set layer ""
-    set gate_spans {}
-    set gate_y {}
-    set contact_y {}
-    set ring {}
+    set rects {}
     foreach line [split $text \n] {
         if {[regexp {^<< (\S+) >>} $line -> layer]} {
             continue
         }
-        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            continue
-        }
-        lassign [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]] x1 y1 x2 y2
-        if {$layer eq $gate_type} {
-            lappend gate_spans [list $x1 $x2]
-            lappend gate_y $y1 $y2
-        } elseif {$layer eq "polycont"} {
-            lappend contact_y $y1 $y2
-        } elseif {$layer eq $ring_type} {
-            lappend ring [list $x1 $y1 $x2 $y2]
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend rects $layer [list [expr {$x1 * $unit}] [expr {$y1 * $unit}] \
+                [expr {$x2 * $unit}] [expr {$y2 * $unit}]]
         }
     }
-    set gates {}
-    foreach span [merge_spans $gate_spans] {
-        lappend gates [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]
-    }
-    set ring_x1 [tcl::mathfunc::min {*}[lmap r $ring {lindex $r 0}]]
-    set ring_y1 [tcl::mathfunc::min {*}[lmap r $ring {lindex $r 1}]]
-    set ring_x2 [tcl::mathfunc::max {*}[lmap r $ring {lindex $r 2}]]
-    set ring_y2 [tcl::mathfunc::max {*}[lmap r $ring {lindex $r 3}]]
-    set gate_y1 [tcl::mathfunc::min {*}$gate_y]
-    set gate_y2 [tcl::mathfunc::max {*}$gate_y]
-    return [dict create gates $gates \
-        diffusion_y [expr {($gate_y1 + $gate_y2) / 2.0}] \
-        contact_y [expr {([tcl::mathfunc::min {*}$contact_y] + [tcl::mathfunc::max {*}$contact_y]) / 2.0}] \
-        ring [list $ring_x1 $ring_y1 $ring_x2 $ring_y2]]
+    return $rects
 }
 
-# Spread an island's fingers over its devices. Returns the finger list (device or dummy) and the net of
-# every diffusion column, where column k lies left of finger k. Neighbouring fingers share a column, and
-# the columns alternate between sources and drains.
-proc assign_columns {pattern names} {
-    set fingers {}
-    foreach letter [split $pattern ""] {
-        if {$letter eq "d"} {
-            lappend fingers dummy
-        } else {
-            set index [expr {[scan $letter %c] - 65}]
-            if {$index < 0 || $index >= [llength $names]} {
-                error "pattern $pattern has no device for $letter"
-            }
-            lappend fingers [lindex $names $index]
+proc bounds {rects} {
+    if {![llength $rects]} {
+        error "no rectangles to bound"
+    }
+    return [list [tcl::mathfunc::min {*}[lmap r $rects {lindex $r 0}]] \
+        [tcl::mathfunc::min {*}[lmap r $rects {lindex $r 1}]] \
+        [tcl::mathfunc::max {*}[lmap r $rects {lindex $r 2}]] \
+        [tcl::mathfunc::max {*}[lmap r $rects {lindex $r 3}]]]
+}
+
+proc layer_rects {rects layers} {
+    set found {}
+    foreach layer $layers {
+        if {[dict exists $rects $layer]} {
+            lappend found {*}[dict get $rects $layer]
         }
     }
-    set count [llength $fingers]
+    return $found
+}
+
+# Read back a transistor cell: its gates, gate contacts, diffusion and poly extents and, if it has
+# one, its guard ring.
+proc read_device {cell kind} {
+    set rects [read_rects $cell]
+    set gate_type [expr {$kind eq "pmos" ? "hvpmos" : "hvnmos"}]
+    set diffusion_types [expr {$kind eq "pmos" ? {hvpdiff hvpdiffc} : {hvndiff hvndiffc}}]
+    set ring_type [expr {$kind eq "pmos" ? "hvnsubdiffcont" : "hvpsubdiffcont"}]
+
+    set gate_rects [layer_rects $rects $gate_type]
+    set gates {}
+    foreach span [merge_spans [lmap r $gate_rects {list [lindex $r 0] [lindex $r 2]}]] {
+        lappend gates [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]
+    }
+    lassign [bounds $gate_rects] -> gate_y1 -> gate_y2
+    lassign [bounds [layer_rects $rects polycont]] -> contact_y1 -> contact_y2
+    lassign [bounds [layer_rects $rects $diffusion_types]] diffusion_x1 -> diffusion_x2
+    lassign [bounds [layer_rects $rects [list poly polycont $gate_type]]] -> poly_y1 -> poly_y2
+
+    set geometry [dict create gates $gates \
+        diffusion_y [expr {($gate_y1 + $gate_y2) / 2.0}] \
+        contact_y [expr {($contact_y1 + $contact_y2) / 2.0}] \
+        diffusion_x [list $diffusion_x1 $diffusion_x2] \
+        poly_y [list $poly_y1 $poly_y2]]
+    set ring [layer_rects $rects $ring_type]
+    if {[llength $ring]} {
+        dict set geometry ring [bounds $ring]
+    }
+    return $geometry
+}
+
+# Spread an island's fingers over its devices. Returns one record for each piece of diffusion: its
+# fingers (device or dummy) and the net of each of its columns, where column k lies left of finger k.
+# Neighbouring fingers in a piece share a column, and the columns alternate between sources and drains.
+proc assign_columns {pattern names} {
+    set all_fingers {}
+    set pieces {}
+    foreach text [split $pattern |] {
+        set fingers {}
+        foreach letter [split $text ""] {
+            if {$letter eq "d"} {
+                lappend fingers dummy
+            } else {
+                set index [expr {[scan $letter %c] - 65}]
+                if {$index < 0 || $index >= [llength $names]} {
+                    error "pattern $pattern has no device for $letter"
+                }
+                lappend fingers [lindex $names $index]
+            }
+        }
+        if {![llength $fingers]} {
+            error "pattern $pattern has an empty piece"
+        }
+        lappend all_fingers {*}$fingers
+        lappend pieces $fingers
+    }
 
     foreach name $names {
         set wanted [dict get [device $name] fingers]
-        set drawn [llength [lsearch -all -exact $fingers $name]]
+        set drawn [llength [lsearch -all -exact $all_fingers $name]]
         if {$wanted != $drawn} {
             error "$name has $wanted fingers in the table and $drawn in $pattern"
         }
     }
 
-    # Column k is a source column when k + offset is odd.
-    foreach offset {0 1} {
-        set columns {}
-        set fits 1
-        for {set k 0} {$k <= $count} {incr k} {
-            set side [expr {($k + $offset) % 2 ? "source" : "drain"}]
-            set nets {}
-            foreach finger [list [expr {$k - 1}] $k] {
-                if {$finger < 0 || $finger >= $count} continue
-                set name [lindex $fingers $finger]
-                if {$name eq "dummy"} continue
-                lappend nets [dict get [device $name] $side]
+    set records {}
+    foreach fingers $pieces {
+        set count [llength $fingers]
+        set found ""
+
+        # Column k is a source column when k + offset is odd.
+        foreach offset {0 1} {
+            set columns {}
+            set fits 1
+            for {set k 0} {$k <= $count} {incr k} {
+                set side [expr {($k + $offset) % 2 ? "source" : "drain"}]
+                set nets {}
+                foreach finger [list [expr {$k - 1}] $k] {
+                    if {$finger < 0 || $finger >= $count} continue
+                    set name [lindex $fingers $finger]
+                    if {$name eq "dummy"} continue
+                    lappend nets [dict get [device $name] $side]
+                }
+                set nets [lsort -unique $nets]
+                if {[llength $nets] > 1} {
+                    set fits 0
+                    break
+                }
+                lappend columns [lindex $nets 0]
             }
-            set nets [lsort -unique $nets]
-            if {[llength $nets] > 1} {
-                set fits 0
+            if {$fits} {
+                set found $columns
                 break
             }
-            lappend columns [lindex $nets 0]
         }
-        if {!$fits} continue
+        if {$found eq ""} {
+            error "pattern $pattern puts two nets on one column"
+        }
 
         # A dummy's outer column takes the net of its inner one, and its gate goes on the same net, so
         # that netgen drops it as a shorted device.
-        if {[lindex $columns 0] eq ""} {
-            lset columns 0 [lindex $columns 1]
+        if {[lindex $found 0] eq ""} {
+            lset found 0 [lindex $found 1]
         }
-        if {[lindex $columns end] eq ""} {
-            lset columns end [lindex $columns end-1]
+        if {[lindex $found end] eq ""} {
+            lset found end [lindex $found end-1]
         }
-        if {[lsearch -exact $columns ""] >= 0} {
+        if {[lsearch -exact $found ""] >= 0} {
             error "pattern $pattern leaves a column without a net"
         }
-        return [list $fingers $columns]
+        lappend records [list $fingers $found]
     }
-    error "pattern $pattern puts two devices on one drain"
+    return $records
 }
 
-# Draw one island in its own cell, centred on the origin, and return its terminals.
+# Draw one island in its own cell and return its geometry.
 # Gate contacts are drawn on top only. The ring is then held 1 um off the cell's core, because at the
 # generator's own distance its implant cuts into the gates' pSD enclosure (pSD.i, pSD.j of the maximal
 # deck) at the bare poly ends.
-proc draw_island {cell kind width length fingers} {
-    load $cell -force
-    box values 0 0 0 0
+# An island of several pieces of diffusion is drawn piece by piece without a ring, and the kit's guard
+# ring routine then draws one ring at the distances that the generator keeps around a single piece.
+proc draw_island {cell kind width length pieces} {
+    global piece_gap
     set parameters [dict merge [sg13g2::sg13_hv_${kind}_defaults] \
-        [list w $width l $length nf $fingers guard 1 topc 1 botc 0 set_y_to_guard 1.0 doports 0]]
-    sg13g2::sg13_hv_${kind}_draw $parameters
+        [list w $width l $length topc 1 botc 0 doports 0]]
+
+    if {[llength $pieces] == 1} {
+        load $cell -force
+        box values 0 0 0 0
+        sg13g2::sg13_hv_${kind}_draw [dict merge $parameters \
+            [list nf [lindex $pieces 0] guard 1 set_y_to_guard 1.0]]
+        save $cell
+        return [read_device $cell $kind]
+    }
+
+    # one cell for each length of piece
+    set drawn {}
+    foreach count [lsort -unique -integer $pieces] {
+        set piece_cell ${cell}_$count
+        load $piece_cell -force
+        box values 0 0 0 0
+        sg13g2::sg13_hv_${kind}_draw [dict merge $parameters [list nf $count guard 0]]
+        save $piece_cell
+        dict set drawn $count [read_device $piece_cell $kind]
+    }
+
+    # pieces side by side
+    set offsets {}
+    set x 0.0
+    foreach count $pieces {
+        lassign [dict get $drawn $count diffusion_x] x1 x2
+        set offset [snap [expr {$x - $x1}]]
+        lappend offsets $offset
+        set x [expr {$offset + $x2 + $piece_gap}]
+    }
+    set span [expr {$x - $piece_gap}]
+    set shift [snap [expr {-$span / 2.0}]]
+
+    load $cell -force
+    set gates {}
+    foreach count $pieces offset $offsets {
+        set offset [expr {$offset + $shift}]
+        box values [um $offset] 0 [um $offset] 0
+        getcell ${cell}_$count child 0 0
+        foreach gate [dict get $drawn $count gates] {
+            lappend gates [expr {$gate + $offset}]
+        }
+    }
+
+    # ring
+    set rules $sg13g2::ruleset
+    set first [dict get $drawn [lindex $pieces 0]]
+    lassign [dict get $first poly_y] poly_y1 poly_y2
+    set center_y [snap [expr {($poly_y1 + $poly_y2) / 2.0}]]
+    set half_x [expr {max(-$shift, $span + $shift) + [dict get $rules diff_spacing] \
+        + [dict get $rules diff_surround] + [dict get $rules contact_size] / 2.0}]
+    set half_y [expr {max($poly_y2 - $center_y, $center_y - $poly_y1) + 1.0}]
+    set ring_types [dict get {
+        pmos {plus_diff_type hvnsd plus_contact_type hvnsc sub_type nwell guard_sub_surround 0.62}
+        nmos {plus_diff_type hvpsd plus_contact_type hvpsc sub_type psub}
+    } $kind]
+    box values 0 [um $center_y] 0 [um $center_y]
+    sg13g2::guard_ring [expr {2.0 * $half_x}] [expr {2.0 * $half_y}] \
+        [dict merge $rules $parameters $ring_types]
     save $cell
-    return [read_island $cell $kind]
+
+    set ring [layer_rects [read_rects $cell] [expr {$kind eq "pmos" ? "hvnsubdiffcont" : "hvpsubdiffcont"}]]
+    return [dict create gates $gates \
+        diffusion_y [dict get $first diffusion_y] \
+        contact_y [dict get $first contact_y] \
+        ring [bounds $ring]]
 }
 
-# device records
+# Draw a resistor island in its own cell and return its geometry as placed, turned a quarter clockwise:
+# the bars from the lowest up, each bar's terminals at -terminal_x (left) and +terminal_x (right), the
+# half width of the Metal2 pad on each terminal, and the ring.
+proc draw_resistors {cell width length count} {
+    load $cell -force
+    box values 0 0 0 0
+    sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] \
+        [list w $width l $length nx $count bar 0 doports 0]]
+    save $cell
+
+    set rects [read_rects $cell]
+    set bars [lsort -real -decreasing [lmap r [layer_rects $rects ppolyres] \
+        {expr {([lindex $r 0] + [lindex $r 2]) / 2.0}}]]
+    if {[llength $bars] != $count} {
+        error "$cell: [llength $bars] bars drawn for $count resistors"
+    }
+    set top_contacts [lmap r [layer_rects $rects polycont] {if {[lindex $r 1] > 0} {set r} continue}]
+    lassign [bounds $top_contacts] -> contact_y1 -> contact_y2
+    set terminal [expr {($contact_y1 + $contact_y2) / 2.0}]
+    set pads [lmap r [layer_rects $rects metal2] {if {[lindex $r 1] > 0} {set r} continue}]
+    lassign [bounds $pads] -> pad_y1 -> pad_y2
+    lassign [bounds [layer_rects $rects psubdiffcont]] rx1 ry1 rx2 ry2
+
+    # (x, y) goes to (y, -x)
+    return [dict create cell $cell \
+        bars [lmap x $bars {expr {-$x}}] \
+        terminal_x $terminal \
+        pad_half [expr {max($pad_y2 - $terminal, $terminal - $pad_y1)}] \
+        ring [list $ry1 [expr {-$rx2}] $ry2 [expr {-$rx1}]]]
+}
+
+# The first x from start, in steps, where a Metal2 stub keeps its spacing to everything taken: a list of
+# x and half widths.
+proc free_x {start step taken} {
+    global stub_width stub_space
+    set x [snap $start]
+    for {set tries 0} {$tries < 1000} {incr tries} {
+        set clear 1
+        foreach item $taken {
+            lassign $item other half
+            if {abs($x - $other) < $half + $stub_width / 2.0 + $stub_space} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} {
+            return $x
+        }
+        set x [snap [expr {$x + $step}]]
+    }
+    error "no room for a stub near $start"
+}
+
+# Each terminal of a resistor island leaves on a short Metal3 jog along its bar and turns onto a Metal2
+# stub, at the first x past jog_reach that keeps clear of the pads, of what is taken (x and half
+# widths) and of what extra lists for the terminal's net. Returns the pins, with y on the island, the
+# jogs and what is taken then.
+proc resistor_stubs {group x_origin taken extra} {
+    global jog_reach stub_step stub_width stub_space track_width
+    set left_x [expr {$x_origin - [dict get $group terminal_x]}]
+    set right_x [expr {$x_origin + [dict get $group terminal_x]}]
+    lappend taken [list $left_x [dict get $group pad_half]] [list $right_x [dict get $group pad_half]]
+    set pins {}
+    set jogs {}
+    foreach name [dict get $group names] bar_y [dict get $group bars] {
+        set xs {}
+        foreach side {left right} terminal_x [list $left_x $right_x] direction {1 -1} {
+            set net [dict get [resistor $name] $side]
+            set avoid $taken
+            if {[dict exists $extra $net]} {
+                lappend avoid {*}[dict get $extra $net]
+            }
+            set x [free_x [expr {$terminal_x + $direction * $jog_reach}] [expr {$direction * $stub_step}] $avoid]
+            lappend taken [list $x [expr {$stub_width / 2.0}]]
+            lappend jogs [list $terminal_x $x $bar_y]
+            lappend pins [list $net $x $bar_y terminal]
+            lappend xs $x
+        }
+        if {[lindex $xs 1] - [lindex $xs 0] < $track_width + $stub_space} {
+            error "the jogs of $name meet"
+        }
+    }
+    return [list $pins $jogs $taken]
+}
+
+# device stubs, as x and half width, on the tracks of a channel up to that of net
+proc lower_stubs {net nets stubs} {
+    global stub_width
+    set found {}
+    foreach other [lrange $nets 0 [lsearch -exact $nets $net]] {
+        if {[dict exists $stubs $other]} {
+            foreach x [dict get $stubs $other] {
+                lappend found [list $x [expr {$stub_width / 2.0}]]
+            }
+        }
+    }
+    return $found
+}
+
+# Draw a resistor island from its resistors' records, and return its geometry.
+proc resistor_island {names} {
+    global placed_resistors
+    set first [resistor [lindex $names 0]]
+    foreach name $names {
+        foreach key {width length body} {
+            if {[dict get [resistor $name] $key] ne [dict get $first $key]} {
+                error "$name differs from [lindex $names 0] in $key"
+            }
+        }
+        if {$name in $placed_resistors} {
+            error "$name is placed twice"
+        }
+        lappend placed_resistors $name
+    }
+    set cell resistors_[string map {. _} [lindex $names 0]]
+    set geometry [draw_resistors $cell [dict get $first width] [dict get $first length] [llength $names]]
+    dict set geometry kind resistor
+    dict set geometry names $names
+    dict set geometry body [dict get $first body]
+    return $geometry
+}
+
+# device and resistor records
 set devices {}
 foreach {name kind width length fingers drain gate source body} $device_table {
     dict set devices $name [dict create kind $kind width $width length $length fingers $fingers \
         drain $drain gate $gate source $source body $body]
 }
+set resistors {}
+foreach {name width length left right body} $resistor_table {
+    dict set resistors $name [dict create width $width length $length left $left right $right body $body]
+}
 
 # draw the islands
-set islands {}
 set placed_devices {}
+set placed_resistors {}
+set islands {}
 foreach row $row_table {
-    lassign $row room members
+    lassign $row room_members members
     set row_islands {}
     foreach member $members {
+        if {[dict exists $resistors [lindex $member 0]]} {
+            lappend row_islands [resistor_island $member]
+            continue
+        }
         if {[llength $member] == 1} {
             set name $member
             set pattern [string repeat A [dict get [device $name] fingers]]
@@ -314,7 +597,7 @@ foreach row $row_table {
         set first [device [lindex $names 0]]
         foreach name $names {
             set record [device $name]
-            foreach key {kind width length source body} {
+            foreach key {kind width length body} {
                 if {[dict get $record $key] ne [dict get $first $key]} {
                     error "$name differs from [lindex $names 0] in $key"
                 }
@@ -324,26 +607,39 @@ foreach row $row_table {
             }
             lappend placed_devices $name
         }
-        lassign [assign_columns $pattern $names] fingers columns
+        set pieces [assign_columns $pattern $names]
         set kind [dict get $first kind]
         set cell island_[string map {. _} [lindex $names 0]]
         set geometry [draw_island $cell $kind [dict get $first width] [dict get $first length] \
-            [llength $fingers]]
-        if {[llength [dict get $geometry gates]] != [llength $fingers]} {
-            error "$cell: [llength [dict get $geometry gates]] gates drawn for [llength $fingers] fingers"
+            [lmap piece $pieces {llength [lindex $piece 0]}]]
+        set finger_count [::tcl::mathop::+ {*}[lmap piece $pieces {llength [lindex $piece 0]}]]
+        if {[llength [dict get $geometry gates]] != $finger_count} {
+            error "$cell: [llength [dict get $geometry gates]] gates drawn for $finger_count fingers"
         }
         dict set geometry cell $cell
         dict set geometry kind $kind
-        dict set geometry fingers $fingers
-        dict set geometry columns $columns
+        dict set geometry names $names
+        dict set geometry pieces $pieces
         dict set geometry body [dict get $first body]
         dict set geometry length [dict get $first length]
         lappend row_islands $geometry
     }
-    lappend islands [list $room $row_islands]
+
+    set room_islands {}
+    foreach member $room_members {
+        set geometry [resistor_island [lrange $member 1 end]]
+        dict set geometry anchor [lindex $member 0]
+        lappend room_islands $geometry
+    }
+    lappend islands [list $room_islands $row_islands]
 }
 foreach name [dict keys $devices] {
     if {$name ni $placed_devices} {
+        error "$name is not placed in any row"
+    }
+}
+foreach name [dict keys $resistors] {
+    if {$name ni $placed_resistors} {
         error "$name is not placed in any row"
     }
 }
@@ -355,25 +651,27 @@ set gate_to_diffcont [dict get $sg13g2::ruleset gate_to_diffcont]
 load ocobpf_core_placed -force
 box values 0 0 0 0
 
+set half_stub [expr {$stub_width / 2.0}]
+set half_track [expr {$track_width / 2.0}]
 set rows {}
 set y_cursor 0.0
 set previous_ring_top ""
 set row_right 0.0
 foreach row $islands {
-    lassign $row room row_islands
+    lassign $row room_islands row_islands
 
-    # terminals of the row, at island coordinates
+    # islands from left to right
     set x_cursor 0.0
     set placed {}
-    set sd_pins {}
-    set gate_pins {}
     set ring_bottom 0.0
     set ring_top 0.0
+    set right_edge 0.0
     foreach island $row_islands {
         lassign [dict get $island ring] rx1 ry1 rx2 ry2
         set gap [expr {[dict get $island kind] eq "pmos" ? 3.2 : 1.2}]
         set x_origin [snap [expr {$x_cursor - $rx1}]]
         set x_cursor [expr {$x_origin + $rx2 + $gap}]
+        set right_edge [expr {$x_origin + $rx2}]
         set ring_bottom [expr {min($ring_bottom, $ry1)}]
         set ring_top [expr {max($ring_top, $ry2)}]
         dict set island x $x_origin
@@ -381,37 +679,130 @@ foreach row $islands {
     }
     set row_right [expr {max($row_right, $x_cursor)}]
 
-    # nets in the two channels
-    set sd_nets {}
-    set gate_nets {}
+    # pins of the row: net, x, y above the centre line, kind
+    set sd_pins {}
+    set gate_pins {}
+    set row_jogs {}
     foreach island $placed {
-        set gates [dict get $island gates]
         set x0 [dict get $island x]
-        set gate_length [dict get $island length]
-        set columns [dict get $island columns]
-        foreach finger [dict get $island fingers] gate $gates column [lrange $columns 0 end-1] {
-            set net [expr {$finger eq "dummy" ? $column : [dict get [device $finger] gate]}]
-            lappend gate_pins [list $net [expr {$x0 + $gate}] $island]
-            if {$net ni $gate_nets} {lappend gate_nets $net}
-        }
-        for {set k 0} {$k < [llength $columns]} {incr k} {
-            if {$k < [llength $gates]} {
-                set x [expr {[lindex $gates $k] - $gate_length / 2.0 - $gate_to_diffcont}]
-            } else {
-                set x [expr {[lindex $gates end] + $gate_length / 2.0 + $gate_to_diffcont}]
-            }
-            set net [lindex $columns $k]
-            lappend sd_pins [list $net [expr {$x0 + $x}] $island column]
-            if {$net ni $sd_nets} {lappend sd_nets $net}
-        }
-        set body [dict get $island body]
         lassign [dict get $island ring] rx1 ry1
-        lappend sd_pins [list $body [expr {$x0 + $rx1 + $ring_half}] $island ring]
-        if {$body ni $sd_nets} {lappend sd_nets $body}
+        set ring_pin [list [dict get $island body] [expr {$x0 + $rx1 + $ring_half}] [expr {$ry1 + $ring_half}] ring]
+        if {[dict get $island kind] eq "resistor"} {
+            lassign [resistor_stubs $island $x0 [list [list [lindex $ring_pin 1] $half_stub]] {}] pins jogs
+            lappend sd_pins {*}$pins $ring_pin
+            lappend row_jogs {*}$jogs
+            continue
+        }
+        set gates [dict get $island gates]
+        set gate_length [dict get $island length]
+        set index 0
+        foreach piece [dict get $island pieces] {
+            lassign $piece fingers columns
+            set last [expr {$index + [llength $fingers] - 1}]
+            set piece_gates [lrange $gates $index $last]
+            set index [expr {$last + 1}]
+            foreach finger $fingers gate $piece_gates column [lrange $columns 0 end-1] {
+                set net [expr {$finger eq "dummy" ? $column : [dict get [device $finger] gate]}]
+                lappend gate_pins [list $net [expr {$x0 + $gate}] [dict get $island contact_y] gate]
+            }
+            for {set k 0} {$k < [llength $columns]} {incr k} {
+                if {$k < [llength $piece_gates]} {
+                    set x [expr {[lindex $piece_gates $k] - $gate_length / 2.0 - $gate_to_diffcont}]
+                } else {
+                    set x [expr {[lindex $piece_gates end] + $gate_length / 2.0 + $gate_to_diffcont}]
+                }
+                lappend sd_pins [list [lindex $columns $k] [expr {$x0 + $x}] [dict get $island diffusion_y] column]
+            }
+        }
+        lappend sd_pins $ring_pin
+    }
+
+    # resistor islands in the room, centred under their device's island
+    set room_placed {}
+    set room_bottom 0.0
+    set room_top 0.0
+    set previous_right ""
+    foreach group $room_islands {
+        set anchor ""
+        foreach island $placed {
+            if {[dict get $group anchor] in [dict get $island names]} {
+                set anchor $island
+            }
+        }
+        if {$anchor eq ""} {
+            error "[dict get $group anchor] is not in the row of its resistors"
+        }
+        lassign [dict get $anchor ring] ax1 ay1 ax2 ay2
+        lassign [dict get $group ring] rx1 ry1 rx2 ry2
+        set center [expr {[dict get $anchor x] + ($ax1 + $ax2) / 2.0}]
+        set x_origin [expr {$center - ($rx1 + $rx2) / 2.0}]
+        set x_origin [expr {min($x_origin, $right_edge - $rx2)}]
+        set x_origin [snap [expr {max($x_origin, -$rx1)}]]
+        if {$previous_right ne "" && $x_origin + $rx1 < $previous_right + 1.2} {
+            error "the resistor island of [lindex [dict get $group names] 0] overlaps its neighbour"
+        }
+        set previous_right [expr {$x_origin + $rx2}]
+        set room_bottom [expr {min($room_bottom, $ry1)}]
+        set room_top [expr {max($room_top, $ry2)}]
+        dict set group x $x_origin
+        lappend room_placed $group
+    }
+
+    # Nets in the two channels. The resistors' nets take the lowest source tracks, so that a stub rising
+    # from the room meets only the device stubs that come down to those few tracks.
+    set room_nets {}
+    foreach group $room_placed {
+        foreach name [dict get $group names] {
+            lappend room_nets [dict get [resistor $name] left] [dict get [resistor $name] right]
+        }
+        lappend room_nets [dict get $group body]
+    }
+    set device_stubs {}
+    foreach pin $sd_pins {
+        dict lappend device_stubs [lindex $pin 0] [lindex $pin 1]
+    }
+    set ranked {}
+    foreach net [lsort -unique $room_nets] {
+        set count [expr {[dict exists $device_stubs $net] ? [llength [dict get $device_stubs $net]] : 0}]
+        lappend ranked [list $count $net]
+    }
+    set sd_nets [lmap item [lsort -integer -index 0 [lsort -index 1 $ranked]] {lindex $item 1}]
+    foreach pin $sd_pins {
+        if {[lindex $pin 0] ni $sd_nets} {lappend sd_nets [lindex $pin 0]}
+    }
+    set gate_nets {}
+    foreach pin $gate_pins {
+        if {[lindex $pin 0] ni $gate_nets} {lappend gate_nets [lindex $pin 0]}
+    }
+
+    # Stubs from the room rise through the source channel. Each keeps clear of the device stubs that come
+    # down to tracks no higher than its own.
+    set extra {}
+    foreach net $room_nets {
+        dict set extra $net [lower_stubs $net $sd_nets $device_stubs]
+    }
+    set room_pins {}
+    set room_jogs {}
+    set taken {}
+    foreach group $room_placed {
+        lassign [resistor_stubs $group [dict get $group x] $taken $extra] pins jogs taken
+        lappend room_pins {*}$pins
+        lappend room_jogs {*}$jogs
+
+        set net [dict get $group body]
+        lassign [dict get $group ring] rx1 ry1 rx2 ry2
+        set x [free_x [expr {[dict get $group x] + $rx1 + $jog_reach}] $stub_step \
+            [concat $taken [dict get $extra $net]]]
+        lappend taken [list $x $half_stub]
+        lappend room_pins [list $net $x [expr {$ry2 - $ring_half}] ring]
     }
 
     # vertical stack: resistor room, source channel, devices, gate channel
-    set y_cursor [expr {$y_cursor + $room}]
+    set room_y ""
+    if {[llength $room_placed]} {
+        set room_y [snap [expr {$y_cursor + $room_margin - $room_bottom}]]
+        set y_cursor [expr {$room_y + $room_top + $room_margin}]
+    }
     set sd_base $y_cursor
     set y_origin [expr {$sd_base + [llength $sd_nets] * $track_pitch + $channel_margin - $ring_bottom}]
     if {$previous_ring_top ne "" && $y_origin + $ring_bottom < $previous_ring_top + $row_clearance} {
@@ -437,11 +828,45 @@ foreach row $islands {
         incr i
     }
 
+    # pins to layout coordinates
+    set row_sd_pins {}
+    foreach pin $sd_pins {
+        lset pin 2 [expr {$y_origin + [lindex $pin 2]}]
+        lappend row_sd_pins $pin
+    }
+    foreach pin $room_pins {
+        lset pin 2 [expr {$room_y + [lindex $pin 2]}]
+        lappend row_sd_pins $pin
+    }
+    set row_gate_pins {}
+    foreach pin $gate_pins {
+        lset pin 2 [expr {$y_origin + [lindex $pin 2]}]
+        lappend row_gate_pins $pin
+    }
+
     foreach island $placed {
         box values [um [dict get $island x]] [um $y_origin] [um [dict get $island x]] [um $y_origin]
-        getcell [dict get $island cell] child 0 0
+        if {[dict get $island kind] eq "resistor"} {
+            getcell [dict get $island cell] 90 child 0 0
+        } else {
+            getcell [dict get $island cell] child 0 0
+        }
     }
-    lappend rows [dict create y $y_origin sd_pins $sd_pins gate_pins $gate_pins \
+    foreach group $room_placed {
+        box values [um [dict get $group x]] [um $room_y] [um [dict get $group x]] [um $room_y]
+        getcell [dict get $group cell] 90 child 0 0
+    }
+    foreach {jogs base} [list $row_jogs $y_origin $room_jogs $room_y] {
+        foreach jog $jogs {
+            lassign $jog terminal_x x bar_y
+            set y [expr {$base + $bar_y}]
+            paint_rect metal3 [expr {min($terminal_x, $x) - $half_track}] [expr {$y - $half_track}] \
+                [expr {max($terminal_x, $x) + $half_track}] [expr {$y + $half_track}]
+            paint_via via2 $terminal_x $y
+            paint_via via2 $x $y
+        }
+    }
+    lappend rows [dict create y $y_origin sd_pins $row_sd_pins gate_pins $row_gate_pins \
         sd_tracks $sd_tracks gate_tracks $gate_tracks]
 }
 set layout_top $y_cursor
@@ -518,32 +943,27 @@ dict for {net ys} $net_tracks {
     dict set trunk_width $net $track_width
 }
 
-set half_stub [expr {$stub_width / 2.0}]
-set half_track [expr {$track_width / 2.0}]
+# A stub runs from its pin to the far edge of its track. Ring pins take a via from the ring's Metal1
+# first. Stubs from a via (ring pins and resistor jogs) start behind it, so that the via has its
+# Metal2 end cap (V2.c1).
 set trunk_spans {}
 foreach row $rows {
-    set y_origin [dict get $row y]
-
     foreach {pins_key tracks_key} {sd_pins sd_tracks gate_pins gate_tracks} {
         set tracks [dict get $row $tracks_key]
         set spans {}
         foreach pin [dict get $row $pins_key] {
-            lassign $pin net x island where
+            lassign $pin net x y kind
             set track_y [dict get $tracks $net]
-            if {$pins_key eq "gate_pins"} {
-                set start [expr {$y_origin + [dict get $island contact_y]}]
-                set end [expr {$track_y + $half_track}]
-            } elseif {$where eq "ring"} {
-                lassign [dict get $island ring] rx1 ry1
-                set corner_y [expr {$y_origin + $ry1 + $ring_half}]
-                set start [expr {$corner_y + 0.15}]
-                set end [expr {$track_y - $half_track}]
-                paint_rect metal1 [expr {$x - 0.15}] [expr {$corner_y - 0.15}] [expr {$x + 0.15}] $start
-                paint_via via1 $x $corner_y
-            } else {
-                set start [expr {$y_origin + [dict get $island diffusion_y]}]
-                set end [expr {$track_y - $half_track}]
+            set toward [expr {$track_y > $y ? 1.0 : -1.0}]
+            set start $y
+            if {$kind eq "ring"} {
+                paint_rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+                paint_via via1 $x $y
             }
+            if {$kind in {ring terminal}} {
+                set start [expr {$y - $toward * 0.15}]
+            }
+            set end [expr {$track_y + $toward * $half_track}]
             paint_rect metal2 [expr {$x - $half_stub}] $start [expr {$x + $half_stub}] $end
             paint_via via2 $x $track_y
             dict lappend spans $net $x
@@ -596,6 +1016,12 @@ foreach net $ports {
     incr index
 }
 save ocobpf_core
-gds write [file join $gdsdir ocobpf_core.gds]
+
+# Magic writes rppd without its EXTBlock layer, which the kit's DRC and any reader of the GDS need to
+# see the resistors, so a KLayout step adds it on the way to the final file.
+set magic_gds [file join $gdsdir ocobpf_core_magic.gds]
+gds write $magic_gds
+exec python3 [file join $root layout/add_extblock.py] $magic_gds [file join $gdsdir ocobpf_core.gds] 2>@ stderr
+file delete $magic_gds
 puts "ocobpf_core: [format %.1f $layout_right] x [format %.1f $layout_top] um"
 quit -noprompt

@@ -6,8 +6,8 @@ import klayout.lay as lay
 
 LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
-# drawn layers only: wells, diffusion, poly, contacts, Metal1 to Metal4 and their vias
-SHOWN = {(31, 0), (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)}
+# drawn layers only: wells, diffusion, poly and the rppd bodies, contacts, Metal1 to Metal4 and their vias
+SHOWN = {(31, 0), (1, 0), (5, 0), (128, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)}
 
 
 def main(gds, png):
