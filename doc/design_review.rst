@@ -127,6 +127,82 @@ Second review
      - ``startup`` (``core_start_us``, project row ``core_range_startup``)
      - Fixed. ``core_start_us`` is 4.9 us at tt.
 
+Review of the first cut
+-----------------------
+
+The first cut was simulated beyond its sign-off runs (20 seeds at ss_hot and ff_cold, and crossings of
+the operating range, schematic), which found T1 to T3. The revised plan was then read again, by hand
+calculation, which found T4 to T8. T6 to T8 concern the model and the tuning-loop controller, which come
+with the next step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 16 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - T1
+     - Over 20 seeds at ff_cold, Q falls to 2.38 and the gain at f0 reaches +3.1 dB; at ss_hot Q reaches
+       4.58 and the gain -2.24 dB. The locked seed rows run at tt only.
+     - fatal
+     - A budget of mean plus 3 sigma of Rs at each corner (T4), with matching from degeneration (T5).
+     - project rows ``q_r0_mismatch_extremes``, ``q_r1_mismatch_extremes``,
+       ``gain_r0_mismatch_extremes``, ``gain_r1_mismatch_extremes``
+     - Open. rppd degeneration of the mirrors halved the gain spread and the Q rows and the ss_hot gain
+       now hold; the gain at ff_cold still reaches about +2.2 dB (design notes, three attempts).
+   * - T2
+     - The mirror input cascodes fall into triode with Itune placed at ff, 125 C, 2.7 V (-75 mV), and
+       come near it at tt and with ss devices and bcs passives at 125 C, 2.7 V.
+     - serious
+     - Cascode gates from Sooch stacks fed by an Itune copy at the mirrors' density, wider cascodes.
+     - project row ``sat_margin_hot_2v7``, the crossing runs (``doc/crossings.md``)
+     - Fixed.
+   * - T3
+     - The crossings of the operating range had not been run.
+     - serious
+     - ``make crossings`` runs each block's shortest bench at eight crossings and records the figures.
+     - ``doc/crossings.md``
+     - Run and recorded.
+   * - T4
+     - With sigma(Rs) cut to 130 ohm but the corner means left at +290 ohm (ss_hot) and -185 ohm
+       (ff_cold), a 3-sigma seed still misses the gain row at both corners.
+     - serious
+     - Budget each corner as its mean plus 3 sigma and centre every mean near +170 ohm.
+     - the T1 rows, project rows ``core_series_r0`` and ``core_series_r1``
+     - Open. The means follow the followers' lag, which follows the bias current (design notes).
+   * - T5
+     - Cutting sigma threefold by mirror area alone multiplies the shared mirror lag, which the C units'
+       series rppd cancels at one corner only.
+     - serious
+     - Degeneration first, area second.
+     - the T1 rows, ``tune`` at ss_hot, core rows
+     - Followed. Four times the area on the worst mirror cut its share by under a fifth; degeneration
+       was kept.
+   * - T6
+     - The drawn core is one flat cell, so the model's block runs cannot take the followers apart.
+     - serious
+     - Parameterise the model by the core's two-port admittances between T and P on the extracted core.
+     - ``model`` (``model_f0``)
+     - Next step; the row stands in the pending list.
+   * - T7
+     - At ss_hot the lowest code reads about -6 mV at the strobe, so a few mV of offset locks the loop
+       near f0/3, and the strobe's zero sits 1 to 3 % above f0.
+     - serious
+     - Compare OUT with its own low-passed mean, fail unless the first strobes read negative, and allow
+       for the lock bias.
+     - ``ctrl_sim`` with offsets of both signs
+     - Next step; the row stands in the pending list.
+   * - T8
+     - The controller has no EN input, so EN, RANGE changes and power-up leave a stale lock.
+     - serious
+     - EN port, restart on EN, RANGE, start or reset, first strobe after the start-up times.
+     - ``ctrl_sim`` sequences
+     - Next step; the row stands in the pending list.
+
 Changes after the review
 ------------------------
 

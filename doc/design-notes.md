@@ -46,6 +46,52 @@ cascode of the top mirror's input branch (XMP1C) read -39 mV with Itune placed. 
 its reference there, which leaves the main device more Vds than it needs and the cascode too little. The
 VCASP resistor went from 35 to 27 kohm, and the margin rose to 34 mV.
 
+**Mirror cascodes in triode at 125 C with the fixed-current bias.** VCASP and VCASN first came from the
+beta multiplier's 10 uA through a diode and an rppd drop. That current and its drop grow with temperature
+while the cascode window (about Vth - Vov) shrinks, so with Itune placed the top mirror's input cascode
+(XMP1C) read -75 mV at ff, 125 C, 2.7 V, and XMQ1C, XMR1C and XMN1C followed (crossing runs of the first
+cut). Each cascode bias is now a Sooch stack fed by an Itune copy (Itune/8) at the density of the mirrors
+it serves: a diode-connected replica of the cascode on top of a weak replica of the main device, which
+sits in triode and sets the mains' Vds. Two things were needed besides. With the stack at the mirrors'
+own density the mains had 36 mV at ff_cold (weak inversion, where the stack's Vds shrinks), and weakening
+the triode replica to fix that put the input cascodes at -56 mV at ff, 125 C, 2.7 V with Itune at 50 uA
+(strong inversion, where the mains' Vds grows with the square root of the current). The cascodes went to
+twice their width, for a smaller Vdsat, and each stack's Itune copy has a 10 kohm source resistor, which
+holds the copy back at the top of the span. The least margin over the op bench's conditions rose to
+59 mV (XMP1C, ff, 125 C, 2.7 V, Itune 50 uA; schematic runs of `signoff sim signoff/ocobpf.toml op` at
+ss_hot, ss_cold, ff_cold, and at tt and ff_cold with `--at temp=125 --at vdd=2.7`).
+
+## Mismatch at the corner extremes
+
+Over 20 seeds at ss_hot and ff_cold (`signoff sim signoff/ocobpf.toml ac --corner ss_hot,ff_cold
+--samples 20`, schematic, after the cascode bias above) Q fell to 2.29 and the gain at f0 rose to +2.94 dB
+at ff_cold, and the gain fell to -2.73 dB at ss_hot. A sensitivity run ranks the contributors: each
+device's threshold is moved by one sigma of the kit's mismatch through a source in series with its gate,
+and Re(Zin) of the core is read at the carrier. At ff_cold, where the mirrors run near weak inversion
+(gm/Id about 25 per volt), this gives sigma(Rs) of 455 ohm, 70 % of it from the bottom mirror's input and
+its copy to the Z- source (XMN1 and XMN3), and 173 ohm at ss_hot. Three attempts were made.
+
+| attempt | change | sigma(Rs), ff_cold / ss_hot | outcome |
+|---|---|---|---|
+| 1 | bottom mirror 15u/0.5u to 30u/1u (four times the area) | 402 / 162 ohm | area alone helps little; not kept |
+| 2 | rppd source degeneration, 10 kohm on the PMOS mirrors and 2 kohm on the NMOS mirrors, with scaled resistors in the cascode bias stacks | 284 / 88 ohm | least margin 17 mV (XMP1, ss_cold, 50 uA) and 48 mV (XMO3, ss_hot, 50 uA); not kept |
+| 3 | the same with 4.9 kohm and 1.4 kohm | 310 / 101 ohm | kept |
+
+The NMOS mirrors can take little degeneration because their input node (DN) sits under the PMOS X
+output, which runs short of room at ss_hot with Itune at 50 uA, and VCASN serves both NMOS mirrors, so
+the Z- sink (XMQ) gets the same resistor. With attempt 3 both Q rows over the seeds hold (2.82 to 4.31
+and 2.88 to 4.21) and the gain holds at ss_hot (-1.20 dB at worst), but at ff_cold the gain reaches
++2.14 and +2.26 dB (4 of 20 seeds outside in each range; mean +0.67 and +0.82 dB, sigma 0.59 dB).
+
+The remaining miss is mostly the corner mean, not the spread. The core with an ideal C and no series
+resistor reads Re(Zin) of -836 ohm at tt (Itune 18 uA), -556 ohm at ss_hot (32 uA) and -1154 ohm at
+ff_cold (12 uA). Read as -w^2*L*tau, that is a lag of 4.4, 3.6 and 5.0 ns, so the lag follows the bias
+current (the level shifters' gm into the output devices' gates) more than the process. The C units'
+series rppd cancels it at tt only, and its own spread (rppd and cap_cmim bcs at ff_cold, wcs at ss_hot)
+moves the same way. The corner means of Rs sit near -310 ohm at ff_cold and +290 ohm at ss_hot, where
+the plan wants both near +170 ohm. A compensation that tracks the bias current, or a smaller lag, is
+the next step. The two gain rows stand in the pending list with these figures.
+
 ## Headroom
 
 The op bench prints the least Vds - Vdsat over every device of both followers and the buffer, with Itune
