@@ -22,9 +22,10 @@ set ring_half 0.08
 # devices
 # name, kind, finger width, length, fingers, drain, gate, source, body
 # The finger width is per finger, as the generators take it. XMS2 is drawn as two fingers of half the
-# schematic width, and XMS4 as eight of twice the width, to keep the level shifters in one short row. XMO4 is drawn as four fingers of a quarter, so that the X pair can share a centroid,
-# and XMS1 is split the same way: it sets the X-stage current against XMO4, and narrow fingers alone
-# lowered the inductance by about a fifth. Netgen merges the fingers back into one device.
+# schematic width, and XMS4 as eight of twice the width, to keep the level shifters in one short row.
+# XMO4 is drawn as four fingers of a quarter, so that the X pair can share a centroid, and XMS1 is split
+# the same way: it sets the X-stage current against XMO4, and narrow fingers alone lowered the
+# inductance by about a fifth. Netgen merges the fingers back into one device.
 set device_table {
     cf.XMI1   nmos 1.0  0.45  1 cf.ENB EN       VSS     VSS
     cf.XMI2   pmos 2.0  0.4   1 cf.ENB EN       VDD     VDD
@@ -45,17 +46,17 @@ set device_table {
     cf.XMP3   pmos 5.0  0.5   8 cf.DP3 cf.DP    cf.SP3  VDD
     cf.XMP3C  pmos 5.0  1.0  24 cf.NI  VCASP    cf.DP3  VDD
     cf.XMN1   nmos 3.75 0.5   4 cf.DN1 cf.DN    cf.SN1  VSS
-    cf.XMN1C  nmos 5.0  1.0   12 cf.DN  VCASN    cf.DN1  VSS
+    cf.XMN1C  nmos 5.0  1.0  12 cf.DN  VCASN    cf.DN1  VSS
     cf.XMN2   nmos 3.75 0.5   4 cf.DN2 cf.DN    cf.SN2  VSS
-    cf.XMN2C  nmos 5.0  1.0   12 T      VCASN    cf.DN2  VSS
+    cf.XMN2C  nmos 5.0  1.0  12 T      VCASN    cf.DN2  VSS
     cf.XMN3   nmos 3.75 0.5   4 cf.DN3 cf.DN    cf.SN3  VSS
-    cf.XMN3C  nmos 5.0  1.0   12 cf.PI  VCASN    cf.DN3  VSS
+    cf.XMN3C  nmos 5.0  1.0  12 cf.PI  VCASN    cf.DN3  VSS
     cf.XMQ1   nmos 5.0  1.0   6 cf.NI1 cf.NI    cf.SQ1  VSS
-    cf.XMQ1C  nmos 5.0  1.0   12 cf.NI  VCASN    cf.NI1  VSS
+    cf.XMQ1C  nmos 5.0  1.0  12 cf.NI  VCASN    cf.NI1  VSS
     cf.XMQ2   nmos 5.0  1.0   6 cf.NQ2 cf.NI    cf.SQ2  VSS
-    cf.XMQ2C  nmos 5.0  1.0   12 P      VCASN    cf.NQ2  VSS
+    cf.XMQ2C  nmos 5.0  1.0  12 P      VCASN    cf.NQ2  VSS
     cf.XMQ3   nmos 5.0  1.0   6 cf.NQ3 cf.NI    cf.SQ3  VSS
-    cf.XMQ3C  nmos 5.0  1.0   12 P      VCASN    cf.NQ3  VSS
+    cf.XMQ3C  nmos 5.0  1.0  12 P      VCASN    cf.NQ3  VSS
     cf.XMR1   pmos 5.0  1.0  16 cf.PI1 cf.PI    cf.SR1  VDD
     cf.XMR1C  pmos 5.0  1.0  32 cf.PI  VCASP    cf.PI1  VDD
     cf.XMR2   pmos 5.0  1.0  16 cf.PR2 cf.PI    cf.SR2  VDD

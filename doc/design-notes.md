@@ -129,6 +129,12 @@ ff_cold. The last row is not one of the sign-off corners and is not judged in CI
   give a `.nodeset` of T, P and the switched plates near VREF, and all 20 samples pass in both ranges.
   The guess is not put in the shared fixture: after `alter vdd` the guess is stale, and the psens and
   tdrift benches then reached their operating points only through the transient fallback.
+- Once the core ran extracted, the op deck's probes (`@n.xdut.xcore.xcf.xmp1...`) no longer named any
+  device, because the extracted netlist numbers its devices (X0, X1 and so on, one per finger). The op
+  bench is now a command bench: `benches/op_run.py` reads the netlist that sign-off supplies, walks the
+  core and the buffer, leaves out the devices whose gate is EN or an inverted EN (enable logic, clamps
+  and hold switches) and shorted dummies, and writes and runs the deck. It labels each device with its
+  nets, for example `xdut.xcore.x68 (xcf_dp1 xcf_dp VDD)` for a finger of XMP1.
 
 ## Capacitor banks
 
