@@ -84,7 +84,7 @@ alterparam vstart=1
 alterparam ena=1
 alterparam ngic=0.9
 reset
-tran 10n 40u 0 10n
+tran 20n 40u 0 20n
 wrdata startup_forced.txt i(vcbn) i(vbiasdd) i(vitune)
 
 * VDD ramp of 1 us, EN tied high
@@ -93,13 +93,15 @@ alterparam tramp=1u
 alterparam ena=1
 alterparam ngic=0
 reset
-tran 10n 51u 0 10n
+tran 20n 51u 0 20n
 wrdata startup_ramp1u.txt i(vcbn) v(t) v(vref)
 
 * VDD ramp of 1 ms, EN tied high
+* A 100 ns step cap keeps this run short on the extracted core (the others take 20 ns). The settling
+* judged after the ramp takes microseconds, and the solver still shortens its steps there.
 alterparam tramp=1m
 reset
-tran 20n 1.05m 0 20n
+tran 100n 1.05m 0 100n
 wrdata startup_ramp1ms.txt i(vcbn) v(t) v(vref)
 
 * VDD up, EN rises at 10 us
@@ -107,18 +109,18 @@ alterparam tramp=1u
 alterparam ena=0
 alterparam ten=10u
 reset
-tran 10n 60u 0 10n
+tran 20n 60u 0 20n
 wrdata startup_en.txt i(vcbn) v(t) v(vref) i(vbiasdd) i(vitune)
 
 * P forced to 0 V, then to VDD, until just after the hold switches open
 alterparam forceon=1
 alterparam forcelevel=0
 reset
-tran 10n 60u 0 10n
+tran 20n 60u 0 20n
 wrdata startup_p_low.txt v(t) v(vref)
 alterparam forcelevel=1
 reset
-tran 10n 60u 0 10n
+tran 20n 60u 0 20n
 wrdata startup_p_high.txt v(t) v(vref)
 
 * RANGE falls at 30 us with the parked C plate started at VSS, then at VDD
@@ -128,11 +130,11 @@ alterparam ena=1
 alterparam rangehigh=1
 alterparam parklevel=0
 reset
-tran 10n 80u 0 10n
+tran 20n 80u 0 20n
 wrdata startup_range_low.txt v(t) v(vref)
 alterparam parklevel=1
 reset
-tran 10n 80u 0 10n
+tran 20n 80u 0 20n
 wrdata startup_range_high.txt v(t) v(vref)
 rusage time
 .endc

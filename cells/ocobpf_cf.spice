@@ -14,9 +14,9 @@ XMB3 VCN ENB VSS VSS sg13_hv_nmos w=1u l=0.45u         $ holds the sinks off whi
 * XMS1 takes its gate from B, so its source sits near X and its body effect matches XMO4. The
 * PMOS diode XMS5 then drops to A. With body effect equal on both NMOS, the idle current no longer
 * follows VDD.
-XMS2 VSS VREF B B sg13_hv_pmos w=12u l=1u              $ sets the X offset near -0.25 V, room for XMS4
-XMS4 B VC VDD VDD sg13_hv_pmos w=80u l=2u ng=16        $ replica density, Ib = Itune/2
-XMS1 VDD B S1 VSS sg13_hv_nmos w=4.8u l=1u             $ XMO4 over 1.25
+XMS2 VSS VREF B B sg13_hv_pmos w=12u l=1u ng=2         $ sets the X offset near -0.25 V, room for XMS4
+XMS4 B VC VDD VDD sg13_hv_pmos w=80u l=2u ng=8         $ replica density, Ib = Itune/2
+XMS1 VDD B S1 VSS sg13_hv_nmos w=4.8u l=1u ng=2        $ XMO4 over 1.25
 XMS5 A A S1 S1 sg13_hv_pmos w=24u l=1u ng=4            $ XMO3 over 1.25
 XMS3 A VCN VSS VSS sg13_hv_nmos w=64u l=2u ng=8        $ twice XMB2, Ib = Itune/2
 
@@ -24,7 +24,7 @@ XMS3 A VCN VSS VSS sg13_hv_nmos w=64u l=2u ng=8        $ twice XMB2, Ib = Itune/
 * The PMOS is five times the NMOS so that both halves have equal K with the NMOS body effect
 * counted, which cancels the second harmonic.
 XMO3 DN A X X sg13_hv_pmos w=30u l=1u ng=4             $ Iq about 1.25 Ib
-XMO4 DP B X VSS sg13_hv_nmos w=6u l=1u                 $ overdrive near 0.3 V at tt for THD
+XMO4 DP B X VSS sg13_hv_nmos w=6u l=1u ng=2            $ overdrive near 0.3 V at tt, 3 um fingers (1.5 um ones lost 10 dB of THD)
 
 * top mirror, input from XMO4
 XMP1 DP1 DP SP1 VDD sg13_hv_pmos w=40u l=0.5u ng=8     $ short L keeps the Z+ lag low

@@ -11,15 +11,15 @@ XMB2 VCN VCN VSS VSS sg13_hv_nmos w=32u l=2u ng=4      $ W/L 16: sinks stay satu
 XMB3 VCN ENB VSS VSS sg13_hv_nmos w=1u l=0.45u         $ holds the sinks off while disabled
 
 * level shifters, as in ocobpf_cf (Y sees gates only)
-XMS2 VSS Y B B sg13_hv_pmos w=12u l=1u                 $ same offset as ocobpf_cf
-XMS4 B VC VDD VDD sg13_hv_pmos w=80u l=2u ng=16        $ Ib = Itune/2
-XMS1 VDD B S1 VSS sg13_hv_nmos w=4.8u l=1u             $ XMO4 over 1.25
+XMS2 VSS Y B B sg13_hv_pmos w=12u l=1u ng=2            $ same offset as ocobpf_cf
+XMS4 B VC VDD VDD sg13_hv_pmos w=80u l=2u ng=8         $ Ib = Itune/2
+XMS1 VDD B S1 VSS sg13_hv_nmos w=4.8u l=1u ng=2        $ XMO4 over 1.25
 XMS5 A A S1 S1 sg13_hv_pmos w=24u l=1u ng=4            $ XMO3 over 1.25
 XMS3 A VCN VSS VSS sg13_hv_nmos w=64u l=2u ng=8        $ Ib = Itune/2
 
 * X output pair, the same sizes and currents as in ocobpf_cf so that Rx2 = Rx1
 XMO3 DN A X X sg13_hv_pmos w=30u l=1u ng=4             $ Iq about 1.25 Ib
-XMO4 DP B X VSS sg13_hv_nmos w=6u l=1u
+XMO4 DP B X VSS sg13_hv_nmos w=6u l=1u ng=2
 
 * dummy loads
 * The output devices drain into copies of the follower's mirror inputs, so both Rx pairs see the same

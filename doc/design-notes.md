@@ -61,6 +61,15 @@ holds the copy back at the top of the span. The least margin over the op bench's
 59 mV (XMP1C, ff, 125 C, 2.7 V, Itune 50 uA; schematic runs of `signoff sim signoff/ocobpf.toml op` at
 ss_hot, ss_cold, ff_cold, and at tt and ff_cold with `--at temp=125 --at vdd=2.7`).
 
+**THD lost to narrow fingers in the drawn core.** The first drawing folded XMO4 into four 1.5 um fingers
+and XMS1 into four 1.2 um fingers so that the two followers' X pairs could share a centroid. On the
+extracted core THD fell to -34.2 dBc at ff_cold and -38.0 dBc at ss_cold (spec run of `signoff run
+signoff/ocobpf.toml`). The schematic with the same folding gave -34.3 dBc at ff_cold, so the cause is the
+devices, not the wiring: the hv NMOS threshold moves with finger width, which unbalances the class-AB
+halves. Both are now two fingers (3 um and 2.4 um) in the schematic and the layout, in a dABBAd centroid,
+and the level-shifter PMOS (XMS2, XMS4) carry the drawn finger counts in the schematic too. THD on the
+extracted core is -43.4 dBc at worst (ff_cold, range 1; `signoff sim signoff/ocobpf.toml thd`).
+
 ## Mismatch at the corner extremes
 
 Over 20 seeds at ss_hot and ff_cold (`signoff sim signoff/ocobpf.toml ac --corner ss_hot,ff_cold
