@@ -107,10 +107,10 @@ def limit_text(spec):
 
 
 def bench_rows(config, bench):
-    """Rows judged on one bench at a single corner without mismatch samples."""
+    """Rows judged on one bench at a single corner, without mismatch samples or conditions of their own."""
     return [Row(spec["name"], limit_text(spec), spec.get("unit", ""))
             for spec in config["spec"]
-            if spec["figure"].split(".")[0] == bench and not spec.get("samples")]
+            if spec["figure"].split(".")[0] == bench and not spec.get("samples") and not spec.get("at")]
 
 
 def crossings(config):
