@@ -32,7 +32,7 @@ def main(argv):
     axis.set_ylabel("VIN to OUT (dB)")
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7, ncol=2, loc="lower center")
-    axis.set_title("ocobpf, Itune placed, schematic", fontsize=9)
+    axis.set_title("ocobpf, Itune placed, extracted core", fontsize=9)
     figure.tight_layout()
     output = ROOT / "doc/plots/response.png"
     figure.savefig(output)

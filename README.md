@@ -28,11 +28,83 @@ Itune (5 uA to 50 uA, drawn out of the ITUNE pin). The datasheet is `doc/datashe
 
 ## Results
 
-RESULTS_TABLE
+Every row of the filter runs with the core extracted from its drawn layout and the other blocks (bias,
+capacitor banks, buffer) on their schematics. Figures are from the clean-clone CI run of `.ci/run`
+(`signoff run signoff/ocobpf.toml`), worst over the four corners tt, ss_hot, ss_cold and ff_cold unless
+the row names fewer. Signoff labels these rows "on the schematic" because three of the four blocks are
+not drawn yet. The locked mismatch rows are 20 fixed seeds at tt, and our own rows add 20 seeds at
+ss_hot and ff_cold.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| f0 at Itune 50 uA, range 0 / range 1 | at least 1.25 / 2.5 MHz | 1.51 / 2.92 MHz | ss_hot |
+| f0 at Itune 5 uA, range 0 / range 1 | at most 1.25 / 2.5 MHz | 0.71 / 1.38 MHz | ff_cold |
+| carrier gain started by EN, range 0 / 1 | -2 to +1 dB | -0.61 to +0.38 / -0.66 to +0.66 dB | all corners |
+| carrier gain started by EN at tt, range 0 / 1 | -2 to +1 dB | +0.06 / +0.14 dB | tt |
+| f0/2 tone rejection, range 0 / 1 | at least 10 dB | 13.4 / 13.8 dB | ff_cold |
+| Q, range 0 / 1 | 2.5 to 5.0 | 3.00 to 4.05 / 3.14 to 4.08 | all corners |
+| Q over 20 seeds at tt, range 0 / 1 | 2.5 to 5.0 | 3.22 to 3.86 / 3.29 to 3.95 | tt |
+| gain at f0, range 0 / 1 | -2 to +1 dB | -0.60 to +0.45 / -0.66 to +0.72 dB | all corners |
+| ringing, late over early, range 0 / 1 (with 20 seeds) | at most -40 dB | -149 / -137 dB | tt seeds / ss_cold |
+| THD, 100 mV peak, range 0 / 1 | at most -40 dBc | -46.3 / -43.4 dBc | tt / ff_cold |
+| f0 shift from 3.3 V to 2.7 V or 3.6 V, range 0 / 1 | within 3 % | -2.77 / -2.92 % | tt, -40 C |
+| supply current, Itune placed | at most 2.4 mA | 0.69 mA | tt |
+| buffer phase margin into 200 ohm and 5 pF | at least 55 deg | 75.1 deg | ff_cold |
+| bias start-up | at most 20 us | 0.10 us | ss_hot |
+| core start-up, P started at 0 V and at VDD | at most 20 us | 5.9 us | ss_hot |
+| noise over the -3 dB band (stretch) | at most 150 uVrms | 410 uVrms, missed | ss_hot |
+| f0 shift from 27 C to -40 C or 125 C (stretch) | within 20 % | -16.1 % | tt |
+| least Vds - Vdsat, Itune placed and at 50 uA (own row) | at least 50 mV | 60.6 mV | ss_cold |
+| the same with tt and ff devices at 125 C and 2.7 V (own row) | at least 50 mV | 98.3 mV | ff, 125 C, 2.7 V |
+| Q over 20 seeds at ss_hot and ff_cold, range 0 / 1 (own row) | 2.5 to 5.0 | 2.67 to 4.26 / 2.79 to 4.27 | ff_cold (low), ss_hot (high) |
+| gain at f0 over 20 seeds at ss_hot and ff_cold, range 0 / 1 (own row) | -2 to +1 dB | -1.36 to +1.39 / -1.39 to +1.69 dB, missed | ss_hot (low), ff_cold (high) |
+| Re(Zin) of the core at 1.25 / 2.5 MHz (own row) | -270 to 500 ohm | -94 to +67 / -234 to +147 ohm | all corners |
+| core settling after RANGE falls (own row) | at most 20 us | 4.6 us | ss_hot |
+
+The gain over seeds at the corner extremes is missed at ff_cold (4 and 8 of 40 seeds outside) after three
+recorded attempts, and stands in `signoff/pending`, as do the real-number SystemVerilog model (so the
+model's f0 row is not measured), the tuning-loop controller with its bench and flow, and the planted
+faults that go with them. The noise row is a stretch row and is missed. Its sources have not been broken
+down yet.
 
 ## Layout
 
-LAYOUT_TEXT
+The active-inductor core (`ocobpf_core`: both followers with their mirrors, degeneration resistors,
+level shifters, bias devices and enable inverters, and the core's hold switches) is drawn by
+`layout/ocobpf_core.tcl` from the kit's Magic device generators as one flat cell of 32,200 um2 (166.0 um
+by 194.0 um). Every device, or matched group of devices, is an island of fingers in its own guard ring,
+and the islands stand in nine rows. Sources and drains drop on Metal2 to Metal3 tracks under their row
+and gates rise to tracks above it. Short Metal4 links join a net's channels, and the ports run on Metal4
+trunks at the right edge, where they are labelled. Magic writes the rppd resistors without their
+EXTBlock layer, so `layout/add_extblock.py` adds it to the GDS.
+
+![ocobpf_core](doc/plots/ocobpf_core.png)
+
+The X-stage pairs of the two followers (XMO3, XMO4) and the units that share a mirror input (XMP1 to
+XMP3, XMN1 to XMN3, XMQ1 to XMQ3, XMR1 to XMR3) sit in common-centroid rows with a shorted dummy finger
+at each end. For example, XMP1, XMP2 and XMP3 take two fingers at a time in the order ABCCBA ABCCBA.
+Each mirror unit has its own rppd in its source, so the diffusion is broken wherever the unit changes,
+and the resistors of a group stand side by side with the input unit's in the middle. Every device has
+the schematic's finger count. Narrow fingers move the hv devices' threshold: XMO4 and XMS1 first drawn
+as 1.5 um and 1.2 um fingers cost 10 dB of THD.
+
+Wiring on the level-shifter nodes (A, B, S1) and the mirror inputs adds lag, which drives Re(Zin)
+negative. With every net taken to trunks at the side, the 68 fF on the voltage follower's B node alone
+moved Re(Zin) at 2.5 MHz by about -250 ohm at tt, so these nets stay short.
+
+`signoff run signoff/ocobpf_core.toml` gives the following (Re(Zin) on the extracted core, Itune 18 uA):
+
+| check | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| DRC, the kit's KLayout decks | no errors | | | |
+| LVS, netgen | match | | | |
+| Re(Zin) at 1.25 MHz, range 0 (-270 to 500 ohm) | -85.1 ohm | -74.2 ohm | 66.9 ohm | -94.3 ohm |
+| Re(Zin) at 2.5 MHz, range 1 (-270 to 500 ohm) | -126.9 ohm | -233.9 ohm | 147.4 ohm | -130.6 ohm |
+| planted fault, crossed X-stage gates (`tests/faults/crossed_x_gates.patch`) | caught by LVS | | | |
+
+`make rules` measures two of the kit's rules on the GDS with our own script, LU.b (every N+ area outside
+a well within 20 um of a substrate tie) and the wide-metal spacing of Metal1 to Metal5 and TopMetal2. It
+finds no violation on the core.
 
 ## Use
 

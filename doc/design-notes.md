@@ -90,7 +90,9 @@ The NMOS mirrors can take little degeneration because their input node (DN) sits
 output, which runs short of room at ss_hot with Itune at 50 uA, and VCASN serves both NMOS mirrors, so
 the Z- sink (XMQ) gets the same resistor. With attempt 3 both Q rows over the seeds hold (2.82 to 4.31
 and 2.88 to 4.21) and the gain holds at ss_hot (-1.20 dB at worst), but at ff_cold the gain reaches
-+2.14 and +2.26 dB (4 of 20 seeds outside in each range; mean +0.67 and +0.82 dB, sigma 0.59 dB).
++2.14 and +2.26 dB (4 of 20 seeds outside in each range; mean +0.67 and +0.82 dB, sigma 0.59 dB). On
+the extracted core (clean-clone CI run) the gain at ff_cold reaches +1.39 and +1.69 dB (4 and 8 of the 40
+values outside), and the Q rows hold (2.67 to 4.26 and 2.79 to 4.27).
 
 The remaining miss is mostly the corner mean, not the spread. The core with an ideal C and no series
 resistor reads Re(Zin) of -836 ohm at tt (Itune 18 uA), -556 ohm at ss_hot (32 uA) and -1154 ohm at
@@ -99,27 +101,29 @@ current (the level shifters' gm into the output devices' gates) more than the pr
 series rppd cancels it at tt only, and its own spread (rppd and cap_cmim bcs at ff_cold, wcs at ss_hot)
 moves the same way. The corner means of Rs sit near -310 ohm at ff_cold and +290 ohm at ss_hot, where
 the plan wants both near +170 ohm. A compensation that tracks the bias current, or a smaller lag, is
-the next step. The two gain rows stand in the pending list with these figures.
+the next step. The two gain rows stand in the pending list with the extracted figures.
 
 ## Headroom
 
 The op bench prints the least Vds - Vdsat over every device of both followers and the buffer, with Itune
-placed for range 1 and with Itune at 50 uA. These are its figures after the fixes above
-(`signoff sim signoff/ocobpf.toml op`, schematic).
+placed for range 1 and with Itune at 50 uA. These are its figures on the extracted core, from the
+clean-clone CI run of `signoff run signoff/ocobpf.toml` (the op bench names each finger by its nets, and
+the table gives the schematic device they belong to).
 
 | condition | Itune placed | device | Itune 50 uA | device |
 |---|---|---|---|---|
-| tt | 183 mV | XMP1 (top mirror input) | 96 mV | XMP1 |
-| ss_hot | 136 mV | XMS3 of the VF (A sink) | 66 mV | XMS3 of the VF |
-| ss_cold | 126 mV | XMP1 | 53 mV | XMP1 |
-| ff_cold | 203 mV | XMN1C (bottom input cascode) | 107 mV | XMP1 |
-| tt, 125 C, 2.7 V | 34 mV | XMP1C (top input cascode) | 121 mV | XMP1C |
+| tt | 78 mV | XMP1 (top mirror input) | 84 mV | XMP1 |
+| ss_hot | 108 mV | XMP1 | 69 mV | XMO3 of the CF (PMOS X output) |
+| ss_cold | 68 mV | XMP1 | 61 mV | XMP1 |
+| ff_cold | 62 mV | XMP1 | 71 mV | XMP1 |
+| tt, 125 C, 2.7 V | 104 mV | XMP1 | 117 mV | XMP1 |
+| ff, 125 C, 2.7 V | 98 mV | XMP1 | 106 mV | XMN1C (bottom input cascode) |
 
 The stack that binds at 2.7 V runs from VDD through the shifter source (XMS4), B, the NMOS output's Vgs
 with its body effect (about 0.9 V threshold), X, the PMOS output's Vsg and A to the A sink (XMS3). At
 ss_hot with Itune placed (about 32 uA) it leaves roughly 0.8 V of overdrive for both outputs together,
 so the sizes above are a balance between this stack and the THD row, which wants more overdrive at
-ff_cold. The last row is not one of the sign-off corners and is not judged in CI.
+ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
 
 ## Benches
 
