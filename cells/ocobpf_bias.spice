@@ -42,7 +42,7 @@ XRCP1 VDD CPS VSS rppd w=1u l=38u                          $ as XRCN1
 XMCP2 CPN CPN VSS VSS sg13_hv_nmos w=4u l=2u ng=1
 XMCP3 VCASP CPN VSS VSS sg13_hv_nmos w=4u l=2u ng=1       $ copy of XMCP2
 XMCP4 VCASP VCASP CP VDD sg13_hv_pmos w=24u l=1u ng=4     $ XMP1C density
-XMCP5 CP VCASP CPR VDD sg13_hv_pmos w=1u l=1u ng=1         $ XMP1 density over 16, sets the mains' Vds
+XMCP5 CP VCASP CPR VDD sg13_hv_pmos w=1u l=1.2u ng=1       $ XMP1 density over 19, sets the mains' Vds
 XRCP5 VDD CPR VSS rppd w=1u l=92u                          $ XRP1 scaled to the stack's current
 
 * Itune replica

@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reading and hand calculation. Each finding below was
 worked against the first plan with a concrete failing case, the plan was fixed, and the run named in the
-last column covers the fix. Status is that of the first cut on the schematic, from
-``signoff run signoff/ocobpf.toml`` at the four corners (tt, ss_hot, ss_cold, ff_cold).
+last column covers the fix. Status is from ``signoff run signoff/ocobpf.toml`` at the four corners
+(tt, ss_hot, ss_cold, ff_cold), with the core extracted from its drawn layout.
 
 First review
 ------------
@@ -26,7 +26,7 @@ First review
      - Complementary (class-AB) X stages in both followers, sized at ff_cold.
      - ``thd`` at every corner
      - Met. An unequal PMOS/NMOS pair first gave -25.5 dBc (design notes); the balanced pair gives
-       -45.6 dBc at worst.
+       -43.4 dBc at worst on the extracted core.
    * - R2
      - Headroom at ss_hot, range 1, f0 placed: the PMOS follower with P = VREF + Vsg leaves 0 to 0.13 V
        for the current sources, so f0 tops out near 1.9 MHz.
@@ -42,7 +42,7 @@ First review
      - tt placement near the span's log middle, ss_hot and ff_cold placements inside the span with 10 %
        to spare.
      - ``ac`` at every corner (``itune_r0_ua``, ``itune_r1_ua``)
-     - Met. Placements run from about 12 uA (ff_cold) to 32 uA (ss_hot), tt about 18.5 uA.
+     - Met. Placements run from about 12 uA (ff_cold) to 35.5 uA (ss_hot), tt about 19 to 20 uA.
    * - R4
      - The gyrator has a dead DC state with P low, and a dead filter read 0 mV of ringing and passed.
      - serious
@@ -72,7 +72,7 @@ First review
      - Short-L mirror in the Z+ path, a series rppd with each C unit (R*C near the lag), a core row on
        Re(Zin), and the lags in the model.
      - ``ac`` (q, gain) at every corner, ``core`` (project rows ``core_series_r0``, ``core_series_r1``)
-     - Met on the schematic. The model is not built yet.
+     - Met with the core extracted. The model is not built yet.
    * - R8
      - The two Rx devices matched in size and current but not in drain voltage, giving Rx1/Rx2 of about
        1.05.
@@ -86,7 +86,8 @@ First review
      - minor
      - Secant search, 10 to 20 ns step caps on long transients, CPU time printed.
      - one timed CI run
-     - Met. The whole sign-off takes about 7 minutes on 8 cores.
+     - Met. The clean-clone CI run takes about 28 minutes on 8 cores now that the core runs extracted;
+       the 1 ms ramp of the start-up bench runs with a 100 ns step cap for it.
    * - R10
      - The main bench's 2*f0 tone shares its bin with the carrier's second harmonic.
      - minor
@@ -152,15 +153,16 @@ with the next step.
      - A budget of mean plus 3 sigma of Rs at each corner (T4), with matching from degeneration (T5).
      - project rows ``q_r0_mismatch_extremes``, ``q_r1_mismatch_extremes``,
        ``gain_r0_mismatch_extremes``, ``gain_r1_mismatch_extremes``
-     - Open. rppd degeneration of the mirrors halved the gain spread and the Q rows and the ss_hot gain
-       now hold; the gain at ff_cold still reaches about +2.2 dB (design notes, three attempts).
+     - Open after three recorded attempts (design notes). rppd degeneration of the mirrors halved the
+       gain spread, and the Q rows and the ss_hot gain now hold on the extracted core, but the gain at
+       ff_cold reaches +1.39 and +1.69 dB. Listed in the pending list.
    * - T2
      - The mirror input cascodes fall into triode with Itune placed at ff, 125 C, 2.7 V (-75 mV), and
        come near it at tt and with ss devices and bcs passives at 125 C, 2.7 V.
      - serious
      - Cascode gates from Sooch stacks fed by an Itune copy at the mirrors' density, wider cascodes.
      - project row ``sat_margin_hot_2v7``, the crossing runs (``doc/crossings.md``)
-     - Fixed.
+     - Fixed. 98 mV at ff, 125 C, 2.7 V and 104 mV at tt, 125 C, 2.7 V on the extracted core.
    * - T3
      - The crossings of the operating range had not been run.
      - serious

@@ -89,18 +89,19 @@ the schematic's finger count. Narrow fingers move the hv devices' threshold: XMO
 as 1.5 um and 1.2 um fingers cost 10 dB of THD.
 
 Wiring on the level-shifter nodes (A, B, S1) and the mirror inputs adds lag, which drives Re(Zin)
-negative. With every net taken to trunks at the side, the 68 fF on the voltage follower's B node alone
-moved Re(Zin) at 2.5 MHz by about -250 ohm at tt, so these nets stay short.
+negative. In an earlier drawing that took every net to trunks at the side, the 68 fF on the voltage
+follower's B node alone moved Re(Zin) at 2.5 MHz by about -250 ohm at tt (core bench on the extracted
+core), so these nets stay short.
 
-`signoff run signoff/ocobpf_core.toml` gives the following (Re(Zin) on the extracted core, Itune 18 uA):
+`signoff run signoff/ocobpf_core.toml` finds no DRC error in the kit's KLayout decks, an LVS match in
+netgen, and the planted layout fault (`tests/faults/crossed_x_gates.patch`, the two followers' XMO4 units
+given each other's gate net) caught by LVS. Its row on the core alone reads Re(Zin) on the extracted core
+with the C bank, at Itune 18 uA (clean-clone CI run):
 
-| check | tt | ss_hot | ss_cold | ff_cold |
+| Re(Zin), limit -270 to 500 ohm | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| DRC, the kit's KLayout decks | no errors | | | |
-| LVS, netgen | match | | | |
-| Re(Zin) at 1.25 MHz, range 0 (-270 to 500 ohm) | -85.1 ohm | -74.2 ohm | 66.9 ohm | -94.3 ohm |
-| Re(Zin) at 2.5 MHz, range 1 (-270 to 500 ohm) | -126.9 ohm | -233.9 ohm | 147.4 ohm | -130.6 ohm |
-| planted fault, crossed X-stage gates (`tests/faults/crossed_x_gates.patch`) | caught by LVS | | | |
+| 1.25 MHz, range 0 | -85.1 | -74.2 | 66.9 | -94.3 |
+| 2.5 MHz, range 1 | -126.9 | -233.9 | 147.4 | -130.6 |
 
 `make rules` measures two of the kit's rules on the GDS with our own script, LU.b (every N+ area outside
 a well within 20 um of a substrate tie) and the wide-metal spacing of Metal1 to Metal5 and TopMetal2. It
@@ -121,7 +122,7 @@ make crossings     # each block's shortest bench at eight crossings of the opera
 make layout-plot   # doc/plots/ocobpf_core.png
 ```
 
-`make test` prints the ngspice analysis time of every bench and takes about RUN_MINUTES minutes on 8 cores.
+`make test` prints the ngspice analysis time of every bench and takes about 28 minutes on 8 cores (clean-clone CI run).
 `make crossings` is not part of CI. It writes `doc/crossings.md`, and it exits with an error while any
 crossing misses a row.
 

@@ -59,7 +59,11 @@ the triode replica to fix that put the input cascodes at -56 mV at ff, 125 C, 2.
 twice their width, for a smaller Vdsat, and each stack's Itune copy has a 10 kohm source resistor, which
 holds the copy back at the top of the span. The least margin over the op bench's conditions rose to
 59 mV (XMP1C, ff, 125 C, 2.7 V, Itune 50 uA; schematic runs of `signoff sim signoff/ocobpf.toml op` at
-ss_hot, ss_cold, ff_cold, and at tt and ff_cold with `--at temp=125 --at vdd=2.7`).
+ss_hot, ss_cold, ff_cold, and at tt and ff_cold with `--at temp=125 --at vdd=2.7`). Once the mirrors
+were degenerated (below), the crossing run found XMP1 at 42.7 mV with ff devices and wcs passives at
+-40 C, 3.6 V and Itune 50 uA (extracted core), because the stack's resistor carries the held-back copy
+while the mains' drop grows with Itune. The PMOS stack's triode replica went from L = 1 um to 1.2 um,
+which gives 72 mV there and 69 mV or more at every corner (`signoff sim benches/crossings.toml op`).
 
 **THD lost to narrow fingers in the drawn core.** The first drawing folded XMO4 into four 1.5 um fingers
 and XMS1 into four 1.2 um fingers so that the two followers' X pairs could share a centroid. On the
