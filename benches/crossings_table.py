@@ -45,11 +45,11 @@ BLOCK_NAMES = {"xcf": "CF", "xvf": "VF", "xbuf": "buffer"}
 
 ROW_MEASURED = re.compile(
     r"^row (?P<name>\w+), (?P<status>met|missed) on the (?P<netlist>[\w ]+?): "
-    r"(?P<value>\S+)(?: (?P<unit>[^\s(]+))? \((?P<limit>[^)]*)\) at (?P<corner>\S+)$")
+    r"(?P<value>\S+)(?: (?P<unit>[^\s(]+))? \((?P<limit>[^)]*)\) at (?P<corner>\S+(?: \w+=\S+)*)$")
 ROW_UNMEASURED = re.compile(r"^row (?P<name>\w+), not measured: (?P<reason>.*)$")
 SIMULATED = re.compile(r"^Not a sign-off\. (?P<what>.+?); runs in ")
 FIGURES = re.compile(r"^\w+ (?P<corner>\S+): (?P<figures>\w+=\S+(?:, \w+=\S+)*)$")
-WORST_DEVICE = re.compile(r"^\* least margin, (?P<case>\w+): (?P<path>\S+)$")
+WORST_DEVICE = re.compile(r"^\* least margin, (?P<case>\w+): (?P<path>\S+(?: \([^)]*\))?)$")
 
 
 @dataclass
@@ -89,11 +89,14 @@ def read_config(path, seen=None):
         raise ValueError(f"{path} includes itself")
     seen.add(path)
     data = tomllib.loads(path.read_text())
-    merged = {"own_corners": data.get("corner", []), "spec": []}
+    merged = {"own_corners": data.get("corner", []), "spec": [], "cells": []}
     includes = data.get("include", [])
     for name in [includes] if isinstance(includes, str) else includes:
-        merged["spec"] += read_config(ROOT / name, seen)["spec"]
+        included = read_config(ROOT / name, seen)
+        merged["spec"] += included["spec"]
+        merged["cells"] += included["cells"]
     merged["spec"] += data.get("spec", [])
+    merged["cells"] += data.get("library", {}).get("cells", [])
     return merged
 
 
@@ -111,6 +114,12 @@ def bench_rows(config, bench):
     return [Row(spec["name"], limit_text(spec), spec.get("unit", ""))
             for spec in config["spec"]
             if spec["figure"].split(".")[0] == bench and not spec.get("samples") and not spec.get("at")]
+
+
+def own_condition_rows(config, bench):
+    """Names of the bench's rows that set their own temperature or supply, which a crossing does not judge."""
+    return {spec["name"] for spec in config["spec"]
+            if spec["figure"].split(".")[0] == bench and spec.get("at") and not spec.get("samples")}
 
 
 def crossings(config):
@@ -136,7 +145,7 @@ def read_number(text):
     return value if value == value and abs(value) != float("inf") else None
 
 
-def read_log(run, log, crossing):
+def read_log(run, log, crossing, skipped=frozenset()):
     for line in log.splitlines():
         line = line.strip()
         found = SIMULATED.match(line)
@@ -151,6 +160,9 @@ def read_log(run, log, crossing):
                     run.shown[name] = float(value)
             continue
         if not line.startswith("row "):
+            continue
+        found = ROW_MEASURED.match(line) or ROW_UNMEASURED.match(line)
+        if found and found["name"] in skipped:
             continue
         found = ROW_MEASURED.match(line)
         if found:
@@ -167,8 +179,8 @@ def read_log(run, log, crossing):
         run.failure = f"unreadable verdict: {line}"
 
 
-def read_devices(run, folder):
-    for path in folder.glob("sim/spec/*/*/post.log"):
+def read_devices(run, folder, crossing):
+    for path in [*folder.glob(f"sim/spec/*/{crossing}/post.log"), *folder.glob(f"sim/spec/*/{crossing}/command.log")]:
         for line in path.read_text(errors="replace").splitlines():
             found = WORST_DEVICE.match(line.strip())
             if found:
@@ -176,7 +188,9 @@ def read_devices(run, folder):
 
 
 def device_name(path):
-    """'@n.xdut.xcore.xcf.xmp1c.nsg13_hv_pmos[vsat]' reads 'XMP1C (CF)'."""
+    """'@n.xdut.xcore.xcf.xmp1c.nsg13_hv_pmos[vsat]' reads 'XMP1C (CF)'; an extracted finger keeps its nets."""
+    if " (" in path:
+        return path.removeprefix("xdut.")
     parts = path.lstrip("@").split(".")
     if len(parts) < 3:
         return path
@@ -194,7 +208,7 @@ def read_times(run, folder):
         run.wall, run.cpu = numbers[0], numbers[1] + numbers[2]
 
 
-def read_run(folder, rows, crossing):
+def read_run(folder, rows, crossing, skipped=frozenset()):
     """Verdicts of one (bench, crossing) run; every row without a verdict reads FAILED."""
     folder = Path(folder)
     run = Run()
@@ -203,8 +217,8 @@ def read_run(folder, rows, crossing):
     if not log.is_file():
         run.failure = "no signoff log"
     else:
-        read_log(run, log.read_text(errors="replace"), crossing)
-        read_devices(run, folder)
+        read_log(run, log.read_text(errors="replace"), crossing, skipped)
+        read_devices(run, folder, crossing)
 
     exit_file = folder / "exit"
     code = read_number(exit_file.read_text().strip()) if exit_file.is_file() else None
@@ -281,7 +295,7 @@ def worst_device(bench, run):
     return f", {run.devices[case]} with {label}"
 
 
-def simulated_text(results):
+def simulated_text(results, cells=()):
     blocks, others = set(), set()
     for runs in results.values():
         for run in runs.values():
@@ -295,7 +309,9 @@ def simulated_text(results):
     text += sorted(others)
     if not text:
         return "No run reported what it simulated."
-    return "As signoff reports it, the runs simulated " + "; ".join(text) + "."
+    drawn = sorted(set(cells) - blocks) if blocks else []
+    tail = f", and the extracted layout of {', '.join(drawn)}" if drawn else ""
+    return "As signoff reports it, the runs simulated " + "; ".join(text) + tail + "."
 
 
 def render(config, results, commit):
@@ -313,7 +329,7 @@ def render(config, results, commit):
         "`signoff sim benches/crossings.toml BENCH --corner CROSSING --samples 0`. A run that crashed or gave",
         "no figure reads FAILED with its reason.",
         "",
-        *textwrap.wrap(f"The runs were made at commit {commit}. {simulated_text(results)}", 105),
+        *textwrap.wrap(f"The runs were made at commit {commit}. {simulated_text(results, config['cells'])}", 105),
         "",
         "| crossing | process | res, cap, hbt | VDD (V) | temp (C) |",
         "|---|---|---|---|---|",
@@ -351,7 +367,9 @@ def render(config, results, commit):
 
 def gather(config, runs_folder):
     names = crossings(config)
-    return {bench: {name: read_run(Path(runs_folder) / bench / name, bench_rows(config, bench), name) for name in names}
+    return {bench: {name: read_run(Path(runs_folder) / bench / name, bench_rows(config, bench), name,
+                                   own_condition_rows(config, bench))
+                    for name in names}
             for bench in BENCHES}
 
 

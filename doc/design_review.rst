@@ -126,7 +126,7 @@ Second review
        through both VDD ramps. Keepers hold each parked plate at VREF, and a run starts the parked C
        plate at VSS and at VDD before RANGE falls.
      - ``startup`` (``core_start_us``, project row ``core_range_startup``)
-     - Fixed. ``core_start_us`` is 4.9 us at tt.
+     - Fixed. ``core_start_us`` is 5.1 us at tt and 6.2 us at worst (ss_hot), with the core extracted.
 
 Review of the first cut
 -----------------------
@@ -155,20 +155,23 @@ with the next step.
        ``gain_r0_mismatch_extremes``, ``gain_r1_mismatch_extremes``
      - Open after three recorded attempts (design notes). rppd degeneration of the mirrors halved the
        gain spread, and the Q rows and the ss_hot gain now hold on the extracted core, but the gain at
-       ff_cold reaches +1.39 and +1.69 dB. Listed in the pending list.
+       ff_cold reaches +1.39 and +1.68 dB. Listed in the pending list.
    * - T2
      - The mirror input cascodes fall into triode with Itune placed at ff, 125 C, 2.7 V (-75 mV), and
        come near it at tt and with ss devices and bcs passives at 125 C, 2.7 V.
      - serious
      - Cascode gates from Sooch stacks fed by an Itune copy at the mirrors' density, wider cascodes.
      - project row ``sat_margin_hot_2v7``, the crossing runs (``doc/crossings.md``)
-     - Fixed. 98 mV at ff, 125 C, 2.7 V and 104 mV at tt, 125 C, 2.7 V on the extracted core.
+     - Fixed. 83 mV at ff, 125 C, 2.7 V and 125 mV at tt, 125 C, 2.7 V on the extracted core.
    * - T3
      - The crossings of the operating range had not been run.
      - serious
      - ``make crossings`` runs each block's shortest bench at eight crossings and records the figures.
      - ``doc/crossings.md``
-     - Run and recorded.
+     - Run and recorded on the extracted core. Every block works at the eight crossings, and Q, gain,
+       f0 coverage, start-up and phase margin hold. The op bench first read 42.7 mV at ff, wcs, -40 C,
+       3.6 V, which a weaker replica in the VCASP stack mended (72 mV). The core's own Re(Zin) row at a
+       fixed 18 uA misses at four crossings at 125 C and is listed in the pending list.
    * - T4
      - With sigma(Rs) cut to 130 ohm but the corner means left at +290 ohm (ss_hot) and -185 ohm
        (ff_cold), a 3-sigma seed still misses the gain row at both corners.

@@ -154,3 +154,52 @@ def test_failed_run_is_written_as_failed(tmp_path):
     assert f"| {names[1]} | FAILED | no signoff log |" in text
     assert any(line.startswith(f"{names[1]}, buf_pm: buffer_phase_margin FAILED") for line in found)
     assert not any(line.startswith(f"{names[0]}, buf_pm") for line in found)
+
+
+# rows with conditions of their own, and extracted devices
+
+OWN = {"sat_margin_hot_2v7"}
+AT_LINE = (f"row sat_margin_hot_2v7, met on the schematic: 82.99 mV (at least 50) at {CROSSING} "
+           "temp=125 vdd=2.7\n")
+
+
+def test_config_names_the_rows_with_their_own_conditions():
+    config = table.read_config(table.ROOT / table.CONFIG)
+    assert table.own_condition_rows(config, "op") == OWN
+
+
+def test_row_with_its_own_conditions_is_left_out(tmp_path):
+    log = f"row sat_margin, met on the schematic: 72.3 mV (at least 50) at {CROSSING}\n" + AT_LINE
+    run = table.read_run(make_run(tmp_path / "run", log, 0), MARGIN, CROSSING, OWN)
+    assert run.failure == ""
+    assert run.verdicts["sat_margin"].status == "MET"
+    assert "sat_margin_hot_2v7" not in run.verdicts
+
+
+def test_unexpected_row_at_other_conditions_fails(tmp_path):
+    log = f"row sat_margin, met on the schematic: 72.3 mV (at least 50) at {CROSSING}\n" + AT_LINE
+    run = table.read_run(make_run(tmp_path / "run", log, 0), MARGIN, CROSSING)
+    assert run.verdicts["sat_margin"].status == "FAILED"
+
+
+def test_extracted_device_keeps_its_nets(tmp_path):
+    log = (f"op {CROSSING}: sat_margin_placed_mv=42.654, sat_margin_imax_mv=59.349, sat_margin_mv=42.654\n"
+           f"row sat_margin, missed on the schematic: 42.654 mV (at least 50) at {CROSSING}\n")
+    folder = make_run(tmp_path / "run", log, 1)
+    runs = folder / "sim" / "spec" / "op" / CROSSING
+    runs.mkdir(parents=True)
+    (runs / "command.log").write_text("* least margin, placed: xdut.xcore.x40 (xcf_dp1 xcf_dp xcf_sp1)\n"
+                                      "* least margin, imax: xdut.xbuf.xm3 (ND ND VDD)\n")
+    other = folder / "sim" / "spec" / "op" / f"{CROSSING}_temp_125_vdd_2.7"
+    other.mkdir(parents=True)
+    (other / "command.log").write_text("* least margin, placed: xdut.xcore.x5 (xcf_dp VCASP xcf_dp1)\n")
+    run = table.read_run(folder, MARGIN, CROSSING)
+    assert run.devices == {"placed": "xcore.x40 (xcf_dp1 xcf_dp xcf_sp1)", "imax": "xbuf.xm3 (ND ND VDD)"}
+
+
+def test_simulated_text_names_the_drawn_cells():
+    run = table.Run()
+    run.simulated = "Schematic of ocobpf_bias, ocobpf_buf"
+    text = table.simulated_text({"op": {CROSSING: run}}, ["ocobpf_bias", "ocobpf_core", "ocobpf_buf"])
+    assert text == ("As signoff reports it, the runs simulated the schematic of ocobpf_bias, ocobpf_buf, "
+                    "and the extracted layout of ocobpf_core.")

@@ -39,26 +39,26 @@ ss_hot and ff_cold.
 |---|---|---|---|
 | f0 at Itune 50 uA, range 0 / range 1 | at least 1.25 / 2.5 MHz | 1.51 / 2.92 MHz | ss_hot |
 | f0 at Itune 5 uA, range 0 / range 1 | at most 1.25 / 2.5 MHz | 0.71 / 1.38 MHz | ff_cold |
-| carrier gain started by EN, range 0 / 1 | -2 to +1 dB | -0.61 to +0.38 / -0.66 to +0.66 dB | all corners |
+| carrier gain started by EN, range 0 / 1 | -2 to +1 dB | -0.61 to +0.38 / -0.66 to +0.65 dB | all corners |
 | carrier gain started by EN at tt, range 0 / 1 | -2 to +1 dB | +0.06 / +0.14 dB | tt |
 | f0/2 tone rejection, range 0 / 1 | at least 10 dB | 13.4 / 13.8 dB | ff_cold |
-| Q, range 0 / 1 | 2.5 to 5.0 | 3.00 to 4.05 / 3.14 to 4.08 | all corners |
+| Q, range 0 / 1 | 2.5 to 5.0 | 3.00 to 4.05 / 3.14 to 4.07 | all corners |
 | Q over 20 seeds at tt, range 0 / 1 | 2.5 to 5.0 | 3.22 to 3.86 / 3.29 to 3.95 | tt |
-| gain at f0, range 0 / 1 | -2 to +1 dB | -0.60 to +0.45 / -0.66 to +0.72 dB | all corners |
-| ringing, late over early, range 0 / 1 (with 20 seeds) | at most -40 dB | -149 / -137 dB | tt seeds / ss_cold |
+| gain at f0, range 0 / 1 | -2 to +1 dB | -0.60 to +0.44 / -0.66 to +0.71 dB | all corners |
+| ringing, late over early, range 0 / 1 (with 20 seeds) | at most -40 dB | -150 / -154 dB | tt seeds |
 | THD, 100 mV peak, range 0 / 1 | at most -40 dBc | -46.3 / -43.4 dBc | tt / ff_cold |
 | f0 shift from 3.3 V to 2.7 V or 3.6 V, range 0 / 1 | within 3 % | -2.77 / -2.92 % | tt, -40 C |
 | supply current, Itune placed | at most 2.4 mA | 0.69 mA | tt |
 | buffer phase margin into 200 ohm and 5 pF | at least 55 deg | 75.1 deg | ff_cold |
 | bias start-up | at most 20 us | 0.10 us | ss_hot |
-| core start-up, P started at 0 V and at VDD | at most 20 us | 5.9 us | ss_hot |
+| core start-up, P started at 0 V and at VDD | at most 20 us | 6.2 us | ss_hot |
 | noise over the -3 dB band (stretch) | at most 150 uVrms | 410 uVrms, missed | ss_hot |
 | f0 shift from 27 C to -40 C or 125 C (stretch) | within 20 % | -16.1 % | tt |
-| least Vds - Vdsat, Itune placed and at 50 uA (own row) | at least 50 mV | 60.6 mV | ss_cold |
-| the same with tt and ff devices at 125 C and 2.7 V (own row) | at least 50 mV | 98.3 mV | ff, 125 C, 2.7 V |
+| least Vds - Vdsat, Itune placed and at 50 uA (own row) | at least 50 mV | 69.0 mV | ss_hot |
+| the same with tt and ff devices at 125 C and 2.7 V (own row) | at least 50 mV | 83.0 mV | ff, 125 C, 2.7 V |
 | Q over 20 seeds at ss_hot and ff_cold, range 0 / 1 (own row) | 2.5 to 5.0 | 2.67 to 4.26 / 2.79 to 4.27 | ff_cold (low), ss_hot (high) |
-| gain at f0 over 20 seeds at ss_hot and ff_cold, range 0 / 1 (own row) | -2 to +1 dB | -1.36 to +1.39 / -1.39 to +1.69 dB, missed | ss_hot (low), ff_cold (high) |
-| Re(Zin) of the core at 1.25 / 2.5 MHz (own row) | -270 to 500 ohm | -94 to +67 / -234 to +147 ohm | all corners |
+| gain at f0 over 20 seeds at ss_hot and ff_cold, range 0 / 1 (own row) | -2 to +1 dB | -1.36 to +1.39 / -1.39 to +1.68 dB, missed | ss_hot (low), ff_cold (high) |
+| Re(Zin) of the core at 1.25 / 2.5 MHz (own row) | -270 to 500 ohm | -93 to +68 / -230 to +150 ohm | all corners |
 | core settling after RANGE falls (own row) | at most 20 us | 4.6 us | ss_hot |
 
 The gain over seeds at the corner extremes is missed at ff_cold (4 and 8 of 40 seeds outside) after three
@@ -100,8 +100,8 @@ with the C bank, at Itune 18 uA (clean-clone CI run):
 
 | Re(Zin), limit -270 to 500 ohm | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 1.25 MHz, range 0 | -85.1 | -74.2 | 66.9 | -94.3 |
-| 2.5 MHz, range 1 | -126.9 | -233.9 | 147.4 | -130.6 |
+| 1.25 MHz, range 0 | -83.6 | -72.2 | 68.0 | -93.1 |
+| 2.5 MHz, range 1 | -124.5 | -230.2 | 149.5 | -128.8 |
 
 `make rules` measures two of the kit's rules on the GDS with our own script, LU.b (every N+ area outside
 a well within 20 um of a substrate tie) and the wide-metal spacing of Metal1 to Metal5 and TopMetal2. It
@@ -122,7 +122,7 @@ make crossings     # each block's shortest bench at eight crossings of the opera
 make layout-plot   # doc/plots/ocobpf_core.png
 ```
 
-`make test` prints the ngspice analysis time of every bench and takes about 28 minutes on 8 cores (clean-clone CI run).
+`make test` prints the ngspice analysis time of every bench and takes about 28 minutes on 8 cores with nothing else running (clean-clone CI run).
 `make crossings` is not part of CI. It writes `doc/crossings.md`, and it exits with an error while any
 crossing misses a row.
 

@@ -9,8 +9,8 @@ its row in the sign-off configuration. MET and MISSED are signoff's own verdicts
 `signoff sim benches/crossings.toml BENCH --corner CROSSING --samples 0`. A run that crashed or gave
 no figure reads FAILED with its reason.
 
-The runs were made at commit 94e4483. As signoff reports it, the runs simulated the schematic of
-ocobpf_bias, ocobpf_buf, ocobpf_cbank, ocobpf_cf, ocobpf_vf.
+The runs were made at commit e812b3f. As signoff reports it, the runs simulated the schematic of
+ocobpf_bias, ocobpf_buf, ocobpf_cbank, and the extracted layout of ocobpf_core.
 
 | crossing | process | res, cap, hbt | VDD (V) | temp (C) |
 |---|---|---|---|---|
@@ -25,12 +25,12 @@ ocobpf_bias, ocobpf_buf, ocobpf_cbank, ocobpf_cf, ocobpf_vf.
 
 ## Misses and failures
 
-- ff_bcs_hot_2v7, op: sat_margin -74.81 mV missed (at least 50), XMP1C (CF) with Itune placed
-- tt_typ_hot_2v7, op: sat_margin 33.72 mV missed (at least 50), XMP1C (CF) with Itune placed
-- ss_bcs_hot_2v7, op: sat_margin 33.57 mV missed (at least 50), XMQ1C (CF) with Itune placed
-- ff_wcs_hot_2v7, op: sat_margin 19.06 mV missed (at least 50), XMP1C (CF) with Itune placed
-- fs_typ_hot_3v6, op: sat_margin 8.301 mV missed (at least 50), XMQ1C (CF) with Itune placed
-- ff_bcs_hot_2v7, core: core_series_r1 -294.4 ohm missed (at least -270, at most 500)
+- ff_bcs_hot_2v7, core: core_series_r0 -278.1 ohm missed (at least -270, at most 500)
+- ff_bcs_hot_2v7, core: core_series_r1 -584.4 ohm missed (at least -270, at most 500)
+- tt_typ_hot_2v7, core: core_series_r1 -458.9 ohm missed (at least -270, at most 500)
+- ss_bcs_hot_2v7, core: core_series_r0 -303.9 ohm missed (at least -270, at most 500)
+- ss_bcs_hot_2v7, core: core_series_r1 -707.9 ohm missed (at least -270, at most 500)
+- fs_typ_hot_3v6, core: core_series_r1 -426.3 ohm missed (at least -270, at most 500)
 
 ## Bias and core start-up (startup)
 
@@ -39,14 +39,14 @@ EN rises, and the core after RANGE falls.
 
 | crossing | bias_startup, us (at most 20) | core_startup, us (at most 20) | core_range_startup, us (at most 20) | note |
 |---|---|---|---|---|
-| ss_wcs_cold_3v6 | 0.106 MET | 5.569 MET | 4.439 MET |  |
-| ff_bcs_hot_2v7 | 0.1025 MET | 4.21 MET | 3.1 MET |  |
-| tt_typ_hot_2v7 | 0.1128 MET | 5.154 MET | 3.556 MET |  |
-| ss_bcs_hot_2v7 | 0.1046 MET | 4.245 MET | 2.848 MET |  |
-| ss_bcs_cold_2v7 | 0.1009 MET | 4.068 MET | 2.815 MET |  |
-| ff_wcs_cold_3v6 | 0.09988 MET | 5.505 MET | 4.19 MET |  |
-| ff_wcs_hot_2v7 | 0.1223 MET | 6.061 MET | 4.274 MET |  |
-| fs_typ_hot_3v6 | 0.1063 MET | 5.23 MET | 3.833 MET |  |
+| ss_wcs_cold_3v6 | 0.08499 MET | 5.672 MET | 4.585 MET |  |
+| ff_bcs_hot_2v7 | 0.05348 MET | 4.307 MET | 3.194 MET |  |
+| tt_typ_hot_2v7 | 0.08712 MET | 4.967 MET | 3.664 MET |  |
+| ss_bcs_hot_2v7 | 0.06417 MET | 4.138 MET | 3.329 MET |  |
+| ss_bcs_cold_2v7 | 0.08077 MET | 3.898 MET | 2.914 MET |  |
+| ff_wcs_cold_3v6 | 0.08449 MET | 5.693 MET | 4.32 MET |  |
+| ff_wcs_hot_2v7 | 0.1001 MET | 5.955 MET | 4.411 MET |  |
+| fs_typ_hot_3v6 | 0.09139 MET | 5.253 MET | 3.954 MET |  |
 
 ## Headroom of the signal path (op)
 
@@ -56,14 +56,14 @@ device of each case is given beside it.
 
 | crossing | sat_margin, mV (at least 50) | Itune placed | Itune 50 uA | note |
 |---|---|---|---|---|
-| ss_wcs_cold_3v6 | 67.57 MET | 148.5, XMP1 (CF) | 67.57, XMP1 (CF) |  |
-| ff_bcs_hot_2v7 | -74.81 MISSED | -74.81, XMP1C (CF) | 32.64, XMP1C (CF) |  |
-| tt_typ_hot_2v7 | 33.72 MISSED | 33.72, XMP1C (CF) | 121.2, XMP1C (CF) |  |
-| ss_bcs_hot_2v7 | 33.57 MISSED | 33.57, XMQ1C (CF) | 65.89, XMS3 (VF) |  |
-| ss_bcs_cold_2v7 | 66.51 MET | 186.2, XMP1 (CF) | 66.51, XMS3 (VF) |  |
-| ff_wcs_cold_3v6 | 66.93 MET | 152.6, XMP1 (CF) | 66.93, XMP1 (CF) |  |
-| ff_wcs_hot_2v7 | 19.06 MISSED | 19.06, XMP1C (CF) | 93.65, XMP1C (CF) |  |
-| fs_typ_hot_3v6 | 8.301 MISSED | 8.301, XMQ1C (CF) | 97.58, XMQ1C (CF) |  |
+| ss_wcs_cold_3v6 | 83 MET | 83, xcore.x20 (xcf_sq1 xcf_ni xcf_ni1) | 86.2, xcore.x40 (xcf_dp1 xcf_dp xcf_sp1) |  |
+| ff_bcs_hot_2v7 | 82.99 MET | 82.99, xcore.x5 (xcf_dp VCASP xcf_dp1) | 105.5, xcore.x39 (xcf_dn VCASN xcf_dn1) |  |
+| tt_typ_hot_2v7 | 124.9 MET | 124.9, xcore.x20 (xcf_sq1 xcf_ni xcf_ni1) | 125.9, xcore.x65 (VSS xvf_vcn xvf_a) |  |
+| ss_bcs_hot_2v7 | 70.08 MET | 129.1, xcore.x20 (xcf_sq1 xcf_ni xcf_ni1) | 70.08, xcore.x65 (VSS xvf_vcn xvf_a) |  |
+| ss_bcs_cold_2v7 | 78.91 MET | 85.23, xcore.x20 (xcf_sq1 xcf_ni xcf_ni1) | 78.91, xcore.x65 (VSS xvf_vcn xvf_a) |  |
+| ff_wcs_cold_3v6 | 72.31 MET | 72.31, xcore.x20 (xcf_sq1 xcf_ni xcf_ni1) | 75.13, xcore.x40 (xcf_dp1 xcf_dp xcf_sp1) |  |
+| ff_wcs_hot_2v7 | 117.1 MET | 117.1, xcore.x5 (xcf_dp VCASP xcf_dp1) | 127.5, xcore.x39 (xcf_dn VCASN xcf_dn1) |  |
+| fs_typ_hot_3v6 | 116 MET | 116, xcore.x20 (xcf_sq1 xcf_ni xcf_ni1) | 146.1, xcore.x8 (xcf_ni1 VCASN xcf_ni) |  |
 
 ## Re(Zin) of the core (core)
 
@@ -72,14 +72,14 @@ uA, at 1.25 MHz in range 0 and at 2.5 MHz in range 1.
 
 | crossing | core_series_r0, ohm (at least -270, at most 500) | core_series_r1, ohm (at least -270, at most 500) | note |
 |---|---|---|---|
-| ss_wcs_cold_3v6 | 122.9 MET | 317.6 MET |  |
-| ff_bcs_hot_2v7 | -131.1 MET | -294.4 MISSED |  |
-| tt_typ_hot_2v7 | 7.806 MET | -8.759 MET |  |
-| ss_bcs_hot_2v7 | -96.27 MET | -247.2 MET |  |
-| ss_bcs_cold_2v7 | 2.574 MET | 11.21 MET |  |
-| ff_wcs_cold_3v6 | 92.58 MET | 269.1 MET |  |
-| ff_wcs_hot_2v7 | 127.6 MET | 264.2 MET |  |
-| fs_typ_hot_3v6 | -23.48 MET | 0.4624 MET |  |
+| ss_wcs_cold_3v6 | 30.14 MET | 130.5 MET |  |
+| ff_bcs_hot_2v7 | -278.1 MISSED | -584.4 MISSED |  |
+| tt_typ_hot_2v7 | -202.7 MET | -458.9 MISSED |  |
+| ss_bcs_hot_2v7 | -303.9 MISSED | -707.9 MISSED |  |
+| ss_bcs_cold_2v7 | -77.75 MET | -159.3 MET |  |
+| ff_wcs_cold_3v6 | 20.23 MET | 123.1 MET |  |
+| ff_wcs_hot_2v7 | -78.6 MET | -156 MET |  |
+| fs_typ_hot_3v6 | -231.1 MET | -426.3 MISSED |  |
 
 ## f0 at the ends of the Itune span (tune)
 
@@ -87,14 +87,14 @@ This bench covers the C bank and the whole filter, with f0 at Itune 5 uA and 50 
 
 | crossing | f0_r0_at_itune_min, MHz (at most 1.25) | f0_r0_at_itune_max, MHz (at least 1.25) | f0_r1_at_itune_min, MHz (at most 2.5) | f0_r1_at_itune_max, MHz (at least 2.5) | note |
 |---|---|---|---|---|---|
-| ss_wcs_cold_3v6 | 0.5542 MET | 2.243 MET | 1.096 MET | 4.444 MET |  |
-| ff_bcs_hot_2v7 | 0.4917 MET | 2.103 MET | 0.9571 MET | 4.141 MET |  |
-| tt_typ_hot_2v7 | 0.4363 MET | 1.832 MET | 0.8554 MET | 3.614 MET |  |
-| ss_bcs_hot_2v7 | 0.4715 MET | 1.938 MET | 0.9222 MET | 3.812 MET |  |
-| ss_bcs_cold_2v7 | 0.6444 MET | 2.581 MET | 1.266 MET | 5.076 MET |  |
-| ff_wcs_cold_3v6 | 0.5892 MET | 2.395 MET | 1.166 MET | 4.747 MET |  |
-| ff_wcs_hot_2v7 | 0.4076 MET | 1.736 MET | 0.8001 MET | 3.432 MET |  |
-| fs_typ_hot_3v6 | 0.4483 MET | 1.904 MET | 0.8806 MET | 3.763 MET |  |
+| ss_wcs_cold_3v6 | 0.5491 MET | 2.16 MET | 1.074 MET | 4.191 MET |  |
+| ff_bcs_hot_2v7 | 0.4901 MET | 2.014 MET | 0.9535 MET | 3.891 MET |  |
+| tt_typ_hot_2v7 | 0.4325 MET | 1.745 MET | 0.8428 MET | 3.379 MET |  |
+| ss_bcs_hot_2v7 | 0.4666 MET | 1.839 MET | 0.906 MET | 3.55 MET |  |
+| ss_bcs_cold_2v7 | 0.6374 MET | 2.465 MET | 1.237 MET | 4.748 MET |  |
+| ff_wcs_cold_3v6 | 0.5838 MET | 2.305 MET | 1.143 MET | 4.473 MET |  |
+| ff_wcs_hot_2v7 | 0.4048 MET | 1.656 MET | 0.7912 MET | 3.215 MET |  |
+| fs_typ_hot_3v6 | 0.4446 MET | 1.833 MET | 0.8681 MET | 3.555 MET |  |
 
 ## Q and gain at f0 (ac)
 
@@ -103,14 +103,14 @@ shown beside the rows.
 
 | crossing | q_r0 (at least 2.5, at most 5) | q_r1 (at least 2.5, at most 5) | gain_r0, dB (at least -2, at most 1) | gain_r1, dB (at least -2, at most 1) | Itune r0, uA | Itune r1, uA | note |
 |---|---|---|---|---|---|---|---|
-| ss_wcs_cold_3v6 | 3.939 MET | 3.714 MET | -0.4847 MET | -1.007 MET | 18.26 | 18.59 |  |
-| ff_bcs_hot_2v7 | 2.923 MET | 3.015 MET | 0.056 MET | 0.2895 MET | 20.45 | 21.05 |  |
-| tt_typ_hot_2v7 | 3.426 MET | 3.422 MET | -0.3476 MET | -0.3841 MET | 25.32 | 25.95 |  |
-| ss_bcs_hot_2v7 | 2.867 MET | 2.955 MET | -0.09793 MET | 0.1226 MET | 22.47 | 23.15 |  |
-| ss_bcs_cold_2v7 | 2.809 MET | 2.874 MET | -0.009257 MET | 0.1469 MET | 14.18 | 14.6 |  |
-| ff_wcs_cold_3v6 | 3.996 MET | 3.769 MET | -0.3632 MET | -0.8791 MET | 16.43 | 16.73 |  |
-| ff_wcs_hot_2v7 | 3.975 MET | 3.806 MET | -0.6898 MET | -1.079 MET | 28.09 | 28.69 |  |
-| fs_typ_hot_3v6 | 3.488 MET | 3.441 MET | -0.1884 MET | -0.3277 MET | 24.13 | 24.66 |  |
+| ss_wcs_cold_3v6 | 4.114 MET | 4.027 MET | -0.2039 MET | -0.4932 MET | 18.91 | 19.79 |  |
+| ff_bcs_hot_2v7 | 3.029 MET | 3.215 MET | 0.2636 MET | 0.6426 MET | 21.24 | 22.37 |  |
+| tt_typ_hot_2v7 | 3.573 MET | 3.705 MET | -0.08112 MET | 0.1106 MET | 26.63 | 28.09 |  |
+| ss_bcs_hot_2v7 | 2.983 MET | 3.189 MET | 0.1349 MET | 0.5623 MET | 23.56 | 24.98 |  |
+| ss_bcs_cold_2v7 | 2.912 MET | 3.082 MET | 0.1957 MET | 0.5335 MET | 14.61 | 15.46 |  |
+| ff_wcs_cold_3v6 | 4.168 MET | 4.069 MET | -0.09375 MET | -0.3942 MET | 16.99 | 17.74 |  |
+| ff_wcs_hot_2v7 | 4.153 MET | 4.131 MET | -0.3941 MET | -0.5383 MET | 29.62 | 31.12 |  |
+| fs_typ_hot_3v6 | 3.644 MET | 3.733 MET | 0.0915 MET | 0.1855 MET | 25.25 | 26.5 |  |
 
 ## Buffer phase margin (buf_pm)
 
@@ -134,9 +134,9 @@ runs shared the machine at a time.
 
 | bench | ss_wcs_cold_3v6 | ff_bcs_hot_2v7 | tt_typ_hot_2v7 | ss_bcs_hot_2v7 | ss_bcs_cold_2v7 | ff_wcs_cold_3v6 | ff_wcs_hot_2v7 | fs_typ_hot_3v6 |
 |---|---|---|---|---|---|---|---|---|
-| startup | 231.9 / 230.1 | 178.9 / 176.7 | 175.8 / 174.2 | 188.8 / 188.6 | 242.9 / 242.5 | 208.4 / 208.7 | 168.0 / 167.5 | 160.6 / 160.0 |
-| op | 5.8 / 6.0 | 5.1 / 5.2 | 4.6 / 4.8 | 4.5 / 4.7 | 5.6 / 5.8 | 6.3 / 6.5 | 4.2 / 4.4 | 6.1 / 6.3 |
-| core | 6.1 / 6.2 | 2.7 / 2.9 | 2.7 / 2.9 | 3.1 / 3.3 | 3.4 / 3.6 | 3.4 / 3.6 | 2.4 / 2.6 | 2.6 / 2.8 |
-| tune | 4.2 / 4.4 | 3.2 / 3.5 | 3.5 / 3.7 | 3.6 / 3.8 | 4.7 / 5.0 | 4.4 / 4.6 | 3.5 / 4.1 | 4.0 / 4.4 |
-| ac | 12.9 / 13.4 | 5.7 / 6.2 | 6.7 / 6.9 | 7.7 / 7.7 | 8.8 / 8.8 | 8.2 / 8.3 | 4.9 / 5.0 | 6.8 / 6.9 |
-| buf_pm | 1.1 / 1.4 | 1.1 / 1.3 | 1.1 / 1.4 | 1.1 / 1.3 | 1.3 / 1.4 | 1.3 / 1.5 | 1.2 / 1.3 | 1.1 / 1.3 |
+| startup | 695.3 / 502.0 | 463.4 / 336.9 | 433.0 / 325.7 | 496.1 / 356.8 | 689.1 / 499.7 | 664.4 / 500.4 | 478.3 / 354.0 | 531.6 / 371.4 |
+| op | 104.3 / 74.2 | 81.3 / 57.2 | 115.2 / 82.1 | 101.5 / 78.1 | 105.4 / 82.5 | 81.0 / 68.7 | 61.4 / 61.6 | 57.0 / 57.2 |
+| core | 19.7 / 20.0 | 14.2 / 14.5 | 13.6 / 13.6 | 14.1 / 14.2 | 15.8 / 15.9 | 20.3 / 20.5 | 12.7 / 12.9 | 16.4 / 16.4 |
+| tune | 42.6 / 42.7 | 21.4 / 21.6 | 22.4 / 22.4 | 31.7 / 31.8 | 29.5 / 29.8 | 31.6 / 31.8 | 25.5 / 25.6 | 25.7 / 25.8 |
+| ac | 70.4 / 70.6 | 42.7 / 42.9 | 50.4 / 50.5 | 55.3 / 55.5 | 55.4 / 55.6 | 60.0 / 60.1 | 49.0 / 48.9 | 44.8 / 44.9 |
+| buf_pm | 1.4 / 1.6 | 1.8 / 2.1 | 1.8 / 2.0 | 1.4 / 1.6 | 1.7 / 1.8 | 1.6 / 1.9 | 1.4 / 1.4 | 1.5 / 1.8 |

@@ -26,7 +26,7 @@ equal unit of C and of Cf through transmission gates, so f0 halves at the same Q
 its plate is held at VREF.
 
 While EN is low, every block is off and T and P are held at VREF. After EN rises the bias starts within
-0.1 us and T settles to within 10 mV of VREF within 5.9 us.
+0.1 us and T settles to within 10 mV of VREF within 6.2 us.
 
 ## Pins
 
@@ -64,32 +64,32 @@ VIN to T) lies within 0.5 % of the carrier, unless the row says otherwise.
 | f0 at Itune 5 uA (MHz) | 1 | 1.04 | 0.75 | 1.03 | 1.38 | at most 2.5 |
 | f0 at Itune 50 uA (MHz) | 1 | 4.17 | 2.92 | 3.90 | 5.40 | at least 2.5 |
 | Q | 0 | 3.57 | 4.05 | 4.00 | 3.00 | 2.5 to 5.0 |
-| Q | 1 | 3.65 | 4.08 | 3.98 | 3.14 | 2.5 to 5.0 |
-| gain at f0 (dB) | 0 | +0.10 | -0.60 | -0.44 | +0.45 | -2 to +1 |
-| gain at f0 (dB) | 1 | +0.18 | -0.66 | -0.59 | +0.72 | -2 to +1 |
+| Q | 1 | 3.65 | 4.07 | 3.98 | 3.14 | 2.5 to 5.0 |
+| gain at f0 (dB) | 0 | +0.10 | -0.60 | -0.45 | +0.44 | -2 to +1 |
+| gain at f0 (dB) | 1 | +0.17 | -0.66 | -0.60 | +0.71 | -2 to +1 |
 | carrier gain, started by EN (dB) | 0 | +0.06 | -0.61 | -0.48 | +0.38 | -2 to +1 |
-| carrier gain, started by EN (dB) | 1 | +0.14 | -0.66 | -0.62 | +0.66 | -2 to +1 |
+| carrier gain, started by EN (dB) | 1 | +0.14 | -0.66 | -0.63 | +0.65 | -2 to +1 |
 | f0/2 tone rejection (dB) | 0 | 14.7 | 15.7 | 15.7 | 13.4 | at least 10 |
 | f0/2 tone rejection (dB) | 1 | 14.9 | 15.8 | 15.6 | 13.8 | at least 10 |
 | THD, 100 mV peak (dBc) | 0 | -46.3 | -48.7 | -48.2 | -47.1 | at most -40 |
 | THD, 100 mV peak (dBc) | 1 | -44.8 | -49.2 | -47.9 | -43.4 | at most -40 |
-| ringing, late over early (dB) | 1 | -172 | -164 | -137 | -139 | at most -40 |
+| ringing, late over early (dB) | 1 | -172 | -210 | -170 | -163 | at most -40 |
 | buffer phase margin (deg) | | 76.1 | 76.9 | 77.8 | 75.1 | at least 55 |
 | buffer unity-gain bandwidth (MHz) | | 52.9 | 41.4 | 45.1 | 66.2 | |
-| core start-up (us) | | 5.1 | 5.9 | 5.7 | 4.1 | at most 20 |
-| least Vds - Vdsat (mV) | | 78 | 69 | 61 | 62 | at least 50 |
+| core start-up (us) | | 5.1 | 6.2 | 5.7 | 4.1 | at most 20 |
+| least Vds - Vdsat (mV) | | 89 | 69 | 79 | 69 | at least 50 |
 | noise over the -3 dB band (uVrms, stretch) | 1 | 312 | 410 | 297 | 246 | at most 150 |
 
 At tt only: the supply current with Itune placed is 0.69 mA (limit 2.4 mA). At fixed Itune, f0 moves by
 -2.77 % (range 0) and -2.92 % (range 1) from 3.3 V to 2.7 V at -40 C, and by -2.02 % and -2.19 % at 125 C
 (limit 3 %). From 27 C to the temperature ends f0 moves by at most -16.1 % (stretch limit 20 %). With tt
-and ff devices at 125 C and 2.7 V the least Vds - Vdsat is 104 mV and 98 mV.
+and ff devices at 125 C and 2.7 V the least Vds - Vdsat is 125 mV and 83 mV.
 
 ## Mismatch
 
 Over 20 fixed seeds at tt, Q stays between 3.22 and 3.95 and the late ringing stays at or below -149 dB
 of the early ringing. Over 20 seeds at ss_hot and at ff_cold, where the process spread of Rf*Cf leaves the
-least room, Q stays between 2.67 and 4.27, but the gain at f0 reaches +1.39 dB (range 0) and +1.69 dB
+least room, Q stays between 2.67 and 4.27, but the gain at f0 reaches +1.39 dB (range 0) and +1.68 dB
 (range 1) at ff_cold, against the +1 dB limit, on 4 and 8 of the 40 values. This row is not met. The
 design notes give the three attempts and the cause (the corner mean of the inductor's series
 resistance).

@@ -95,7 +95,7 @@ output, which runs short of room at ss_hot with Itune at 50 uA, and VCASN serves
 the Z- sink (XMQ) gets the same resistor. With attempt 3 both Q rows over the seeds hold (2.82 to 4.31
 and 2.88 to 4.21) and the gain holds at ss_hot (-1.20 dB at worst), but at ff_cold the gain reaches
 +2.14 and +2.26 dB (4 of 20 seeds outside in each range; mean +0.67 and +0.82 dB, sigma 0.59 dB). On
-the extracted core (clean-clone CI run) the gain at ff_cold reaches +1.39 and +1.69 dB (4 and 8 of the 40
+the extracted core (clean-clone CI run) the gain at ff_cold reaches +1.39 and +1.68 dB (4 and 8 of the 40
 values outside), and the Q rows hold (2.67 to 4.26 and 2.79 to 4.27).
 
 The remaining miss is mostly the corner mean, not the spread. The core with an ideal C and no series
@@ -107,6 +107,17 @@ moves the same way. The corner means of Rs sit near -310 ohm at ff_cold and +290
 the plan wants both near +170 ohm. A compensation that tracks the bias current, or a smaller lag, is
 the next step. The two gain rows stand in the pending list with the extracted figures.
 
+## Crossings
+
+`make crossings` runs each block's shortest bench at eight crossings of the operating range, with the
+core extracted, and `doc/crossings.md` records every figure. Every block works there, and the filter's
+rows with Itune placed hold (Q 2.91 to 4.17, gain at f0 -0.54 to +0.64 dB). Two things missed. The op
+bench read 42.7 mV with ff devices and wcs passives at -40 C and 3.6 V, mended in the VCASP stack (see
+above). The core's own Re(Zin) row, which holds Itune at 18 uA, reads down to -708 ohm at 2.5 MHz with ss
+devices and bcs passives at 125 C and 2.7 V, and misses at three more crossings at 125 C. There f0 needs
+21 to 28 uA, and at 18 uA the followers' lag is larger, as in the corner means above. That case stands in
+the pending list.
+
 ## Headroom
 
 The op bench prints the least Vds - Vdsat over every device of both followers and the buffer, with Itune
@@ -116,12 +127,12 @@ the table gives the schematic device they belong to).
 
 | condition | Itune placed | device | Itune 50 uA | device |
 |---|---|---|---|---|
-| tt | 78 mV | XMP1 (top mirror input) | 84 mV | XMP1 |
-| ss_hot | 108 mV | XMP1 | 69 mV | XMO3 of the CF (PMOS X output) |
-| ss_cold | 68 mV | XMP1 | 61 mV | XMP1 |
-| ff_cold | 62 mV | XMP1 | 71 mV | XMP1 |
-| tt, 125 C, 2.7 V | 104 mV | XMP1 | 117 mV | XMP1 |
-| ff, 125 C, 2.7 V | 98 mV | XMP1 | 106 mV | XMN1C (bottom input cascode) |
+| tt | 89 mV | XMQ1 (Z- sink input) | 122 mV | XMP1 (top mirror input) |
+| ss_hot | 125 mV | XMS3 of the VF (A sink) | 69 mV | XMO3 of the CF (PMOS X output) |
+| ss_cold | 89 mV | XMQ1 | 79 mV | XMS3 of the VF |
+| ff_cold | 69 mV | XMQ1 | 104 mV | XMP1 |
+| tt, 125 C, 2.7 V | 125 mV | XMQ1 | 126 mV | XMS3 of the VF |
+| ff, 125 C, 2.7 V | 83 mV | XMP1C (top input cascode) | 106 mV | XMN1C (bottom input cascode) |
 
 The stack that binds at 2.7 V runs from VDD through the shifter source (XMS4), B, the NMOS output's Vgs
 with its body effect (about 0.9 V threshold), X, the PMOS output's Vsg and A to the A sink (XMS3). At
