@@ -86,7 +86,7 @@ First review
      - minor
      - Secant search, 10 to 20 ns step caps on long transients, CPU time printed.
      - one timed CI run
-     - Met. The clean-clone CI run takes about 28 minutes on 8 cores now that the core runs extracted;
+     - Met. The clean-clone CI run takes about 27 minutes on 8 cores now that the core runs extracted;
        the 1 ms ramp of the start-up bench runs with a 100 ns step cap for it.
    * - R10
      - The main bench's 2*f0 tone shares its bin with the carrier's second harmonic.

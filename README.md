@@ -122,7 +122,7 @@ make crossings     # each block's shortest bench at eight crossings of the opera
 make layout-plot   # doc/plots/ocobpf_core.png
 ```
 
-`make test` prints the ngspice analysis time of every bench and takes about 28 minutes on 8 cores with nothing else running (clean-clone CI run).
+`make test` prints the ngspice analysis time of every bench and takes about 27 minutes on 8 cores with nothing else running (clean-clone CI run).
 `make crossings` is not part of CI. It writes `doc/crossings.md`, and it exits with an error while any
 crossing misses a row.
 

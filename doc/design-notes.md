@@ -182,7 +182,8 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
 ## Bias
 
 - A small diode (1u/1u) for VCASN and VCASP did not track the 10u/1u reference over the corners (margins
-  0.14 to 0.71 V). Each is now a reference-sized diode plus an rppd drop carrying 10 uA (0.26 to 0.44 V).
+  0.14 to 0.71 V). Each became a reference-sized diode plus an rppd drop carrying 10 uA (0.26 to 0.44 V),
+  and later a stack fed by an Itune copy (see the cascodes in triode at 125 C, above).
 - The ITUNE series switch (10u/0.5u) dropped 57 mV at 50 uA. It is now 20u with 4 fingers.
 
 ## Open notes
