@@ -23,17 +23,7 @@ MOS = re.compile(r"^sg13_hv_[np]mos$", re.IGNORECASE)
 DECK = """* ocobpf op: least Vds - Vdsat over the signal path, Itune placed and at 50 uA
 .include {header}
 .include {netlist}
-.include {root}/cells/ocobpf.spice
-vdd vdd 0 {{vdd}}
-vref_src vref_src 0 {{vdd/2}}
-rref vref_src vref 100
-rin vin_src vin 50
-vbias vin_dc 0 dc {{vdd/2}} ac 1
-iitune itune 0 dc 16u
-vrange range 0 0
-xdut vdd 0 vin vref itune range en out ocobpf
-rload out adc 200
-cadc adc 0 5p
+{fixture}
 vsig vin_src vin_dc 0
 ven en 0 {{vdd}}
 
@@ -47,6 +37,11 @@ set carrier = 2.5e6
 .endc
 .include {root}/benches/place.inc
 """
+
+
+def fixture():
+    """The benches' shared fixture; its include is made absolute, since ngspice runs in the run folder."""
+    return (ROOT / "benches" / "fixture.inc").read_text().replace(".include cells/", f".include {ROOT}/cells/")
 
 
 def subcircuits(text):
@@ -117,7 +112,7 @@ def main():
     if not probes:
         raise measure.MeasureError("no devices to judge")
 
-    deck = DECK.format(header=header, netlist=netlist, root=ROOT)
+    deck = DECK.format(header=header, netlist=netlist, fixture=fixture(), root=ROOT)
     deck += case("placed", probes) + case("imax", probes) + ".control\nrusage time\n.endc\n.end\n"
     (folder / "op.sp").write_text(deck)
     (folder / "op_devices.txt").write_text("".join(f"{i} {label}\n" for i, (_, label) in enumerate(probes)))

@@ -1,6 +1,5 @@
 ocobpf startup: bias and core from VDD ramps, EN and RANGE
 
-
 .param tramp=1u vstart=0 ena=1 ten=10u ngic=0
 .param forceon=0 forcelevel=0 rangehigh=0 tfall=30u parklevel=0.5
 
