@@ -82,7 +82,7 @@ class Run:
 # configuration
 
 def read_config(path, seen=None):
-    """The file's own corners, and the rows of the file and its includes in order."""
+    """The file's own corners, and the rows and listed cells of the file and its includes in order."""
     seen = seen or set()
     path = Path(path)
     if path in seen:
