@@ -74,6 +74,21 @@ halves. Both are now two fingers (3 um and 2.4 um) in the schematic and the layo
 and the level-shifter PMOS (XMS2, XMS4) carry the drawn finger counts in the schematic too. THD on the
 extracted core is -43.4 dBc at worst (ff_cold, range 1; `signoff sim signoff/ocobpf.toml thd`).
 
+## Layout
+
+- The first drawing of the core took every net to Metal4 trunks at the side. Re(Zin) at 2.5 MHz read
+  -226 ohm at tt and -537 ohm at ss_hot on the extracted core (limit -270), and removing only the 68 fF
+  on the voltage follower's B node moved tt by +248 ohm (core bench of `signoff run
+  signoff/ocobpf_core.toml`). The level-shifter and mirror nodes now join through short Metal4 links over
+  the rows, and only the ports go to the side trunks.
+- Magic writes rppd without its EXTBlock layer (111/0), so neither the kit's DRC nor a read-back saw the
+  degeneration resistors as resistors. `layout/add_extblock.py` adds the layer to the GDS when it is
+  written, and `make layout` fails if that step leaves no GDS.
+- With the core extracted, the start-up bench took about 13 minutes a corner (its 1 ms ramp at a 20 ns
+  step cap, and the other cases at 10 ns), which put CI near 45 minutes. The caps are now 100 ns on the
+  1 ms ramp and 20 ns elsewhere. The figures moved by under 0.03 us (`signoff sim signoff/ocobpf.toml
+  startup --corner ss_hot,tt`), and CI takes about 27 minutes.
+
 ## Mismatch at the corner extremes
 
 Over 20 seeds at ss_hot and ff_cold (`signoff sim signoff/ocobpf.toml ac --corner ss_hot,ff_cold
