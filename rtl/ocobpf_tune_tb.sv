@@ -1,0 +1,462 @@
+`timescale 1ns/1ps
+
+// Icarus cannot hand a string parameter down by name, so the parameter files are macros.
+`ifndef PARAM_DIR
+`define PARAM_DIR model/params
+`endif
+`define PARAMS_FILE(CORNER_NAME) `"`PARAM_DIR/CORNER_NAME.txt`"
+
+// Self-checking testbench of the tuning-loop controller around the biquad model at one corner.
+module ocobpf_tune_tb;
+  parameter int  CORNER   = 0;       // 0 tt, 1 ss_hot, 2 ss_cold, 3 ff_cold
+  parameter real STEP_NS  = 1.0;
+  parameter real LIMIT_US = 2500.0;
+
+  // The clock edges sit 0.3 ns off the model's step grid, so the sampled sign never races a model step.
+  logic clk = 1'b0;
+  initial begin
+    #0.3;
+    forever #12.5 clk = ~clk;
+  end
+
+  ocobpf_tune_corner #(.INDEX(CORNER), .STEP_NS(STEP_NS)) bench (.clk);
+
+  task automatic summary(input bit timed_out);
+    int failures;
+    failures = bench.failures;
+    if (timed_out) begin
+      $display("FAIL %s %0.3f us: the cases did not finish within %0.0f us", bench.corner,
+               $realtime / 1000.0, LIMIT_US);
+      $display("ctrl_sim timeout at %0.0f us", LIMIT_US);
+      failures++;
+    end
+    $display("ctrl_sim summary: corner=%s checks=%0d failures=%0d unknown_outputs=%0d", bench.corner,
+             bench.checks, failures, bench.unknown_outputs);
+    $finish;
+  endtask
+
+  initial begin
+    wait (bench.finished);
+    #100;
+    summary(1'b0);
+  end
+
+  initial begin
+    #(LIMIT_US * 1000.0);
+    summary(1'b1);
+  end
+endmodule
+
+
+// one corner: controller, model, behavioural front end and the cases
+module ocobpf_tune_corner #(
+  parameter int  INDEX   = 0,
+  parameter real STEP_NS = 1.0
+) (
+  input logic clk
+);
+  string corner;
+
+  initial begin
+    case (INDEX)
+      0: corner = "tt";
+      1: corner = "ss_hot";
+      2: corner = "ss_cold";
+      3: corner = "ff_cold";
+      default: corner = "none";
+    endcase
+  end
+
+  localparam real PI          = 3.141592653589793;
+  localparam real SWING       = 25e-3;    // VIN = VREF +/- SWING in tune mode
+  localparam real MEAN_TAU_NS = 5000.0;   // the comparator's mean filter
+  localparam real CLOCK_HZ    = 40e6;
+  localparam real SEARCH_US   = 400.0;    // longest wait for done or fail
+  localparam real STARTUP_US  = 10.0;     // code must still be 0 this long after a restart
+  localparam int  HOLD_CYCLES = 400;
+
+  typedef enum int {LOCK, FAIL_BOTTOM, FAIL_TOP} outcome_t;
+  typedef enum int {COMPARATOR, STUCK_HIGH, STUCK_LOW} sign_source_t;
+
+  // controller
+  logic       rst_n, en, start, range;
+  logic       sign, reference, tune_mode, done, fail;
+  logic [5:0] code;
+
+  ocobpf_tune dut (
+    .clk, .rst_n, .en, .start, .range, .sign,
+    .\ref (reference), .tune_mode, .code, .done, .fail
+  );
+
+  // model
+  real itune, vin, vt, vout, vref, f0_hz, q, buf_delay_s;
+
+  case (INDEX)
+    0: begin : tt
+      ocobpf_biquad #(.PARAMS(`PARAMS_FILE(tt)), .STEP_NS(STEP_NS)) model (
+        .en, .range, .itune, .vin, .vt, .vout, .vref, .f0_hz, .q, .buf_delay_s
+      );
+    end
+    1: begin : ss_hot
+      ocobpf_biquad #(.PARAMS(`PARAMS_FILE(ss_hot)), .STEP_NS(STEP_NS)) model (
+        .en, .range, .itune, .vin, .vt, .vout, .vref, .f0_hz, .q, .buf_delay_s
+      );
+    end
+    2: begin : ss_cold
+      ocobpf_biquad #(.PARAMS(`PARAMS_FILE(ss_cold)), .STEP_NS(STEP_NS)) model (
+        .en, .range, .itune, .vin, .vt, .vout, .vref, .f0_hz, .q, .buf_delay_s
+      );
+    end
+    3: begin : ff_cold
+      ocobpf_biquad #(.PARAMS(`PARAMS_FILE(ff_cold)), .STEP_NS(STEP_NS)) model (
+        .en, .range, .itune, .vin, .vt, .vout, .vref, .f0_hz, .q, .buf_delay_s
+      );
+    end
+    default: begin : no_corner
+      initial $fatal(1, "ctrl_sim: no corner %0d", INDEX);
+    end
+  endcase
+
+  // Itune DAC, exponential over 5 to 50 uA
+  function automatic real dac(input int value);
+    return 5e-6 * 10.0 ** (value / 63.0);
+  endfunction
+
+  logic probing = 1'b0;
+  real  probe_itune;
+
+  always @* itune = probing ? probe_itune : dac(code);
+
+  // reference switch
+  always @* begin
+    if (!tune_mode) vin = vref;
+    else if (reference) vin = vref + SWING;
+    else vin = vref - SWING;
+  end
+
+  // comparator against the low-passed mean of OUT, plus its offset
+  real          mean, offset = 0.0;
+  sign_source_t sign_source = COMPARATOR;
+
+  initial begin : mean_filter
+    real alpha;
+    alpha = 1.0 - $exp(-STEP_NS / MEAN_TAU_NS);
+    mean = 0.0;
+    #(STEP_NS * 1.5);
+    mean = vout;
+    forever begin
+      #(STEP_NS);
+      mean = mean + (vout - mean) * alpha;
+    end
+  end
+
+  always @* begin
+    case (sign_source)
+      STUCK_HIGH: sign = 1'b1;
+      STUCK_LOW:  sign = 1'b0;
+      default:    sign = (vout - mean - offset) > 0.0;
+    endcase
+  end
+
+  // OUT's swing over each reference period, and the comparator's input at each strobe
+  real out_high = 0.0, out_low = 0.0, amplitude = 0.0, reading = 0.0, bottom_reading = 0.0;
+
+  always @(vout) begin
+    if (vout > out_high) out_high = vout;
+    if (vout < out_low) out_low = vout;
+  end
+
+  always @(posedge reference) begin
+    amplitude = (out_high - out_low) / 2.0;
+    reading   = vout - mean - offset;
+    out_high  = vout;
+    out_low   = vout;
+    if (code == 6'd0) bottom_reading = reading;
+  end
+
+  // unknown outputs at every clock once reset has been asserted
+  // Icarus's $isunknown reads a concatenation of known bits as unknown, so the XOR is checked instead.
+  int unknown_outputs = 0;
+  bit reset_seen = 1'b0;
+
+  always @(negedge rst_n) reset_seen = 1'b1;
+
+  always @(negedge clk) begin
+    if (reset_seen && (^{reference, tune_mode, code, done, fail}) === 1'bx) begin
+      unknown_outputs++;
+      if (unknown_outputs <= 5)
+        $display("UNKNOWN %s %0.3f us: unknown output (ref %b tune_mode %b code %b done %b fail %b)",
+                 corner, $realtime / 1000.0, reference, tune_mode, code, done, fail);
+    end
+  end
+
+  // checks
+  int checks = 0, failures = 0;
+  bit finished = 1'b0;
+
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      $display("FAIL %s %0.3f us: %s", corner, $realtime / 1000.0, what);
+    end
+  endtask
+
+  task automatic expect_parked(input string name);
+    check(!tune_mode && !reference && code == 6'd0 && !done && !fail,
+          $sformatf("%s: not parked (tune_mode %b ref %b code %0d done %b fail %b)", name,
+                    tune_mode, reference, code, done, fail));
+  endtask
+
+  task automatic pulse_start();
+    @(negedge clk);
+    start = 1'b1;
+    repeat (3) @(negedge clk);
+    start = 1'b0;
+  endtask
+
+  // Called just after the event that starts a search. Returns about 11 us later.
+  real search_began;
+
+  task automatic begin_search(input string name);
+    real first_edge, period, expected;
+    search_began = $realtime;
+    repeat (6) @(negedge clk);
+    check(tune_mode && !done && !fail && code == 6'd0,
+          $sformatf("%s: search not started (tune_mode %b code %0d done %b fail %b)", name,
+                    tune_mode, code, done, fail));
+
+    #(search_began + STARTUP_US * 1000.0 - $realtime);
+    check(tune_mode && code == 6'd0,
+          $sformatf("%s: code %0d before the start-up wait is over", name, code));
+
+    @(posedge reference);
+    first_edge = $realtime;
+    @(posedge reference);
+    period   = $realtime - first_edge;
+    expected = (range ? 16.0 : 32.0) * 1e9 / CLOCK_HZ;
+    check(period > expected - 1.0 && period < expected + 1.0,
+          $sformatf("%s: ref period %0.1f ns, expected %0.1f ns", name, period, expected));
+  endtask
+
+  task automatic expect_under_way(input string name);
+    check(tune_mode && code != 6'd0 && !done && !fail,
+          $sformatf("%s: no search under way (tune_mode %b code %0d)", name, tune_mode, code));
+  endtask
+
+  // Expected lock, worked out from the model's q and buffer lag at the locked code.
+  // The strobe reads OUT just before VIN steps up, and in the periodic response of the biquad to a
+  // square wave that reading is zero where the reference equals the damped frequency
+  // f0*sqrt(1 - 1/(4q^2)). The buffer's lag d then asks the tank for a lead of 2*pi*f*d, which it has
+  // only with f0 above the reference, by pi*f*d/q. Both put the lock above the reference.
+  // The comparator's offset and the mean filter's ripple (OUT's swing over 2*pi*f*tau, low at the
+  // strobe) move it by (offset/swing - 1/(2*pi*f*tau))/(2q).
+  function automatic real expected_lock(input real f_ref, input real q_lock, input real delay,
+                                        input real swing, input real comparator_offset);
+    real damped, buffer, comparator;
+    damped     = 1.0 / $sqrt(1.0 - 1.0 / (4.0 * q_lock * q_lock));
+    buffer     = 1.0 + PI * f_ref * delay / q_lock;
+    comparator = 1.0 + (comparator_offset / swing - 1e9 / (2.0 * PI * f_ref * MEAN_TAU_NS)) /
+                       (2.0 * q_lock);
+    return f_ref * damped * buffer * comparator;
+  endfunction
+
+  // f0 of the model at another code, read by moving the DAC for a few steps after the lock
+  task automatic probe_f0(input int value, output real f0);
+    probe_itune = dac(value);
+    probing = 1'b1;
+    #(3.0 * STEP_NS);
+    f0 = f0_hz;
+    probing = 1'b0;
+    #(3.0 * STEP_NS);
+  endtask
+
+  task automatic check_lock(input string name);
+    real f_ref, f_lock, q_lock, delay, swing, f_expected, f_below, f_above, error_pct, step_pct;
+    int  locked;
+    locked = code;
+    f_ref  = CLOCK_HZ / (range ? 16.0 : 32.0);
+    f_lock = f0_hz;
+    q_lock = q;
+    delay  = buf_delay_s;
+    swing  = amplitude;
+    check(swing > 1e-3, $sformatf("%s: OUT swing %0.2f mV at the last strobe", name, swing * 1e3));
+    if (swing <= 1e-3) swing = 1e-3;
+    f_expected = expected_lock(f_ref, q_lock, delay, swing, offset);
+
+    if (locked > 0) probe_f0(locked - 1, f_below);
+    if (locked < 63) probe_f0(locked + 1, f_above);
+    if (locked == 0) f_below = f_lock * f_lock / f_above;
+    if (locked == 63) f_above = f_lock * f_lock / f_below;
+
+    error_pct = 100.0 * (f_lock / f_expected - 1.0);
+    step_pct  = 100.0 * (f_above / f_lock - 1.0);
+    $display("LOCK %s | %s | code %0d | f0 %0.4f MHz | expected %0.4f MHz (carrier %+0.2f %%) | error %+0.2f %% | step %0.2f %% | q %0.2f | lag %0.2f ns | swing %0.2f mV | code 0 read %+0.2f mV | %0.1f us",
+             corner, name, locked, f_lock / 1e6, f_expected / 1e6,
+             100.0 * (f_expected / f_ref - 1.0), error_pct, step_pct, q_lock, delay * 1e9,
+             swing * 1e3, bottom_reading * 1e3, ($realtime - search_began) / 1000.0);
+    check(f_below <= f_expected && f_expected <= f_above,
+          $sformatf("%s: locked f0 %0.4f MHz at code %0d is more than a code step from %0.4f MHz (codes around it %0.4f to %0.4f MHz)",
+                    name, f_lock / 1e6, locked, f_expected / 1e6, f_below / 1e6, f_above / 1e6));
+  endtask
+
+  // Waits for done or fail and checks the outcome, the lock and that the result is held.
+  task automatic finish_search(input string name, input outcome_t outcome);
+    int   cycles, held_code;
+    logic held_done, held_fail;
+    cycles = 0;
+    while (!done && !fail && cycles < int'(SEARCH_US * CLOCK_HZ / 1e6)) begin
+      @(negedge clk);
+      cycles++;
+      if (tune_mode && (done || fail)) begin
+        check(1'b0, $sformatf("%s: done or fail with tune_mode still high", name));
+      end
+    end
+    if (!done && !fail) begin
+      check(1'b0, $sformatf("%s: neither done nor fail within %0.0f us", name, SEARCH_US));
+      return;
+    end
+
+    case (outcome)
+      LOCK: begin
+        check(done && !fail, $sformatf("%s: expected done, got fail at code %0d", name, code));
+        if (done) check_lock(name);
+      end
+      FAIL_BOTTOM: begin
+        check(fail && !done && code == 6'd0,
+              $sformatf("%s: expected fail at code 0, got done %b fail %b code %0d", name, done,
+                        fail, code));
+        $display("RESULT %s | %s | fail at code %0d | %0.1f us", corner, name, code,
+                 ($realtime - search_began) / 1000.0);
+      end
+      FAIL_TOP: begin
+        check(fail && !done && code == 6'd63,
+              $sformatf("%s: expected fail at code 63, got done %b fail %b code %0d", name, done,
+                        fail, code));
+        $display("RESULT %s | %s | fail at code %0d | %0.1f us", corner, name, code,
+                 ($realtime - search_began) / 1000.0);
+      end
+    endcase
+
+    held_code = code;
+    held_done = done;
+    held_fail = fail;
+    repeat (HOLD_CYCLES) begin
+      @(negedge clk);
+      if (code != held_code || done != held_done || fail != held_fail || tune_mode || reference) begin
+        check(1'b0, $sformatf("%s: result not held (code %0d done %b fail %b tune_mode %b ref %b)",
+                              name, code, done, fail, tune_mode, reference));
+        break;
+      end
+    end
+  endtask
+
+  task automatic search(input string name, input outcome_t outcome);
+    begin_search(name);
+    finish_search(name, outcome);
+  endtask
+
+  task automatic search_from_start(input string name, input outcome_t outcome);
+    pulse_start();
+    search(name, outcome);
+  endtask
+
+  // cases
+  real offsets[2] = '{5e-3, -5e-3};
+
+  initial begin : cases
+    int relock_code;
+
+    rst_n = 1'b1;
+    en    = 1'b0;
+    start = 1'b0;
+    range = 1'b0;
+
+    // power-up: reset with the clock running, then EN
+    #5;
+    rst_n = 1'b0;
+    #200;
+    expect_parked("during reset");
+    rst_n = 1'b1;
+    #1000;
+    expect_parked("after reset with EN low");
+    en = 1'b1;
+    search("power-up, range 0", LOCK);
+
+    // restarts after a lock
+    range = 1'b1;
+    search("RANGE rises after the lock", LOCK);
+    relock_code = code;
+    search_from_start("start after the lock, range 1", LOCK);
+    check(code >= relock_code - 1 && code <= relock_code + 1,
+          $sformatf("start after the lock: code %0d, first lock %0d", code, relock_code));
+
+    // EN falling and rising in the middle of a search
+    pulse_start();
+    begin_search("EN falls in a search");
+    #20us;
+    expect_under_way("EN falls in a search");
+    en = 1'b0;
+    repeat (4) @(negedge clk);
+    expect_parked("EN low in a search");
+    #5us;
+    expect_parked("EN held low");
+    en = 1'b1;
+    search("EN rises again, range 1", LOCK);
+
+    // RANGE changing in the middle of a search
+    pulse_start();
+    begin_search("RANGE falls in a search");
+    #20us;
+    expect_under_way("RANGE falls in a search");
+    range = 1'b0;
+    search("RANGE falls in a search, range 0", LOCK);
+
+    // reset in the middle of a search, EN held high
+    pulse_start();
+    begin_search("reset in a search");
+    #20us;
+    expect_under_way("reset in a search");
+    #0.7;
+    rst_n = 1'b0;
+    #1;
+    expect_parked("reset asserted in a search");
+    #500;
+    expect_parked("reset held in a search");
+    rst_n = 1'b1;
+    search("reset released with EN high, range 0", LOCK);
+
+    // start in the middle of a search
+    pulse_start();
+    begin_search("start in a search");
+    #20us;
+    expect_under_way("start in a search");
+    search_from_start("start in a search, range 0", LOCK);
+
+    // comparator offsets of both signs at the strobe, both ranges
+    foreach (offsets[i]) begin
+      offset = offsets[i];
+      for (int r = 0; r < 2; r++) begin
+        range = r[0];
+        search_from_start($sformatf("offset %+0.0f mV, range %0d", offset * 1e3, r), LOCK);
+      end
+    end
+    offset = 0.0;
+
+    // cases where fail is the right answer
+    range = 1'b1;
+    sign_source = STUCK_HIGH;
+    search_from_start("sign stuck high", FAIL_BOTTOM);
+    sign_source = STUCK_LOW;
+    search_from_start("sign stuck low", FAIL_TOP);
+    sign_source = COMPARATOR;
+    offset = -50e-3;
+    search_from_start("offset -50 mV", FAIL_BOTTOM);
+    offset = 0.0;
+
+    en = 1'b0;
+    repeat (4) @(negedge clk);
+    expect_parked("EN low at the end");
+    finished = 1'b1;
+  end
+endmodule
