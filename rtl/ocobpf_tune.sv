@@ -1,12 +1,15 @@
-// Tuning-loop controller of ocobpf. It locks the filter's f0 to a reference divided from the clock
-// (clk/32 or clk/16 by range), which the front end puts on VIN while tune_mode is high, and reads the
-// comparator's sign of OUT against its own mean at each rising reference edge (positive when f0 lies
-// above the reference). After a start-up wait the code walks up from 0 in coarse steps until a vote of
-// strobes turns positive, then walks up one code at a time inside that step and holds the first positive
-// code. It fails when code 0 already votes positive or code 63 never does. EN low parks it, and EN rising,
-// a range change, start or reset starts the search again.
+// Tuning-loop controller of ocobpf, which locks f0 to a reference divided from the clock (clk/32 or
+// clk/16 by range). While tune_mode is high the front end drives VIN with ref, and the comparator's sign
+// of OUT against its own mean, taken at each rising edge of ref, is positive when f0 lies above the
+// reference. After a start-up wait the code walks up from 0 in coarse steps until a vote of strobes turns
+// positive, then one code at a time inside that step, and the first positive code is held (done). The
+// search fails when code 0 already votes positive or code 63 never does, and EN rising, a range change,
+// start or reset starts it again (EN low parks it).
+
+// The start-up wait covers the core's start-up (6.2 us at worst) and then the comparator's mean, which
+// follows OUT's excursion during start-up and needs a few of its time constants to come back.
 module ocobpf_tune #(
-  parameter int WAIT_CYCLES    = 640,  // 16 us at 40 MHz
+  parameter int WAIT_CYCLES    = 1280,  // 32 us at 40 MHz
   parameter int SETTLE_STROBES = 8,
   parameter int VOTE_STROBES   = 5,
   parameter int COARSE_STEP    = 8

@@ -394,7 +394,7 @@ module ocobpf_tune_corner #(
     // EN falling and rising in the middle of a search
     pulse_start();
     begin_search("EN falls in a search");
-    #20us;
+    #40us;
     expect_under_way("EN falls in a search");
     en = 1'b0;
     repeat (4) @(negedge clk);
@@ -404,18 +404,10 @@ module ocobpf_tune_corner #(
     en = 1'b1;
     search("EN rises again, range 1", LOCK);
 
-    // RANGE changing in the middle of a search
-    pulse_start();
-    begin_search("RANGE falls in a search");
-    #20us;
-    expect_under_way("RANGE falls in a search");
-    range = 1'b0;
-    search("RANGE falls in a search, range 0", LOCK);
-
     // reset in the middle of a search, EN held high
     pulse_start();
     begin_search("reset in a search");
-    #20us;
+    #40us;
     expect_under_way("reset in a search");
     #0.7;
     rst_n = 1'b0;
@@ -424,14 +416,22 @@ module ocobpf_tune_corner #(
     #500;
     expect_parked("reset held in a search");
     rst_n = 1'b1;
-    search("reset released with EN high, range 0", LOCK);
+    search("reset released with EN high, range 1", LOCK);
 
     // start in the middle of a search
     pulse_start();
     begin_search("start in a search");
-    #20us;
+    #40us;
     expect_under_way("start in a search");
-    search_from_start("start in a search, range 0", LOCK);
+    search_from_start("start in a search, range 1", LOCK);
+
+    // RANGE changing in the middle of a search
+    pulse_start();
+    begin_search("RANGE falls in a search");
+    #40us;
+    expect_under_way("RANGE falls in a search");
+    range = 1'b0;
+    search("RANGE falls in a search, range 0", LOCK);
 
     // comparator offsets of both signs at the strobe, both ranges
     foreach (offsets[i]) begin
