@@ -1,0 +1,327 @@
+#!/usr/bin/env python3
+"""Parameters of the biquad model from the block runs, and the model's response against the filter's."""
+
+import math
+import re
+
+import numpy as np
+
+import measure
+from measure import MeasureError
+
+CARRIER = (1.25e6, 2.5e6)
+
+# the core's two-port is fitted over the band where f0 can lie
+FIT_BAND = (0.2e6, 8e6)
+
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def si_value(word):
+    """A SPICE number with its scale suffix (60f, 2u, 1.5meg)."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", word.lower())
+    if not match:
+        raise MeasureError(f"not a SPICE number: {word!r}")
+    return float(match.group(1)) * SI.get(match.group(2) or "", 1.0)
+
+
+# top cell
+
+def top_cell(text):
+    """Rf's device line and the wire loads on T and P, read from the top cell's netlist."""
+    body, inside = [], False
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == "ocobpf":
+            inside = True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            body.append(words)
+    found = {"wire_t": 0.0, "wire_p": 0.0}
+    for words in body:
+        name = words[0].lower()
+        if name == "xrf":
+            if len(words) < 5:
+                raise MeasureError(f"unreadable Rf line: {' '.join(words)}")
+            found["rf"] = words[4:]
+        elif name.startswith("c") and len(words) == 4 and words[2].lower() == "vss":
+            node = words[1].lower()
+            if node in ("t", "p"):
+                found[f"wire_{node}"] += si_value(words[3])
+    if "rf" not in found:
+        raise MeasureError("the top cell has no XRF line")
+    return found
+
+
+# block runs
+
+def read_op_points(path, count):
+    """Itune, V(T), V(P) and V(OUT) of the filter's operating point at each Itune point.
+
+    The op deck prints, for each point, "itune = X" and then ngspice's "v(xdut.t) = X" for T, P and OUT.
+    """
+    names = ("itune", "v(xdut.t)", "v(xdut.p)", "v(out)")
+    try:
+        text = open(path).read()
+    except OSError:
+        raise MeasureError(f"{path}: missing") from None
+    values = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        name, equals, number = line.partition(" = ")
+        if not equals or name != names[len(values) % 4]:
+            raise MeasureError(f"{path}: unexpected line {line!r}")
+        try:
+            values.append(float(number))
+        except ValueError:
+            raise MeasureError(f"{path}: unreadable number in {line!r}") from None
+    if len(values) != 4 * count or not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{path}: expected {count} points of itune, T, P and OUT, got {len(values) / 4:g}")
+    return [tuple(values[k:k + 4]) for k in range(0, len(values), 4)]
+
+
+def series_rc(admittance, frequency):
+    """Series R and C of a branch from its admittance at one frequency."""
+    impedance = 1 / admittance
+    if impedance.imag >= 0:
+        raise MeasureError(f"the branch is not capacitive at {frequency:g} Hz")
+    return impedance.real, -1 / (2 * math.pi * frequency * impedance.imag)
+
+
+def in_band(frequency):
+    mask = (frequency >= FIT_BAND[0]) & (frequency <= FIT_BAND[1])
+    if mask.sum() < 5:
+        raise MeasureError("fewer than five AC points inside the fitting band")
+    return mask
+
+
+def fit_lag(frequency, admittance):
+    """g and tau of g/(1 + s*tau), least squares on 1/y = (1 + s*tau)/g."""
+    mask = in_band(frequency)
+    omega, inverse = 2 * math.pi * frequency[mask], 1 / admittance[mask]
+    conductance = 1 / float(np.mean(inverse.real))
+    tau = float(np.dot(omega, inverse.imag) / np.dot(omega, omega)) * conductance
+    return conductance, tau
+
+
+def fit_shunt(frequency, admittance):
+    """g and c of g + s*c."""
+    mask = in_band(frequency)
+    omega = 2 * math.pi * frequency[mask]
+    return float(np.mean(admittance[mask].real)), float(np.dot(omega, admittance[mask].imag) / np.dot(omega, omega))
+
+
+def fit_node(frequency, admittance):
+    """g, c, gz and tauz of g + s*c + gz*s*tauz/(1 + s*tauz), the P node's own admittance.
+
+    The last term is the Z- path's excess lag: a conductance that sets in above 1/(2*pi*tauz).
+    """
+    mask = in_band(frequency)
+    omega, target = 2 * math.pi * frequency[mask], admittance[mask]
+    scale = np.abs(target) + np.abs(target).max() * 1e-3
+    best = None
+    for tau in np.geomspace(0.05e-9, 200e-9, 400):
+        high = 1j * omega * tau / (1 + 1j * omega * tau)
+        basis = np.stack([np.ones_like(omega) + 0j, 1j * omega, high], axis=1) / scale[:, None]
+        matrix = np.concatenate([basis.real, basis.imag])
+        goal = np.concatenate([(target / scale).real, (target / scale).imag])
+        solution, *_ = np.linalg.lstsq(matrix, goal, rcond=None)
+        error = float(np.sum((matrix @ solution - goal) ** 2))
+        if best is None or error < best[0]:
+            best = (error, *solution, tau)
+    _, conductance, capacitance, excess, tau = best
+    return float(conductance), float(capacitance), float(excess), float(tau)
+
+
+def residual(voltage, current):
+    """A DC sweep's current less its value and slope at the operating point (the sweep's middle sample)."""
+    middle = len(voltage) // 2
+    if len(voltage) < 5 or len(voltage) % 2 == 0 or abs(voltage[middle]) > 1e-6:
+        raise MeasureError("a DC sweep must hold an odd number of points centred on the operating point")
+    slope = (current[middle + 1] - current[middle - 1]) / (voltage[middle + 1] - voltage[middle - 1])
+    return current - current[middle] - slope * voltage
+
+
+def read_sweep(path, centre, steps):
+    names, rows = measure.read_table(path)
+    if len(names) != 3 or len(rows) != steps + 1:
+        raise MeasureError(f"{path}: expected {steps + 1} rows of the sweep and two currents, got {len(rows)} of {names}")
+    return rows[:, 0] - centre, -rows[:, 1], -rows[:, 2]
+
+
+def extract(folder, points, top, corner, span_p, span_t, steps, startup):
+    """The model's parameter table for one corner, from the runs in folder."""
+    table = {"corner": corner, "rf": None, "wire_t": top["wire_t"], "wire_p": top["wire_p"],
+             "startup_s": startup, "sweep": (steps, span_p, span_t), "bank_t": [], "bank_p": [], "buffer": [],
+             "points": []}
+    for rng, carrier in enumerate(CARRIER):
+        frequency, vectors = measure.read_ac(folder / f"passives_r{rng}.txt")
+        pick = int(np.argmin(np.abs(np.log(frequency / carrier))))
+        if abs(math.log(frequency[pick] / carrier)) > 0.03:
+            raise MeasureError(f"passives_r{rng}.txt: no point near {carrier:g} Hz")
+        at = frequency[pick]
+        table["bank_t"].append(series_rc(-measure.vector(vectors, "i(vtb)")[pick], at))
+        table["bank_p"].append(series_rc(-measure.vector(vectors, "i(vpb)")[pick], at))
+        gain = measure.vector(vectors, "v(out)")[pick]
+        delay = -np.angle(gain) / (2 * math.pi * at)
+        table["buffer"].append((abs(gain), delay))
+        if rng == 0:
+            table["rf"] = (1 / -measure.vector(vectors, "i(vrfa)")[pick]).real
+            table["buffer_cin"] = (-measure.vector(vectors, "i(vbin)")[pick]).imag / (2 * math.pi * at)
+
+    for index, (itune, vt0, vp0, vout0) in enumerate(points):
+        frequency, drive_t = measure.read_ac(folder / f"core_t_{index}.txt")
+        check, drive_p = measure.read_ac(folder / f"core_p_{index}.txt")
+        if len(check) != len(frequency) or np.any(check != frequency):
+            raise MeasureError(f"core runs at point {index} have different frequencies")
+        y_tt = -measure.vector(drive_t, "i(vtc)")
+        y_pt = -measure.vector(drive_t, "i(vpc)")
+        y_tp = -measure.vector(drive_p, "i(vtc)")
+        y_pp = -measure.vector(drive_p, "i(vpc)")
+        g_tt, c_tt = fit_shunt(frequency, y_tt)
+        g_tp, tau_tp = fit_lag(frequency, y_tp)
+        g_pt, tau_pt = fit_lag(frequency, y_pt)
+        g_pp, c_pp, g_z, tau_z = fit_node(frequency, y_pp)
+        if g_tp * g_pt >= 0:
+            raise MeasureError(f"point {index}: the core is no gyrator (y_TP {g_tp:g}, y_PT {g_pt:g})")
+
+        voltage_p, t_of_p, p_of_p = read_sweep(folder / f"sweep_p_{index}.txt", vp0, steps)
+        voltage_t, t_of_t, p_of_t = read_sweep(folder / f"sweep_t_{index}.txt", vt0, steps)
+        for voltage, span in ((voltage_p, span_p), (voltage_t, span_t)):
+            if not np.allclose(voltage, np.linspace(-span, span, steps + 1), atol=1e-6):
+                raise MeasureError(f"point {index}: a DC sweep is not on the expected grid")
+        table["points"].append({
+            "itune": itune, "vt0": vt0, "vp0": vp0, "vout0": vout0,
+            "g_tt": g_tt, "c_tt": c_tt, "g_tp": g_tp, "tau_tp": tau_tp, "g_pt": g_pt, "tau_pt": tau_pt,
+            "g_pp": g_pp, "c_pp": c_pp, "g_z": g_z, "tau_z": tau_z,
+            "table_tp": residual(voltage_p, t_of_p), "table_pp": residual(voltage_p, p_of_p),
+            "table_pt": residual(voltage_t, p_of_t), "table_tt": residual(voltage_t, t_of_t)})
+    return table
+
+
+POINT_KEYS = ("itune", "vt0", "vp0", "vout0", "g_tt", "c_tt", "g_tp", "tau_tp", "g_pt", "tau_pt",
+              "g_pp", "c_pp", "g_z", "tau_z")
+TABLE_KEYS = ("table_tp", "table_pp", "table_pt", "table_tt")
+
+
+def format_file(table, generator, vdd):
+    """The parameter file that model/ocobpf_biquad.sv reads: one keyword a line, then its numbers."""
+    lines = [f"# ocobpf_biquad parameters at corner {table['corner']}, generated by {generator}",
+             "# currents into the core's ports; voltages as deviations from the filter's operating point",
+             f"vdd {vdd:.6g}", f"rf {table['rf']:.8g}", f"wire_t {table['wire_t']:.6g}",
+             f"wire_p {table['wire_p']:.6g}", f"buffer_cin {table['buffer_cin']:.6g}",
+             f"startup_s {table['startup_s']:.6g}"]
+    for rng in (0, 1):
+        lines.append(f"bank_t {rng} {table['bank_t'][rng][0]:.8g} {table['bank_t'][rng][1]:.8g}")
+        lines.append(f"bank_p {rng} {table['bank_p'][rng][0]:.8g} {table['bank_p'][rng][1]:.8g}")
+        lines.append(f"buffer {rng} {table['buffer'][rng][0]:.8g} {table['buffer'][rng][1]:.8g}")
+    steps, span_p, span_t = table["sweep"]
+    lines.append(f"sweep {steps} {span_p:.6g} {span_t:.6g}")
+    lines.append(f"points {len(table['points'])}")
+    lines.append("# point k " + " ".join(POINT_KEYS))
+    for index, point in enumerate(table["points"]):
+        lines.append(f"point {index} " + " ".join(f"{point[key]:.8g}" for key in POINT_KEYS))
+    for index, point in enumerate(table["points"]):
+        for key in TABLE_KEYS:
+            lines.append(f"{key} {index} " + " ".join(f"{value:.6e}" for value in point[key]))
+    lines.append("end")
+    return "\n".join(lines) + "\n"
+
+
+# model against transistors
+
+def read_impulse(path):
+    """Time step and the model's impulse record: VIN, T and OUT as deviations."""
+    names, rows = measure.read_table(path)
+    if names != ["time", "vin", "vt", "vout"]:
+        raise MeasureError(f"{path}: expected time vin vt vout, got {names}")
+    step = np.diff(rows[:, 0])
+    if np.any(step <= 0) or np.ptp(step) > 1e-3 * step.mean():
+        raise MeasureError(f"{path}: samples are not evenly spaced")
+    return step.mean(), rows[:, 1], rows[:, 2], rows[:, 3]
+
+
+def spectrum(step, samples, frequency):
+    """Discrete Fourier transform of a record at the given frequencies."""
+    times = np.arange(len(samples)) * step
+    result = np.empty(len(frequency), dtype=complex)
+    for start in range(0, len(frequency), 16):
+        chunk = frequency[start:start + 16]
+        result[start:start + 16] = np.exp(-2j * math.pi * np.outer(chunk, times)) @ samples
+    return result
+
+
+def impulse_response(path, frequency):
+    """VIN to T and VIN to OUT of the model, at the filter run's frequencies."""
+    step, vin, vt, vout = read_impulse(path)
+    drive = spectrum(step, vin, frequency)
+    if np.min(np.abs(drive)) < 1e-6 * np.max(np.abs(drive)):
+        raise MeasureError(f"{path}: the drive has no energy at some frequencies")
+    tail = max(1, len(vt) // 100)
+    if np.max(np.abs(vt[-tail:])) > 1e-3 * np.max(np.abs(vt)):
+        raise MeasureError(f"{path}: the response has not decayed by the end of the record")
+    return spectrum(step, vt, frequency) / drive, spectrum(step, vout, frequency) / drive
+
+
+def figures_of(frequency, tank, out):
+    """f0 (zero phase at T), Q (-3 dB band at OUT) and the gain at f0 (dB, at OUT)."""
+    f0 = measure.zero_phase(frequency, tank)
+    _, _, _, quality = measure.band(frequency, out)
+    return f0, quality, measure.gain_db(frequency, out, f0)
+
+
+def worst(values):
+    """The value of largest magnitude."""
+    if not values:
+        raise MeasureError("nothing to compare")
+    return max(values, key=abs)
+
+
+def compare(folder, model_runs, count):
+    """Model against transistors at each Itune point and range; the worst errors and the middle point's figures."""
+    rows, errors_f0, errors_q, errors_gain, figures = [], [], [], [], {}
+    for (rng, index, itune), path in model_runs:
+        frequency, vectors = measure.read_ac(folder / f"filter_r{rng}_{index}.txt")
+        spice = figures_of(frequency, measure.vector(vectors, "v(xdut.t)"), measure.vector(vectors, "v(out)"))
+        model = figures_of(frequency, *impulse_response(path, frequency))
+        errors_f0.append(100 * (model[0] / spice[0] - 1))
+        errors_q.append(100 * (model[1] / spice[1] - 1))
+        errors_gain.append(model[2] - spice[2])
+        rows.append(f"{rng} {itune * 1e6:.3f} {spice[0] / 1e6:.5f} {model[0] / 1e6:.5f} {errors_f0[-1]:+.3f} "
+                    f"{spice[1]:.4f} {model[1]:.4f} {spice[2]:+.3f} {model[2]:+.3f}")
+        if index == count // 2:
+            figures[f"q_spice_r{rng}"], figures[f"q_model_r{rng}"] = spice[1], model[1]
+            figures[f"gain_spice_r{rng}_db"], figures[f"gain_model_r{rng}_db"] = spice[2], model[2]
+    if len(rows) != 2 * count:
+        raise MeasureError(f"expected {2 * count} model runs, got {len(rows)}")
+    (folder / "model_compare.txt").write_text(
+        "range itune_ua f0_spice_mhz f0_model_mhz f0_err_pct q_spice q_model gain_spice_db gain_model_db\n"
+        + "\n".join(rows) + "\n")
+    figures["f0_err_pct"] = worst(errors_f0)
+    figures["q_err_pct"] = worst(errors_q)
+    figures["gain_err_db"] = worst(errors_gain)
+    return figures
+
+
+def breakdown(path):
+    """The schematic followers' own Rx, alpha, gamma (current follower) and Rx, beta (voltage follower)."""
+    names, rows = measure.read_table(path)
+    expected = ["frequency", "i(vcx)", "i(vcx)", "i(vczp)", "i(vczp)", "i(vczn)", "i(vczn)",
+                "i(vvx1)", "i(vvx1)", "i(vvx2)", "i(vvx2)"]
+    if names != expected:
+        raise MeasureError(f"{path}: expected the AC points of {expected[1::2]}, got {names}")
+    row = rows[0]
+    into_x, into_zp, into_zn = -(row[1] + 1j * row[2]), -(row[3] + 1j * row[4]), -(row[5] + 1j * row[6])
+    into_vf_x, into_vf_x_from_y = -(row[7] + 1j * row[8]), -(row[9] + 1j * row[10])
+    if abs(into_x) == 0 or abs(into_vf_x) == 0:
+        raise MeasureError(f"{path}: a follower's X draws no current")
+    # Current into X comes back into Z+ (alpha) and, doubled, out of Z- (gamma).
+    return {"cf_rx_kohm": 1e-3 / into_x.real, "cf_alpha": (into_zp / into_x).real,
+            "cf_gamma": (-into_zn / into_x).real, "vf_rx_kohm": 1e-3 / into_vf_x.real,
+            "vf_beta": (-into_vf_x_from_y / into_vf_x).real}

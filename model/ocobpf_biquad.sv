@@ -1,0 +1,397 @@
+`timescale 1ns/1ps
+
+// ocobpf band-pass, real-number model of the filter around the drawn core's two-port between T and P.
+// Rf feeds T, where the Cf bank and the core's T port sit; the C bank and the core's P port share P.
+// The core's small-signal two-port (y_TP and y_PT with their lags, the P node's own admittance, T's
+// shunt) and its large-signal residuals come from block runs at one corner, as tables against Itune.
+// With C on P the two-port gives Zin(T) = (s*C + y_PP)/(-y_TP*y_PT): L = C/(-y_TP*y_PT), and Rs from
+// the P node's admittance and the lags. The model steps in time with the trapezoidal rule.
+module ocobpf_biquad #(
+  parameter        PARAMS  = "model/params/tt.txt",
+  parameter real   STEP_NS = 1.0
+) (
+  input  logic en,
+  input  logic range,
+  input  real  itune,
+  input  real  vin,
+  output real  vt,
+  output real  vout,
+  output real  vref,
+  output real  f0_hz,
+  output real  q,
+  output real  buf_delay_s
+);
+
+  localparam int  MAX_POINTS = 16;
+  localparam int  MAX_SWEEP = 81;
+  localparam int  STATES = 6;
+  localparam real PI = 3.141592653589793;
+
+  // corner parameters
+  real vdd, rf, wire_t, wire_p, buffer_cin, startup_s;
+  real bank_t_r[2], bank_t_c[2], bank_p_r[2], bank_p_c[2];
+  real buffer_gain[2], buffer_delay[2];
+  int  points, sweep_steps;
+  real span_p, span_t;
+
+  // per Itune point
+  real pt_itune[MAX_POINTS], pt_vt0[MAX_POINTS], pt_vp0[MAX_POINTS], pt_vout0[MAX_POINTS];
+  real pt_g_tt[MAX_POINTS], pt_c_tt[MAX_POINTS];
+  real pt_g_tp[MAX_POINTS], pt_tau_tp[MAX_POINTS], pt_g_pt[MAX_POINTS], pt_tau_pt[MAX_POINTS];
+  real pt_g_pp[MAX_POINTS], pt_c_pp[MAX_POINTS], pt_g_z[MAX_POINTS], pt_tau_z[MAX_POINTS];
+  real table_tp[MAX_POINTS][MAX_SWEEP], table_pp[MAX_POINTS][MAX_SWEEP];
+  real table_pt[MAX_POINTS][MAX_SWEEP], table_tt[MAX_POINTS][MAX_SWEEP];
+
+  // parameters at the present Itune and range
+  real vt0, vp0, vout0, g_tt, g_tp, tau_tp, g_pt, tau_pt, g_pp, g_z, tau_z;
+  real cf, rt, cp, rp, gain, lag;
+  real res_tp[MAX_SWEEP], res_pp[MAX_SWEEP], res_pt[MAX_SWEEP], res_tt[MAX_SWEEP];
+  real inductance, series_r;
+
+  // reading
+
+  task automatic read_params();
+    integer fd, count, index, j, rng;
+    string key, rest;
+    real value, a, b;
+    fd = $fopen(PARAMS, "r");
+    if (fd == 0) $fatal(1, "ocobpf_biquad: can't open %s", PARAMS);
+    points = 0;
+    forever begin
+      count = $fscanf(fd, "%s", key);
+      if (count != 1) $fatal(1, "ocobpf_biquad: %s ends before 'end'", PARAMS);
+      if (key == "end") break;
+      if (key[0] == "#") begin
+        count = $fgets(rest, fd);
+        continue;
+      end
+      if (key == "vdd") count = $fscanf(fd, "%g", vdd);
+      else if (key == "rf") count = $fscanf(fd, "%g", rf);
+      else if (key == "wire_t") count = $fscanf(fd, "%g", wire_t);
+      else if (key == "wire_p") count = $fscanf(fd, "%g", wire_p);
+      else if (key == "buffer_cin") count = $fscanf(fd, "%g", buffer_cin);
+      else if (key == "startup_s") count = $fscanf(fd, "%g", startup_s);
+      else if (key == "bank_t") begin
+        count = $fscanf(fd, "%d %g %g", rng, a, b);
+        bank_t_r[rng] = a;
+        bank_t_c[rng] = b;
+      end else if (key == "bank_p") begin
+        count = $fscanf(fd, "%d %g %g", rng, a, b);
+        bank_p_r[rng] = a;
+        bank_p_c[rng] = b;
+      end else if (key == "buffer") begin
+        count = $fscanf(fd, "%d %g %g", rng, a, b);
+        buffer_gain[rng] = a;
+        buffer_delay[rng] = b;
+      end else if (key == "sweep") count = $fscanf(fd, "%d %g %g", sweep_steps, span_p, span_t);
+      else if (key == "points") count = $fscanf(fd, "%d", points);
+      else if (key == "point") begin
+        count = $fscanf(fd, "%d", index);
+        count = $fscanf(fd, "%g %g %g %g %g %g %g %g %g %g %g %g %g %g",
+                        pt_itune[index], pt_vt0[index], pt_vp0[index], pt_vout0[index],
+                        pt_g_tt[index], pt_c_tt[index], pt_g_tp[index], pt_tau_tp[index],
+                        pt_g_pt[index], pt_tau_pt[index], pt_g_pp[index], pt_c_pp[index],
+                        pt_g_z[index], pt_tau_z[index]);
+        if (count != 14) $fatal(1, "ocobpf_biquad: short point line %0d in %s", index, PARAMS);
+      end else if (key == "table_tp" || key == "table_pp" || key == "table_pt" || key == "table_tt") begin
+        count = $fscanf(fd, "%d", index);
+        for (j = 0; j <= sweep_steps; j++) begin
+          count = $fscanf(fd, "%g", value);
+          if (count != 1) $fatal(1, "ocobpf_biquad: short %s line %0d in %s", key, index, PARAMS);
+          if (key == "table_tp") table_tp[index][j] = value;
+          else if (key == "table_pp") table_pp[index][j] = value;
+          else if (key == "table_pt") table_pt[index][j] = value;
+          else table_tt[index][j] = value;
+        end
+      end else $fatal(1, "ocobpf_biquad: unknown key %s in %s", key, PARAMS);
+      if (count < 1) $fatal(1, "ocobpf_biquad: unreadable %s in %s", key, PARAMS);
+    end
+    $fclose(fd);
+    if (points < 2 || points > MAX_POINTS || sweep_steps < 4 || sweep_steps >= MAX_SWEEP || rf <= 0)
+      $fatal(1, "ocobpf_biquad: incomplete parameters in %s", PARAMS);
+  endtask
+
+  // interpolation on log(Itune)
+
+  function automatic real blend(input real a, input real b, input real w);
+    return a + w * (b - a);
+  endfunction
+
+  // transconductances scale as a power of Itune, so their magnitudes blend on a log scale
+  function automatic real blend_log(input real a, input real b, input real w);
+    if (a * b <= 0.0) return blend(a, b, w);
+    return (a < 0.0 ? -1.0 : 1.0) * $exp(blend($ln(a < 0.0 ? -a : a), $ln(b < 0.0 ? -b : b), w));
+  endfunction
+
+  task automatic settle_parameters(input real current, input logic rng);
+    integer k, j;
+    real w;
+    k = 0;
+    while (k < points - 2 && current > pt_itune[k + 1]) k++;
+    w = $ln(current / pt_itune[k]) / $ln(pt_itune[k + 1] / pt_itune[k]);
+    if (w < 0.0) w = 0.0;
+    if (w > 1.0) w = 1.0;
+
+    vt0    = blend(pt_vt0[k], pt_vt0[k + 1], w);
+    vp0    = blend(pt_vp0[k], pt_vp0[k + 1], w);
+    vout0  = blend(pt_vout0[k], pt_vout0[k + 1], w);
+    g_tt   = blend(pt_g_tt[k], pt_g_tt[k + 1], w);
+    g_tp   = blend_log(pt_g_tp[k], pt_g_tp[k + 1], w);
+    tau_tp = blend(pt_tau_tp[k], pt_tau_tp[k + 1], w);
+    g_pt   = blend_log(pt_g_pt[k], pt_g_pt[k + 1], w);
+    tau_pt = blend(pt_tau_pt[k], pt_tau_pt[k + 1], w);
+    g_pp   = blend(pt_g_pp[k], pt_g_pp[k + 1], w);
+    g_z    = blend_log(pt_g_z[k], pt_g_z[k + 1], w);
+    tau_z  = blend(pt_tau_z[k], pt_tau_z[k + 1], w);
+    for (j = 0; j <= sweep_steps; j++) begin
+      res_tp[j] = blend(table_tp[k][j], table_tp[k + 1][j], w);
+      res_pp[j] = blend(table_pp[k][j], table_pp[k + 1][j], w);
+      res_pt[j] = blend(table_pt[k][j], table_pt[k + 1][j], w);
+      res_tt[j] = blend(table_tt[k][j], table_tt[k + 1][j], w);
+    end
+
+    // The core's own capacitances join the bank units behind their series resistance, an error of
+    // a few percent of that resistance's small effect on Q.
+    cf = bank_t_c[rng] + wire_t + buffer_cin + blend(pt_c_tt[k], pt_c_tt[k + 1], w);
+    rt = bank_t_r[rng];
+    cp = bank_p_c[rng] + wire_p + blend(pt_c_pp[k], pt_c_pp[k + 1], w);
+    rp = bank_p_r[rng];
+    gain = buffer_gain[rng];
+    lag = buffer_delay[rng];
+  endtask
+
+  // large-signal residuals, Catmull-Rom on the sweep grid and linear beyond it
+
+  function automatic real on_grid(input real v, input real span, input integer which);
+    real x, frac, p0, p1, p2, p3;
+    integer j;
+    x = (v + span) / (2.0 * span) * sweep_steps;
+    j = $rtoi($floor(x));
+    if (j < 0) j = 0;
+    if (j > sweep_steps - 1) j = sweep_steps - 1;
+    frac = x - j;
+    p1 = sample(which, j);
+    p2 = sample(which, j + 1);
+    p0 = (j > 0) ? sample(which, j - 1) : 2.0 * p1 - p2;
+    p3 = (j + 2 <= sweep_steps) ? sample(which, j + 2) : 2.0 * p2 - p1;
+    if (frac < 0.0 || frac > 1.0) return p1 + frac * (p2 - p1);
+    return p1 + 0.5 * frac * (p2 - p0 + frac * (2.0 * p0 - 5.0 * p1 + 4.0 * p2 - p3
+                                                  + frac * (3.0 * (p1 - p2) + p3 - p0)));
+  endfunction
+
+  function automatic real sample(input integer which, input integer j);
+    case (which)
+      0: return res_tp[j];
+      1: return res_pp[j];
+      2: return res_pt[j];
+      default: return res_tt[j];
+    endcase
+  endfunction
+
+  // circuit equations
+
+  // States: the Cf bank's capacitor, the C bank's capacitor, the lagged currents of y_TP and y_PT,
+  // the P node's lagged Z- share and the buffer's lag, all as deviations from the operating point.
+  localparam int CF = 0, C = 1, TP = 2, PT = 3, Z = 4, BUF = 5;
+
+  real probe[STATES], slope[STATES];
+  real probe_vin, probe_res_t, probe_res_p, probe_node_t, probe_node_p;
+
+  // KCL at T and P (no capacitance of their own) gives the nodes; the states follow from them.
+  task automatic equations();
+    probe_node_t = (probe_vin / rf + probe[CF] / rt - probe[TP] - probe_res_t) / (1.0 / rf + 1.0 / rt + g_tt);
+    probe_node_p = (probe[C] / rp + g_z * probe[Z] - probe[PT] - probe_res_p) / (1.0 / rp + g_pp + g_z);
+    slope[CF]  = (probe_node_t - probe[CF]) / (rt * cf);
+    slope[C]   = (probe_node_p - probe[C]) / (rp * cp);
+    slope[TP]  = (g_tp * probe_node_p - probe[TP]) / tau_tp;
+    slope[PT]  = (g_pt * probe_node_t - probe[PT]) / tau_pt;
+    slope[Z]   = (probe_node_p - probe[Z]) / tau_z;
+    slope[BUF] = (probe_node_t - probe[BUF]) / lag;
+  endtask
+
+  // trapezoidal rule: x' = A*x + B*vin + F*residuals is linear, so A, B and F come from probing
+  real step_s;
+  real advance[STATES][STATES], drive[STATES], force_t[STATES], force_p[STATES];
+
+  task automatic build_stepper();
+    real a[STATES][STATES], left[STATES][STATES], right[STATES][STATES];
+    real b[STATES], ft[STATES], fp[STATES], pivot, factor;
+    integer i, j, k;
+    for (j = 0; j < STATES; j++) begin
+      for (i = 0; i < STATES; i++) probe[i] = (i == j) ? 1.0 : 0.0;
+      probe_vin = 0.0; probe_res_t = 0.0; probe_res_p = 0.0;
+      equations();
+      for (i = 0; i < STATES; i++) a[i][j] = slope[i];
+    end
+    for (i = 0; i < STATES; i++) probe[i] = 0.0;
+    probe_vin = 1.0;
+    equations();
+    for (i = 0; i < STATES; i++) b[i] = slope[i];
+    probe_vin = 0.0; probe_res_t = 1.0;
+    equations();
+    for (i = 0; i < STATES; i++) ft[i] = slope[i];
+    probe_res_t = 0.0; probe_res_p = 1.0;
+    equations();
+    for (i = 0; i < STATES; i++) fp[i] = slope[i];
+    probe_res_p = 0.0;
+
+    // (I - h/2*A) x[n+1] = (I + h/2*A) x[n] + h/2*B*(u[n] + u[n+1]) + h*F*r[n]
+    for (i = 0; i < STATES; i++)
+      for (j = 0; j < STATES; j++) begin
+        left[i][j]  = ((i == j) ? 1.0 : 0.0) - 0.5 * step_s * a[i][j];
+        right[i][j] = ((i == j) ? 1.0 : 0.0) + 0.5 * step_s * a[i][j];
+      end
+    for (i = 0; i < STATES; i++) begin
+      drive[i] = 0.5 * step_s * b[i];
+      force_t[i] = step_s * ft[i];
+      force_p[i] = step_s * fp[i];
+    end
+
+    // Gauss-Jordan on the left matrix, applied to the right-hand sides
+    for (k = 0; k < STATES; k++) begin
+      pivot = left[k][k];
+      if (pivot == 0.0) $fatal(1, "ocobpf_biquad: singular step matrix");
+      for (j = 0; j < STATES; j++) begin
+        left[k][j] = left[k][j] / pivot;
+        right[k][j] = right[k][j] / pivot;
+      end
+      drive[k] = drive[k] / pivot;
+      force_t[k] = force_t[k] / pivot;
+      force_p[k] = force_p[k] / pivot;
+      for (i = 0; i < STATES; i++)
+        if (i != k) begin
+          factor = left[i][k];
+          for (j = 0; j < STATES; j++) begin
+            left[i][j] = left[i][j] - factor * left[k][j];
+            right[i][j] = right[i][j] - factor * right[k][j];
+          end
+          drive[i] = drive[i] - factor * drive[k];
+          force_t[i] = force_t[i] - factor * force_t[k];
+          force_p[i] = force_p[i] - factor * force_p[k];
+        end
+    end
+    for (i = 0; i < STATES; i++)
+      for (j = 0; j < STATES; j++) advance[i][j] = right[i][j];
+  endtask
+
+  // small-signal f0 and Q
+
+  // T's admittance at angular frequency w, as (re, im)
+  task automatic admittance_t(input real w, output real re, output real im);
+    real d, bt_re, bt_im, bp_re, bp_im, tp_re, tp_im, pt_re, pt_im, pp_re, pp_im;
+    real num_re, num_im, den_re, den_im, mag;
+    // bank branches R + 1/(jwC)
+    d = rt * rt + 1.0 / (w * w * cf * cf);
+    bt_re = rt / d;  bt_im = 1.0 / (w * cf) / d;
+    d = rp * rp + 1.0 / (w * w * cp * cp);
+    bp_re = rp / d;  bp_im = 1.0 / (w * cp) / d;
+    // lagged transconductances g/(1 + jw*tau)
+    d = 1.0 + w * w * tau_tp * tau_tp;
+    tp_re = g_tp / d;  tp_im = -g_tp * w * tau_tp / d;
+    d = 1.0 + w * w * tau_pt * tau_pt;
+    pt_re = g_pt / d;  pt_im = -g_pt * w * tau_pt / d;
+    // P node: g_pp + g_z*jw*tau_z/(1 + jw*tau_z)
+    d = 1.0 + w * w * tau_z * tau_z;
+    pp_re = g_pp + g_z * w * w * tau_z * tau_z / d;  pp_im = g_z * w * tau_z / d;
+    // y_TP*y_PT / (Y_bankP + y_PP)
+    num_re = tp_re * pt_re - tp_im * pt_im;  num_im = tp_re * pt_im + tp_im * pt_re;
+    den_re = bp_re + pp_re;  den_im = bp_im + pp_im;
+    mag = den_re * den_re + den_im * den_im;
+    re = 1.0 / rf + bt_re + g_tt - (num_re * den_re + num_im * den_im) / mag;
+    im = bt_im - (num_im * den_re - num_re * den_im) / mag;
+  endtask
+
+  task automatic small_signal();
+    real w, w_next, re, im, re2, im2, slope_im;
+    integer n;
+    inductance = cp / (-g_tp * g_pt);
+    w = 1.0 / $sqrt(inductance * cf);
+    for (n = 0; n < 30; n++) begin
+      admittance_t(w, re, im);
+      admittance_t(w * 1.0001, re2, im2);
+      slope_im = (im2 - im) / (w * 0.0001);
+      w_next = w - im / slope_im;
+      if (w_next < 0.5 * w) w_next = 0.5 * w;
+      if (w_next > 2.0 * w) w_next = 2.0 * w;
+      if ($abs(w_next - w) < 1e-9 * w) break;
+      w = w_next;
+    end
+    admittance_t(w, re, im);
+    f0_hz = w / (2.0 * PI);
+    // parallel-resonance Q: w0 * (d Im Y / dw) / (2 Re Y)
+    q = w * slope_im / (2.0 * re);
+    // Rs as the series resistance of the inductor that the core presents at f0
+    series_r = -g_pp / (g_tp * g_pt);
+  endtask
+
+  // time stepping
+
+  real x[STATES], next[STATES];
+  real vin_dev, vin_last, node_t, node_p, res_t, res_p, itune_set;
+  logic range_set;
+  realtime enabled_at;
+  integer i, j;
+
+  task automatic hold();
+    for (i = 0; i < STATES; i++) x[i] = 0.0;
+    node_t = 0.0; node_p = 0.0; res_t = 0.0; res_p = 0.0; vin_last = 0.0;
+  endtask
+
+  initial begin
+    read_params();
+    vref = vdd / 2.0;
+    step_s = STEP_NS * 1e-9;
+    itune_set = -1.0;
+    range_set = 1'bx;
+    enabled_at = -1.0;
+    hold();
+    vt = vref;
+    vout = vref;
+  end
+
+  always #(STEP_NS) begin
+    if (itune != itune_set || range !== range_set) begin
+      itune_set = itune;
+      range_set = range;
+      settle_parameters(itune < 1e-9 ? 1e-9 : itune, range === 1'b1);
+      build_stepper();
+      small_signal();
+      buf_delay_s = lag;
+    end
+
+    if (en !== 1'b1) begin
+      enabled_at = -1.0;
+      hold();
+      vt = vref;
+      vout = vref;
+    end else begin
+      if (enabled_at < 0.0) enabled_at = $realtime;
+      if ($realtime - enabled_at < startup_s * 1e9) begin
+        // the core is still starting: P sits near a rail and drags OUT off its mean
+        hold();
+        vt = vref;
+        vout = vref + 0.1;
+      end else begin
+        vin_dev = vin - vref;
+        for (i = 0; i < STATES; i++) begin
+          next[i] = drive[i] * (vin_last + vin_dev) + force_t[i] * res_t + force_p[i] * res_p;
+          for (j = 0; j < STATES; j++) next[i] = next[i] + advance[i][j] * x[j];
+        end
+        for (i = 0; i < STATES; i++) begin
+          x[i] = next[i];
+          probe[i] = next[i];
+        end
+        vin_last = vin_dev;
+        probe_vin = vin_dev; probe_res_t = res_t; probe_res_p = res_p;
+        equations();
+        node_t = probe_node_t;
+        node_p = probe_node_p;
+        res_t = on_grid(node_p, span_p, 0) + on_grid(node_t, span_t, 3);
+        res_p = on_grid(node_t, span_t, 2) + on_grid(node_p, span_p, 1);
+        vt = vt0 + node_t;
+        vout = vout0 + gain * x[BUF];
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,284 @@
+"""Known-answer tests of benches/model_params.py, the model's parameter extraction and comparison."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import model_params as params  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+FREQUENCY = np.geomspace(1e5, 1.5e7, 300)
+OMEGA = 2 * math.pi * FREQUENCY
+
+
+def write_ac(path, frequency, vectors):
+    names = ["frequency"] + [name for name in vectors for _ in (0, 1)]
+    columns = [frequency]
+    for values in vectors.values():
+        columns += [np.real(values), np.imag(values)]
+    rows = np.stack(columns, axis=1)
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in row) for row in rows) + "\n")
+
+
+# numbers and netlists
+
+def test_si_value():
+    assert params.si_value("60f") == pytest.approx(60e-15)
+    assert params.si_value("1.5meg") == pytest.approx(1.5e6)
+    assert params.si_value("2u") == pytest.approx(2e-6)
+    assert params.si_value("-3.3") == pytest.approx(-3.3)
+    with pytest.raises(MeasureError):
+        params.si_value("abc")
+
+
+def test_top_cell_reads_rf_and_wires():
+    text = """.subckt ocobpf vdd vss vin out
+XRF vin t vss rppd w=1u l=20u
+C1 t vss 30f
+C2 t vss 30f
+C3 p vss 80f
+.ends
+"""
+    found = params.top_cell(text)
+    assert found["rf"] == ["rppd", "w=1u", "l=20u"]
+    assert found["wire_t"] == pytest.approx(60e-15)
+    assert found["wire_p"] == pytest.approx(80e-15)
+
+
+def test_top_cell_without_rf_fails():
+    with pytest.raises(MeasureError):
+        params.top_cell(".subckt ocobpf vdd vss\nC1 t vss 30f\n.ends\n")
+
+
+# operating points
+
+def op_text(points):
+    lines = []
+    for itune, vt, vp, vout in points:
+        lines += [f"itune = {itune}", f"v(xdut.t) = {vt}", f"v(xdut.p) = {vp}", f"v(out) = {vout}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_op_points_known_answer(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text(op_text([(5e-6, 1.65, 1.38, 1.649), (5e-5, 1.651, 1.42, 1.650)]))
+    points = params.read_op_points(path, 2)
+    assert points[1] == pytest.approx((5e-5, 1.651, 1.42, 1.650))
+
+
+@pytest.mark.parametrize("text", [
+    "itune = 5e-6\nv(xdut.t) = 1.65\nv(xdut.p) = 1.38\n",
+    "itune = 5e-6\nv(xdut.p) = 1.38\nv(xdut.t) = 1.65\nv(out) = 1.6\n",
+    "itune = 5e-6\nv(xdut.t) = 1.65\nv(xdut.p) = nope\nv(out) = 1.6\n",
+    "itune = 5e-6\nv(xdut.t) = 1.65\nv(xdut.p) = nan\nv(out) = 1.6\n",
+])
+def test_op_points_short_swapped_or_garbled_fail(tmp_path, text):
+    path = tmp_path / "op.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        params.read_op_points(path, 1)
+
+
+def test_op_points_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        params.read_op_points(tmp_path / "none.txt", 1)
+
+
+# fits
+
+def test_series_rc_known_answer():
+    resistance, capacitance = 70.0, 69e-12
+    frequency = 1.25e6
+    admittance = 1 / (resistance + 1 / (2j * math.pi * frequency * capacitance))
+    assert params.series_rc(admittance, frequency) == pytest.approx((resistance, capacitance))
+
+
+def test_series_rc_inductive_branch_fails():
+    with pytest.raises(MeasureError):
+        params.series_rc(1 / (10 + 1j * 100), 1e6)
+
+
+@pytest.mark.parametrize("conductance", [222e-6, -183e-6, 444e-6])
+def test_fit_lag_known_answer_and_sign(conductance):
+    tau = 3e-9
+    admittance = conductance / (1 + 1j * OMEGA * tau)
+    fitted, fitted_tau = params.fit_lag(FREQUENCY, admittance)
+    assert fitted == pytest.approx(conductance, rel=1e-6)
+    assert fitted_tau == pytest.approx(tau, rel=1e-6)
+
+
+def test_fit_shunt_known_answer():
+    admittance = -6e-9 + 1j * OMEGA * 166e-15
+    conductance, capacitance = params.fit_shunt(FREQUENCY, admittance)
+    assert conductance == pytest.approx(-6e-9)
+    assert capacitance == pytest.approx(166e-15)
+
+
+def test_fit_node_known_answer():
+    tau = 6e-9
+    admittance = -1.5e-6 + 1j * OMEGA * 0.23e-12 + 561e-6 * 1j * OMEGA * tau / (1 + 1j * OMEGA * tau)
+    conductance, capacitance, excess, fitted_tau = params.fit_node(FREQUENCY, admittance)
+    assert fitted_tau == pytest.approx(tau, rel=0.03)
+    assert excess == pytest.approx(561e-6, rel=0.03)
+    assert conductance == pytest.approx(-1.5e-6, abs=0.3e-6)
+
+
+def test_fit_needs_points_in_band():
+    frequency = np.geomspace(1e3, 1e4, 20)
+    with pytest.raises(MeasureError):
+        params.fit_lag(frequency, np.ones(20) * 1e-4 + 0j)
+
+
+def test_residual_removes_value_and_slope():
+    voltage = np.linspace(-0.3, 0.3, 41)
+    current = 1e-5 + 2e-4 * voltage + 3e-5 * voltage ** 2
+    assert params.residual(voltage, current) == pytest.approx(3e-5 * voltage ** 2, abs=1e-12)
+
+
+def test_residual_needs_a_centred_odd_sweep():
+    with pytest.raises(MeasureError):
+        params.residual(np.linspace(-0.3, 0.3, 40), np.zeros(40))
+    with pytest.raises(MeasureError):
+        params.residual(np.linspace(-0.2, 0.4, 41), np.zeros(41))
+
+
+# model against transistors
+
+def band_pass(frequency, f0, quality, gain=1.0):
+    s = 2j * math.pi * frequency
+    w0 = 2 * math.pi * f0
+    return gain * (s * w0 / quality) / (s * s + s * w0 / quality + w0 * w0)
+
+
+def test_figures_of_known_answer():
+    frequency = np.geomspace(1.5e5, 1.5e7, 4000)
+    response = band_pass(frequency, 1.25e6, 3.5, gain=10 ** (-1 / 20))
+    f0, quality, gain = params.figures_of(frequency, response, response)
+    assert f0 == pytest.approx(1.25e6, rel=1e-3)
+    assert quality == pytest.approx(3.5, rel=1e-2)
+    assert gain == pytest.approx(-1.0, abs=0.01)
+
+
+def write_impulse(path, f0, quality, step=1e-9, count=40000, decay=True):
+    """The impulse response of a band-pass, sampled, as the model's impulse bench writes it."""
+    w0 = 2 * math.pi * f0
+    alpha = w0 / (2 * quality) if decay else 0.0
+    wd = math.sqrt(w0 * w0 - alpha * alpha)
+    time = np.arange(count) * step
+    pulse = 0.01
+    # h(t) of s*w0/Q / (s^2 + s*w0/Q + w0^2), times the pulse's area
+    response = pulse * step * (w0 / quality) * np.exp(-alpha * time) * (
+        np.cos(wd * time) - alpha / wd * np.sin(wd * time))
+    vin = np.zeros(count)
+    vin[0] = pulse
+    lines = ["time vin vt vout"] + [f"{t:.6e} {a:.9e} {b:.9e} {b:.9e}" for t, a, b in zip(time, vin, response)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_impulse_response_recovers_band_pass(tmp_path):
+    path = tmp_path / "model.txt"
+    write_impulse(path, 1.25e6, 3.5)
+    frequency = np.geomspace(3e5, 5e6, 200)
+    tank, out = params.impulse_response(path, frequency)
+    f0, quality, gain = params.figures_of(frequency, tank, out)
+    assert f0 == pytest.approx(1.25e6, rel=5e-3)
+    assert quality == pytest.approx(3.5, rel=2e-2)
+
+
+def test_impulse_response_that_rings_on_fails(tmp_path):
+    path = tmp_path / "model.txt"
+    write_impulse(path, 1.25e6, 3.5, decay=False)
+    with pytest.raises(MeasureError):
+        params.impulse_response(path, np.geomspace(3e5, 5e6, 50))
+
+
+def test_impulse_with_wrong_columns_fails(tmp_path):
+    path = tmp_path / "model.txt"
+    path.write_text("time vin vout\n0 0.01 0\n1e-9 0 0\n2e-9 0 0\n")
+    with pytest.raises(MeasureError):
+        params.read_impulse(path)
+
+
+def test_worst_keeps_sign_in_either_order():
+    assert params.worst([0.5, -2.0, 1.0]) == -2.0
+    assert params.worst([1.0, -2.0, 0.5]) == -2.0
+    assert params.worst([2.5, -2.0]) == 2.5
+    assert params.worst([-2.0, 2.5]) == 2.5
+    with pytest.raises(MeasureError):
+        params.worst([])
+
+
+def make_compare_folder(folder, model_f0, spice_f0=1.25e6, count=1):
+    frequency = np.geomspace(3e5, 6e6, 300)
+    runs = []
+    for rng in (0, 1):
+        for index in range(count):
+            response = band_pass(frequency, spice_f0, 3.5)
+            write_ac(folder / f"filter_r{rng}_{index}.txt", frequency, {"v(xdut.t)": response, "v(out)": response})
+            path = folder / f"model_r{rng}_{index}.txt"
+            write_impulse(path, model_f0[rng], 3.5, step=4e-9, count=6000)
+            runs.append(((rng, index, 16e-6), path))
+    return runs
+
+
+def test_compare_known_error_and_factor_of_two(tmp_path):
+    runs = make_compare_folder(tmp_path, (1.25e6 * 1.02, 1.25e6 * 1.04))
+    figures = params.compare(tmp_path, runs, 1)
+    assert figures["f0_err_pct"] == pytest.approx(4.0, abs=0.3)
+    assert (tmp_path / "model_compare.txt").read_text().startswith("range itune_ua")
+
+
+def test_compare_takes_worst_in_both_orders(tmp_path):
+    runs = make_compare_folder(tmp_path, (1.25e6 * 0.95, 1.25e6 * 1.02))
+    assert params.compare(tmp_path, runs, 1)["f0_err_pct"] == pytest.approx(-5.0, abs=0.3)
+    runs = make_compare_folder(tmp_path, (1.25e6 * 1.02, 1.25e6 * 0.95))
+    assert params.compare(tmp_path, runs, 1)["f0_err_pct"] == pytest.approx(-5.0, abs=0.3)
+
+
+def test_compare_with_missing_run_fails(tmp_path):
+    runs = make_compare_folder(tmp_path, (1.25e6, 1.25e6))
+    with pytest.raises(MeasureError):
+        params.compare(tmp_path, runs[:1], 1)
+    (tmp_path / "filter_r1_0.txt").unlink()
+    with pytest.raises(MeasureError):
+        params.compare(tmp_path, runs, 1)
+
+
+# breakdown
+
+def write_followers(path, into_x, into_zp, into_zn, into_vf_x, into_vf_x_from_y):
+    # the file holds the currents of the sources, that is minus the currents into the followers
+    values = [-into_x, -into_zp, -into_zn, -into_vf_x, -into_vf_x_from_y]
+    names = "frequency i(vcx) i(vcx) i(vczp) i(vczp) i(vczn) i(vczn) i(vvx1) i(vvx1) i(vvx2) i(vvx2)"
+    row = [1e5] + [part for value in values for part in (value.real, value.imag)]
+    path.write_text(names + "\n" + " ".join(f"{v:.9e}" for v in row) + "\n"
+                    + " ".join(f"{v:.9e}" for v in [2e5] + row[1:]) + "\n")
+
+
+def test_breakdown_known_answer(tmp_path):
+    path = tmp_path / "followers.txt"
+    gx = 1 / 4.5e3
+    write_followers(path, gx + 0j, gx + 0j, -2 * gx + 0j, gx + 0j, -0.83 * gx + 0j)
+    figures = params.breakdown(path)
+    assert figures["cf_rx_kohm"] == pytest.approx(4.5)
+    assert figures["cf_alpha"] == pytest.approx(1.0)
+    assert figures["cf_gamma"] == pytest.approx(2.0)
+    assert figures["vf_beta"] == pytest.approx(0.83)
+
+
+def test_breakdown_sign_of_gamma(tmp_path):
+    path = tmp_path / "followers.txt"
+    gx = 1 / 4.5e3
+    write_followers(path, gx + 0j, gx + 0j, 2 * gx + 0j, gx + 0j, -0.83 * gx + 0j)
+    assert params.breakdown(path)["cf_gamma"] == pytest.approx(-2.0)
+
+
+def test_breakdown_garbled_fails(tmp_path):
+    path = tmp_path / "followers.txt"
+    path.write_text("frequency i(vcx) i(vcx)\n1e5 1 0\n2e5 1 0\n")
+    with pytest.raises(MeasureError):
+        params.breakdown(path)
