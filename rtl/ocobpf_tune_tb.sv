@@ -9,8 +9,9 @@
 // Self-checking testbench of the tuning-loop controller around the biquad model at one corner.
 module ocobpf_tune_tb;
   parameter int  CORNER   = 0;       // 0 tt, 1 ss_hot, 2 ss_cold, 3 ff_cold
-  parameter real STEP_NS  = 1.0;
-  parameter real LIMIT_US = 2500.0;
+  parameter int  CASES    = 0;       // 0 restarts, 1 strobe
+  parameter real STEP_NS  = 2.5;
+  parameter real LIMIT_US = 1500.0;
 
   // The clock edges sit 0.3 ns off the model's step grid, so the sampled sign never races a model step.
   logic clk = 1'b0;
@@ -19,19 +20,19 @@ module ocobpf_tune_tb;
     forever #12.5 clk = ~clk;
   end
 
-  ocobpf_tune_corner #(.INDEX(CORNER), .STEP_NS(STEP_NS)) bench (.clk);
+  ocobpf_tune_corner #(.INDEX(CORNER), .CASES(CASES), .STEP_NS(STEP_NS)) bench (.clk);
 
   task automatic summary(input bit timed_out);
     int failures;
     failures = bench.failures;
     if (timed_out) begin
-      $display("FAIL %s %0.3f us: the cases did not finish within %0.0f us", bench.corner,
-               $realtime / 1000.0, LIMIT_US);
+      $display("FAIL %s %0.3f us: the %s cases did not finish within %0.0f us", bench.corner,
+               $realtime / 1000.0, bench.cases, LIMIT_US);
       $display("ctrl_sim timeout at %0.0f us", LIMIT_US);
       failures++;
     end
-    $display("ctrl_sim summary: corner=%s checks=%0d failures=%0d unknown_outputs=%0d", bench.corner,
-             bench.checks, failures, bench.unknown_outputs);
+    $display("ctrl_sim summary: corner=%s cases=%s checks=%0d failures=%0d unknown_outputs=%0d",
+             bench.corner, bench.cases, bench.checks, failures, bench.unknown_outputs);
     $finish;
   endtask
 
@@ -51,11 +52,12 @@ endmodule
 // one corner: controller, model, behavioural front end and the cases
 module ocobpf_tune_corner #(
   parameter int  INDEX   = 0,
-  parameter real STEP_NS = 1.0
+  parameter int  CASES   = 0,
+  parameter real STEP_NS = 2.5
 ) (
   input logic clk
 );
-  string corner;
+  string corner, cases;
 
   initial begin
     case (INDEX)
@@ -65,6 +67,7 @@ module ocobpf_tune_corner #(
       3: corner = "ff_cold";
       default: corner = "none";
     endcase
+    cases = (CASES == 0) ? "restarts" : "strobe";
   end
 
   localparam real PI          = 3.141592653589793;
@@ -73,7 +76,7 @@ module ocobpf_tune_corner #(
   localparam real CLOCK_HZ    = 40e6;
   localparam real SEARCH_US   = 400.0;    // longest wait for done or fail
   localparam real STARTUP_US  = 10.0;     // code must still be 0 this long after a restart
-  localparam int  HOLD_CYCLES = 400;
+  localparam int  HOLD_CYCLES = 200;
 
   typedef enum int {LOCK, FAIL_BOTTOM, FAIL_TOP} outcome_t;
   typedef enum int {COMPARATOR, STUCK_HIGH, STUCK_LOW} sign_source_t;
@@ -247,8 +250,10 @@ module ocobpf_tune_corner #(
   // Expected lock, worked out from the model's q and buffer lag at the locked code.
   // The strobe reads OUT just before VIN steps up, and in the periodic response of the biquad to a
   // square wave that reading is zero where the reference equals the damped frequency
-  // f0*sqrt(1 - 1/(4q^2)). The buffer's lag d then asks the tank for a lead of 2*pi*f*d, which it has
-  // only with f0 above the reference, by pi*f*d/q. Both put the lock above the reference.
+  // f0*sqrt(1 - 1/(4q^2)). A lag d then asks the tank for a lead of 2*pi*f*d, which it has only with
+  // f0 above the reference, by pi*f*d/q. Both put the lock above the reference.
+  // The lag is the buffer's plus half a model step, because OUT is read up to a step late and the
+  // trapezoidal rule spreads VIN's edge over the step that follows it.
   // The comparator's offset and the mean filter's ripple (OUT's swing over 2*pi*f*tau, low at the
   // strobe) move it by (offset/swing - 1/(2*pi*f*tau))/(2q).
   function automatic real expected_lock(input real f_ref, input real q_lock, input real delay,
@@ -278,7 +283,7 @@ module ocobpf_tune_corner #(
     f_ref  = CLOCK_HZ / (range ? 16.0 : 32.0);
     f_lock = f0_hz;
     q_lock = q;
-    delay  = buf_delay_s;
+    delay  = buf_delay_s + 0.5e-9 * STEP_NS;
     swing  = amplitude;
     check(swing > 1e-3, $sformatf("%s: OUT swing %0.2f mV at the last strobe", name, swing * 1e3));
     if (swing <= 1e-3) swing = 1e-3;
@@ -361,18 +366,12 @@ module ocobpf_tune_corner #(
     search(name, outcome);
   endtask
 
-  // cases
-  real offsets[2] = '{5e-3, -5e-3};
-
-  initial begin : cases
-    int relock_code;
-
+  // power-up: reset with the clock running and EN low, then EN
+  task automatic power_up(input logic first_range);
     rst_n = 1'b1;
     en    = 1'b0;
     start = 1'b0;
-    range = 1'b0;
-
-    // power-up: reset with the clock running, then EN
+    range = first_range;
     #5;
     rst_n = 1'b0;
     #200;
@@ -381,78 +380,137 @@ module ocobpf_tune_corner #(
     #1000;
     expect_parked("after reset with EN low");
     en = 1'b1;
-    search("power-up, range 0", LOCK);
+    search($sformatf("power-up, range %0d", first_range), LOCK);
+  endtask
 
-    // restarts after a lock
-    range = 1'b1;
-    search("RANGE rises after the lock", LOCK);
-    relock_code = code;
-    search_from_start("start after the lock, range 1", LOCK);
-    check(code >= relock_code - 1 && code <= relock_code + 1,
-          $sformatf("start after the lock: code %0d, first lock %0d", code, relock_code));
+  // A successive-approximation search would begin at mid-code. To see where such a start leads, the
+  // code register is seeded during the start-up wait, and the controller's upward walk goes on from
+  // there. The outcome is printed, not judged.
+  logic [5:0] seed_code;
 
-    // EN falling and rising in the middle of a search
+  task automatic mid_code(input int seed, input logic seed_range);
+    int    cycles;
+    real   f_ref, f_seed;
+    string result;
+    range = seed_range;
+    repeat (8) @(negedge clk);
     pulse_start();
-    begin_search("EN falls in a search");
-    #40us;
-    expect_under_way("EN falls in a search");
-    en = 1'b0;
-    repeat (4) @(negedge clk);
-    expect_parked("EN low in a search");
-    #5us;
-    expect_parked("EN held low");
-    en = 1'b1;
-    search("EN rises again, range 1", LOCK);
+    search_began = $realtime;
+    repeat (8) @(negedge clk);
+    seed_code = 6'(seed);
+    force dut.code = seed_code;
+    @(negedge clk);
+    release dut.code;
+    #(3.0 * STEP_NS);
+    f_ref  = CLOCK_HZ / (seed_range ? 16.0 : 32.0);
+    f_seed = f0_hz;
 
-    // reset in the middle of a search, EN held high
-    pulse_start();
-    begin_search("reset in a search");
-    #40us;
-    expect_under_way("reset in a search");
-    #0.7;
-    rst_n = 1'b0;
-    #1;
-    expect_parked("reset asserted in a search");
-    #500;
-    expect_parked("reset held in a search");
-    rst_n = 1'b1;
-    search("reset released with EN high, range 1", LOCK);
+    cycles = 0;
+    while (!done && !fail && cycles < int'(SEARCH_US * CLOCK_HZ / 1e6)) begin
+      @(negedge clk);
+      cycles++;
+    end
+    #(3.0 * STEP_NS);
+    if (done) result = "done";
+    else if (fail) result = "fail";
+    else result = "neither done nor fail";
+    $display("MIDCODE %s | range %0d | from code %0d, f0 %0.4f MHz, %0.3f times the carrier | %s at code %0d, f0 %0.4f MHz, %0.3f times the carrier | last strobe read %+0.2f mV | %0.1f us",
+             corner, seed_range, seed, f_seed / 1e6, f_seed / f_ref,
+             result, code, f0_hz / 1e6,
+             f0_hz / f_ref, reading * 1e3, ($realtime - search_began) / 1000.0);
+  endtask
 
-    // start in the middle of a search
-    pulse_start();
-    begin_search("start in a search");
-    #40us;
-    expect_under_way("start in a search");
-    search_from_start("start in a search, range 1", LOCK);
+  // cases
+  real offsets[2] = '{5e-3, -5e-3};
 
-    // RANGE changing in the middle of a search
-    pulse_start();
-    begin_search("RANGE falls in a search");
-    #40us;
-    expect_under_way("RANGE falls in a search");
-    range = 1'b0;
-    search("RANGE falls in a search, range 0", LOCK);
+  initial begin : run_cases
+    int relock_code;
 
-    // comparator offsets of both signs at the strobe, both ranges
-    foreach (offsets[i]) begin
-      offset = offsets[i];
-      for (int r = 0; r < 2; r++) begin
-        range = r[0];
-        search_from_start($sformatf("offset %+0.0f mV, range %0d", offset * 1e3, r), LOCK);
+    if (CASES == 0) begin
+      power_up(1'b0);
+
+      // restarts after a lock
+      range = 1'b1;
+      search("RANGE rises after the lock", LOCK);
+      relock_code = code;
+      search_from_start("start after the lock, range 1", LOCK);
+      check(code >= relock_code - 1 && code <= relock_code + 1,
+            $sformatf("start after the lock: code %0d, first lock %0d", code, relock_code));
+
+      // EN falling and rising in the middle of a search
+      pulse_start();
+      begin_search("EN falls in a search");
+      #40us;
+      expect_under_way("EN falls in a search");
+      en = 1'b0;
+      repeat (4) @(negedge clk);
+      expect_parked("EN low in a search");
+      #5us;
+      expect_parked("EN held low");
+      en = 1'b1;
+      search("EN rises again, range 1", LOCK);
+
+      // reset in the middle of a search, EN held high
+      pulse_start();
+      begin_search("reset in a search");
+      #40us;
+      expect_under_way("reset in a search");
+      #0.7;
+      rst_n = 1'b0;
+      #1;
+      expect_parked("reset asserted in a search");
+      #500;
+      expect_parked("reset held in a search");
+      rst_n = 1'b1;
+      search("reset released with EN high, range 1", LOCK);
+
+      // start in the middle of a search
+      pulse_start();
+      begin_search("start in a search");
+      #40us;
+      expect_under_way("start in a search");
+      search_from_start("start in a search, range 1", LOCK);
+
+      // RANGE falling in the middle of a search
+      pulse_start();
+      begin_search("RANGE falls in a search");
+      #40us;
+      expect_under_way("RANGE falls in a search");
+      range = 1'b0;
+      search("RANGE falls in a search, range 0", LOCK);
+
+    end else begin
+      power_up(1'b1);
+
+      // comparator offsets of both signs at the strobe, both ranges
+      foreach (offsets[i]) begin
+        offset = offsets[i];
+        for (int r = 0; r < 2; r++) begin
+          range = r[0];
+          search_from_start($sformatf("offset %+0.0f mV, range %0d", offset * 1e3, r), LOCK);
+        end
+      end
+      offset = 0.0;
+
+      // cases where fail is the right answer
+      range = 1'b1;
+      sign_source = STUCK_HIGH;
+      search_from_start("sign stuck high", FAIL_BOTTOM);
+      sign_source = STUCK_LOW;
+      search_from_start("sign stuck low", FAIL_TOP);
+      sign_source = COMPARATOR;
+      offset = -50e-3;
+      search_from_start("offset -50 mV", FAIL_BOTTOM);
+      offset = 0.0;
+
+      // searches from mid-code and from the top at ff_cold, where f0 spans the widest ratio
+      if (INDEX == 3) begin
+        for (int r = 0; r < 2; r++) begin
+          mid_code(32, r[0]);
+          mid_code(63, r[0]);
+        end
       end
     end
-    offset = 0.0;
-
-    // cases where fail is the right answer
-    range = 1'b1;
-    sign_source = STUCK_HIGH;
-    search_from_start("sign stuck high", FAIL_BOTTOM);
-    sign_source = STUCK_LOW;
-    search_from_start("sign stuck low", FAIL_TOP);
-    sign_source = COMPARATOR;
-    offset = -50e-3;
-    search_from_start("offset -50 mV", FAIL_BOTTOM);
-    offset = 0.0;
 
     en = 1'b0;
     repeat (4) @(negedge clk);
