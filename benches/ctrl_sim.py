@@ -21,7 +21,7 @@ PARAMS = ROOT / "model" / "params"
 # same place on the step grid. Reading OUT between steps and spreading VIN's edge over a step delay the
 # strobe by half a step (1.25 ns, 1.1 degrees at 2.5 MHz, about 0.25% of f0 at Q 4); the testbench
 # counts it in the expected lock. The trapezoidal rule's own frequency error is (w*h)^2/12, 1.3e-4 at
-# 2.5 MHz. Locked codes at 1, 2.5 and 5 ns agree.
+# 2.5 MHz. Every case locks to the same code at 1 ns as at 2.5 ns.
 STEP_NS = 2.5
 JOBS = 3
 
