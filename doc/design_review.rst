@@ -116,7 +116,9 @@ Second review
      - Search upward from the lowest code and stop at the first sign change; drive ctrl_sim with a square
        wave under the model parameters of all four corners.
      - ``ctrl_sim``
-     - Not built yet. The rule stands in the pending list under ``tune_logic``.
+     - Fixed: the search starts at the lowest code. The model does not show the failing case. At ff_cold
+       code 32 gives 1.18 times the carrier (range 0) and code 63 only 2.24 times, so a search seeded at
+       code 32 fails at once and one seeded at code 63 fails at the top (``ctrl_sim``, model).
    * - S2
      - The core start-up bench erased its own initial condition: the hold switches pull P to VREF before
        EN rises, so a core that sticks at a rail passes. EN tied high through a ramp and RANGE falling
@@ -200,13 +202,16 @@ with the next step.
      - Compare OUT with its own low-passed mean, fail unless the first strobes read negative, and allow
        for the lock bias.
      - ``ctrl_sim`` with offsets of both signs
-     - Next step; the row stands in the pending list.
+     - Fixed. Code 0 reads -9.3 mV at ss_hot in the model, every lock with offsets of +5 and -5 mV lies
+       within a code step of the biased zero at the four corners, and a -50 mV offset fails at code 0.
+       The lock sits 1.4 % to 3.0 % above the carrier (``ctrl_sim``, model).
    * - T8
      - The controller has no EN input, so EN, RANGE changes and power-up leave a stale lock.
      - serious
      - EN port, restart on EN, RANGE, start or reset, first strobe after the start-up times.
      - ``ctrl_sim`` sequences
-     - Next step; the row stands in the pending list.
+     - Fixed. Power-up, and EN, reset, start and RANGE in the middle of a search, relock at the power-up
+       code at every corner (``ctrl_sim``, model).
 
 Changes after the review
 ------------------------
