@@ -23,8 +23,8 @@ Itune sets their idle current and so f0.
 
 The range pin switches C and Cf together by two, so f0 halves at constant Q. Within a range, f0 follows
 Itune (5 uA to 50 uA, drawn out of the ITUNE pin). The datasheet is `doc/datasheet.md`, the design notes
-(each failure met and its fix) are `doc/design-notes.md`, and the design review table is
-`doc/design_review.rst`.
+(each failure met and its fix) are `doc/design-notes.md`, the design review table is
+`doc/design_review.rst`, and the tuning-loop controller is described in `doc/controller.md`.
 
 ## Results
 
@@ -63,9 +63,9 @@ ss_hot and ff_cold.
 
 The gain over seeds at the corner extremes is missed at ff_cold (4 and 8 of 40 seeds outside) after three
 recorded attempts, and stands in `signoff/pending`, as do the real-number SystemVerilog model (so the
-model's f0 row is not measured), the tuning-loop controller with its bench and flow, and the planted
-faults that go with them. The noise row is a stretch row and is missed. Its sources have not been broken
-down yet.
+model's f0 row is not measured), the stock flow of the tuning-loop controller, and the planted circuit
+fault that must move a figure of the model. The noise row is a stretch row and is missed. Its sources
+have not been broken down yet.
 
 ## Layout
 
@@ -134,5 +134,6 @@ crossing misses a row.
 | `benches/` | ngspice decks, the shared fixture and Itune search, `measure.py` (every judged figure comes from it), `op_run.py` (the op bench, which writes its deck from the netlist that sign-off supplies), and the crossings configuration with its table script |
 | `signoff/` | the locked limits (copied unchanged), both configurations and the pending list |
 | `layout/` | the Magic script that draws the core, the EXTBlock step, our own rule check and the plot script |
+| `rtl/` | the tuning-loop controller and its testbench around the model |
 | `tests/` | tests of our own scripts; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
 | `doc/` | datasheet, design notes, review table, crossing record and plots |
