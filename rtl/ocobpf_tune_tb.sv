@@ -67,7 +67,8 @@ module ocobpf_tune_corner #(
       3: corner = "ff_cold";
       default: corner = "none";
     endcase
-    cases = (CASES == 0) ? "restarts" : "strobe";
+    if (CASES == 0) cases = "restarts";
+    else cases = "strobe";
   end
 
   localparam real PI          = 3.141592653589793;
