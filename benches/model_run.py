@@ -216,7 +216,7 @@ def icarus(folder, parameter_file, points):
             raise measure.MeasureError(f"model run r{rng} point {index} failed: {result.stdout[-300:]}{result.stderr[-300:]}")
         return case, out
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         return list(pool.map(one, cases))
 
 
