@@ -77,6 +77,8 @@ crossings: layout
 	  echo $$? > $$folder/exit; echo "$$0 $$1: exit $$(cat $$folder/exit)"'
 	$(PYTHON) benches/crossings_table.py
 
+include benches/noise_sources.mk
+
 # real-number model: parameters of each corner from the model bench, for the model's own sweeps and ctrl_sim
 MODEL_CORNERS := tt ss_hot ss_cold ff_cold
 
