@@ -28,7 +28,7 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 # clock tree
 # Liberty's fanout limit of 8 holds on the clock tree too.
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 50
 
 # Decap cells break rule M1.b, so the gaps get fill cells only.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

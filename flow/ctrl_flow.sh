@@ -3,24 +3,25 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-# TUNE_RTL points the flow at another copy of the controller.
-rtl=$(realpath -m "${TUNE_RTL:-$root/rtl/ocobpf_tune.sv}")
-run=$root/build/flow/ocobpf_tune
+rtl=$root/rtl/ocobpf_tune.sv
+run=$(realpath -m "${SIGNOFF_DIR:-$root/build/flow}")/ocobpf_tune
 export TMPDIR=/tmp
 
 # tools
-export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
-[ -f "$FLOW_HOME/Makefile" ] || { echo "ctrl_flow: no ORFS in $FLOW_HOME" >&2; exit 1; }
+[ -n "${FLOW_HOME:-}" ] || { echo "ctrl_flow: FLOW_HOME is not set" >&2; exit 1; }
+[ -f "$FLOW_HOME/Makefile" ] || { echo "ctrl_flow: no ORFS Makefile in FLOW_HOME ($FLOW_HOME)" >&2; exit 1; }
+platform=$FLOW_HOME/platforms/ihp-sg13g2
+[ -f "$platform/config.mk" ] || { echo "ctrl_flow: FLOW_HOME ($FLOW_HOME) has no ihp-sg13g2 platform" >&2; exit 1; }
 for tool in make yosys openroad sta klayout python3; do
   command -v "$tool" >/dev/null || { echo "ctrl_flow: missing tool $tool" >&2; exit 1; }
 done
 [ -f "$rtl" ] || { echo "ctrl_flow: no RTL at $rtl" >&2; exit 1; }
 
-cores=$(nproc)
+cores=${NUM_CORES:-3}
 [ "$cores" -le 4 ] || cores=4
 
-# flow, from a fresh run folder so that no report outlives its run
-# The flow's 'make lvs' fails as installed, so LVS is not run.
+# flow, in a fresh run folder so that no report outlives its run
+# The flow's 'make lvs' fails as installed, so we stop at the final layout and run no LVS.
 rm -rf "$run"
 mkdir -p "$run/checks"
 cd "$run"
@@ -32,8 +33,7 @@ if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOM
 fi
 
 results=$run/results/ihp-sg13g2/ocobpf_tune/base
-platform=$FLOW_HOME/platforms/ihp-sg13g2
-for file in 6_final.odb 6_final.v 6_final.sdc 6_final.spef 6_final.gds; do
+for file in 6_final.odb 6_final.v 6_final.spef 6_final.gds; do
   [ -s "$results/$file" ] || { echo "ctrl_flow: the flow left no $file" >&2; exit 1; }
 done
 
@@ -48,7 +48,7 @@ declare -A libs=(
   [fast]=$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 )
 for corner in slow fast; do
-  CORNER_LIB=${libs[$corner]} FINAL_NETLIST=$results/6_final.v FINAL_SDC=$results/6_final.sdc \
+  CORNER_LIB=${libs[$corner]} FINAL_NETLIST=$results/6_final.v FLOW_SDC=$root/flow/ocobpf_tune.sdc \
     FINAL_SPEF=$results/6_final.spef PATHS_REPORT=$run/checks/paths_$corner.rpt \
     sta -no_init -exit "$root/flow/slack.tcl" > "checks/slack_$corner.log" 2>&1 \
     || { tail -n 20 "checks/slack_$corner.log" >&2; echo "ctrl_flow: timing at $corner failed" >&2; exit 1; }

@@ -2,7 +2,8 @@
 read_liberty $::env(CORNER_LIB)
 read_verilog $::env(FINAL_NETLIST)
 link_design ocobpf_tune
-read_sdc $::env(FINAL_SDC)
+read_sdc $::env(FLOW_SDC)
+set_propagated_clock [all_clocks]
 read_spef $::env(FINAL_SPEF)
 
 set_timing_derate -early 0.95
