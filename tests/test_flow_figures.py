@@ -32,7 +32,11 @@ def test_clean_layout_has_no_violations():
 
 
 def test_violations_are_summed():
-    assert figures.violations(text("violations_checks.rpt")) == 14 + 0 + 1 + 6
+    assert figures.violations(text("violations_checks.rpt")) == 27 + 0 + 1 + 6
+
+
+def test_one_violation_counts_once():
+    assert figures.violations(text("one_antenna_checks.rpt")) == 1
 
 
 @pytest.mark.parametrize("name", ["no_open_line_checks.rpt", "garbled_checks.rpt", "twice_checks.rpt"])
@@ -49,7 +53,7 @@ def test_missing_report_fails():
 # slack
 
 def test_slack_known_answer():
-    assert figures.worst_slacks(text("slack_slow.log")) == (14.3834, 0.4271)
+    assert figures.worst_slacks(text("slack_slow.log")) == (18.7843, 0.382)
 
 
 def test_negative_slack_keeps_its_sign():
@@ -71,8 +75,8 @@ def test_worst_corner_in_both_orders(capsys):
     for order in (corners, corners[::-1]):
         code, values = run(capsys, "clean_checks.rpt", order)
         assert code == 0
-        assert values["setup_slack_ns"] == 14.3834
-        assert values["hold_slack_ns"] == 0.1798
+        assert values["setup_slack_ns"] == 18.7843
+        assert values["hold_slack_ns"] == 0.1593
         assert values["violations"] == 0
 
 
@@ -81,8 +85,8 @@ def test_negative_corner_sets_the_figures(capsys):
     assert code == 0
     assert values["setup_slack_ns"] == -1.25
     assert values["hold_slack_ns"] == -0.042
-    assert values["hold_slack_slow_ns"] == 0.4271
-    assert values["violations"] == 21
+    assert values["hold_slack_slow_ns"] == 0.382
+    assert values["violations"] == 34
 
 
 def test_missing_or_garbled_input_exits_non_zero(capsys):
