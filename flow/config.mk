@@ -26,7 +26,8 @@ export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # clock tree
-# Liberty's fanout limit of 8 holds on the clock tree too.
+# Liberty's fanout limit of 8 holds on the clock tree too. With buffers every 100 um the root drove all
+# 16 leaf buffers, and at 50 um it gets a level of its own.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 50
 

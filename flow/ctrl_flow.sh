@@ -21,7 +21,8 @@ cores=${NUM_CORES:-3}
 [ "$cores" -le 4 ] || cores=4
 
 # flow, in a fresh run folder so that no report outlives its run
-# The flow's 'make lvs' fails as installed, so we stop at the final layout and run no LVS.
+# The flow's 'make lvs' fails as installed: the platform names no LVS deck, and the target only writes
+# "LVS not supported on this platform" and exits 0. So we stop at the final layout and run no LVS.
 rm -rf "$run"
 mkdir -p "$run/checks"
 cd "$run"
