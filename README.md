@@ -23,8 +23,9 @@ Itune sets their idle current and so f0.
 
 The range pin switches C and Cf together by two, so f0 halves at constant Q. Within a range, f0 follows
 Itune (5 uA to 50 uA, drawn out of the ITUNE pin). The datasheet is `doc/datasheet.md`, the design notes
-(each failure met and its fix) are `doc/design-notes.md`, and the design review table is
-`doc/design_review.rst`.
+(each failure met and its fix) are `doc/design-notes.md`, the design review table is
+`doc/design_review.rst`, and the tuning-loop controller's flow and layout are described in
+`doc/controller-layout.md`.
 
 ## Results
 
@@ -134,5 +135,6 @@ crossing misses a row.
 | `benches/` | ngspice decks, the shared fixture and Itune search, `measure.py` (every judged figure comes from it), `op_run.py` (the op bench, which writes its deck from the netlist that sign-off supplies), and the crossings configuration with its table script |
 | `signoff/` | the locked limits (copied unchanged), both configurations and the pending list |
 | `layout/` | the Magic script that draws the core, the EXTBlock step, our own rule check and the plot script |
+| `flow/` | the tuning-loop controller's stock OpenROAD flow (`ctrl_flow.sh`), its settings, constraints, checks and layout plot script |
 | `tests/` | tests of our own scripts; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
-| `doc/` | datasheet, design notes, review table, crossing record and plots |
+| `doc/` | datasheet, design notes, review table, crossing record, the controller's layout and plots |
