@@ -2,10 +2,11 @@
 
 ocobpf is a second-order band-pass filter whose inductor is an active gyrator, for the ADC input of a
 microcontroller on IHP SG13G2 (3.3 V devices). It selects a 1.25 MHz or 2.5 MHz carrier with a Q near
-3.5 and drives the ADC's sampling load directly. All figures below come from the clean-clone CI run of
-`signoff run signoff/ocobpf.toml`, with the active-inductor core extracted from its drawn layout and the
-bias, the capacitor banks and the buffer on their schematics. The real-number model is not built yet,
-so no figure here comes from it.
+3.5 and drives the ADC's sampling load directly. A tuning-loop controller locks f0 to the
+microcontroller's clock. Unless a section says otherwise, the figures below come from the clean-clone CI
+run of `signoff run signoff/ocobpf.toml`, with the active-inductor core extracted from its drawn layout
+and the bias, the capacitor banks and the buffer on their schematics. The sections on the model and the
+controller say where their figures come from.
 
 ## How it works
 
@@ -80,6 +81,25 @@ VIN to T) lies within 0.5 % of the carrier, unless the row says otherwise.
 | least Vds - Vdsat (mV) | | 89 | 69 | 79 | 69 | at least 50 |
 | noise over the -3 dB band (uVrms, stretch) | 1 | 312 | 410 | 297 | 246 | at most 150 |
 
+### Noise by source
+
+The noise row misses its stretch limit at every corner. `make noise-sources` splits the same figure by
+source with ngspice's .noise (`doc/noise-sources.md`, extracted core, four corners). The current
+follower's level shifters (XMS1 to XMS5) and the diode that biases them (XMB1, XMB2) give two thirds of
+the noise power at every corner and in both ranges, and the voltage follower's copies of the same two
+blocks another 12 %. The current follower's mirrors with their degeneration resistors give about 16 %, the
+X stages 4 %, and Rf, the banks and the buffer together under 1 %. The level shifters drive the X
+stages' gates, so their noise reaches X unattenuated, and the next design step for noise is there.
+
+| source, share of the noise power (range 1) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| CF level shifters and their bias | 67.3 % | 66.8 % | 66.8 % | 66.8 % |
+| VF level shifters and their bias | 12.1 % | 12.4 % | 12.0 % | 12.2 % |
+| CF mirrors and degeneration | 15.7 % | 15.8 % | 16.2 % | 16.2 % |
+| CF and VF X stages | 3.9 % | 4.1 % | 4.1 % | 3.9 % |
+| Rf, banks, buffer, bias and the rest | 0.9 % | 0.8 % | 0.8 % | 1.0 % |
+| total (uVrms) | 311.6 | 410.1 | 296.6 | 246.4 |
+
 At tt only: the supply current with Itune placed is 0.69 mA (limit 2.4 mA). At fixed Itune, f0 moves by
 -2.77 % (range 0) and -2.92 % (range 1) from 3.3 V to 2.7 V at -40 C, and by -2.02 % and -2.19 % at 125 C
 (limit 3 %). From 27 C to the temperature ends f0 moves by at most -16.1 % (stretch limit 20 %). With tt
@@ -98,6 +118,62 @@ resistance).
 
 The plot is drawn by `doc/plot_response.py` from the ac runs of `signoff run signoff/ocobpf.toml`
 (extracted core, four corners).
+
+## Real-number model
+
+`model/ocobpf_biquad.sv` is a SystemVerilog model of the filter in real numbers, for system simulation
+and for the tuning loop's bench. It steps in time (trapezoidal rule, 1 ns by default) around the drawn
+core's two-port between T and P: the transconductances y_TP and y_PT with their lags, the P node's own
+admittance and T's shunt, read against Itune, with the two banks as series R and C (the switches' Ron
+and off capacitance included) and the buffer as a gain and a delay. With C on P this gives
+L = C/(-y_TP*y_PT) and the inductor's series resistance from the P node's admittance. The large signal
+comes from DC sweeps of T and P on the extracted core. The command bench `model` makes every one of these
+block runs at each corner through the netlists that sign-off supplies, writes the parameter file, runs
+the model's impulse response in Icarus, and compares the model with an AC run of the whole filter at
+seven Itune points from 5 uA to 50 uA in each range. The parameter files of the four corners are
+committed in `model/params/` (made by `make model-params`).
+
+The figures below come from `make model-params` (`signoff sim signoff/ocobpf.toml model` at each
+corner, extracted core). The Q and gain columns are at Itune 15.8 uA, the middle of the seven points.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| model f0 against the transistors, worst of 14 points (%) | +0.32 | +0.27 | +0.29 | +0.38 | within 3 |
+| model Q against the transistors, worst of 14 points (%) | -2.3 | -1.4 | -1.4 | -2.4 | |
+| model gain at f0 against the transistors, worst (dB) | -0.15 | -0.10 | -0.11 | -0.14 | |
+| Q, range 0, transistors / model | 3.18 / 3.17 | 2.83 / 2.81 | 3.55 / 3.53 | 3.43 / 3.41 | |
+| Q, range 1, transistors / model | 3.25 / 3.21 | 2.87 / 2.84 | 3.49 / 3.45 | 3.47 / 3.43 | |
+| gain at f0, range 0, transistors / model (dB) | +0.10 / +0.08 | -0.03 / -0.05 | -0.26 / -0.27 | +0.30 / +0.27 | |
+| gain at f0, range 1, transistors / model (dB) | +0.34 / +0.27 | +0.21 / +0.16 | -0.24 / -0.30 | +0.52 / +0.47 | |
+
+The drawn core is one flat cell, so its two followers can't be measured apart. The same bench runs the
+followers' schematics alone at Itune 15.8 uA for a breakdown of the two-port.
+
+| follower (schematic) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| CF Rx (kohm) | 4.52 | 5.59 | 4.25 | 3.86 |
+| CF alpha (X to Z+) | 1.001 | 1.001 | 1.001 | 1.002 |
+| CF gamma (X to Z-) | 2.007 | 2.004 | 2.004 | 2.011 |
+| VF Rx (kohm) | 4.51 | 5.59 | 4.24 | 3.86 |
+| VF beta (Y to X) | 0.828 | 0.805 | 0.815 | 0.840 |
+
+### Model curves
+
+`make model-tuning` gives the model's f0 at every code of the tuning DAC (Itune = 5 uA * 10^(code/63)) at
+each corner, and `make model-thd` gives the THD at OUT against the input amplitude from 10 mV to 300 mV
+peak, with Itune placed on the carrier. Both are recorded with their tables in `doc/model-tuning.md` and
+`doc/model-thd.md`. One code moves f0 by 2.4 % to 2.5 %, and the carrier lies at code 25 (ff_cold) to 54
+(ss_hot).
+
+![Model f0 against the tuning code](plots/model_tuning.png)
+
+![Model THD against amplitude](plots/model_thd.png)
+
+The model's THD reads 2 to 10 dB better than the transistors' at 100 mV (for example -51.2 dBc against
+-46.3 dBc at tt in range 0). A run of the extracted core with T and P driven on the resonance
+trajectory shows the missing share: the core's current at P depends on T and P jointly, which the
+model's separate sweeps of T and P leave out, and part of it only shows at speed. So the THD curves give
+the core's trend with amplitude, and the thd bench's figures above stand for the filter.
 
 ## Blocks
 

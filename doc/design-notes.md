@@ -179,6 +179,26 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
   and hold switches) and shorted dummies, and writes and runs the deck. It labels each device with its
   nets, for example `xdut.xcore.x68 (xcf_dp1 xcf_dp VDD)` for a finger of XMP1.
 
+## Real-number model
+
+- The model's first impulse record was flat and the bench stopped with "the response has not decayed".
+  The impulse bench waited for OUT to fall below VREF + 50 mV before it pulsed VIN, but OUT sat at VREF
+  before EN had taken effect, so the pulse fell inside the model's start-up hold. The bench now waits
+  for OUT to rise into the hold and fall out of it again.
+- Icarus 13 does not bind a `string`-typed parameter that is overridden from the command line ("Unable
+  to bind variable"), and it mis-reads a `case` on a string. The parameter file's name is an untyped
+  parameter, and the file's keywords are read with an if/else chain.
+- The model bench's range-1 block runs set RANGE from `v(vdd)` after an operating point, and failed
+  while the deck's `save` list left that vector out. Every deck of the bench now saves `v(vdd)`.
+- The model's THD reads 2 to 10 dB better than the transistors' at 100 mV (`make model-thd` against the
+  thd bench). The thd bench, with T and P saved as well, gives the same THD at T as at OUT at tt
+  (-46.4 and -46.3 dBc in range 0), so the buffer adds nothing and the shortfall lies in the core. In a
+  transient of the extracted core at tt (Itune 15.8 uA, T driven with 100 mV and P with 34 mV 90 degrees
+  behind, as at resonance, run once by hand and not kept), the second harmonic of the current into P is
+  0.225 uA. The model's separate sweeps of T and P give 0.151 uA, and 0.185 uA once the dependence of
+  P's current on T and P together is added from T sweeps at P = VP0 +/- 30 mV. The rest only shows at
+  speed. The model keeps the separate sweeps, and the datasheet gives the THD curves as the core's trend.
+
 ## Capacitor banks
 
 - The first C-bank gate (NMOS 100 um, PMOS 200 um) reached 60.4 ohm at ss_hot, where hot mobility makes it
@@ -206,5 +226,7 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
 - The main and startup benches start their transients with EN low or the supply at 0 V, and ngspice
   reaches that operating point only through its transient fallback. Sign-off prints this as a note.
   The figures are taken well after the start, but the state at t = 0 is not a converged operating point.
-- The noise stretch row is missed (271 to 461 uVrms against 150). Its sources have not been broken down,
-  and the rppd's own contribution has not been printed yet.
+- The noise stretch row is missed (184 to 410 uVrms against 150). `make noise-sources` breaks it down
+  (`doc/noise-sources.md`): the current follower's level shifters and the diode that biases them give two
+  thirds of the noise power at every corner, and Rf under 0.5 %. The rppd's own noise in .noise equals
+  4kT*R within 0.02 %.
