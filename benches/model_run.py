@@ -13,9 +13,13 @@ import model_params as params  # noqa: E402
 
 ROOT = Path.cwd()
 
-# Itune points of the parameter tables and of the filter runs, log-spaced over the stated span
+# Itune points of the parameter tables, log-spaced over the stated span
 ITUNE_POINTS = [5e-6 * 10 ** (k / 6) for k in range(7)]
 BREAKDOWN_POINT = 3
+
+# The filter is compared at the span's ends and halfway between the table's points, where the model
+# interpolates, so the comparison covers the interpolation as well as the tables.
+COMPARE_POINTS = [5e-6] + [5e-6 * 10 ** ((k + 0.5) / 6) for k in range(6)] + [50e-6]
 
 # DC sweeps of the core's ports around their operating point, for the large signal
 SWEEP_P = 0.30
@@ -74,7 +78,7 @@ def filter_deck(header, netlist):
     for rng in (0, 1):
         if rng:
             lines.append(range_high())
-        for index, current in enumerate(ITUNE_POINTS):
+        for index, current in enumerate(COMPARE_POINTS):
             lines.append(f"alter iitune dc = {current:.6e}\nac {AC_SWEEP}\n")
             lines.append(f"wrdata filter_r{rng}_{index}.txt v(xdut.t) v(out)\n")
     lines.append("rusage time\n.endc\n.end\n")
@@ -247,8 +251,8 @@ def main():
         raise measure.MeasureError("SIGNOFF_VDD must be set")
     parameter_file.write_text(params.format_file(table, f"benches/model_run.py at corner {corner}", vdd))
 
-    model_runs = icarus(folder, parameter_file, [point[0] for point in points])
-    figures = params.compare(folder, model_runs, len(points))
+    model_runs = icarus(folder, parameter_file, COMPARE_POINTS)
+    figures = params.compare(folder, model_runs, len(COMPARE_POINTS))
     figures.update(params.breakdown(folder / "followers.txt"))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
