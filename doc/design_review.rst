@@ -191,8 +191,10 @@ with the next step.
      - The drawn core is one flat cell, so the model's block runs cannot take the followers apart.
      - serious
      - Parameterise the model by the core's two-port admittances between T and P on the extracted core.
-     - ``model`` (``model_f0``)
-     - Next step; the row stands in the pending list.
+     - ``model`` (``model_f0``) at the four corners, extracted core
+     - Met. The model's f0 lies within 0.52 % of the transistors' at 16 points (the span's ends and six
+       points between the tables' points in each range) at every corner (``make model-params``). The schematic followers' Rx, alpha, beta and
+       gamma are printed beside it.
    * - T7
      - At ss_hot the lowest code reads about -6 mV at the strobe, so a few mV of offset locks the loop
        near f0/3, and the strobe's zero sits 1 to 3 % above f0.
@@ -207,6 +209,44 @@ with the next step.
      - EN port, restart on EN, RANGE, start or reset, first strobe after the start-up times.
      - ``ctrl_sim`` sequences
      - Next step; the row stands in the pending list.
+
+Planted faults
+--------------
+
+Each planted fault is a patch in ``tests/faults/`` that sign-off applies to a copy of the project, and the
+named row must fail there. The last column gives how far the fault moves the figures, from runs made on a
+copy with the patch applied (``signoff sim`` at tt, by hand, except where CI's own fault run is named).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 14 36
+
+   * - Patch
+     - Slip
+     - Must fail
+     - Effect
+   * - ``no_startup.patch``
+     - The bias's start-up devices removed.
+     - ``bias_startup``
+     - The bias start-up reads 51 us against 20 us.
+   * - ``crossed_x_gates.patch``
+     - The two followers' XMO4 units given each other's gate net in the drawn core.
+     - LVS of ``ocobpf_core``
+     - LVS reports the mismatch.
+   * - ``cf_switch_swapped.patch``
+     - The Cf bank's switch drawn with w and l swapped on both devices, so the switched Cf unit is left
+       hanging in range 0.
+     - ``q_r0``
+     - Q in range 0 falls from 3.57 to 1.75 at tt (``ac``), with Itune placed at 11.0 uA instead of
+       19.1 uA. The model takes the fault from its own bank run: at Itune 15.8 uA its Q in range 0 falls
+       from 3.17 to 2.08 (transistors 3.18 to 2.17), and its worst errors against the transistors move
+       from +0.32 to +0.67 % in f0, from -2.3 to -22 % in Q and from -0.15 to -2.3 dB in gain, because the
+       bank is read as one series R and C at 1.25 MHz, which a nearly open switch does not follow over
+       the Itune span (``model`` at tt). Range 1 does not move.
+   * - ``mid_code_start.patch``
+     - The tuning search starts at code 32 instead of code 0.
+     - ``logic_bench``
+     - CONTROLLER_FAULT_EFFECT
 
 Changes after the review
 ------------------------

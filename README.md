@@ -63,10 +63,29 @@ ss_hot and ff_cold.
 | core settling after RANGE falls (own row) | at most 20 us | 4.6 us | ss_hot |
 
 The gain over seeds at the corner extremes is missed at ff_cold (4 and 8 of 40 seeds outside) after three
-recorded attempts, and stands in `signoff/pending`, as do the real-number SystemVerilog model (so the
-model's f0 row is not measured), the tuning-loop controller with its bench and flow, and the planted
-faults that go with them. The noise row is a stretch row and is missed. Its sources have not been broken
-down yet.
+recorded attempts. Both rows carry their attempts as out of reach and stand in `signoff/pending`, with
+the tuning loop's transistor-level front, which is not designed yet. The noise row is a stretch row and
+is missed. `make noise-sources` breaks it down by source (`doc/noise-sources.md`): the current
+follower's level shifters and their bias give two thirds of the noise power.
+
+## Model and tuning loop
+
+`model/ocobpf_biquad.sv` is a real-number SystemVerilog model of the filter, built around the drawn
+core's two-port between T and P. The command bench `model` extracts its parameters at each corner from
+block runs of the extracted core, the banks and the buffer, and compares its f0 with an AC run of the
+whole filter. `rtl/ocobpf_tune.sv` is the tuning-loop controller, which locks f0 to the microcontroller's
+clock through the tuning DAC's code. Its testbench runs in Icarus around the model with the parameters of
+all four corners, and the stock OpenROAD flow takes it to a routed layout on ihp-sg13g2. The controller
+is described in `doc/controller.md` and its layout in `doc/controller-layout.md`.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| model f0 against the transistors, both ranges, 5 to 50 uA | within 3 % | MODEL_F0_WORST | MODEL_F0_WHERE |
+| controller testbench failures (`ctrl_sim`) | 0 | CTRL_FAILURES | model, four corners |
+| outputs unknown after reset, in Icarus | 0 | CTRL_UNKNOWN | model, four corners |
+| DRC, routing and antenna violations after the stock flow | 0 | 0 | routed |
+| setup slack, slow and fast corners, 5 % derate | at least 0 ns | 18.78 ns | slow |
+| hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.159 ns | fast |
 
 ## Layout
 
@@ -111,8 +130,9 @@ finds no violation on the core.
 ## Use
 
 The project needs `signoff`, the project's sign-off command, together with ngspice 45, Magic, netgen,
-KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that every failure stands in `signoff/pending`, which `make test` prints at the end.
+KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` and the IHP SG13G2
+kit under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failure stands in `signoff/pending`, which `make test` prints at the end.
 
 ```
 make layout        # build/gds/ocobpf_core.gds from layout/ocobpf_core.tcl
@@ -121,6 +141,10 @@ make sim           # the main, ac and thd benches at tt, printing their figures
 make test          # what CI runs: unit tests, layout, rules, then signoff run on both configurations
 make crossings     # each block's shortest bench at eight crossings of the operating range (doc/crossings.md)
 make layout-plot   # doc/plots/ocobpf_core.png
+make model-params  # the model's parameter files in model/params, from the model bench at four corners
+make model-thd     # the model's THD against amplitude (doc/model-thd.md)
+make model-tuning  # the model's f0 at every tuning code (doc/model-tuning.md)
+make noise-sources # the noise row broken down by source (doc/noise-sources.md)
 ```
 
 `make test` prints the ngspice analysis time of every bench and takes about 27 minutes on 8 cores with nothing else running (clean-clone CI run).
@@ -132,9 +156,11 @@ crossing misses a row.
 | folder | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block, and the core and top levels |
-| `benches/` | ngspice decks, the shared fixture and Itune search, `measure.py` (every judged figure comes from it), `op_run.py` (the op bench, which writes its deck from the netlist that sign-off supplies), and the crossings configuration with its table script |
+| `benches/` | ngspice decks, the shared fixture and Itune search, `measure.py` (every deck bench's figures come from it), `op_run.py` (the op bench, which writes its deck from the netlist that sign-off supplies), the model bench with its parameter extraction (`model_run.py`, `model_params.py`), the model's sweeps (`model_sweeps.py`), the noise breakdown, `ctrl_sim.py`, and the crossings configuration with its table script |
 | `signoff/` | the locked limits (copied unchanged), both configurations and the pending list |
 | `layout/` | the Magic script that draws the core, the EXTBlock step, our own rule check and the plot script |
+| `model/` | the real-number model, its Icarus benches for the model bench and the sweeps, and the parameter files of the four corners (generated) |
+| `rtl/` | the tuning-loop controller and its testbench around the model |
 | `flow/` | the tuning-loop controller's stock OpenROAD flow (`ctrl_flow.sh`), its settings, constraints, checks and layout plot script |
 | `tests/` | tests of our own scripts; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
 | `doc/` | datasheet, design notes, review table, crossing record, the controller's layout and plots |

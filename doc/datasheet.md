@@ -134,20 +134,23 @@ seven Itune points from 5 uA to 50 uA in each range. The parameter files of the 
 committed in `model/params/` (made by `make model-params`).
 
 The figures below come from `make model-params` (`signoff sim signoff/ocobpf.toml model` at each
-corner, extracted core). The Q and gain columns are at Itune 15.8 uA, the middle of the seven points.
+corner, extracted core). The model is compared at 16 points, the ends of the Itune span and the six
+points halfway between its tables' points in each range, so the comparison covers its interpolation
+too. The Q and gain rows are at Itune 19.2 uA, the comparison point nearest the middle of the span.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| model f0 against the transistors, worst of 14 points (%) | +0.32 | +0.27 | +0.29 | +0.38 | within 3 |
-| model Q against the transistors, worst of 14 points (%) | -2.3 | -1.4 | -1.4 | -2.4 | |
-| model gain at f0 against the transistors, worst (dB) | -0.15 | -0.10 | -0.11 | -0.14 | |
-| Q, range 0, transistors / model | 3.18 / 3.17 | 2.83 / 2.81 | 3.55 / 3.53 | 3.43 / 3.41 | |
-| Q, range 1, transistors / model | 3.25 / 3.21 | 2.87 / 2.84 | 3.49 / 3.45 | 3.47 / 3.43 | |
-| gain at f0, range 0, transistors / model (dB) | +0.10 / +0.08 | -0.03 / -0.05 | -0.26 / -0.27 | +0.30 / +0.27 | |
-| gain at f0, range 1, transistors / model (dB) | +0.34 / +0.27 | +0.21 / +0.16 | -0.24 / -0.30 | +0.52 / +0.47 | |
+| model f0 against the transistors, worst of 16 points (%) | +0.32 | -0.52 | +0.29 | +0.38 | within 3 |
+| model Q against the transistors, worst of 16 points (%) | -2.3 | -2.7 | -2.0 | -1.8 | |
+| model gain at f0 against the transistors, worst (dB) | -0.15 | -0.10 | -0.12 | -0.12 | |
+| Q, range 0, transistors / model | 3.58 / 3.56 | 3.13 / 3.12 | 3.86 / 3.84 | 3.80 / 3.78 | |
+| Q, range 1, transistors / model | 3.50 / 3.47 | 3.16 / 3.12 | 3.78 / 3.75 | 3.84 / 3.78 | |
+| gain at f0, range 0, transistors / model (dB) | +0.06 / +0.04 | -0.15 / -0.16 | -0.50 / -0.51 | +0.20 / +0.18 | |
+| gain at f0, range 1, transistors / model (dB) | +0.10 / +0.05 | +0.05 / +0.01 | -0.52 / -0.56 | +0.40 / +0.32 | |
 
 The drawn core is one flat cell, so its two followers can't be measured apart. The same bench runs the
-followers' schematics alone at Itune 15.8 uA for a breakdown of the two-port.
+followers' schematics alone at Itune 15.8 uA (the tables' middle point) for a breakdown of the
+two-port.
 
 | follower (schematic) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
