@@ -238,8 +238,8 @@ copy with the patch applied (``signoff sim`` at tt, by hand, except where CI's o
        hanging in range 0.
      - ``q_r0``
      - Q in range 0 falls from 3.57 to 1.75 at tt (``ac``), with Itune placed at 11.0 uA instead of
-       19.1 uA. The model takes the fault from its own bank run: at Itune 15.8 uA its Q in range 0 falls
-       from 3.17 to 2.08 (transistors 3.18 to 2.17), and its worst errors against the transistors move
+       19.1 uA. The model takes the fault from its own bank run: at Itune 19.2 uA its Q in range 0 falls
+       from 3.56 to 2.26 (transistors 3.58 to 2.39), and its worst errors against the transistors move
        from +0.32 to +0.67 % in f0, from -2.3 to -22 % in Q and from -0.15 to -2.3 dB in gain, because the
        bank is read as one series R and C at 1.25 MHz, which a nearly open switch does not follow over
        the Itune span (``model`` at tt). Range 1 does not move.

@@ -80,7 +80,7 @@ is described in `doc/controller.md` and its layout in `doc/controller-layout.md`
 
 | row | limit | worst | where |
 |---|---|---|---|
-| model f0 against the transistors, both ranges, 5 to 50 uA | within 3 % | MODEL_F0_WORST | MODEL_F0_WHERE |
+| model f0 against the transistors, both ranges, 5 to 50 uA | within 3 % | -0.52 % | ss_hot |
 | controller testbench failures (`ctrl_sim`) | 0 | CTRL_FAILURES | model, four corners |
 | outputs unknown after reset, in Icarus | 0 | CTRL_UNKNOWN | model, four corners |
 | DRC, routing and antenna violations after the stock flow | 0 | 0 | routed |
