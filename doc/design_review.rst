@@ -251,7 +251,9 @@ copy with the patch applied (``signoff sim`` at tt, by hand, except where CI's o
    * - ``mid_code_start.patch``
      - The tuning search starts at code 32 instead of code 0.
      - ``logic_bench``
-     - CONTROLLER_FAULT_EFFECT
+     - ``ctrl_sim`` reads 176 failures against 0 (model, four corners). Every search fails the check that
+       it begins at code 0, and at ff_cold, where code 32 already lies above the carrier, every search
+       that must lock fails at code 32 instead.
 
 Changes after the review
 ------------------------
