@@ -46,8 +46,9 @@ high. A restart in the middle of a search throws away everything found so far an
 wait. This matters at power-up and after a RANGE change, where strobes taken before the core had settled
 would otherwise lock high.
 
-A typical search at tt, range 1, after power-up: 32 us of wait, coarse votes at codes 0 to 32 negative
-and at 40 positive, then codes 33 to 38 negative and 39 positive, so it locks at code 39 after 99 us.
+Here is a typical search, taken from the ctrl_sim run under Results (tt, range 1, after power-up): 32 us
+of wait, coarse votes at codes 0 to 32 negative and at 40 positive, then codes 33 to 38 negative and 39
+positive, so it locks at code 39 after 99 us.
 
 ## Ports
 
