@@ -81,8 +81,8 @@ is described in `doc/controller.md` and its layout in `doc/controller-layout.md`
 | row | limit | worst | where |
 |---|---|---|---|
 | model f0 against the transistors, both ranges, 5 to 50 uA | within 3 % | -0.52 % | ss_hot |
-| controller testbench failures (`ctrl_sim`) | 0 | CTRL_FAILURES | model, four corners |
-| outputs unknown after reset, in Icarus | 0 | CTRL_UNKNOWN | model, four corners |
+| controller testbench failures (`ctrl_sim`) | 0 | 0 | model, four corners |
+| outputs unknown after reset, in Icarus | 0 | 0 | model, four corners |
 | DRC, routing and antenna violations after the stock flow | 0 | 0 | routed |
 | setup slack, slow and fast corners, 5 % derate | at least 0 ns | 18.78 ns | slow |
 | hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.159 ns | fast |

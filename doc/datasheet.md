@@ -178,6 +178,51 @@ trajectory shows the missing share: the core's current at P depends on T and P j
 model's separate sweeps of T and P leave out, and part of it only shows at speed. So the THD curves give
 the core's trend with amplitude, and the thd bench's figures above stand for the filter.
 
+## Tuning-loop controller
+
+`rtl/ocobpf_tune.sv` locks f0 to the microcontroller's 40 MHz clock. In tune mode the front end drives
+VIN with a square wave at clk/32 (range 0) or clk/16 (range 1), and a comparator gives the sign of OUT
+against its own low-passed mean at each rising edge of the reference. After a 32 us wait the search walks
+the 6-bit Itune code up from 0 in steps of 8, votes 3 of 5 strobes after 8 settling strobes, refines
+code by code inside the last step, and keeps the first positive code (`done`). It fails (`fail`) when
+code 0 already reads positive or code 63 still reads negative. EN rising, a RANGE change, `start` and
+reset restart it. `doc/controller.md` describes it in full. The transistor-level front (the reference
+switch on VIN, the comparator with its mean filter and the Itune DAC) is not designed yet.
+
+| port | direction | description |
+|---|---|---|
+| clk | input | 40 MHz clock |
+| rst_n | input | asynchronous reset, active low, released in step with clk |
+| en | input | the filter's EN; low parks the controller with code 0 |
+| start | input | a rising edge starts a new search |
+| range | input | the filter's RANGE |
+| sign | input | comparator output, high when OUT lies above its mean |
+| ref | output | reference square wave for VIN, low outside a search |
+| tune_mode | output | high while a search drives VIN |
+| code[5:0] | output | Itune DAC code, Itune = 5 uA * 10^(code/63) |
+| done, fail | output | the search has locked, or has failed |
+
+In the model at the four corners (`signoff sim signoff/ocobpf.toml ctrl_sim`, model parameters of the
+extracted core), every search with no comparator offset locks at a code whose f0 lies 1.4 % to 3.0 %
+above the carrier, which is the strobe's lock bias from the damped frequency and the buffer's lag plus
+up to one code step, and every search finishes within 180 us. A comparator offset of 5 mV moves the lock
+by about 2 %. The bench's failures and unknown outputs are both 0.
+
+| corner | range 0 code, f0 against the carrier | range 1 code, f0 against the carrier |
+|---|---|---|
+| tt | 38, +3.0 % | 39, +2.5 % |
+| ss_hot | 53, +1.8 % | 55, +2.4 % |
+| ss_cold | 39, +1.4 % | 41, +2.9 % |
+| ff_cold | 26, +2.9 % | 27, +2.5 % |
+
+The stock OpenROAD flow on ihp-sg13g2 (`signoff sim signoff/ocobpf.toml ctrl_flow`, `doc/controller-layout.md`)
+places and routes it in a 180 um by 180 um die with 7,644 um^2 of cells (460 cells, 64 flip-flops). With a
+5 % derate the worst setup slack is 18.78 ns (slow corner, 1.08 V, 125 C) and the worst hold slack
+0.159 ns (fast corner, 1.32 V, -40 C) on the 25 ns clock, and the routed layout has no DRC, routing or
+antenna violation. LVS is not run, because the flow as installed has no LVS deck for the platform.
+
+![ocobpf_tune, routed](plots/ocobpf_tune.png)
+
 ## Blocks
 
 | cell | job |
@@ -194,8 +239,22 @@ the core's trend with amplitude, and the thd bench's figures above stand for the
 
 The active-inductor core is drawn (`layout/ocobpf_core.tcl`, Magic with the kit's device generators) and
 measures 166.0 um by 194.0 um, 32,200 um^2. It passes the kit's DRC with no errors and matches its
-schematic in LVS. The other blocks are not drawn yet, so their area is an estimate. The cap_cmim plates
+schematic in LVS. The tuning-loop controller is routed by the stock flow in a 180 um by 180 um die
+(32,400 um^2, of which 7,644 um^2 are cells), a size set by the platform's power ring, not by the logic.
+The other blocks are not drawn yet, so their area is an estimate. The cap_cmim plates
 take 52,600 um^2 (C 45,400 um^2, Cf 7,200 um^2) before enclosures and spacing, and Rf (2 um by 306 um of
-rppd) about 650 um^2.
+rppd) about 650 um^2. For the transistor blocks we scale their gate and resistor area by the drawn
+core's own ratio of layout to gate and resistor area (32,200 um^2 over 2,830 um^2, about 11).
+
+| block | area (um^2) | source |
+|---|---|---|
+| ocobpf_core | 32,200 | drawn |
+| C and Cf plates (ocobpf_cbank) | 52,600 | plates only, estimate |
+| bank switches, keepers and series rppd (ocobpf_cbank) | 3,500 | estimate, 309 um^2 of gates and rppd |
+| ocobpf_bias | 13,000 | estimate, 1,155 um^2 of gates and rppd |
+| ocobpf_buf | 7,100 | estimate, 580 um^2 of gates and rppd plus 490 um^2 of Miller capacitor |
+| Rf | 1,300 | estimate, 650 um^2 of rppd with twice that for its contacts and spacing |
+| filter, total | about 110,000 | mostly estimate |
+| ocobpf_tune (controller) | 32,400 | routed die, 7,644 um^2 of cells |
 
 ![ocobpf_core, drawn](plots/ocobpf_core.png)
