@@ -199,6 +199,18 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
   P's current on T and P together is added from T sweeps at P = VP0 +/- 30 mV. The rest only shows at
   speed. The model keeps the separate sweeps, and the datasheet gives the THD curves as the core's trend.
 
+## Tuning-loop controller
+
+- The first start-up wait was 16 us (640 clocks). The model holds OUT 100 mV above VREF for its 7 us
+  start-up, and the comparator's mean (5 us in the testbench) follows that excursion, so strobes taken
+  within a few of its time constants after the start-up read a DC error. The wait is now 32 us (1280
+  clocks), about five time constants of the mean after the start-up.
+- In the stock flow, a clock buffer every 100 um let the tree builder hang all 16 leaf buffers on the
+  root buffer, twice Liberty's fanout limit of 8, which the flow's final report flagged. With a buffer
+  every 50 um each clock buffer drives four.
+- Icarus pads a string chosen by a conditional operator to the longer operand's length, so the
+  testbench's case-set name did not match. It is chosen with if/else.
+
 ## Capacitor banks
 
 - The first C-bank gate (NMOS 100 um, PMOS 200 um) reached 60.4 ohm at ss_hot, where hot mobility makes it
