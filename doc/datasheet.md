@@ -129,8 +129,8 @@ and off capacitance included) and the buffer as a gain and a delay. With C on P 
 L = C/(-y_TP*y_PT) and the inductor's series resistance from the P node's admittance. The large signal
 comes from DC sweeps of T and P on the extracted core. The command bench `model` makes every one of these
 block runs at each corner through the netlists that sign-off supplies, writes the parameter file, runs
-the model's impulse response in Icarus, and compares the model with an AC run of the whole filter at
-seven Itune points from 5 uA to 50 uA in each range. The parameter files of the four corners are
+the model's impulse response in Icarus, and compares the model with an AC run of the whole filter. The
+tables hold seven Itune points from 5 uA to 50 uA. The parameter files of the four corners are
 committed in `model/params/` (made by `make model-params`).
 
 The figures below come from `make model-params` (`signoff sim signoff/ocobpf.toml model` at each
@@ -165,7 +165,7 @@ two-port.
 `make model-tuning` gives the model's f0 at every code of the tuning DAC (Itune = 5 uA * 10^(code/63)) at
 each corner, and `make model-thd` gives the THD at OUT against the input amplitude from 10 mV to 300 mV
 peak, with Itune placed on the carrier. Both are recorded with their tables in `doc/model-tuning.md` and
-`doc/model-thd.md`. One code moves f0 by 2.4 % to 2.5 %, and the carrier lies at code 25 (ff_cold) to 54
+`doc/model-thd.md`. One code moves f0 by at most 2.5 %, and the carrier lies at code 25 (ff_cold) to 54
 (ss_hot).
 
 ![Model f0 against the tuning code](plots/model_tuning.png)
@@ -174,7 +174,7 @@ peak, with Itune placed on the carrier. Both are recorded with their tables in `
 
 The model's THD reads 2 to 10 dB better than the transistors' at 100 mV (for example -51.2 dBc against
 -46.3 dBc at tt in range 0). A run of the extracted core with T and P driven on the resonance
-trajectory shows the missing share: the core's current at P depends on T and P jointly, which the
+trajectory (design notes, Real-number model) shows the missing share: the core's current at P depends on T and P jointly, which the
 model's separate sweeps of T and P leave out, and part of it only shows at speed. So the THD curves give
 the core's trend with amplitude, and the thd bench's figures above stand for the filter.
 
