@@ -19,7 +19,7 @@ set carrier = 1.25e6
 .control
 let microamps = $itune * 1e6
 echo "itune_r0_ua = $&microamps"
-ac dec 400 200k 8meg
+ac dec 200 200k 8meg
 wrdata ac_r0.txt v(out) v(xdut.t)
 
 alter vrange dc = $rail
@@ -29,7 +29,7 @@ set carrier = 2.5e6
 .control
 let microamps = $itune * 1e6
 echo "itune_r1_ua = $&microamps"
-ac dec 400 400k 16meg
+ac dec 200 400k 16meg
 wrdata ac_r1.txt v(out) v(xdut.t)
 rusage time
 .endc

@@ -4,7 +4,7 @@
 module ocobpf_biquad_impulse #(parameter PARAMS = "");
 
   localparam real STEP_NS = 1.0;
-  localparam real RECORD_NS = 20000.0;
+  localparam real RECORD_NS = 12000.0;
   localparam real PULSE_V = 0.01;
 
   string out;
