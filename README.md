@@ -63,8 +63,8 @@ ss_hot and ff_cold.
 | core settling after RANGE falls (own row) | at most 20 us | 4.6 us | ss_hot |
 
 The gain over seeds at the corner extremes is missed at ff_cold (4 and 8 of 40 seeds outside) after three
-recorded attempts. Both rows carry their attempts as out of reach and stand in `signoff/pending`, with
-the tuning loop's transistor-level front, which is not designed yet. The noise row is a stretch row and
+recorded attempts (design notes, Mismatch at the corner extremes). Both rows stand in `signoff/pending`,
+with the tuning loop's transistor-level front, which is not designed yet. The noise row is a stretch row and
 is missed. `make noise-sources` breaks it down by source (`doc/noise-sources.md`): the current
 follower's level shifters and their bias give two thirds of the noise power.
 
