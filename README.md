@@ -44,7 +44,7 @@ ss_hot and ff_cold.
 | carrier gain started by EN at tt, range 0 / 1 | -2 to +1 dB | +0.06 / +0.14 dB | tt |
 | f0/2 tone rejection, range 0 / 1 | at least 10 dB | 13.4 / 13.8 dB | ff_cold |
 | Q, range 0 / 1 | 2.5 to 5.0 | 3.00 to 4.05 / 3.14 to 4.07 | all corners |
-| Q over 20 seeds at tt, range 0 / 1 | 2.5 to 5.0 | 3.22 to 3.86 / 3.29 to 3.95 | tt |
+| Q over 20 seeds at tt, range 0 / 1 | 2.5 to 5.0 | 3.21 to 3.86 / 3.29 to 3.95 | tt |
 | gain at f0, range 0 / 1 | -2 to +1 dB | -0.60 to +0.44 / -0.66 to +0.71 dB | all corners |
 | ringing, late over early, range 0 / 1 (with 20 seeds) | at most -40 dB | -150 / -154 dB | tt seeds |
 | THD, 100 mV peak, range 0 / 1 | at most -40 dBc | -46.3 / -43.4 dBc | tt / ff_cold |
@@ -147,7 +147,7 @@ make model-tuning  # the model's f0 at every tuning code (doc/model-tuning.md)
 make noise-sources # the noise row broken down by source (doc/noise-sources.md)
 ```
 
-`make test` prints the ngspice analysis time of every bench and takes about 27 minutes on 8 cores with nothing else running (clean-clone CI run).
+`make test` prints the ngspice analysis time of every bench and takes about 29 minutes on 8 cores with nothing else running (clean-clone CI run, 28 min 35 s).
 `make crossings` is not part of CI. It writes `doc/crossings.md`, and it exits with an error while any
 crossing misses a row.
 

@@ -107,7 +107,7 @@ and ff devices at 125 C and 2.7 V the least Vds - Vdsat is 125 mV and 83 mV.
 
 ## Mismatch
 
-Over 20 fixed seeds at tt, Q stays between 3.22 and 3.95 and the late ringing stays at or below -149 dB
+Over 20 fixed seeds at tt, Q stays between 3.21 and 3.95 and the late ringing stays at or below -149 dB
 of the early ringing. Over 20 seeds at ss_hot and at ff_cold, where the process spread of Rf*Cf leaves the
 least room, Q stays between 2.67 and 4.27, but the gain at f0 reaches +1.39 dB (range 0) and +1.68 dB
 (range 1) at ff_cold, against the +1 dB limit, on 4 and 8 of the 40 values. This row is not met. The
