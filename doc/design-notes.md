@@ -177,7 +177,8 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
   run, taking every second point moves f0 by under 1e-6, Q by under 3e-5 and the gain at f0 by under
   0.001 dB. The model bench's impulse record went from 20 us to 12 us, which moves none of its figures
   in the fourth digit (seven time constants of the slowest decay are about 8 us). The next clean-clone run
-  took 28 min 35 s, and the lowest Q over the 20 seeds at tt moved from 3.22 to 3.21 in the last digit.
+  took 28 min 35 s. In it the lowest Q over the 20 seeds at tt reads 3.214, where the earlier record gave
+  3.22.
 - Once the core ran extracted, the op deck's probes (`@n.xdut.xcore.xcf.xmp1...`) no longer named any
   device, because the extracted netlist numbers its devices (X0, X1 and so on, one per finger). The op
   bench is now a command bench: `benches/op_run.py` reads the netlist that sign-off supplies, walks the
