@@ -3,6 +3,8 @@
 
 import math
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +16,24 @@ _integrate = getattr(np, "trapezoid", None) or np.trapz
 
 class MeasureError(Exception):
     """A figure that can't be taken from the data; the bench run must fail."""
+
+
+# command benches
+
+def fixture(root):
+    """The benches' shared fixture; its include is made absolute, since ngspice runs in the run folder."""
+    return (Path(root) / "benches" / "fixture.inc").read_text().replace(".include cells/", f".include {root}/cells/")
+
+
+def run_ngspice(folder, name):
+    """Runs NAME.sp in batch in folder into NAME.log; a non-zero exit or an error line fails the bench."""
+    folder = Path(folder)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines() if re.match(r"\s*Error", line)]
+    if result.returncode != 0 or errors:
+        raise MeasureError(f"{name}: ngspice failed ({result.returncode}): {errors[:3]}")
 
 
 # reading

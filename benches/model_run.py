@@ -40,11 +40,6 @@ vrange range 0 0
 """
 
 
-def fixture():
-    """The benches' shared fixture; its include is made absolute, since ngspice runs in the run folder."""
-    return (ROOT / "benches" / "fixture.inc").read_text().replace(".include cells/", f".include {ROOT}/cells/")
-
-
 def guess():
     return (ROOT / "benches" / "nominal_guess.inc").read_text()
 
@@ -60,7 +55,7 @@ def range_high():
 
 def op_deck(header, netlist):
     """Operating point of the whole filter at each Itune point: the DC of T, P and OUT."""
-    lines = [head("filter operating points", header, netlist), fixture(), "vsig vin_src vin_dc 0\n",
+    lines = [head("filter operating points", header, netlist), measure.fixture(ROOT), "vsig vin_src vin_dc 0\n",
              "ven en 0 {vdd}\n", guess(), ".control\n", "echo \"* filter operating points\" > op_points.txt\n"]
     for current in ITUNE_POINTS:
         lines.append(f"alter iitune dc = {current:.6e}\nop\n")
@@ -72,7 +67,7 @@ def op_deck(header, netlist):
 
 def filter_deck(header, netlist):
     """The transistor reference: AC of the whole filter at each Itune point, both ranges."""
-    lines = [head("filter AC at the Itune points", header, netlist), fixture(), "vsig vin_src vin_dc 0\n",
+    lines = [head("filter AC at the Itune points", header, netlist), measure.fixture(ROOT), "vsig vin_src vin_dc 0\n",
              "ven en 0 {vdd}\n", guess(), ".control\nset wr_singlescale\nset wr_vecnames\n",
              "save v(xdut.t) v(out) v(vdd)\n"]
     for rng in (0, 1):
@@ -192,11 +187,7 @@ rusage time
 def ngspice(folder, name, text):
     """Runs one deck in the run folder; a non-zero exit or an error line fails the bench."""
     (folder / f"{name}.sp").write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    errors = [line for line in (folder / f"{name}.log").read_text().splitlines() if line.lstrip().startswith("Error")]
-    if result.returncode != 0 or errors:
-        raise measure.MeasureError(f"{name}: ngspice failed ({result.returncode}): {errors[:3]}")
+    measure.run_ngspice(folder, name)
 
 
 def icarus(folder, parameter_file, points):

@@ -2,7 +2,6 @@
 """The model's THD against amplitude and its tuning curves at every corner, as tables and plots in doc/."""
 
 import argparse
-import math
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -166,18 +165,16 @@ def tuning_tables(curves):
             if code is None or code == 0:
                 failures.append(f"{corner}, range {rng}: the carrier is not inside the DAC's span")
     for code in range(CODES):
-        cells = []
-        itune = None
+        cells, itune = [], ""
         for corner in CORNERS:
             for rng in (0, 1):
                 if isinstance(curves[corner], Exception):
                     cells.append("failed")
                     continue
                 row = curves[corner][rng][code]
-                itune = row[2]
+                itune = f"{row[2] * 1e6:.2f}"
                 cells.append(f"{row[3] / 1e6:.4f}")
-        full.append(f"| {code} | {itune * 1e6:.2f} | " + " | ".join(cells) + " |" if itune is not None
-                    else f"| {code} | | " + " | ".join(cells) + " |")
+        full.append(f"| {code} | {itune} | " + " | ".join(cells) + " |")
     return "\n".join(summary), "\n".join(full), failures
 
 

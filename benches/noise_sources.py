@@ -6,7 +6,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 import textwrap
 import tomllib
@@ -514,8 +513,7 @@ def deck(header, netlist):
     title, body = DECK.read_text().split("\n", 1)
     if ".include benches/fixture.inc\n" not in body:
         raise MeasureError(f"{DECK.name} does not include benches/fixture.inc")
-    fixture = (ROOT / "benches" / "fixture.inc").read_text().replace(".include cells/", f".include {ROOT}/cells/")
-    body = body.replace(".include benches/fixture.inc\n", fixture)
+    body = body.replace(".include benches/fixture.inc\n", measure.fixture(ROOT))
     body = body.replace(".include benches/", f".include {ROOT}/benches/")
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
@@ -528,13 +526,8 @@ def run():
     folder = Path(folder)
     (folder / "noise_sources.sp").write_text(deck(header, netlist))
 
-    with open(folder / "noise_sources.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "noise_sources.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
+    measure.run_ngspice(folder, "noise_sources")
     text = (folder / "noise_sources.log").read_text(errors="replace")
-    errors = [line for line in text.splitlines() if re.match(r"\s*Error", line)]
-    if result.returncode != 0 or errors:
-        raise MeasureError(f"ngspice failed ({result.returncode}): {errors[:3]}")
 
     # what the deck simulated: sign-off's netlist, the top cell and the fixture
     scopes = read_netlist("\n".join([Path(netlist).read_text(), (ROOT / "cells" / "ocobpf.spice").read_text(),

@@ -3,7 +3,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -37,11 +36,6 @@ set carrier = 2.5e6
 .endc
 .include {root}/benches/place.inc
 """
-
-
-def fixture():
-    """The benches' shared fixture; its include is made absolute, since ngspice runs in the run folder."""
-    return (ROOT / "benches" / "fixture.inc").read_text().replace(".include cells/", f".include {ROOT}/cells/")
 
 
 def subcircuits(text):
@@ -112,17 +106,12 @@ def main():
     if not probes:
         raise measure.MeasureError("no devices to judge")
 
-    deck = DECK.format(header=header, netlist=netlist, fixture=fixture(), root=ROOT)
+    deck = DECK.format(header=header, netlist=netlist, fixture=measure.fixture(ROOT), root=ROOT)
     deck += case("placed", probes) + case("imax", probes) + ".control\nrusage time\n.endc\n.end\n"
     (folder / "op.sp").write_text(deck)
     (folder / "op_devices.txt").write_text("".join(f"{i} {label}\n" for i, (_, label) in enumerate(probes)))
 
-    with open(folder / "op.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "op.log").read_text()
-    errors = [line for line in text.splitlines() if re.match(r"\s*Error", line)]
-    if result.returncode != 0 or errors:
-        raise measure.MeasureError(f"ngspice failed ({result.returncode}): {errors[:3]}")
+    measure.run_ngspice(folder, "op")
 
     labels = [label for _, label in probes]
     figures = measure.bench_op(folder, labels)

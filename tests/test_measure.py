@@ -369,3 +369,28 @@ def test_bench_startup_with_a_dead_forced_start_reads_past_the_window(tmp_path):
     figures = measure.bench_startup(tmp_path)
     assert figures["bias_start_en_us"] == pytest.approx(71.0)
     assert figures["bias_start_us"] > 20
+
+
+# command benches
+
+@pytest.mark.parametrize("name, body", [
+    ("bad", "v1 a 0 1\nx1 a 0 nosuchcell\n"),
+    ("none", None),
+])
+def test_run_ngspice_fails_on_error_or_missing_deck(tmp_path, name, body):
+    if body is not None:
+        (tmp_path / f"{name}.sp").write_text(f"* {name}\n{body}.control\nop\n.endc\n.end\n")
+    with pytest.raises(measure.MeasureError):
+        measure.run_ngspice(tmp_path, name)
+
+
+def test_run_ngspice_passes_a_clean_deck(tmp_path):
+    (tmp_path / "good.sp").write_text("* good\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    measure.run_ngspice(tmp_path, "good")
+    assert (tmp_path / "good.log").is_file()
+
+
+def test_fixture_includes_cells_from_the_root(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "fixture.inc").write_text(".include cells/ocobpf.spice\nvdd vdd 0 3.3\n")
+    assert measure.fixture(tmp_path).splitlines()[0] == f".include {tmp_path}/cells/ocobpf.spice"
