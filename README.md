@@ -147,7 +147,7 @@ make model-tuning  # the model's f0 at every tuning code (doc/model-tuning.md)
 make noise-sources # the noise row broken down by source (doc/noise-sources.md)
 ```
 
-`make test` prints the ngspice analysis time of every bench and takes about 29 minutes on 8 cores with nothing else running (clean-clone CI run, 28 min 35 s).
+`make test` prints the ngspice analysis time of every bench and takes about 29 minutes on 8 cores with nothing else running (clean-clone CI run, 29 min 16 s).
 `make crossings` is not part of CI. It writes `doc/crossings.md`, and it exits with an error while any
 crossing misses a row.
 
