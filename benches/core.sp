@@ -12,7 +12,7 @@ iitune itune 0 dc 18u
 xbias vdd 0 en itune vref vc vbn vbp vcasp vcasn ocobpf_bias
 xcore vdd 0 en vc vref vcasp vcasn t p ocobpf_core
 * The Cf half of the bank sits on a node held at VREF, so only C loads the core.
-xbank vdd 0 range vref tcf p ocobpf_cbank
+xbank vdd 0 range vref vc tcf p ocobpf_cbank
 vtcf tcf vref 0
 * Rf and the buffer's gate load, as in the filter
 vsig vin 0 dc {vdd/2} ac 1

@@ -86,7 +86,7 @@ def passives_deck(header, netlist, middle, top):
     rf_line = " ".join(top["rf"])
     text = head("bank, buffer and Rf", header, netlist) + SUPPLY + f"""
 * bank, its nodes forced at the filter's operating point
-xbank vdd 0 range vref tb pb ocobpf_cbank
+xbank vdd 0 range vref vc tb pb ocobpf_cbank
 vtb tb 0 dc {vt0:.9g} ac 1
 vpb pb 0 dc {vp0:.9g} ac 1
 

@@ -47,7 +47,7 @@ xfsinkc itf isref 0 0 sg13_hv_nmos w=10u l=2u ng=2
 vitf itunef itf 0
 xfbias vddf 0 en itunef vref vcf vbnf vbpf vcaspf vcasnf ocobpf_bias
 xfcore vddf 0 en vcf vref vcaspf vcasnf t p ocobpf_core
-xfbank vddf 0 rng vref t p ocobpf_cbank
+xfbank vddf 0 rng vref vcf t p ocobpf_cbank
 xfbuf vddf 0 en vbnf t out out ocobpf_buf
 xfrf vinf t 0 rppd w=2u l=306u
 rfin vref vinf 50

@@ -3,7 +3,7 @@
 
 XBIAS VDD VSS EN ITUNE VREF VC VBN VBP VCASP VCASN ocobpf_bias
 XCORE VDD VSS EN VC VREF VCASP VCASN T P ocobpf_core
-XBANK VDD VSS RANGE VREF T P ocobpf_cbank
+XBANK VDD VSS RANGE VREF VC T P ocobpf_cbank
 XBUF VDD VSS EN VBN T OUT OUT ocobpf_buf
 
 * series Rf, 40 kohm

@@ -1,6 +1,6 @@
 * ocobpf capacitor banks, C on P and Cf on T, upper halves switched by RANGE
 
-.subckt ocobpf_cbank VDD VSS RANGE VREF T P
+.subckt ocobpf_cbank VDD VSS RANGE VREF VC T P
 
 * range drive
 XMIN range_n RANGE VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1   $ small load on RANGE
@@ -24,26 +24,30 @@ XMFKN t_switched range_buf VREF VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMFKP t_switched range_n VREF VDD sg13_hv_pmos w=2u l=0.4u ng=1
 
 * lag compensation
-* Each C unit carries a series rppd with R*C near the follower lag (about 1.5 ns at tt), which cancels
-* the negative series resistance that the lag leaves in the inductor. The switched unit's gate adds its own Ron.
-XRCP P p_fixed VSS rppd w=10u l=5.4u   $ about 150 ohm with the heads
-XRCS p_switched p_switched_r VSS rppd w=10u l=4.6u   $ about 130 ohm, the gate gives the rest
+* The followers' lag leaves -w^2*L*tau in the inductor, and tau goes as 1/gm of the level shifters. Each
+* C unit returns to VSS through an NMOS in triode whose gate comes from a diode at an Itune copy, so
+* its resistance follows 1/gm over process, temperature and Itune, where an rppd would not.
+XMTC vtrack VC VDD VDD sg13_hv_pmos w=80u l=2u ng=16      $ Itune copy at replica density
+XMTD vtrack vtrack VSS VSS sg13_hv_nmos w=4u l=1u ng=1   $ diode, sets the triode's overdrive
+XCTB vtrack VSS cap_cmim w=20u l=20u                      $ holds the gate still against the plates' swing
+XMTF p_low vtrack VSS VSS sg13_hv_nmos w=280u l=1u ng=70   $ fixed unit
+XMTS s_low vtrack VSS VSS sg13_hv_nmos w=168u l=1u ng=42   $ switched unit, the gate's Ron counted
 
 * C unit, 6 x cap_cmim 61.5u x 61.5u (34.1 pF at typ), fixed
-XCP1 p_fixed VSS cap_cmim w=61.5u l=61.5u
-XCP2 p_fixed VSS cap_cmim w=61.5u l=61.5u
-XCP3 p_fixed VSS cap_cmim w=61.5u l=61.5u
-XCP4 p_fixed VSS cap_cmim w=61.5u l=61.5u
-XCP5 p_fixed VSS cap_cmim w=61.5u l=61.5u
-XCP6 p_fixed VSS cap_cmim w=61.5u l=61.5u
+XCP1 P p_low cap_cmim w=61.5u l=61.5u
+XCP2 P p_low cap_cmim w=61.5u l=61.5u
+XCP3 P p_low cap_cmim w=61.5u l=61.5u
+XCP4 P p_low cap_cmim w=61.5u l=61.5u
+XCP5 P p_low cap_cmim w=61.5u l=61.5u
+XCP6 P p_low cap_cmim w=61.5u l=61.5u
 
 * C unit, switched
-XCS1 p_switched_r VSS cap_cmim w=61.5u l=61.5u
-XCS2 p_switched_r VSS cap_cmim w=61.5u l=61.5u
-XCS3 p_switched_r VSS cap_cmim w=61.5u l=61.5u
-XCS4 p_switched_r VSS cap_cmim w=61.5u l=61.5u
-XCS5 p_switched_r VSS cap_cmim w=61.5u l=61.5u
-XCS6 p_switched_r VSS cap_cmim w=61.5u l=61.5u
+XCS1 p_switched s_low cap_cmim w=61.5u l=61.5u
+XCS2 p_switched s_low cap_cmim w=61.5u l=61.5u
+XCS3 p_switched s_low cap_cmim w=61.5u l=61.5u
+XCS4 p_switched s_low cap_cmim w=61.5u l=61.5u
+XCS5 p_switched s_low cap_cmim w=61.5u l=61.5u
+XCS6 p_switched s_low cap_cmim w=61.5u l=61.5u
 
 * Cf unit, 4 x cap_cmim 30u x 30u (5.42 pF at typ), fixed
 XFP1 T VSS cap_cmim w=30u l=30u

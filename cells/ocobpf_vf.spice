@@ -10,12 +10,27 @@ XMB1 VCN VC VDD VDD sg13_hv_pmos w=40u l=2u ng=8       $ replica density, Itune/
 XMB2 VCN VCN VSS VSS sg13_hv_nmos w=32u l=2u ng=4      $ W/L 16: sinks stay saturated at 50 uA
 XMB3 VCN ENB VSS VSS sg13_hv_nmos w=1u l=0.45u         $ holds the sinks off while disabled
 
+* VCN filter
+* The diode's noise reached A through the sinks and was a third of the filter's noise. A 100 kohm,
+* 4 pF low-pass at 400 kHz takes it out at both carriers.
+XRF1 VCN VCF1 VSS rppd w=1u l=38.5u      $ ten bars of 10 kohm
+XRF2 VCF1 VCF2 VSS rppd w=1u l=38.5u
+XRF3 VCF2 VCF3 VSS rppd w=1u l=38.5u
+XRF4 VCF3 VCF4 VSS rppd w=1u l=38.5u
+XRF5 VCF4 VCF5 VSS rppd w=1u l=38.5u
+XRF6 VCF5 VCF6 VSS rppd w=1u l=38.5u
+XRF7 VCF6 VCF7 VSS rppd w=1u l=38.5u
+XRF8 VCF7 VCF8 VSS rppd w=1u l=38.5u
+XRF9 VCF8 VCF9 VSS rppd w=1u l=38.5u
+XRF10 VCF9 VCNF VSS rppd w=1u l=38.5u
+XCF VCNF VSS cap_cmim w=52u l=52u                     $ 4.1 pF
+
 * level shifters, as in ocobpf_cf (Y sees gates only)
-XMS2 VSS Y B B sg13_hv_pmos w=12u l=1u ng=2            $ same offset as ocobpf_cf
-XMS4 B VC VDD VDD sg13_hv_pmos w=80u l=2u ng=8         $ Ib = Itune/2
-XMS1 VDD B S1 VSS sg13_hv_nmos w=4.8u l=1u ng=2        $ XMO4 over 1.25
-XMS5 A A S1 S1 sg13_hv_pmos w=24u l=1u ng=4            $ XMO3 over 1.25
-XMS3 A VCN VSS VSS sg13_hv_nmos w=64u l=2u ng=8        $ Ib = Itune/2
+XMS2 VSS Y B B sg13_hv_pmos w=24u l=1u ng=4            $ same offset as ocobpf_cf
+XMS4 B VC VDD VDD sg13_hv_pmos w=160u l=2u ng=16       $ Ib = Itune
+XMS1 VDD B S1 VSS sg13_hv_nmos w=9.6u l=1u ng=4        $ 1.6 XMO4
+XMS5 A A S1 S1 sg13_hv_pmos w=48u l=1u ng=8            $ 1.6 XMO3
+XMS3 A VCNF VSS VSS sg13_hv_nmos w=128u l=2u ng=16     $ Ib = Itune
 
 * X output pair, the same sizes and currents as in ocobpf_cf so that Rx2 = Rx1
 XMO3 DN A X X sg13_hv_pmos w=30u l=1u ng=4             $ Iq about 1.25 Ib
