@@ -26,12 +26,15 @@ XMFKP t_switched range_n VREF VDD sg13_hv_pmos w=2u l=0.4u ng=1
 * lag compensation
 * The followers' lag leaves -w^2*L*tau in the inductor, and tau goes as 1/gm of the level shifters. Each
 * C unit returns to VSS through an NMOS in triode whose gate comes from a diode at an Itune copy, so
-* its resistance follows 1/gm over process, temperature and Itune, where an rppd would not.
-XMTC vtrack VC VDD VDD sg13_hv_pmos w=80u l=2u ng=16      $ Itune copy at replica density
-XMTD vtrack vtrack VSS VSS sg13_hv_nmos w=4u l=1u ng=1   $ diode, sets the triode's overdrive
+* its resistance follows 1/gm over process, temperature and Itune, as tau does. A short rppd in series
+* moves the part that the triode overshoots at ff_cold, where the Q row leaves the least room.
+XMTC vtrack VC VDD VDD sg13_hv_pmos w=80u l=2u ng=16      $ Itune/2, replica density
+XMTD vtrack vtrack VSS VSS sg13_hv_nmos w=4u l=1u ng=1    $ one unit finger; wider or narrower tracks worse at ff_cold
 XCTB vtrack VSS cap_cmim w=20u l=20u                      $ holds the gate still against the plates' swing
-XMTF p_low vtrack VSS VSS sg13_hv_nmos w=280u l=1u ng=70   $ fixed unit
-XMTS s_low vtrack VSS VSS sg13_hv_nmos w=168u l=1u ng=42   $ switched unit, the gate's Ron counted
+XMTF p_triode vtrack VSS VSS sg13_hv_nmos w=416u l=1u ng=104   $ fixed unit, about 90 ohm at tt
+XRTF p_low p_triode VSS rppd w=10u l=1.3u                 $ about 44 ohm with the heads
+XMTS s_triode vtrack VSS VSS sg13_hv_nmos w=300u l=1u ng=75    $ switched unit, less its gate's Ron
+XRTS s_low s_triode VSS rppd w=10u l=1.3u
 
 * C unit, 6 x cap_cmim 61.5u x 61.5u (34.1 pF at typ), fixed
 XCP1 P p_low cap_cmim w=61.5u l=61.5u
