@@ -30,11 +30,11 @@ set device_table {
     cf.XMB1   pmos 5.0  2.0   8 cf.VCN VC       VDD     VDD
     cf.XMB2   nmos 8.0  2.0   4 cf.VCN cf.VCN   VSS     VSS
     cf.XMB3   nmos 1.0  0.45  1 cf.VCN cf.ENB   VSS     VSS
-    cf.XMS2   pmos 6.0  1.0   2 VSS    VREF     cf.B    cf.B
-    cf.XMS4   pmos 10.0 2.0   8 cf.B   VC       VDD     VDD
-    cf.XMS1   nmos 2.4  1.0   2 VDD    cf.B     cf.S1   VSS
-    cf.XMS5   pmos 6.0  1.0   4 cf.A   cf.A     cf.S1   cf.S1
-    cf.XMS3   nmos 8.0  2.0   8 cf.A   cf.VCN   VSS     VSS
+    cf.XMS2   pmos 6.0  1.0   4 VSS    VREF     cf.B    cf.B
+    cf.XMS4   pmos 10.0 2.0  16 cf.B   VC       VDD     VDD
+    cf.XMS1   nmos 2.4  1.0   4 VDD    cf.B     cf.S1   VSS
+    cf.XMS5   pmos 6.0  1.0   8 cf.A   cf.A     cf.S1   cf.S1
+    cf.XMS3   nmos 8.0  2.0  16 cf.A   cf.VCNF  VSS     VSS
     cf.XMO3   pmos 7.5  1.0   4 cf.DN  cf.A     P       P
     cf.XMO4   nmos 3.0  1.0   2 cf.DP  cf.B     P       VSS
     cf.XMP1   pmos 5.0  0.5   8 cf.DP1 cf.DP    cf.SP1  VDD
@@ -66,11 +66,11 @@ set device_table {
     vf.XMB1   pmos 5.0  2.0   8 vf.VCN VC       VDD     VDD
     vf.XMB2   nmos 8.0  2.0   4 vf.VCN vf.VCN   VSS     VSS
     vf.XMB3   nmos 1.0  0.45  1 vf.VCN vf.ENB   VSS     VSS
-    vf.XMS2   pmos 6.0  1.0   2 VSS    T        vf.B    vf.B
-    vf.XMS4   pmos 10.0 2.0   8 vf.B   VC       VDD     VDD
-    vf.XMS1   nmos 2.4  1.0   2 VDD    vf.B     vf.S1   VSS
-    vf.XMS5   pmos 6.0  1.0   4 vf.A   vf.A     vf.S1   vf.S1
-    vf.XMS3   nmos 8.0  2.0   8 vf.A   vf.VCN   VSS     VSS
+    vf.XMS2   pmos 6.0  1.0   4 VSS    T        vf.B    vf.B
+    vf.XMS4   pmos 10.0 2.0  16 vf.B   VC       VDD     VDD
+    vf.XMS1   nmos 2.4  1.0   4 VDD    vf.B     vf.S1   VSS
+    vf.XMS5   pmos 6.0  1.0   8 vf.A   vf.A     vf.S1   vf.S1
+    vf.XMS3   nmos 8.0  2.0  16 vf.A   vf.VCNF  VSS     VSS
     vf.XMO3   pmos 7.5  1.0   4 vf.DN  vf.A     P       P
     vf.XMO4   nmos 3.0  1.0   2 vf.DP  vf.B     P       VSS
     vf.XMP1   pmos 5.0  0.5   8 vf.DP  vf.DP    vf.SP1  VDD
@@ -85,21 +85,50 @@ set device_table {
 
 # resistors, drawn by the kit's rppd generator and turned so that their bars lie along x
 # name, width, length, left net, right net, body
+# The ten bars of each VCN filter are in series, so their ends alternate sides and both outer ends
+# face the row's middle.
 set resistor_table {
-    cf.XRP1   1.0 18.5 VDD    cf.SP1 VSS
-    cf.XRP2   1.0 18.5 VDD    cf.SP2 VSS
-    cf.XRP3   1.0 18.5 VDD    cf.SP3 VSS
-    cf.XRN1   1.0 5.2  cf.SN1 VSS    VSS
-    cf.XRN2   1.0 5.2  cf.SN2 VSS    VSS
-    cf.XRN3   1.0 5.2  cf.SN3 VSS    VSS
-    cf.XRQ1   1.0 5.2  cf.SQ1 VSS    VSS
-    cf.XRQ2   1.0 5.2  cf.SQ2 VSS    VSS
-    cf.XRQ3   1.0 5.2  cf.SQ3 VSS    VSS
-    cf.XRR1   1.0 18.5 VDD    cf.SR1 VSS
-    cf.XRR2   1.0 18.5 VDD    cf.SR2 VSS
-    cf.XRR3   1.0 18.5 VDD    cf.SR3 VSS
-    vf.XRP1   1.0 18.5 VDD    vf.SP1 VSS
-    vf.XRN1   1.0 5.2  vf.SN1 VSS    VSS
+    cf.XRP1   1.0 18.5 VDD      cf.SP1   VSS
+    cf.XRP2   1.0 18.5 VDD      cf.SP2   VSS
+    cf.XRP3   1.0 18.5 VDD      cf.SP3   VSS
+    cf.XRN1   1.0 5.2  cf.SN1   VSS      VSS
+    cf.XRN2   1.0 5.2  cf.SN2   VSS      VSS
+    cf.XRN3   1.0 5.2  cf.SN3   VSS      VSS
+    cf.XRQ1   1.0 5.2  cf.SQ1   VSS      VSS
+    cf.XRQ2   1.0 5.2  cf.SQ2   VSS      VSS
+    cf.XRQ3   1.0 5.2  cf.SQ3   VSS      VSS
+    cf.XRR1   1.0 18.5 VDD      cf.SR1   VSS
+    cf.XRR2   1.0 18.5 VDD      cf.SR2   VSS
+    cf.XRR3   1.0 18.5 VDD      cf.SR3   VSS
+    vf.XRP1   1.0 18.5 VDD      vf.SP1   VSS
+    vf.XRN1   1.0 5.2  vf.SN1   VSS      VSS
+    cf.XRF1   1.0 38.5 cf.VCF1  cf.VCN   VSS
+    cf.XRF2   1.0 38.5 cf.VCF1  cf.VCF2  VSS
+    cf.XRF3   1.0 38.5 cf.VCF3  cf.VCF2  VSS
+    cf.XRF4   1.0 38.5 cf.VCF3  cf.VCF4  VSS
+    cf.XRF5   1.0 38.5 cf.VCF5  cf.VCF4  VSS
+    cf.XRF6   1.0 38.5 cf.VCF5  cf.VCF6  VSS
+    cf.XRF7   1.0 38.5 cf.VCF7  cf.VCF6  VSS
+    cf.XRF8   1.0 38.5 cf.VCF7  cf.VCF8  VSS
+    cf.XRF9   1.0 38.5 cf.VCF9  cf.VCF8  VSS
+    cf.XRF10  1.0 38.5 cf.VCF9  cf.VCNF  VSS
+    vf.XRF1   1.0 38.5 vf.VCN   vf.VCF1  VSS
+    vf.XRF2   1.0 38.5 vf.VCF2  vf.VCF1  VSS
+    vf.XRF3   1.0 38.5 vf.VCF2  vf.VCF3  VSS
+    vf.XRF4   1.0 38.5 vf.VCF4  vf.VCF3  VSS
+    vf.XRF5   1.0 38.5 vf.VCF4  vf.VCF5  VSS
+    vf.XRF6   1.0 38.5 vf.VCF6  vf.VCF5  VSS
+    vf.XRF7   1.0 38.5 vf.VCF6  vf.VCF7  VSS
+    vf.XRF8   1.0 38.5 vf.VCF8  vf.VCF7  VSS
+    vf.XRF9   1.0 38.5 vf.VCF8  vf.VCF9  VSS
+    vf.XRF10  1.0 38.5 vf.VCNF  vf.VCF9  VSS
+}
+
+# MIM capacitors, drawn by the kit's cap_cmim generator over the first rows
+# name, width, length, top plate net, bottom plate net
+set capacitor_table {
+    cf.XCF    52.0 52.0 cf.VCNF VSS
+    vf.XCF    52.0 52.0 vf.VCNF VSS
 }
 
 # rows, bottom to top
@@ -113,6 +142,8 @@ set resistor_table {
 # source and the diffusion is broken wherever the device changes. The input unit's resistor takes the
 # middle bar of its island. The XMP row is the widest, so its resistors go in its room and the other
 # mirror rows take theirs in line.
+# Neighbouring bars that share a net on one side, which nothing else uses, are strapped there on Metal2
+# and take no track. The VCN filters stand at the ends of the bias row, next to the XMB2 that feeds them.
 set row_table {
     {{} {
         {cf.XRQ2 cf.XRQ1 cf.XRQ3}
@@ -124,7 +155,11 @@ set row_table {
         {dAA|BB|CCCC|BB|AAd cf.XMN1 cf.XMN2 cf.XMN3}
         cf.XMN1C cf.XMN2C cf.XMN3C vf.XMN1 vf.XRN1
     }}
-    {{} {cf.XMB2 cf.XMB3 cf.XMI1 XMI1 XMHT1 XMHP1 vf.XMI1 vf.XMB3 vf.XMB2}}
+    {{} {
+        {cf.XRF1 cf.XRF2 cf.XRF3 cf.XRF4 cf.XRF5 cf.XRF6 cf.XRF7 cf.XRF8 cf.XRF9 cf.XRF10}
+        cf.XMB2 cf.XMB3 cf.XMI1 XMI1 XMHT1 XMHP1 vf.XMI1 vf.XMB3 vf.XMB2
+        {vf.XRF1 vf.XRF2 vf.XRF3 vf.XRF4 vf.XRF5 vf.XRF6 vf.XRF7 vf.XRF8 vf.XRF9 vf.XRF10}
+    }}
     {{} {cf.XMS3 cf.XMS1 {dABBAd cf.XMO4 vf.XMO4} vf.XMS1 vf.XMS3}}
     {{} {cf.XMS5 cf.XMS2 cf.XMS4 {dAABBBBAAd cf.XMO3 vf.XMO3} vf.XMS4 vf.XMS2 vf.XMS5}}
     {{{cf.XMP1 cf.XRP3 cf.XRP1 cf.XRP2} {vf.XMP1 vf.XRP1}} {
@@ -442,19 +477,37 @@ proc draw_island {cell kind width length pieces} {
 
 # Draw a resistor island in its own cell and return its geometry as placed, turned a quarter clockwise:
 # the bars from the lowest up, each bar's terminals at -terminal_x (left) and +terminal_x (right), the
-# half width of the Metal2 pad on each terminal, and the ring.
-proc draw_resistors {cell width length count} {
-    load $cell -force
-    box values 0 0 0 0
-    sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] \
-        [list w $width l $length nx $count bar 0 doports 0]]
-    save $cell
+# half width of the Metal2 pad on each terminal, and the ring. Each strap (a bar's index and a side)
+# joins that terminal to the same one of the next bar up on Metal2.
+proc draw_resistors {cell width length count {straps {}}} {
+    set parameters [dict merge [sg13g2::rppd_defaults] [list w $width l $length nx $count bar 0 doports 0]]
 
-    set rects [read_rects $cell]
-    set bars [lsort -real -decreasing [lmap r [layer_rects $rects ppolyres] \
+    # The straps are drawn on a second copy because Magic warns when a saved cell is saved again.
+    set bare [expr {[llength $straps] ? "${cell}_bare" : $cell}]
+    load $bare -force
+    box values 0 0 0 0
+    sg13g2::rppd_draw $parameters
+    save $bare
+    set rects [read_rects $bare]
+
+    set bar_x [lsort -real -decreasing [lmap r [layer_rects $rects ppolyres] \
         {expr {([lindex $r 0] + [lindex $r 2]) / 2.0}}]]
-    if {[llength $bars] != $count} {
-        error "$cell: [llength $bars] bars drawn for $count resistors"
+    if {[llength $straps]} {
+        load $cell -force
+        box values 0 0 0 0
+        sg13g2::rppd_draw $parameters
+        set pads [layer_rects $rects metal2]
+        foreach strap $straps {
+            lassign $strap index side
+            set here [lmap r $pads {if {([lindex $r 1] > 0) == ($side eq "right")} {set r} continue}]
+            lassign [bounds $here] -> pad_y1 -> pad_y2
+            paint_rect metal2 [lindex $bar_x $index] $pad_y1 [lindex $bar_x [expr {$index + 1}]] $pad_y2
+        }
+        save $cell
+    }
+
+    if {[llength $bar_x] != $count} {
+        error "$cell: [llength $bar_x] bars drawn for $count resistors"
     }
     set top_contacts [lmap r [layer_rects $rects polycont] {if {[lindex $r 1] > 0} {set r} continue}]
     lassign [bounds $top_contacts] -> contact_y1 -> contact_y2
@@ -465,10 +518,27 @@ proc draw_resistors {cell width length count} {
 
     # (x, y) goes to (y, -x)
     return [dict create cell $cell \
-        bars [lmap x $bars {expr {-$x}}] \
+        bars [lmap x $bar_x {expr {-$x}}] \
         terminal_x $terminal \
         pad_half [expr {max($pad_y2 - $terminal, $terminal - $pad_y1)}] \
         ring [list $ry1 [expr {-$rx2}] $ry2 [expr {-$rx1}]]]
+}
+
+# Draw a MIM capacitor in its own cell and return its top plate (TopMetal1) and bottom plate (Metal5).
+proc draw_capacitor {cell width length} {
+    load $cell -force
+    box values 0 0 0 0
+    sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] \
+        [list w $width l $length guard 0 doports 0]]
+    save $cell
+
+    set rects [read_rects $cell]
+    set geometry [dict create cell $cell]
+    # The contact layer stands for the top plate's TopMetal1 too.
+    foreach {key layers} {top {mimcapcontact metal6} bottom metal5} {
+        dict set geometry $key [bounds [layer_rects $rects $layers]]
+    }
+    return $geometry
 }
 
 # The first x from start, in steps, where a Metal2 stub keeps its spacing to everything taken: a list of
@@ -507,6 +577,7 @@ proc resistor_stubs {group x_origin taken extra} {
     foreach name [dict get $group names] bar_y [dict get $group bars] {
         set xs {}
         foreach side {left right} terminal_x [list $left_x $right_x] direction {1 -1} {
+            if {[list $name $side] in [dict get $group joined]} continue
             set net [dict get [resistor $name] $side]
             set avoid $taken
             if {[dict exists $extra $net]} {
@@ -518,11 +589,28 @@ proc resistor_stubs {group x_origin taken extra} {
             lappend pins [list $net $x $bar_y terminal]
             lappend xs $x
         }
-        if {[lindex $xs 1] - [lindex $xs 0] < $track_width + $stub_space} {
+        if {[llength $xs] == 2 && [lindex $xs 1] - [lindex $xs 0] < $track_width + $stub_space} {
             error "the jogs of $name meet"
         }
     }
     return [list $pins $jogs $taken]
+}
+
+# terminals on a net: device sources, drains and gates, and resistor ends
+proc net_uses {net} {
+    global devices resistors
+    set count 0
+    dict for {name record} $devices {
+        foreach key {drain gate source} {
+            if {[dict get $record $key] eq $net} {incr count}
+        }
+    }
+    dict for {name record} $resistors {
+        foreach key {left right} {
+            if {[dict get $record $key] eq $net} {incr count}
+        }
+    }
+    return $count
 }
 
 # device stubs, as x and half width, on the tracks of a channel up to that of net
@@ -554,8 +642,24 @@ proc resistor_island {names} {
         }
         lappend placed_resistors $name
     }
+
+    # series bars: a net shared by two neighbouring bars on one side and by nothing else is strapped
+    set straps {}
+    set joined {}
+    for {set index 0} {$index < [llength $names] - 1} {incr index} {
+        set lower [resistor [lindex $names $index]]
+        set upper [resistor [lindex $names [expr {$index + 1}]]]
+        foreach side {left right} {
+            set net [dict get $lower $side]
+            if {$net ne [dict get $upper $side] || [net_uses $net] != 2} continue
+            lappend straps [list $index $side]
+            lappend joined [list [lindex $names $index] $side] [list [lindex $names [expr {$index + 1}]] $side]
+        }
+    }
+
     set cell resistors_[string map {. _} [lindex $names 0]]
-    set geometry [draw_resistors $cell [dict get $first width] [dict get $first length] [llength $names]]
+    set geometry [draw_resistors $cell [dict get $first width] [dict get $first length] [llength $names] $straps]
+    dict set geometry joined $joined
     dict set geometry kind resistor
     dict set geometry names $names
     dict set geometry body [dict get $first body]
@@ -641,6 +745,13 @@ foreach name [dict keys $resistors] {
     if {$name ni $placed_resistors} {
         error "$name is not placed in any row"
     }
+}
+
+# draw the capacitors
+set capacitors {}
+foreach {name width length top bottom} $capacitor_table {
+    dict set capacitors $name [dict create top $top bottom $bottom \
+        geometry [draw_capacitor capacitor_[string map {. _} $name] $width $length]]
 }
 
 # place the islands
@@ -990,6 +1101,7 @@ foreach row $rows {
 }
 
 # trunks and links, with the ports running to the top edge
+set trunk_reach {}
 dict for {net ys} $trunk_spans {
     set tx [dict get $trunk_x $net]
     set half [expr {[dict get $trunk_width $net] / 2.0}]
@@ -999,6 +1111,82 @@ dict for {net ys} $trunk_spans {
         set high $layout_top
     }
     paint_rect metal4 [expr {$tx - $half}] $low [expr {$tx + $half}] $high
+    dict set trunk_reach $net [list $low $high]
+}
+
+# capacitors
+# The plates stand side by side on the bottom edge, over the first rows. Nothing of ours runs on
+# Metal5 or TopMetal1 there, so the bottom plate (VSS) only screens the Metal3 and Metal4 below it. A
+# TopMetal1 tab leaves each top plate upward, past its bottom plate, and drops through TopVia1 and
+# Via4 onto the Metal4 link of its net, so that link must pass over the plate's top edge.
+set plate_gap 2.0
+set tab_half 1.0
+set drop_space 1.0
+set strap_height 3.0
+set plate_right ""
+set plates {}
+foreach name [dict keys $capacitors] {
+    set record [dict get $capacitors $name]
+    set top_net [dict get $record top]
+    if {$top_net ni [dict keys $links]} {
+        error "$name: the top plate's net $top_net has no link"
+    }
+    set cap [dict get $record geometry]
+    lassign [dict get $cap bottom] bx1 by1 bx2 by2
+    lassign [dict get $cap top] tx1 ty1 tx2 ty2
+
+    # leftmost place that takes the link under the tab
+    set link_x [dict get $trunk_x $top_net]
+    set x_origin [expr {$plate_right eq "" ? -$bx1 : $plate_right + $plate_gap - $bx1}]
+    set x_origin [snap [expr {max($x_origin, $link_x + $tab_half - $tx2)}]]
+    if {$link_x - $tab_half < $x_origin + $tx1} {
+        error "$name: the link of $top_net at x $link_x is left of the plate's room"
+    }
+    set y_origin [snap [expr {-$by1}]]
+    set plate_right [expr {$x_origin + $bx2}]
+    if {$plate_right > $row_right} {
+        error "$name: the plate runs past the rows"
+    }
+    box values [um $x_origin] [um $y_origin] [um $x_origin] [um $y_origin]
+    getcell [dict get $cap cell] child 0 0
+
+    # top plate: tab, Metal5 pad, TopVia1 and Via4 onto the link
+    set plate_top [expr {$y_origin + $by2}]
+    set pad_y1 [expr {$plate_top + $drop_space}]
+    set pad_y2 [expr {$pad_y1 + 2.0}]
+    lassign [dict get $trunk_reach $top_net] link_low link_high
+    if {$link_low > $pad_y1 || $link_high < $pad_y2} {
+        error "$name: the link of $top_net does not pass the plate's top edge"
+    }
+    paint_rect metal6 [expr {$link_x - $tab_half}] [expr {$y_origin + $ty2 - 2.0 * $tab_half}] \
+        [expr {$link_x + $tab_half}] $pad_y2
+    paint_rect metal5 [expr {$link_x - 0.5}] $pad_y1 [expr {$link_x + 0.5}] $pad_y2
+    paint_via via4 $link_x [expr {$pad_y1 + 0.5}]
+    paint_rect via5 [expr {$link_x - 0.31}] [expr {$pad_y2 - 1.0}] [expr {$link_x + 0.31}] [expr {$pad_y2 - 0.38}]
+
+    lappend plates [dict get $record bottom] [list [expr {$x_origin + $bx1}] [expr {$y_origin + $by1}] \
+        $plate_right $plate_top]
+}
+
+# Bottom plates join on a Metal5 strap that runs to their trunk and drops on it through a column of Via4.
+foreach net [lsort -unique [dict values [dict map {name record} $capacitors {dict get $record bottom}]]] {
+    if {![dict exists $trunk_spans $net] || $net ni $ports} {
+        error "bottom plate net $net has no trunk"
+    }
+    set spans [lmap {other plate} $plates {if {$other eq $net} {set plate} continue}]
+    lassign [bounds $spans] x1 y1 x2 y2
+    lassign [dict get $trunk_reach $net] trunk_low
+    set strap_y1 [snap [expr {max($y1, $trunk_low) + 1.0}]]
+    set strap_y2 [expr {$strap_y1 + $strap_height}]
+    if {$strap_y2 > [tcl::mathfunc::min {*}[lmap plate $spans {lindex $plate 3}]]} {
+        error "no room for the strap of $net"
+    }
+    set tx [dict get $trunk_x $net]
+    set half [expr {[dict get $trunk_width $net] / 2.0}]
+    paint_rect metal5 $x1 $strap_y1 [expr {$tx + $half}] $strap_y2
+    for {set y [expr {$strap_y1 + 0.4}]} {$y < $strap_y2 - 0.3} {set y [expr {$y + 0.5}]} {
+        paint_via via4 $tx $y
+    }
 }
 save ocobpf_core_placed
 
