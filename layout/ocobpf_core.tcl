@@ -161,7 +161,7 @@ set row_table {
         {vf.XRF1 vf.XRF2 vf.XRF3 vf.XRF4 vf.XRF5 vf.XRF6 vf.XRF7 vf.XRF8 vf.XRF9 vf.XRF10}
     }}
     {{} {cf.XMS3 cf.XMS1 {dABBAd cf.XMO4 vf.XMO4} vf.XMS1 vf.XMS3}}
-    {{} {cf.XMS5 cf.XMS2 cf.XMS4 {dAABBBBAAd cf.XMO3 vf.XMO3} vf.XMS4 vf.XMS2 vf.XMS5}}
+    {{} {cf.XMS4 cf.XMS2 cf.XMS5 {dAABBBBAAd cf.XMO3 vf.XMO3} vf.XMS5 vf.XMS2 vf.XMS4}}
     {{{cf.XMP1 cf.XRP3 cf.XRP1 cf.XRP2} {vf.XMP1 vf.XRP1}} {
         {dAA|BB|CCCC|BB|AAAA|BB|CCCC|BB|AAd cf.XMP1 cf.XMP2 cf.XMP3}
         cf.XMP1C cf.XMP2C cf.XMP3C vf.XMP1
@@ -767,20 +767,39 @@ set rows {}
 set y_cursor 0.0
 set previous_ring_top ""
 set row_right 0.0
+# Rows are centred on the widest one, so that the X pairs in the middle of their rows stand over each
+# other.
+proc island_gap {island} {
+    return [expr {[dict get $island kind] eq "pmos" ? 3.2 : 1.2}]
+}
+set widest 0.0
+foreach row $islands {
+    set span [expr {-[island_gap [lindex $row 1 end]]}]
+    foreach island [lindex $row 1] {
+        lassign [dict get $island ring] rx1 -> rx2
+        set span [expr {$span + $rx2 - $rx1 + [island_gap $island]}]
+    }
+    set widest [expr {max($widest, $span)}]
+}
+
 foreach row $islands {
     lassign $row room_islands row_islands
 
     # islands from left to right
-    set x_cursor 0.0
+    set span [expr {-[island_gap [lindex $row_islands end]]}]
+    foreach island $row_islands {
+        lassign [dict get $island ring] rx1 -> rx2
+        set span [expr {$span + $rx2 - $rx1 + [island_gap $island]}]
+    }
+    set x_cursor [snap [expr {($widest - $span) / 2.0}]]
     set placed {}
     set ring_bottom 0.0
     set ring_top 0.0
     set right_edge 0.0
     foreach island $row_islands {
         lassign [dict get $island ring] rx1 ry1 rx2 ry2
-        set gap [expr {[dict get $island kind] eq "pmos" ? 3.2 : 1.2}]
         set x_origin [snap [expr {$x_cursor - $rx1}]]
-        set x_cursor [expr {$x_origin + $rx2 + $gap}]
+        set x_cursor [expr {$x_origin + $rx2 + [island_gap $island]}]
         set right_edge [expr {$x_origin + $rx2}]
         set ring_bottom [expr {min($ring_bottom, $ry1)}]
         set ring_top [expr {max($ring_top, $ry2)}]
