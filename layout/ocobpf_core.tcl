@@ -1036,7 +1036,11 @@ foreach net $ports {
 }
 
 # Each link runs at the x of one of its own pins, the one nearest the pins' mean that keeps clear of
-# the links already placed.
+# the links already placed. The shifter bias links keep further from the A, B and S1 links, which
+# otherwise end up on the next pitch and pick up VCN's noise over most of their length.
+set quiet_nets {cf.VCN cf.VCNF vf.VCN vf.VCNF}
+set shifter_nets {cf.A cf.B cf.S1 vf.A vf.B vf.S1}
+set apart_space 4.0
 set links {}
 dict for {net ys} $net_tracks {
     if {[llength $ys] < 2 || [dict exists $trunk_x $net]} continue
@@ -1054,7 +1058,11 @@ dict for {net ys} $net_tracks {
         set clear 1
         foreach {other placed} $links {
             lassign $placed other_x other_low other_high
-            if {abs($other_x - $x) < $track_pitch && $low < $other_high && $other_low < $high} {
+            set space $track_pitch
+            if {($net in $quiet_nets && $other in $shifter_nets) || ($net in $shifter_nets && $other in $quiet_nets)} {
+                set space $apart_space
+            }
+            if {abs($other_x - $x) < $space && $low < $other_high && $other_low < $high} {
                 set clear 0
                 break
             }
