@@ -90,13 +90,13 @@ is described in `doc/controller.md` and its layout in `doc/controller-layout.md`
 ## Layout
 
 The active-inductor core (`ocobpf_core`: both followers with their mirrors, degeneration resistors,
-level shifters, bias devices and enable inverters, and the core's hold switches) is drawn by
-`layout/ocobpf_core.tcl` from the kit's Magic device generators as one flat cell of 32,200 um2 (166.0 um
-by 194.0 um). Every device, or matched group of devices, is an island of fingers in its own guard ring,
-and the islands stand in nine rows. Sources and drains drop on Metal2 to Metal3 tracks under their row
-and gates rise to tracks above it. Short Metal4 links join a net's channels, and the ports run on Metal4
-trunks at the right edge, where they are labelled. Magic writes the rppd resistors without their
-EXTBlock layer, so `layout/add_extblock.py` adds it to the GDS.
+level shifters, bias devices with their VCN filters and enable inverters, and the core's hold switches) is
+drawn by `layout/ocobpf_core.tcl` from the kit's Magic device generators as one flat cell of 33,320 um2
+(166.2 um by 200.5 um). Every device, or matched group of devices, is an island of fingers in its own guard
+ring, and the islands stand in nine rows, each centred on the widest. Sources and drains drop on Metal2 to
+Metal3 tracks under their row and gates rise to tracks above it. Short Metal4 links join a net's channels,
+and the ports run on Metal4 trunks at the right edge, where they are labelled. Magic writes the rppd
+resistors without their EXTBlock layer, so `layout/add_extblock.py` adds it to the GDS.
 
 ![ocobpf_core](doc/plots/ocobpf_core.png)
 
@@ -106,22 +106,38 @@ at each end. For example, XMP1, XMP2 and XMP3 take two fingers at a time in the 
 Each mirror unit has its own rppd in its source, so the diffusion is broken wherever the unit changes,
 and the resistors of a group stand side by side with the input unit's in the middle. Every device has
 the schematic's finger count. Narrow fingers move the hv devices' threshold: XMO4 and XMS1 first drawn
-as 1.5 um and 1.2 um fingers cost 10 dB of THD.
+as 1.5 um and 1.2 um fingers cost 10 dB of THD. The level shifters flank the X pairs in the same two
+rows, XMS1 and XMS3 beside the XMO4 group and XMS5, XMS2 and XMS4 outward from the XMO3 group.
+
+Each follower's VCN filter is one resistor island of its ten rppd bars (XRF1 to XRF10), strapped in
+series on Metal2 at alternate ends, at the end of the bias row next to XMB2. Its capacitor (XCF, a
+52 um by 52 um cap_cmim from the kit's generator) lies over the two lowest mirror rows. Our own wiring
+stops at Metal4, so the plates need no room of their own. The bottom plates (Metal5, VSS) share a Metal5
+strap to the VSS trunk, and a TopMetal1 tab takes each top plate past the edge of its bottom plate, where
+TopVia1 and Via4 drop it onto the VCNF link. LVS extracts each one as a 52u x 52u cap_cmim from VCNF to
+VSS of its follower. The filters make the bias row taller, so the core is 6.5 um taller and 1,120 um2
+(3.5 %) larger than before them.
 
 Wiring on the level-shifter nodes (A, B, S1) and the mirror inputs adds lag, which drives Re(Zin)
 negative. In an earlier drawing that took every net to trunks at the side, the 68 fF on the voltage
 follower's B node alone moved Re(Zin) at 2.5 MHz by about -250 ohm at tt (core bench on the extracted
-core), so these nets stay short.
+core), so these nets stay short, and the VCN and VCNF links keep 4 um away from theirs.
 
-`signoff run signoff/ocobpf_core.toml` finds no DRC error in the kit's KLayout decks, an LVS match in
-netgen, and the planted layout fault (`tests/faults/crossed_x_gates.patch`, the two followers' XMO4 units
-given each other's gate net) caught by LVS. Its row on the core alone reads Re(Zin) on the extracted core
-with the C bank, at Itune 18 uA (clean-clone CI run):
+`signoff run signoff/ocobpf_core.toml -j 2` (commit 394e5d8) finds no DRC error in the kit's KLayout
+decks, an LVS match in netgen, and the planted layout fault (`tests/faults/crossed_x_gates.patch`, the
+two followers' XMO4 units given each other's gate net) caught by LVS. Its rows on the core alone read
+Re(Zin) with the C bank at Itune 18 uA. Both ss_hot values are above the 500 ohm limit, so the run ends in
+SIGNOFF FAIL. The schematic rows come from the same decks, run in ngspice outside sign-off with the three
+core schematics in place of the extracted netlist. They are higher still, so the excess comes from the
+schematic, where the C bank's triode lag compensation overshoots once the shifters run at Itune, and not
+from the drawing. The drawn core's wiring lowers Re(Zin) by 26 to 244 ohm.
 
-| Re(Zin), limit -270 to 500 ohm | tt | ss_hot | ss_cold | ff_cold |
+| Re(Zin) in ohm, limit -270 to 500 | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 1.25 MHz, range 0 | -83.6 | -72.2 | 68.0 | -93.1 |
-| 2.5 MHz, range 1 | -124.5 | -230.2 | 149.5 | -128.8 |
+| 1.25 MHz, range 0, extracted core | 221.9 | 727.2 | 279.8 | 55.0 |
+| 2.5 MHz, range 1, extracted core | 199.9 | 697.1 | 255.4 | 35.1 |
+| 1.25 MHz, range 0, schematic core | 269.3 | 826.5 | 326.7 | 80.5 |
+| 2.5 MHz, range 1, schematic core | 310.7 | 941.1 | 362.6 | 93.8 |
 
 `make rules` measures two of the kit's rules on the GDS with our own script, LU.b (every N+ area outside
 a well within 20 um of a substrate tie) and the wide-metal spacing of Metal1 to Metal5 and TopMetal2. It

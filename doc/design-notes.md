@@ -84,6 +84,17 @@ extracted core is -43.4 dBc at worst (ff_cold, range 1; `signoff sim signoff/oco
 - Magic writes rppd without its EXTBlock layer (111/0), so neither the kit's DRC nor a read-back saw the
   degeneration resistors as resistors. `layout/add_extblock.py` adds the layer to the GDS when it is
   written, and `make layout` fails if that step leaves no GDS.
+- After the level shifters doubled, the rows were first kept left-aligned with the old order, and the
+  A, B and S1 nodes of both followers carried 310 fF of wiring in all (extracted core). Centring the rows
+  on the widest one, so that the two X groups stand over each other, and ordering the PMOS shifters XMS5,
+  XMS2, XMS4 outward from the XMO3 group brought it to 282 fF. The centring also put the VCN link on the
+  pitch next to A's in both followers (3.9 and 3.5 fF between them). The link placement now keeps the VCN
+  and VCNF links 4 um from those of A, B and S1, which leaves about 1 fF from the crossings and 279 fF
+  on A, B and S1.
+- With the doubled shifters and the triode series elements of the C bank, the core rows read 727 and
+  697 ohm at ss_hot on the extracted core (limit 500, `signoff run signoff/ocobpf_core.toml`), and the
+  schematic core in the same decks reads 827 and 941 ohm. The layout's own lag takes 26 to 244 ohm off at
+  every corner, so the overshoot is the compensation's and is left open for the schematic.
 - With the core extracted, the start-up bench took about 13 minutes a corner (its 1 ms ramp at a 20 ns
   step cap, and the other cases at 10 ns), which put CI near 45 minutes. The caps are now 100 ns on the
   1 ms ramp and 20 ns elsewhere. The figures moved by under 0.03 us (`signoff sim signoff/ocobpf.toml
