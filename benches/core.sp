@@ -1,4 +1,4 @@
-* ocobpf core: Zin of the active inductor with its C bank, at 1.25 and 2.5 MHz
+* ocobpf core: Zin of the active inductor with its C bank at the carrier, Itune placed
 .include cells/ocobpf_bias.spice
 .include cells/ocobpf_cbank.spice
 .include cells/ocobpf_buf.spice
@@ -11,9 +11,12 @@ vrange range 0 0
 iitune itune 0 dc 18u
 xbias vdd 0 en itune vref vc vbn vbp vcasp vcasn ocobpf_bias
 xcore vdd 0 en vc vref vcasp vcasn t p ocobpf_core
-* The Cf half of the bank sits on a node held at VREF, so only C loads the core.
 xbank vdd 0 range vref vc tcf p ocobpf_cbank
-vtcf tcf vref 0
+
+* Cf joins T only while Itune is placed, and is held at VREF while Zin is read, so that only C loads the core.
+rcf tcf t 1e12
+rcfhold tcf vref 1m
+
 * Rf and the buffer's gate load, as in the filter
 vsig vin 0 dc {vdd/2} ac 1
 xrf vin tr 0 rppd w=2u l=306u
@@ -28,13 +31,38 @@ cadc adc 0 5p
 .control
 set wr_singlescale
 set wr_vecnames
+set tank = t
 save v(t) i(vsense) v(vdd)
 op
 let rail = v(vdd)
 set rail = "$&rail"
+
+* range 0
+alter rcf = 1m
+alter rcfhold = 1e12
+set carrier = 1.25e6
+.endc
+.include benches/place.inc
+.control
+let microamps = $itune * 1e6
+echo "itune_r0_ua = $&microamps"
+alter rcf = 1e12
+alter rcfhold = 1m
 ac dec 100 500k 5meg
 wrdata core_r0.txt v(t) i(vsense)
+
+* range 1
 alter vrange dc = $rail
+alter rcf = 1m
+alter rcfhold = 1e12
+set carrier = 2.5e6
+.endc
+.include benches/place.inc
+.control
+let microamps = $itune * 1e6
+echo "itune_r1_ua = $&microamps"
+alter rcf = 1e12
+alter rcfhold = 1m
 ac dec 100 500k 5meg
 wrdata core_r1.txt v(t) i(vsense)
 rusage time

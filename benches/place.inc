@@ -1,16 +1,19 @@
 * Itune search: places f0 (zero phase from VIN to T) on $carrier, leaves the current in $itune
 .control
+if $?tank = 0
+  set tank = xdut.t
+end
 set itune_low = 5e-6
 set itune_high = 50e-6
 
 * both ends of the span first
 alter iitune dc = $itune_low
 ac dec 40 50k 30meg
-meas ac fzero when vp(xdut.t)=0 fall=1
+meas ac fzero when vp($tank)=0 fall=1
 set f_a = "$&fzero"
 alter iitune dc = $itune_high
 ac dec 40 50k 30meg
-meas ac fzero when vp(xdut.t)=0 fall=1
+meas ac fzero when vp($tank)=0 fall=1
 set f_b = "$&fzero"
 let bracketed = ($f_a lt $carrier) & ($f_b gt $carrier)
 if bracketed = 0
@@ -32,7 +35,7 @@ repeat 6
   set x_b = "$&x"
   alter iitune dc = $&current
   ac dec 40 50k 30meg
-  meas ac fzero when vp(xdut.t)=0 fall=1
+  meas ac fzero when vp($tank)=0 fall=1
   set f_b = "$&fzero"
   let miss = abs($f_b / $carrier - 1)
   if miss lt 0.001

@@ -53,13 +53,13 @@ XRP3 VDD SP3 VSS rppd w=1u l=18.5u
 XMP3C NI VCASP DP3 VDD sg13_hv_pmos w=120u l=1u ng=24
 
 * bottom mirror, input from XMO3
-XMN1 DN1 DN SN1 VSS sg13_hv_nmos w=15u l=0.5u ng=4     $ short L keeps the Z+ lag low, DN near 0.8 V
+XMN1 DN1 DN SN1 VSS sg13_hv_nmos w=30u l=1u ng=8     $ 4x the area of 15u/0.5u, which gave half of sigma(Rs) at ff_cold
 XRN1 SN1 VSS VSS rppd w=1u l=5.2u                     $ 1.4 kohm, all the DN node can spare at 2.7 V
 XMN1C DN VCASN DN1 VSS sg13_hv_nmos w=60u l=1u ng=12    $ wide for a small Vdsat at 125 C and 2.7 V
-XMN2 DN2 DN SN2 VSS sg13_hv_nmos w=15u l=0.5u ng=4     $ Z+ sink, 1:1
+XMN2 DN2 DN SN2 VSS sg13_hv_nmos w=30u l=1u ng=8     $ Z+ sink, 1:1
 XRN2 SN2 VSS VSS rppd w=1u l=5.2u
 XMN2C ZP VCASN DN2 VSS sg13_hv_nmos w=60u l=1u ng=12
-XMN3 DN3 DN SN3 VSS sg13_hv_nmos w=15u l=0.5u ng=4     $ Ip copy to the Z- source
+XMN3 DN3 DN SN3 VSS sg13_hv_nmos w=30u l=1u ng=8     $ Ip copy to the Z- source
 XRN3 SN3 VSS VSS rppd w=1u l=5.2u
 XMN3C PI VCASN DN3 VSS sg13_hv_nmos w=60u l=1u ng=12
 

@@ -33,14 +33,14 @@ XMS5 A A S1 S1 sg13_hv_pmos w=48u l=1u ng=8            $ 1.6 XMO3
 XMS3 A VCNF VSS VSS sg13_hv_nmos w=128u l=2u ng=16     $ Ib = Itune
 
 * X output pair, the same sizes and currents as in ocobpf_cf so that Rx2 = Rx1
-XMO3 DN A X X sg13_hv_pmos w=30u l=1u ng=4             $ Iq about 1.25 Ib
+XMO3 DN A X X sg13_hv_pmos w=30u l=1u ng=4             $ Iq about 0.625 Itune
 XMO4 DP B X VSS sg13_hv_nmos w=6u l=1u ng=2
 
 * dummy loads
 * The output devices drain into copies of the follower's mirror inputs, so both Rx pairs see the same
 * drain voltages.
 XMP1 DP DP SP1 VDD sg13_hv_pmos w=40u l=0.5u ng=8      $ as XMP1 of ocobpf_cf
-XMN1 DN DN SN1 VSS sg13_hv_nmos w=15u l=0.5u ng=4      $ as XMN1 of ocobpf_cf
+XMN1 DN DN SN1 VSS sg13_hv_nmos w=30u l=1u ng=8      $ as XMN1 of ocobpf_cf
 XRP1 VDD SP1 VSS rppd w=1u l=18.5u                   $ as XRP1 of ocobpf_cf
 XRN1 SN1 VSS VSS rppd w=1u l=5.2u                    $ as XRN1 of ocobpf_cf
 .ends ocobpf_vf
