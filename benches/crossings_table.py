@@ -24,8 +24,8 @@ BENCHES = {
            "Vds - Vdsat over both followers and the buffer, with Itune placed for range 1 and at 50 uA, and the "
            "worst device of each case is given beside it."),
     "core": ("Re(Zin) of the core",
-             "This bench covers the followers and the core. It reads Re(Zin) of the core with its C bank at Itune "
-             "18 uA, at 1.25 MHz in range 0 and at 2.5 MHz in range 1."),
+             "This bench covers the followers and the core. It places Itune on each carrier with Cf on T, then "
+             "reads Re(Zin) of the core with its C bank alone, at 1.25 MHz in range 0 and at 2.5 MHz in range 1."),
     "tune": ("f0 at the ends of the Itune span",
              "This bench covers the C bank and the whole filter, with f0 at Itune 5 uA and 50 uA in both ranges."),
     "ac": ("Q and gain at f0",
@@ -38,6 +38,7 @@ BENCHES = {
 # figures printed beside the judged ones
 SHOWN = {
     "op": {"sat_margin_placed_mv": ("Itune placed", "placed"), "sat_margin_imax_mv": ("Itune 50 uA", "imax")},
+    "core": {"itune_r0_ua": ("Itune r0, uA", None), "itune_r1_ua": ("Itune r1, uA", None)},
     "ac": {"itune_r0_ua": ("Itune r0, uA", None), "itune_r1_ua": ("Itune r1, uA", None)},
 }
 
