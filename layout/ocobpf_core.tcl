@@ -43,11 +43,11 @@ set device_table {
     cf.XMP2C  pmos 5.0  1.0  24 T      VCASP    cf.DP2  VDD
     cf.XMP3   pmos 5.0  0.5   8 cf.DP3 cf.DP    cf.SP3  VDD
     cf.XMP3C  pmos 5.0  1.0  24 cf.NI  VCASP    cf.DP3  VDD
-    cf.XMN1   nmos 3.75 0.5   4 cf.DN1 cf.DN    cf.SN1  VSS
+    cf.XMN1   nmos 3.75 1.0   8 cf.DN1 cf.DN    cf.SN1  VSS
     cf.XMN1C  nmos 5.0  1.0  12 cf.DN  VCASN    cf.DN1  VSS
-    cf.XMN2   nmos 3.75 0.5   4 cf.DN2 cf.DN    cf.SN2  VSS
+    cf.XMN2   nmos 3.75 1.0   8 cf.DN2 cf.DN    cf.SN2  VSS
     cf.XMN2C  nmos 5.0  1.0  12 T      VCASN    cf.DN2  VSS
-    cf.XMN3   nmos 3.75 0.5   4 cf.DN3 cf.DN    cf.SN3  VSS
+    cf.XMN3   nmos 3.75 1.0   8 cf.DN3 cf.DN    cf.SN3  VSS
     cf.XMN3C  nmos 5.0  1.0  12 cf.PI  VCASN    cf.DN3  VSS
     cf.XMQ1   nmos 5.0  1.0   6 cf.NI1 cf.NI    cf.SQ1  VSS
     cf.XMQ1C  nmos 5.0  1.0  12 cf.NI  VCASN    cf.NI1  VSS
@@ -74,7 +74,7 @@ set device_table {
     vf.XMO3   pmos 7.5  1.0   4 vf.DN  vf.A     P       P
     vf.XMO4   nmos 3.0  1.0   2 vf.DP  vf.B     P       VSS
     vf.XMP1   pmos 5.0  0.5   8 vf.DP  vf.DP    vf.SP1  VDD
-    vf.XMN1   nmos 3.75 0.5   4 vf.DN  vf.DN    vf.SN1  VSS
+    vf.XMN1   nmos 3.75 1.0   8 vf.DN  vf.DN    vf.SN1  VSS
     XMI1      nmos 1.0  0.45  1 ENB    EN       VSS     VSS
     XMI2      pmos 2.0  0.4   1 ENB    EN       VDD     VDD
     XMHT1     nmos 2.0  0.45  1 T      ENB      VREF    VSS
@@ -152,7 +152,7 @@ set row_table {
     }}
     {{} {
         {cf.XRN3 cf.XRN1 cf.XRN2}
-        {dAA|BB|CCCC|BB|AAd cf.XMN1 cf.XMN2 cf.XMN3}
+        {dAA|BB|CCCC|BB|AAAA|BB|CCCC|BB|AAd cf.XMN1 cf.XMN2 cf.XMN3}
         cf.XMN1C cf.XMN2C cf.XMN3C vf.XMN1 vf.XRN1
     }}
     {{} {
