@@ -109,6 +109,11 @@ the schematic's finger count. Narrow fingers move the hv devices' threshold: XMO
 as 1.5 um and 1.2 um fingers cost 10 dB of THD. The level shifters flank the X pairs in the same two
 rows, XMS1 and XMS3 beside the XMO4 group and XMS5, XMS2 and XMS4 outward from the XMO3 group.
 
+The bottom mirror's units (XMN1 to XMN3 of the current follower and the voltage follower's dummy load
+XMN1) are 30u/1u devices of eight 3.75 um fingers, and their group takes the XMP group's order. This
+widens the bottom mirror row from 95.7 um to 129.2 um. It still fits within the XMP row (152.8 um), which
+sets the core's width, so the core keeps its outline and area.
+
 Each follower's VCN filter is one resistor island of its ten rppd bars (XRF1 to XRF10), strapped in
 series on Metal2 at alternate ends, at the end of the bias row next to XMB2. Its capacitor (XCF, a
 52 um by 52 um cap_cmim from the kit's generator) lies over the two lowest mirror rows. Our own wiring
@@ -121,23 +126,27 @@ VSS of its follower. The filters make the bias row taller, so the core is 6.5 um
 Wiring on the level-shifter nodes (A, B, S1) and the mirror inputs adds lag, which drives Re(Zin)
 negative. In an earlier drawing that took every net to trunks at the side, the 68 fF on the voltage
 follower's B node alone moved Re(Zin) at 2.5 MHz by about -250 ohm at tt (core bench on the extracted
-core), so these nets stay short, and the VCN and VCNF links keep 4 um away from theirs.
+core), so these nets stay short, and the VCN and VCNF links keep 4 um away from theirs. In the sign-off
+run below, A, B and S1 of both followers carry 279 fF of wiring in all. The bottom mirror's input (DN)
+carries 65.6 fF in the current follower and 30.7 fF in the voltage follower. With the 15u/0.5u units
+the same Magic extraction, run by hand on the drawing of commit 394e5d8, gave 41.1 and 23.1 fF. The
+rise comes from the gate track over twice the fingers and from their gate contacts, and it is small
+next to the gates' own capacitance, which grew fourfold with their area.
 
-`signoff run signoff/ocobpf_core.toml -j 2` (commit 394e5d8) finds no DRC error in the kit's KLayout
-decks, an LVS match in netgen, and the planted layout fault (`tests/faults/crossed_x_gates.patch`, the
-two followers' XMO4 units given each other's gate net) caught by LVS. Its rows on the core alone read
-Re(Zin) with the C bank at Itune 18 uA. Both ss_hot values are above the 500 ohm limit, so the run ends in
-SIGNOFF FAIL. The schematic rows come from the same decks, run in ngspice outside sign-off with the three
-core schematics in place of the extracted netlist. They are higher still, so the excess comes from the
-schematic, where the C bank's triode lag compensation overshoots once the shifters run at Itune, and not
-from the drawing. The drawn core's wiring lowers Re(Zin) by 26 to 244 ohm.
+`signoff run signoff/ocobpf_core.toml -j 2` on the drawing of commit 40d9ed1 ends in SIGNOFF PASS. It
+finds no DRC error in the kit's KLayout decks and an LVS match in netgen, and LVS catches the planted
+layout fault (`tests/faults/crossed_x_gates.patch`, the two followers' XMO4 units given each other's
+gate net). Its rows read Re(Zin) of the extracted core with its C bank at the carrier, and the core
+testbench places Itune on that carrier itself before each reading, with the same search as the filter's
+testbenches. The table gives the placed Itune and Re(Zin) as the testbench printed them. The schematic core was not run in
+these decks after the bottom mirror changed.
 
-| Re(Zin) in ohm, limit -270 to 500 | tt | ss_hot | ss_cold | ff_cold |
+| extracted core, limit -270 to 500 ohm | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 1.25 MHz, range 0, extracted core | 221.9 | 727.2 | 279.8 | 55.0 |
-| 2.5 MHz, range 1, extracted core | 199.9 | 697.1 | 255.4 | 35.1 |
-| 1.25 MHz, range 0, schematic core | 269.3 | 826.5 | 326.7 | 80.5 |
-| 2.5 MHz, range 1, schematic core | 310.7 | 941.1 | 362.6 | 93.8 |
+| Itune placed for 1.25 MHz, range 0 | 19.25 uA | 33.72 uA | 20.49 uA | 12.44 uA |
+| Re(Zin) at 1.25 MHz, range 0 | 133.2 ohm | 198.7 ohm | 185.2 ohm | 62.6 ohm |
+| Itune placed for 2.5 MHz, range 1 | 20.16 uA | 35.74 uA | 21.58 uA | 13.03 uA |
+| Re(Zin) at 2.5 MHz, range 1 | 105.8 ohm | 166.0 ohm | 171.9 ohm | 11.0 ohm |
 
 `make rules` measures two of the kit's rules on the GDS with our own script, LU.b (every N+ area outside
 a well within 20 um of a substrate tie) and the wide-metal spacing of Metal1 to Metal5 and TopMetal2. It

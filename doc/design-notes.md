@@ -95,6 +95,15 @@ extracted core is -43.4 dBc at worst (ff_cold, range 1; `signoff sim signoff/oco
   697 ohm at ss_hot on the extracted core (limit 500, `signoff run signoff/ocobpf_core.toml`), and the
   schematic core in the same decks reads 827 and 941 ohm. The layout's own lag takes 26 to 244 ohm off at
   every corner, so the overshoot is the compensation's and is left open for the schematic.
+- Once the bottom mirror went from 15u/0.5u to 30u/1u in the schematic, LVS of the core failed on
+  XMN1 to XMN3 of the current follower and XMN1 of the voltage follower, still drawn as four 3.75 um by
+  0.5 um fingers (`signoff run signoff/ocobpf_core.toml --only lvs` on the drawing of commit 394e5d8).
+  They are now eight 3.75 um by 1 um fingers each, and the group takes the XMP group's order. The
+  planted crossed X-gate fault no longer applied, because its patch carries the dummy load's table
+  line as context, and it was refreshed with it. The row grew by 33.5 um but stays within the XMP row,
+  so the outline is unchanged. The wiring on DN rose from 41.1 to 65.6 fF in the current follower and
+  from 23.1 to 30.7 fF in the voltage follower (Magic extraction of both drawings), and the core rows
+  hold at every corner (`signoff run signoff/ocobpf_core.toml -j 2`, commit 40d9ed1).
 - With the core extracted, the start-up bench took about 13 minutes a corner (its 1 ms ramp at a 20 ns
   step cap, and the other cases at 10 ns), which put CI near 45 minutes. The caps are now 100 ns on the
   1 ms ramp and 20 ns elsewhere. The figures moved by under 0.03 us (`signoff sim signoff/ocobpf.toml
