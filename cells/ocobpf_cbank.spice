@@ -31,9 +31,9 @@ XMFKP t_switched range_n VREF VDD sg13_hv_pmos w=2u l=0.4u ng=1
 XMTC vtrack VC VDD VDD sg13_hv_pmos w=80u l=2u ng=16      $ Itune/2, replica density
 XMTD vtrack vtrack VSS VSS sg13_hv_nmos w=4u l=1u ng=1    $ one unit finger; wider or narrower tracks worse at ff_cold
 XCTB vtrack VSS cap_cmim w=20u l=20u                      $ holds the gate still against the plates' swing
-XMTF p_triode vtrack VSS VSS sg13_hv_nmos w=352u l=1u ng=88    $ fixed unit, about 110 ohm at tt
+XMTF p_triode vtrack VSS VSS sg13_hv_nmos w=336u l=1u ng=84    $ fixed unit, about 115 ohm at tt
 XRTF p_low p_triode VSS rppd w=10u l=1.3u                 $ about 44 ohm with the heads
-XMTS s_triode vtrack VSS VSS sg13_hv_nmos w=216u l=1u ng=54    $ switched unit, less its gate's Ron
+XMTS s_triode vtrack VSS VSS sg13_hv_nmos w=224u l=1u ng=56    $ switched unit, less its gate's Ron
 XRTS s_low s_triode VSS rppd w=10u l=1.3u
 
 * C unit, 6 x cap_cmim 61.5u x 61.5u (34.1 pF at typ), fixed
