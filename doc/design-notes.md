@@ -93,8 +93,9 @@ extracted core is -43.4 dBc at worst (ff_cold, range 1; `signoff sim signoff/oco
   on A, B and S1.
 - With the doubled shifters and the triode series elements of the C bank, the core rows read 727 and
   697 ohm at ss_hot on the extracted core (limit 500, `signoff run signoff/ocobpf_core.toml`), and the
-  schematic core in the same decks reads 827 and 941 ohm. The layout's own lag takes 26 to 244 ohm off at
-  every corner, so the overshoot is the compensation's and is left open for the schematic.
+  schematic core in the same decks reads 827 and 941 ohm. Those rows then held Itune at 18 uA, about half
+  of what ss_hot needs, where the inductance is twice as large and so is any residue of the compensation.
+  The core bench now places Itune on the carrier with Cf on T (see Lag compensation, below).
 - Once the bottom mirror went from 15u/0.5u to 30u/1u in the schematic, LVS of the core failed on
   XMN1 to XMN3 of the current follower and XMN1 of the voltage follower, still drawn as four 3.75 um by
   0.5 um fingers (`signoff run signoff/ocobpf_core.toml --only lvs` on the drawing of commit 394e5d8).
