@@ -7,6 +7,10 @@ rref vref_src vref 100
 rin vin_src vin 50
 vbias vin_dc 0 dc {vdd/2} ac 1
 iitune itune 0 dc 16u
+* The ideal sink has no compliance, and while EN is low the pin is open, so the operating point put
+* ITUNE near -24 V. A diode to VSS stands in for the DAC's compliance and holds it near -0.6 V.
+ditune 0 itune dcompliance
+.model dcompliance d is=1e-15
 vrange range 0 0
 xdut vdd 0 vin vref itune range en out ocobpf
 rload out adc 200

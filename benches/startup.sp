@@ -1,7 +1,7 @@
 ocobpf startup: bias and core from VDD ramps, EN and RANGE
 
 .param tramp=1u vstart=0 ena=1 ten=10u ngic=0
-.param forceon=0 forcelevel=0 rangehigh=0 tfall=30u parklevel=0.5
+.param forceon=0 forcelevel=0 rangehigh=0 tfall=30u parklevel=0.5 parkon=0
 
 * supply, enable and reference
 vsup vdd 0 pwl(0 {vdd*vstart} {tramp} {vdd})
@@ -62,9 +62,16 @@ vpforce pforce 0 pwl(0 {vdd*forcelevel*vstart} {tramp} {vdd*forcelevel})
 vfctl fctl 0 pwl(0 {forceon} {ten+50n} {forceon} {ten+51n} 0)
 sforce p pforce fctl 0 swforce
 .model swforce sw vt=0.5 vh=0.1 ron=10 roff=1e12
-.ic v(xfbank.p_switched)={parklevel*vdd}
-* starting guess near VREF for the first Newton steps; the operating point itself still comes from the circuit
-.nodeset v(t)={vdd/2} v(p)={vdd/2-0.25}
+
+* parked C plate held at a rail for the operating point of the RANGE cases only
+* A .ic on the plate also applied in the other cases, where it fought P through the closed switch, or
+* forward-biased the switch wells with the supply at 0 V. Newton then fell back to a transient op.
+vpark park 0 {parklevel*vdd}
+vpctl pctl 0 pwl(0 {parkon} 1n {parkon} 2n 0)
+spark xfbank.p_switched park pctl 0 swforce
+
+* starting guess near VREF for the first Newton steps, scaled with the supply at t = 0
+.nodeset v(t)={vdd*vstart/2} v(p)={(vdd/2-0.25)*vstart}
 
 * Forced start: NG is held at ngic for the initial operating point. The
 * start-up cases keep ngic at 0, which is where NG sits anyway (no supply at
@@ -128,6 +135,7 @@ alterparam vstart=1
 alterparam ena=1
 alterparam rangehigh=1
 alterparam parklevel=0
+alterparam parkon=1
 reset
 tran 20n 80u 0 20n
 wrdata startup_range_low.txt v(t) v(vref)

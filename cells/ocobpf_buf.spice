@@ -10,6 +10,7 @@ XMI2 ENB EN VDD VDD sg13_hv_pmos w=2u l=0.4u
 XMSW VBN EN NB VSS sg13_hv_nmos w=2u l=0.45u   $ opens NB from VBN, gate charge only
 XMD1 NB ENB VSS VSS sg13_hv_nmos w=1u l=0.45u   $ stops every bias copy
 XMD2 N1 EN VDD VDD sg13_hv_pmos w=1u l=0.4u   $ holds XM6 off
+XMD3 OUT ENB VSS VSS sg13_hv_nmos w=1u l=0.45u   $ OUT would float between two off devices into the ADC's capacitor
 
 * first stage
 XMT TAIL NB VSS VSS sg13_hv_nmos w=50u l=2u ng=10   $ 10 x 5 uA

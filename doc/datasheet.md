@@ -26,7 +26,7 @@ saturated from -40 C to 125 C. RANGE switches an
 equal unit of C and of Cf through transmission gates, so f0 halves at the same Q. While a unit is parked
 its plate is held at VREF.
 
-While EN is low, every block is off and T and P are held at VREF. After EN rises the bias starts within
+While EN is low, every block is off, T and P are held at VREF and OUT is held at VSS. After EN rises the bias starts within
 0.1 us and T settles to within 10 mV of VREF within 6.2 us.
 
 ## Pins

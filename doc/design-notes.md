@@ -185,6 +185,32 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
   core and the buffer, leaves out the devices whose gate is EN or an inverted EN (enable logic, clamps
   and hold switches) and shorted dummies, and writes and runs the deck. It labels each device with its
   nets, for example `xdut.xcore.x68 (xcf_dp1 xcf_dp VDD)` for a finger of XMP1.
+- The main and idd benches start their transients with EN low, and the startup bench mostly from a
+  supply at 0 V. At the cold corners (and at tt in range 1) Newton failed on those starting points,
+  gmin and source stepping failed too, and ngspice fell back to its transient op, which leaves every
+  node that floats wherever the ramp of the sources happened to put it. An EN-low op of the fixture,
+  run by hand on the extracted core at each corner, showed three causes:
+  - The fixture's ideal Itune sink pulled the open ITUNE pin to -24 V (tt) or -28 V (ff_cold). A diode
+    to VSS in the fixture now stands in for the DAC's compliance and holds the pin near -0.6 V. With EN
+    high the pin sits above 2 V and the diode carries no current.
+  - OUT floated in power-down (see Output buffer).
+  - In the core, the shifter nodes (A, B, S1 of both followers), the current follower's mirror inputs
+    (DP, PI, NI) and the cascode nodes under them sit between off devices and are held by leakage only.
+    At ss_cold the fallback left DP at 0.76 V and the top mirror's cascode nodes at 2.81 V, above VDD.
+    The clamps listed under Open notes define all of them.
+
+  With all three mends, the EN-low op converges at all four corners without source stepping or the
+  transient op. The core's clamps were tried on a copy of the extracted netlist by hand, and on the
+  schematic core with a throwaway configuration (`signoff sim` of main, idd and startup at tt and
+  ff_cold). The startup bench had faults of its own. Its `.ic` on the parked C plate applied in every
+  case: with the supply at 0 V it held the plate at VDD/2, and with RANGE low it fought P through the
+  closed switch. Its `.nodeset` of T and P at VDD/2 was wrong with the supply at 0 V. The plate is now
+  held by a bench switch for the operating point of the RANGE cases only, and the guess scales with the
+  starting supply, so every case of the startup bench on the drawn core converges without the
+  fallback at tt and ss_hot.
+- The idd bench averages the supply current over the last 5 us of a 30 us transient, 24 us after EN
+  rises, where the core has settled for more than 17 us (its slowest start takes about 6 us, at ss_hot). The
+  operating point at t = 0 gives no figure.
 
 ## Real-number model
 
@@ -232,6 +258,9 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
 - With a 7 uA bias at ss_hot the unity-gain bandwidth was 19.9 MHz. The input pair went to 40 um on a
   50 uA tail and Cc to 0.73 pF.
 - With Rz near 1 kohm the phase margin fell to 61.8 deg at ff_cold with a low bias. Rz is now 2.6 kohm.
+- While EN is low, OUT floated between the two off output devices into the ADC's capacitor, at 1.19 V
+  at ff_cold and 37 mV at tt (EN-low op of the fixture, run by hand), and the benches' operating point
+  at t = 0 did not converge. XMD3 now holds OUT at VSS while EN is low.
 
 ## Bias
 
@@ -242,9 +271,30 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
 
 ## Open notes
 
-- The main and startup benches start their transients with EN low or the supply at 0 V, and ngspice
-  reaches that operating point only through its transient fallback. Sign-off prints this as a note.
-  The figures are taken well after the start, but the state at t = 0 is not a converged operating point.
+- The drawn core does not have its power-down clamps yet, so until it is redrawn the main and idd
+  benches on the extracted core still reach their EN-low operating point through the transient
+  fallback at tt (range 1) and ff_cold, and sign-off still prints the note for them. The clamps are
+  minimum devices gated by the followers' own EN and ENB:
+
+  | block | device | node | held at | gate |
+  |---|---|---|---|---|
+  | ocobpf_cf | XMD1 `XMD1 B ENB VSS VSS sg13_hv_nmos w=1u l=0.45u` | B | VSS | ENB |
+  | ocobpf_cf | XMD2 `XMD2 A ENB VSS VSS sg13_hv_nmos w=1u l=0.45u` | A | VSS | ENB |
+  | ocobpf_cf | XMD3 `XMD3 S1 ENB VSS VSS sg13_hv_nmos w=1u l=0.45u` | S1 | VSS | ENB |
+  | ocobpf_cf | XMD4 `XMD4 DP ENB VSS VSS sg13_hv_nmos w=1u l=0.45u` | DP | VSS | ENB |
+  | ocobpf_cf | XMD5 `XMD5 PI ENB VSS VSS sg13_hv_nmos w=1u l=0.45u` | PI | VSS | ENB |
+  | ocobpf_cf | XMD6 `XMD6 NI EN VDD VDD sg13_hv_pmos w=1u l=0.4u` | NI | VDD | EN |
+  | ocobpf_vf | XMD1 `XMD1 B ENB VSS VSS sg13_hv_nmos w=1u l=0.45u` | B | VSS | ENB |
+  | ocobpf_vf | XMD2 `XMD2 A EN VDD VDD sg13_hv_pmos w=1u l=0.4u` | A | VDD | EN |
+  | ocobpf_vf | XMD3 `XMD3 S1 EN VDD VDD sg13_hv_pmos w=1u l=0.4u` | S1 | VDD | EN |
+  | ocobpf_vf | XMD4 `XMD4 DP EN VDD VDD sg13_hv_pmos w=1u l=0.4u` | DP | VDD | EN |
+  | ocobpf_vf | XMD5 `XMD5 DN ENB VSS VSS sg13_hv_nmos w=1u l=0.45u` | DN | VSS | ENB |
+
+  In the current follower the PMOS mirrors' gates go low and the Z- sink's gate goes high, so the mains
+  conduct and hold their cascode nodes at the rails while the cascodes, biased off, stop any current.
+  With A low, XMO3 conducts and DN follows P, which turns the bottom mirror's mains on in the same way.
+  The voltage follower cannot do this, because its DN diode would then draw current from P, so there
+  both outputs are turned off hard and the dummy diodes go to their rails.
 - The noise stretch row is missed (184 to 410 uVrms against 150). `make noise-sources` breaks it down
   (`doc/noise-sources.md`): the current follower's level shifters and the diode that biases them give two
   thirds of the noise power at every corner, and Rf under 0.5 %. The rppd's own noise in .noise equals
