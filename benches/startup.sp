@@ -66,7 +66,7 @@ sforce p pforce fctl 0 swforce
 * parked C plate held at a rail for the operating point of the RANGE cases only
 * A .ic on the plate also applied in the other cases, where it fought P through the closed switch, or
 * forward-biased the switch wells with the supply at 0 V. Newton then fell back to a transient op.
-vpark park 0 {parklevel*vdd}
+vpark park 0 {parklevel*vdd*vstart}
 vpctl pctl 0 pwl(0 {parkon} 1n {parkon} 2n 0)
 spark xfbank.p_switched park pctl 0 swforce
 

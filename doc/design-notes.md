@@ -185,11 +185,11 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
   core and the buffer, leaves out the devices whose gate is EN or an inverted EN (enable logic, clamps
   and hold switches) and shorted dummies, and writes and runs the deck. It labels each device with its
   nets, for example `xdut.xcore.x68 (xcf_dp1 xcf_dp VDD)` for a finger of XMP1.
-- The main and idd benches start their transients with EN low, and the startup bench mostly from a
-  supply at 0 V. At the cold corners (and at tt in range 1) Newton failed on those starting points,
-  gmin and source stepping failed too, and ngspice fell back to its transient op, which leaves every
-  node that floats wherever the ramp of the sources happened to put it. An EN-low op of the fixture,
-  run by hand on the extracted core at each corner, showed three causes:
+- The main and idd benches start their transients with EN low, and most cases of the startup bench
+  start with the supply at 0 V. ngspice's operating point at t = 0 failed there. At tt it was found by
+  source stepping, and at ss_cold and ff_cold gmin and source stepping failed as well and ngspice fell
+  back to its transient op, which leaves every floating node wherever the ramp of the sources put it.
+  An EN-low op of the fixture, run by hand on the extracted core at each corner, showed three causes:
   - The fixture's ideal Itune sink pulled the open ITUNE pin to -24 V (tt) or -28 V (ff_cold). A diode
     to VSS in the fixture now stands in for the DAC's compliance and holds the pin near -0.6 V. With EN
     high the pin sits above 2 V and the diode carries no current.
@@ -199,18 +199,38 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
     At ss_cold the fallback left DP at 0.76 V and the top mirror's cascode nodes at 2.81 V, above VDD.
     The clamps listed under Open notes define all of them.
 
-  With all three mends, the EN-low op converges at all four corners without source stepping or the
-  transient op. The core's clamps were tried on a copy of the extracted netlist by hand, and on the
-  schematic core with a throwaway configuration (`signoff sim` of main, idd and startup at tt and
-  ff_cold). The startup bench had faults of its own. Its `.ic` on the parked C plate applied in every
-  case: with the supply at 0 V it held the plate at VDD/2, and with RANGE low it fought P through the
-  closed switch. Its `.nodeset` of T and P at VDD/2 was wrong with the supply at 0 V. The plate is now
-  held by a bench switch for the operating point of the RANGE cases only, and the guess scales with the
-  starting supply, so every case of the startup bench on the drawn core converges without the
-  fallback at tt and ss_hot.
+  With all three mends, the hand-run EN-low op converges at all four corners without source stepping
+  or the transient op (dynamic gmin stepping at most). The core's clamps were added to a copy of the
+  extracted netlist for that, and to a copy of the schematic core in a throwaway configuration. With
+  the schematic core, the main and idd benches then converge at tt and ff_cold, where the same
+  configuration without the clamps still falls back.
+
+  The startup bench had faults of its own. Its `.ic` on the parked C plate applied in every case, so it
+  held the plate at VDD/2 with the supply at 0 V, and with RANGE low it fought P through the closed
+  switch. Its `.nodeset` of T and P at VDD/2 was stale with the supply at 0 V. The plate is now held
+  by a bench switch for the operating point of the RANGE cases only, and the guess and the hold source
+  scale with the starting supply. Even 1.8 V behind the open switch's 1e12 ohm was enough to stop the
+  supply-off operating point at ff_cold. Every case now converges on the drawn core at tt, ss_hot and
+  ff_cold.
+
+  The main and idd figures do not move, and the startup figures move where the old start was wrong
+  (`signoff sim signoff/ocobpf.toml BENCH --corner C --samples 0`, extracted core, before and after):
+
+  | figure | tt | ss_hot | ff_cold |
+  |---|---|---|---|
+  | main, carrier gain r0 / r1 (dB) | +0.059 / +0.138, unchanged | -0.611 / -0.664, unchanged | +0.376 / +0.650, unchanged |
+  | main, f0/2 rejection r0 / r1 (dB) | 14.68 / 14.89, unchanged | 15.69 / 15.76, unchanged | 13.35 / 13.75, unchanged |
+  | idd, r0 / r1 (mA) | 0.6825 / 0.6898, unchanged | 0.7979 / 0.8130, unchanged | 0.6696 / 0.6744, unchanged |
+  | startup, core start after the 1 us ramp (us) | 4.74 to 4.93 | 6.24 to 5.96 | 4.06 to 4.08 |
+  | startup, core start, worst (row `core_startup`, us) | 5.12 to 5.13 | 6.24 to 5.96 | 4.12 to 4.13 |
+  | startup, bias off current (nA) | 0.26, unchanged | 1.13, unchanged | 0.68 to 0.33 |
+
+  The start after the 1 us ramp is later at tt and earlier at ss_hot, because the plate of the switched
+  C no longer starts charged to VDD/2 in an unpowered chip. The bias off current at ff_cold is read 5 us
+  after the ramp, before the bias block's leakage-held nodes have settled, so it follows the start.
 - The idd bench averages the supply current over the last 5 us of a 30 us transient, 24 us after EN
-  rises, where the core has settled for more than 17 us (its slowest start takes about 6 us, at ss_hot). The
-  operating point at t = 0 gives no figure.
+  rises. The slowest core start is about 6 us (ss_hot), so the window opens more than 17 us after the
+  core has settled. The operating point at t = 0 gives no figure.
 
 ## Real-number model
 
@@ -271,30 +291,44 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
 
 ## Open notes
 
-- The drawn core does not have its power-down clamps yet, so until it is redrawn the main and idd
+- The drawn core does not have its power-down clamps yet. Until it is redrawn, the main and idd
   benches on the extracted core still reach their EN-low operating point through the transient
-  fallback at tt (range 1) and ff_cold, and sign-off still prints the note for them. The clamps are
-  minimum devices gated by the followers' own EN and ENB:
+  fallback at tt (one of the two ranges) and ff_cold, and sign-off still prints the note for them.
+  ss_cold was not run through these benches, but its hand-run EN-low op falls back too. The clamps are
+  minimum devices gated by the followers' own EN and ENB, added after the enable inverter:
 
-  | block | device | node | held at | gate |
-  |---|---|---|---|---|
-  | ocobpf_cf | XMD1 `XMD1 B ENB VSS VSS sg13_hv_nmos w=1u l=0.45u` | B | VSS | ENB |
-  | ocobpf_cf | XMD2 `XMD2 A ENB VSS VSS sg13_hv_nmos w=1u l=0.45u` | A | VSS | ENB |
-  | ocobpf_cf | XMD3 `XMD3 S1 ENB VSS VSS sg13_hv_nmos w=1u l=0.45u` | S1 | VSS | ENB |
-  | ocobpf_cf | XMD4 `XMD4 DP ENB VSS VSS sg13_hv_nmos w=1u l=0.45u` | DP | VSS | ENB |
-  | ocobpf_cf | XMD5 `XMD5 PI ENB VSS VSS sg13_hv_nmos w=1u l=0.45u` | PI | VSS | ENB |
-  | ocobpf_cf | XMD6 `XMD6 NI EN VDD VDD sg13_hv_pmos w=1u l=0.4u` | NI | VDD | EN |
-  | ocobpf_vf | XMD1 `XMD1 B ENB VSS VSS sg13_hv_nmos w=1u l=0.45u` | B | VSS | ENB |
-  | ocobpf_vf | XMD2 `XMD2 A EN VDD VDD sg13_hv_pmos w=1u l=0.4u` | A | VDD | EN |
-  | ocobpf_vf | XMD3 `XMD3 S1 EN VDD VDD sg13_hv_pmos w=1u l=0.4u` | S1 | VDD | EN |
-  | ocobpf_vf | XMD4 `XMD4 DP EN VDD VDD sg13_hv_pmos w=1u l=0.4u` | DP | VDD | EN |
-  | ocobpf_vf | XMD5 `XMD5 DN ENB VSS VSS sg13_hv_nmos w=1u l=0.45u` | DN | VSS | ENB |
+  | cell | line to add | node | held at |
+  |---|---|---|---|
+  | ocobpf_cf | `XMD1 B ENB VSS VSS sg13_hv_nmos w=1u l=0.45u` | B | VSS |
+  | ocobpf_cf | `XMD2 A ENB VSS VSS sg13_hv_nmos w=1u l=0.45u` | A | VSS |
+  | ocobpf_cf | `XMD3 S1 ENB VSS VSS sg13_hv_nmos w=1u l=0.45u` | S1 | VSS |
+  | ocobpf_cf | `XMD4 DP ENB VSS VSS sg13_hv_nmos w=1u l=0.45u` | DP | VSS |
+  | ocobpf_cf | `XMD5 PI ENB VSS VSS sg13_hv_nmos w=1u l=0.45u` | PI | VSS |
+  | ocobpf_cf | `XMD6 NI EN VDD VDD sg13_hv_pmos w=1u l=0.4u` | NI | VDD |
+  | ocobpf_vf | `XMD1 B ENB VSS VSS sg13_hv_nmos w=1u l=0.45u` | B | VSS |
+  | ocobpf_vf | `XMD2 A EN VDD VDD sg13_hv_pmos w=1u l=0.4u` | A | VDD |
+  | ocobpf_vf | `XMD3 S1 EN VDD VDD sg13_hv_pmos w=1u l=0.4u` | S1 | VDD |
+  | ocobpf_vf | `XMD4 DP EN VDD VDD sg13_hv_pmos w=1u l=0.4u` | DP | VDD |
+  | ocobpf_vf | `XMD5 DN ENB VSS VSS sg13_hv_nmos w=1u l=0.45u` | DN | VSS |
 
   In the current follower the PMOS mirrors' gates go low and the Z- sink's gate goes high, so the mains
   conduct and hold their cascode nodes at the rails while the cascodes, biased off, stop any current.
   With A low, XMO3 conducts and DN follows P, which turns the bottom mirror's mains on in the same way.
   The voltage follower cannot do this, because its DN diode would then draw current from P, so there
   both outputs are turned off hard and the dummy diodes go to their rails.
+
+  On the schematic core with and without the clamps (throwaway configuration, `signoff sim` of main
+  and idd at tt and ff_cold and of startup at ff_cold, with the bench mends in both), the clamps move
+  the figures as follows. The gain moves are likely the clamps' off capacitance on the shifter nodes, and the start-up
+  moves come from the defined state that the core now starts from.
+
+  | figure, schematic core | tt, without / with | ff_cold, without / with |
+  |---|---|---|
+  | main, carrier gain r0 / r1 (dB) | -0.092 / -0.167, -0.088 / -0.160 | +0.251 / +0.386, +0.254 / +0.392 |
+  | main, f0/2 rejection r0 / r1 (dB) | 14.458 / 14.442, 14.462 / 14.449 | 13.140 / 13.322, 13.143 / 13.329 |
+  | idd, r0 / r1 (mA) | 0.6813 / 0.6873, unchanged | 0.6689 / 0.6727, unchanged |
+  | startup, core start after EN / P low / P high (us) | not run | 2.99 / 4.15 / 3.44, 3.27 / 3.49 / 3.45 |
+
 - The noise stretch row is missed (184 to 410 uVrms against 150). `make noise-sources` breaks it down
   (`doc/noise-sources.md`): the current follower's level shifters and the diode that biases them give two
   thirds of the noise power at every corner, and Rf under 0.5 %. The rppd's own noise in .noise equals
