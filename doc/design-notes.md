@@ -192,7 +192,7 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
   An EN-low op of the fixture, run by hand on the extracted core at each corner, showed three causes:
   - The fixture's ideal Itune sink pulled the open ITUNE pin to -24 V (tt) or -28 V (ff_cold). A diode
     to VSS in the fixture now stands in for the DAC's compliance and holds the pin near -0.6 V. With EN
-    high the pin sits above 2 V and the diode carries no current.
+    high the pin sits a PMOS Vsg below VDD and the diode is reverse-biased.
   - OUT floated in power-down (see Output buffer).
   - In the core, the shifter nodes (A, B, S1 of both followers), the current follower's mirror inputs
     (DP, PI, NI) and the cascode nodes under them sit between off devices and are held by leakage only.
