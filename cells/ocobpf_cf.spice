@@ -2,8 +2,17 @@
 .subckt ocobpf_cf VDD VSS EN VC VREF VCASP VCASN X ZP ZN
 
 * enable inverter
-XMI1 ENB EN VSS VSS sg13_hv_nmos w=1u l=0.45u          $ minimum, drives one gate
+XMI1 ENB EN VSS VSS sg13_hv_nmos w=1u l=0.45u          $ minimum, drives the clamps
 XMI2 ENB EN VDD VDD sg13_hv_pmos w=2u l=0.4u
+
+* power-down clamps
+* The shifter and mirror nodes float between off devices while EN is low, so each is tied to a rail.
+XMD1 B ENB VSS VSS sg13_hv_nmos w=1u l=0.45u            $ minimum, leakage only
+XMD2 A ENB VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMD3 S1 ENB VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMD4 DP ENB VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMD5 PI ENB VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMD6 NI EN VDD VDD sg13_hv_pmos w=1u l=0.4u
 
 * NMOS bias from the Itune copy
 XMB1 VCN VC VDD VDD sg13_hv_pmos w=40u l=2u ng=8       $ replica density, Itune/4

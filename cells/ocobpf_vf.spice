@@ -2,8 +2,16 @@
 .subckt ocobpf_vf VDD VSS EN VC Y X
 
 * enable inverter
-XMI1 ENB EN VSS VSS sg13_hv_nmos w=1u l=0.45u          $ minimum, drives one gate
+XMI1 ENB EN VSS VSS sg13_hv_nmos w=1u l=0.45u          $ minimum, drives the clamps
 XMI2 ENB EN VDD VDD sg13_hv_pmos w=2u l=0.4u
+
+* power-down clamps
+* The shifter and mirror nodes float between off devices while EN is low, so each is tied to a rail.
+XMD1 B ENB VSS VSS sg13_hv_nmos w=1u l=0.45u            $ minimum, leakage only
+XMD2 A EN VDD VDD sg13_hv_pmos w=1u l=0.4u
+XMD3 S1 EN VDD VDD sg13_hv_pmos w=1u l=0.4u
+XMD4 DP EN VDD VDD sg13_hv_pmos w=1u l=0.4u
+XMD5 DN ENB VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * NMOS bias from the Itune copy
 XMB1 VCN VC VDD VDD sg13_hv_pmos w=40u l=2u ng=8       $ replica density, Itune/4
