@@ -6,7 +6,7 @@ ocobpf startup: bias and core from VDD ramps, EN and RANGE
 * supply, enable and reference
 vsup vdd 0 pwl(0 {vdd*vstart} {tramp} {vdd})
 vbiasdd vdd vddb 0
-ven enin 0 pwl(0 {vdd*vstart*ena} {tramp} {vdd*ena} {ten} {vdd*ena} {ten+1n} {vdd})
+ven enin 0 pwl(0 {vdd*vstart*ena} {tramp} {vdd*ena} {max(ten,tramp+1n)} {vdd*ena} {max(ten,tramp+1n)+1n} {vdd})
 ren enin en 100
 vrefsrc vrefin 0 pwl(0 {vdd*vstart/2} {tramp} {vdd/2})
 rref vrefin vref 1k
@@ -55,7 +55,7 @@ rload out adc 200
 cadc adc 0 5p
 cwt t 0 60f
 cwp p 0 80f
-vrng rng 0 pwl(0 {vdd*rangehigh*vstart} {tramp} {vdd*rangehigh} {tfall} {vdd*rangehigh} {tfall+1n} 0)
+vrng rng 0 pwl(0 {vdd*rangehigh*vstart} {tramp} {vdd*rangehigh} {max(tfall,tramp+1n)} {vdd*rangehigh} {max(tfall,tramp+1n)+1n} 0)
 
 * P forced to a rail through a bench switch until 50 ns after EN rises
 vpforce pforce 0 pwl(0 {vdd*forcelevel*vstart} {tramp} {vdd*forcelevel})
@@ -63,11 +63,12 @@ vfctl fctl 0 pwl(0 {forceon} {ten+50n} {forceon} {ten+51n} 0)
 sforce p pforce fctl 0 swforce
 .model swforce sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
-* parked C plate held at a rail for the operating point of the RANGE cases only
-* A .ic on the plate also applied in the other cases, where it fought P through the closed switch, or
-* forward-biased the switch wells with the supply at 0 V. Newton then fell back to a transient op.
+* parked C plate held at a rail until RANGE falls, in the RANGE cases only
+* The plate's keeper would otherwise bring it to VREF long before RANGE falls, and both cases would
+* start from there. A .ic on the plate also applied in the other cases, where it fought P through the
+* closed switch, or forward-biased the switch wells with the supply at 0 V.
 vpark park 0 {parklevel*vdd*vstart}
-vpctl pctl 0 pwl(0 {parkon} 1n {parkon} 2n 0)
+vpctl pctl 0 pwl(0 {parkon} {tfall} {parkon} {tfall+1n} 0)
 spark xfbank.p_switched park pctl 0 swforce
 
 * starting guess near VREF for the first Newton steps, scaled with the supply at t = 0
