@@ -95,9 +95,13 @@ model-params: layout
 	done
 
 # the model's THD against amplitude and its tuning curves, from the committed parameter files, into doc/
+# The THD record sets the model beside the thd bench of the last whole sign-off, or of the thd runs named
+# in THD_RUNS (folders of `signoff sim $(CONFIG) thd --out FOLDER`).
+THD_RUNS ?= build/signoff/ocobpf
+
 .PHONY: model-thd model-tuning
 model-thd:
-	$(PYTHON) benches/model_sweeps.py thd
+	$(PYTHON) benches/model_sweeps.py thd --thd-runs $(THD_RUNS)
 
 model-tuning:
 	$(PYTHON) benches/model_sweeps.py tuning

@@ -148,6 +148,93 @@ def residual(voltage, current):
     return current - current[middle] - slope * voltage
 
 
+def read_grid(path, centre_t, centre_p, steps_t, span_t, steps_p, span_p):
+    """T's voltage and the currents into T and P, each as [T index, P index], from a sweep of T at rows of P."""
+    names, rows = measure.read_table(path)
+    if len(names) != 3 or len(rows) != (steps_t + 1) * (steps_p + 1) or steps_t % 2 or steps_p % 2:
+        raise MeasureError(f"{path}: expected {(steps_t + 1) * (steps_p + 1)} rows of a T-by-P grid, got {len(rows)}")
+    voltage_t = rows[:, 0].reshape(steps_p + 1, steps_t + 1) - centre_t
+    if not np.allclose(voltage_t, np.linspace(-span_t, span_t, steps_t + 1)[None, :], atol=1e-6):
+        raise MeasureError(f"{path}: T is not on the expected grid")
+    into_t, into_p = (-rows[:, column].reshape(steps_p + 1, steps_t + 1).T for column in (1, 2))
+    return voltage_t[0], into_t, into_p
+
+
+def cross_term(current):
+    """I(t, p) - I(t, 0) - I(0, p) + I(0, 0): the part that the separate sweeps leave out, zero on both axes."""
+    middle_t, middle_p = current.shape[0] // 2, current.shape[1] // 2
+    return current - current[:, middle_p:middle_p + 1] - current[middle_t:middle_t + 1, :] + current[middle_t, middle_p]
+
+
+# the model's interpolation, as model/ocobpf_biquad.sv does it
+
+def catmull_rom(p0, p1, p2, p3, frac):
+    return p1 + 0.5 * frac * (p2 - p0 + frac * (2 * p0 - 5 * p1 + 4 * p2 - p3 + frac * (3 * (p1 - p2) + p3 - p0)))
+
+
+def pad(table, axis):
+    """The table with one sample beyond each end on axis, extended linearly."""
+    table = np.moveaxis(np.asarray(table, dtype=float), axis, 0)
+    padded = np.concatenate([2 * table[:1] - table[1:2], table, 2 * table[-1:] - table[-2:-1]])
+    return np.moveaxis(padded, 0, axis)
+
+
+def on_grid(table, span, voltage):
+    """A 1-D table over -span..span: Catmull-Rom inside, linear beyond the ends."""
+    steps = len(table) - 1
+    position = (np.asarray(voltage, dtype=float) + span) / (2 * span) * steps
+    index = np.clip(np.floor(position).astype(int), 0, steps - 1)
+    frac = position - index
+    padded = pad(table, 0)
+    p0, p1, p2, p3 = (padded[index + k] for k in range(4))
+    return np.where((frac < 0) | (frac > 1), p1 + frac * (p2 - p1), catmull_rom(p0, p1, p2, p3, frac))
+
+
+def on_grid_2d(table, span_t, span_p, voltage_t, voltage_p):
+    """The cross table at (T, P), Catmull-Rom along both; beyond the grid the edge value holds."""
+    steps_t, steps_p = table.shape[0] - 1, table.shape[1] - 1
+    padded = pad(pad(table, 0), 1)
+
+    def place(voltage, span, steps):
+        position = np.clip((np.asarray(voltage, dtype=float) + span) / (2 * span) * steps, 0, steps)
+        index = np.minimum(np.floor(position).astype(int), steps - 1)
+        return index, position - index
+
+    index_t, frac_t = place(voltage_t, span_t, steps_t)
+    index_p, frac_p = place(voltage_p, span_p, steps_p)
+    along_t = [catmull_rom(*(padded[index_t + a, index_p + b] for a in range(4)), frac_t) for b in range(4)]
+    return catmull_rom(*along_t, frac_p)
+
+
+def fit_skew(path, frequency, centre_t, centre_p, static):
+    """kappa of kappa * dV(T)/dt * (V(T) - V(P)) in P's current, and the share of the misfit in quadrature.
+
+    The record is the core driven at T and P with pure sines at frequency; its last period is used.
+    static(vt, vp) is the model's own large-signal current at P, so kappa takes exactly the second
+    harmonic that the DC sweeps leave out.
+    """
+    time, vectors = measure.read_tran(path)
+    if list(vectors) != ["v(tc)", "v(pc)", "i(vtc)", "i(vpc)"]:
+        raise MeasureError(f"{path}: expected v(tc) v(pc) i(vtc) i(vpc), got {list(vectors)}")
+    grid, _ = measure.window(time, vectors["v(tc)"], time[-1] - 1 / frequency, time[-1])
+    samples = {name: np.interp(grid, time, values) for name, values in vectors.items()}
+    vt, vp = samples["v(tc)"] - centre_t, samples["v(pc)"] - centre_p
+    if np.ptp(vt) < 1e-3 or np.ptp(vp) < 1e-3:
+        raise MeasureError(f"{path}: T or P was not driven")
+    bins = np.fft.rfftfreq(len(grid), grid[1] - grid[0])
+    slope_t = np.fft.irfft(np.fft.rfft(vt) * 2j * math.pi * bins, len(grid))
+
+    def second(values):
+        return np.fft.rfft(values)[2]
+
+    basis = second(slope_t * (vt - vp))
+    miss = second(-samples["i(vpc)"]) - second(static(vt, vp))
+    ratio = miss / basis
+    if not np.isfinite(ratio):
+        raise MeasureError(f"{path}: no second harmonic to fit")
+    return float(ratio.real), float(abs(ratio.imag) / abs(ratio))
+
+
 def read_sweep(path, centre, steps):
     names, rows = measure.read_table(path)
     if len(names) != 3 or len(rows) != steps + 1:
@@ -155,11 +242,15 @@ def read_sweep(path, centre, steps):
     return rows[:, 0] - centre, -rows[:, 1], -rows[:, 2]
 
 
-def extract(folder, points, top, corner, span_p, span_t, steps, startup):
-    """The model's parameter table for one corner, from the runs in folder."""
+def extract(folder, points, top, corner, span_p, span_t, steps, startup, rows, skew_frequency):
+    """The model's parameter table for one corner, from the runs in folder.
+
+    rows is (steps, span) of the values of P at which T is swept.
+    """
     table = {"corner": corner, "rf": None, "wire_t": top["wire_t"], "wire_p": top["wire_p"],
-             "startup_s": startup, "sweep": (steps, span_p, span_t), "bank_t": [], "bank_p": [], "buffer": [],
-             "points": []}
+             "startup_s": startup, "sweep": (steps, span_p, span_t), "cross": (steps, rows[0], span_t, rows[1]),
+             "bank_t": [], "bank_p": [], "buffer": [], "points": []}
+    rows_steps, rows_span = rows
     for rng, carrier in enumerate(CARRIER):
         frequency, vectors = measure.read_ac(folder / f"passives_r{rng}.txt")
         pick = int(np.argmin(np.abs(np.log(frequency / carrier))))
@@ -192,16 +283,26 @@ def extract(folder, points, top, corner, span_p, span_t, steps, startup):
             raise MeasureError(f"point {index}: the core is no gyrator (y_TP {g_tp:g}, y_PT {g_pt:g})")
 
         voltage_p, t_of_p, p_of_p = read_sweep(folder / f"sweep_p_{index}.txt", vp0, steps)
-        voltage_t, t_of_t, p_of_t = read_sweep(folder / f"sweep_t_{index}.txt", vt0, steps)
-        for voltage, span in ((voltage_p, span_p), (voltage_t, span_t)):
-            if not np.allclose(voltage, np.linspace(-span, span, steps + 1), atol=1e-6):
-                raise MeasureError(f"point {index}: a DC sweep is not on the expected grid")
-        table["points"].append({
+        voltage_t, into_t, into_p = read_grid(folder / f"sweep_t_{index}.txt", vt0, vp0, steps, span_t,
+                                              rows_steps, rows_span)
+        t_of_t, p_of_t = into_t[:, rows_steps // 2], into_p[:, rows_steps // 2]
+        if not np.allclose(voltage_p, np.linspace(-span_p, span_p, steps + 1), atol=1e-6):
+            raise MeasureError(f"point {index}: the sweep of P is not on the expected grid")
+        point = {
             "itune": itune, "vt0": vt0, "vp0": vp0, "vout0": vout0,
             "g_tt": g_tt, "c_tt": c_tt, "g_tp": g_tp, "tau_tp": tau_tp, "g_pt": g_pt, "tau_pt": tau_pt,
             "g_pp": g_pp, "c_pp": c_pp, "g_z": g_z, "tau_z": tau_z,
             "table_tp": residual(voltage_p, t_of_p), "table_pp": residual(voltage_p, p_of_p),
-            "table_pt": residual(voltage_t, p_of_t), "table_tt": residual(voltage_t, t_of_t)})
+            "table_pt": residual(voltage_t, p_of_t), "table_tt": residual(voltage_t, t_of_t),
+            "cross_p": cross_term(into_p)}
+
+        def static(vt, vp, point=point):
+            return (on_grid(point["table_pt"], span_t, vt) + on_grid(point["table_pp"], span_p, vp)
+                    + on_grid_2d(point["cross_p"], span_t, rows_span, vt, vp))
+
+        point["skew"], point["skew_quadrature"] = fit_skew(folder / f"skew_{index}.txt", skew_frequency, vt0,
+                                                              vp0, static)
+        table["points"].append(point)
     return table
 
 
@@ -223,6 +324,8 @@ def format_file(table, generator, vdd):
         lines.append(f"buffer {rng} {table['buffer'][rng][0]:.8g} {table['buffer'][rng][1]:.8g}")
     steps, span_p, span_t = table["sweep"]
     lines.append(f"sweep {steps} {span_p:.6g} {span_t:.6g}")
+    cross_t, cross_p, span_t, span_p = table["cross"]
+    lines.append(f"cross {cross_t} {cross_p} {span_t:.6g} {span_p:.6g}")
     lines.append(f"points {len(table['points'])}")
     lines.append("# point k " + " ".join(POINT_KEYS))
     for index, point in enumerate(table["points"]):
@@ -230,6 +333,8 @@ def format_file(table, generator, vdd):
     for index, point in enumerate(table["points"]):
         for key in TABLE_KEYS:
             lines.append(f"{key} {index} " + " ".join(f"{value:.6e}" for value in point[key]))
+        lines.append(f"cross_p {index} " + " ".join(f"{value:.6e}" for value in point["cross_p"].ravel()))
+        lines.append(f"skew {index} {point['skew']:.6e}")
     lines.append("end")
     return "\n".join(lines) + "\n"
 

@@ -21,10 +21,22 @@ BREAKDOWN_POINT = 3
 # interpolates, so the comparison covers the interpolation as well as the tables.
 COMPARE_POINTS = [5e-6] + [5e-6 * 10 ** ((k + 0.5) / 6) for k in range(6)] + [50e-6]
 
-# DC sweeps of the core's ports around their operating point, for the large signal
+# DC sweeps of the core's ports around their operating point, for the large signal. T is swept at five
+# values of P as well, for P's current as a joint function of both. P swings about a third of T at
+# resonance, so those rows span less. They share the T sweep's DC run, because every run starts with
+# an operating point, which costs more than the rows' own points.
 SWEEP_P = 0.30
 SWEEP_T = 0.45
 SWEEP_STEPS = 40
+ROWS_P = 0.15
+ROWS_STEPS = 4
+
+# A short transient of the core, T and P driven as at resonance, gives the skew of the voltage
+# follower's halves. A quarter period settles the core's inner nodes and the whole period after it is
+# measured.
+SKEW_DRIVE = (2.5e6, 0.1, 0.036)
+SKEW_PERIODS = 1.25
+SKEW_STEP = 4e-9
 
 AC_SWEEP = "dec 50 150k 15meg"
 
@@ -122,18 +134,19 @@ rusage time
 
 
 def core_deck(header, netlist, points):
-    """The drawn core with T and P forced at the filter's operating point: two-port AC and DC sweeps."""
+    """The drawn core with T and P forced at the filter's operating point: two-port AC, DC sweeps, and a
+    short transient with both driven."""
     lines = [head("core two-port", header, netlist), SUPPLY, """
 iitune itune 0 dc 16u
 xbias vdd 0 en itune vref vc vbn vbp vcasp vcasn ocobpf_bias
 xcore vdd 0 en vc vref vcasp vcasn tc pc ocobpf_core
-vtc tc 0 dc {vdd/2} ac 0
-vpc pc 0 dc {vdd/2} ac 0
+vtc tc 0 dc {vdd/2} ac 0 sin({vdd/2} 0 1meg)
+vpc pc 0 dc {vdd/2} ac 0 sin({vdd/2} 0 1meg)
 
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vtc) i(vpc)
+save i(vtc) i(vpc) v(tc) v(pc)
 """]
     for index, (current, vt0, vp0, _) in enumerate(points):
         lines.append(f"alter iitune dc = {current:.6e}\nalter vtc dc = {vt0:.9g}\nalter vpc dc = {vp0:.9g}\n")
@@ -143,9 +156,20 @@ save i(vtc) i(vpc)
         lines.append(f"dc vpc {vp0 - SWEEP_P:.9g} {vp0 + SWEEP_P + step / 2:.9g} {step:.9g}\n")
         lines.append(f"wrdata sweep_p_{index}.txt i(vtc) i(vpc)\n")
         step = 2 * SWEEP_T / SWEEP_STEPS
+        row = 2 * ROWS_P / ROWS_STEPS
         lines.append(f"alter vpc dc = {vp0:.9g}\n")
-        lines.append(f"dc vtc {vt0 - SWEEP_T:.9g} {vt0 + SWEEP_T + step / 2:.9g} {step:.9g}\n")
+        lines.append(f"dc vtc {vt0 - SWEEP_T:.9g} {vt0 + SWEEP_T + step / 2:.9g} {step:.9g} "
+                     f"vpc {vp0 - ROWS_P:.9g} {vp0 + ROWS_P + row / 2:.9g} {row:.9g}\n")
         lines.append(f"wrdata sweep_t_{index}.txt i(vtc) i(vpc)\n")
+
+        # The transient starts from the operating point at P's DC value, so P's DC is moved to where
+        # its sine starts.
+        frequency, swing_t, swing_p = SKEW_DRIVE
+        lines.append(f"alter @vtc[sin] = [ {vt0:.9g} {swing_t:g} {frequency:g} 0 0 0 ]\n")
+        lines.append(f"alter @vpc[sin] = [ {vp0:.9g} {swing_p:g} {frequency:g} 0 0 -90 ]\n")
+        lines.append(f"alter vpc dc = {vp0 - swing_p:.9g}\n")
+        lines.append(f"tran {SKEW_STEP:g} {SKEW_PERIODS / frequency:g} 0 {SKEW_STEP:g}\n")
+        lines.append(f"wrdata skew_{index}.txt v(tc) v(pc) i(vtc) i(vpc)\n")
     lines.append("rusage time\n.endc\n.end\n")
     return "".join(lines)
 
@@ -235,7 +259,8 @@ def main():
         for job in jobs + [reference]:
             job.result()
 
-    table = params.extract(folder, points, top, corner, SWEEP_P, SWEEP_T, SWEEP_STEPS, STARTUP)
+    table = params.extract(folder, points, top, corner, SWEEP_P, SWEEP_T, SWEEP_STEPS, STARTUP,
+                           (ROWS_STEPS, ROWS_P), SKEW_DRIVE[0])
     parameter_file = folder / "model_params.txt"
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not vdd > 0:
@@ -245,6 +270,7 @@ def main():
     model_runs = icarus(folder, parameter_file, COMPARE_POINTS)
     figures = params.compare(folder, model_runs, len(COMPARE_POINTS))
     figures.update(params.breakdown(folder / "followers.txt"))
+    figures["skew_quadrature"] = max(point["skew_quadrature"] for point in table["points"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

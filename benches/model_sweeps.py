@@ -2,6 +2,7 @@
 """The model's THD against amplitude and its tuning curves at every corner, as tables and plots in doc/."""
 
 import argparse
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -18,6 +19,8 @@ PARAMS = ROOT / "model" / "params"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 CARRIER = (1.25e6, 2.5e6)
 AMPLITUDES_MV = (10, 20, 50, 100, 150, 200, 250, 300)
+BENCH_MV = 100
+GAP_DB = 3.0
 CODES = 64
 JOBS = 3
 
@@ -90,6 +93,72 @@ def thd_table(results):
                     cells.append(f"{value[0]:.1f}")
         lines.append(f"| {millivolts} | " + " | ".join(cells) + " |")
     return "\n".join(lines), failures
+
+
+# the transistor-level thd bench at the same corners
+
+def bench_thd(folders):
+    """thd_r0_dbc and thd_r1_dbc of each corner, and the folder it came from, from the thd bench's runs.
+
+    A folder is a whole sign-off's (build/signoff/ocobpf) or one of `signoff sim ... thd --out FOLDER`;
+    each corner's figures stand in its spec/thd/CORNER/post.log. Every corner must be found exactly once.
+    """
+    found = {}
+    for folder in folders:
+        for corner in CORNERS:
+            path = Path(folder) / "spec" / "thd" / corner / "post.log"
+            if not path.is_file():
+                continue
+            if corner in found:
+                raise MeasureError(f"thd figures of {corner} in both {found[corner][1]} and {path}")
+            figures = {}
+            for line in path.read_text().splitlines():
+                match = re.fullmatch(r"(thd_r[01]_dbc) = (\S+)", line.strip())
+                if match:
+                    try:
+                        figures[int(match.group(1)[5])] = float(match.group(2))
+                    except ValueError:
+                        raise MeasureError(f"{path}: unreadable figure in {line!r}") from None
+            if sorted(figures) != [0, 1] or not all(np.isfinite(list(figures.values()))):
+                raise MeasureError(f"{path}: expected thd_r0_dbc and thd_r1_dbc, got {figures}")
+            found[corner] = (figures, Path(folder))
+    missing = [corner for corner in CORNERS if corner not in found]
+    if missing:
+        raise MeasureError(f"no thd bench run of {', '.join(missing)} under {', '.join(str(f) for f in folders)}; "
+                           "run `signoff run signoff/ocobpf.toml` or give the folders of thd runs with THD_RUNS")
+    return ({corner: figures for corner, (figures, _) in found.items()},
+            {corner: folder for corner, (_, folder) in found.items()})
+
+
+def describe_runs(sources):
+    lines = []
+    for corner in CORNERS:
+        folder = sources[corner]
+        if (folder / "report.json").is_file():
+            kind = "the whole sign-off run (`signoff run signoff/ocobpf.toml`)"
+        else:
+            kind = f"`signoff sim signoff/ocobpf.toml thd --corner {corner} --samples 0`"
+        lines.append(f"- {corner}: `{folder}`, {kind}")
+    return "\n".join(lines)
+
+
+def comparison(results, bench):
+    """The model against the thd bench at 100 mV: a table and the rows whose gap exceeds GAP_DB."""
+    lines = ["| Corner | Range | Model (dBc) | thd bench (dBc) | Model less bench (dB) |", "|---|---|---|---|---|"]
+    outside = []
+    for corner in CORNERS:
+        for rng in (0, 1):
+            model = results[(corner, rng, BENCH_MV)]
+            transistors = bench[corner][rng]
+            if isinstance(model, Exception):
+                lines.append(f"| {corner} | {rng} | failed | {transistors:.1f} | |")
+                outside.append(f"{corner}, range {rng}: the model's run failed")
+                continue
+            gap = round(model[0] - transistors, 1) + 0.0
+            lines.append(f"| {corner} | {rng} | {model[0]:.1f} | {transistors:.1f} | {gap:+.1f} |")
+            if abs(gap) > GAP_DB:
+                outside.append(f"{corner}, range {rng}: {gap:+.1f} dB")
+    return "\n".join(lines), outside
 
 
 def thd_plot(results, path):
@@ -218,6 +287,8 @@ def main(argv=None):
     parser.add_argument("sweep", choices=("thd", "tuning"))
     parser.add_argument("--runs", type=Path, default=ROOT / "build" / "model-sweeps")
     parser.add_argument("--doc", type=Path, default=ROOT / "doc")
+    parser.add_argument("--thd-runs", type=Path, nargs="+", default=[ROOT / "build" / "signoff" / "ocobpf"],
+                        help="run folders that hold spec/thd/CORNER of the transistor-level thd bench")
     args = parser.parse_args(argv)
     folder = args.runs / args.sweep
     folder.mkdir(parents=True, exist_ok=True)
@@ -225,10 +296,15 @@ def main(argv=None):
                             text=True).stdout.strip() or "unknown"
     try:
         if args.sweep == "thd":
+            bench, sources = bench_thd(args.thd_runs)
             results = thd_sweep(folder)
             table, failures = thd_table(results)
+            against, outside = comparison(results, bench)
+            print(f"THD at {BENCH_MV} mV, model against the thd bench:")
+            print(against)
             thd_plot(results, args.doc / "plots" / "model_thd.png")
-            text = THD_DOC.format(commit=commit, table=table, params=params_lines(),
+            text = THD_DOC.format(commit=commit, bench_mv=BENCH_MV, table=table, params=params_lines(), against=against,
+                                  runs=describe_runs(sources), outside=outside_text(outside),
                                   failures=failure_text(failures))
         else:
             curves = tuning_sweep(folder)
@@ -245,6 +321,13 @@ def main(argv=None):
     return 1 if failures else 0
 
 
+def outside_text(outside):
+    if not outside:
+        return f"The model lies within {GAP_DB:g} dB of the thd bench at every corner and range."
+    return (f"These lie more than {GAP_DB:g} dB from the thd bench:\n\n"
+            + "\n".join(f"- {line}" for line in outside))
+
+
 def failure_text(failures):
     if not failures:
         return "Every run of the sweep finished and gave a figure."
@@ -257,15 +340,27 @@ THD_DOC = """<!-- generated by `make model-thd` (benches/model_sweeps.py thd); e
 The real-number model is run in Icarus with Itune placed so that its small-signal f0 sits on the carrier
 (1.25 MHz in range 0, 2.5 MHz in range 1), and a sine at the carrier on VIN. THD is taken at OUT over ten
 periods after 20 us of settling, from harmonics 2 to 9, as the transistor-level thd bench takes it.
-These figures come from the model, not from a transistor run. The model's large signal is the core's DC
-sweeps of P and T on the extracted core, so it leaves out the buffer's and the switches' own
-distortion and any distortion that only shows at speed. At 100 mV, where the transistor-level thd bench
-is run, the model reads 2 to 10 dB better than the transistors (the datasheet gives both), so these
-curves show the core's own share and how it grows with amplitude, not the filter's whole THD.
+These figures come from the model, not from a transistor run.
+
+The model's large signal comes from block runs of the extracted core. P's current is a joint function of
+T and P, given by the separate DC sweeps of both ports plus a cross term from a coarse grid of T and P.
+It also carries the skew of the voltage follower's class-AB halves, a current
+kappa * dV(T)/dt * (V(T) - V(P)), with kappa fitted to a short transient of the core driven at 2.5 MHz.
+The buffer's and the bank switches' own distortion is left out.
 
 ![Model THD against amplitude](plots/model_thd.png)
 
-THD at OUT (dBc):
+## Against the transistors at {bench_mv} mV
+
+{against}
+
+{outside}
+
+The thd bench's figures (core extracted from its layout, the other blocks on their schematics) come from:
+
+{runs}
+
+## THD at OUT against amplitude (dBc)
 
 {table}
 

@@ -4,6 +4,8 @@
 // Rf feeds T, where the Cf bank and the core's T port sit; the C bank and the core's P port share P.
 // The core's small-signal two-port (y_TP and y_PT with their lags, the P node's own admittance, T's
 // shunt) and its large-signal residuals come from block runs at one corner, as tables against Itune.
+// P's large-signal current is a joint function of T and P (separate sweeps plus a cross term), and
+// carries the skew of the voltage follower's class-AB halves, which only shows at speed.
 // With C on P the two-port gives Zin(T) = (s*C + y_PP)/(-y_TP*y_PT): L = C/(-y_TP*y_PT), and Rs from
 // the P node's admittance and the lags. The model steps in time with the trapezoidal rule.
 module ocobpf_biquad #(
@@ -24,6 +26,7 @@ module ocobpf_biquad #(
 
   localparam int  MAX_POINTS = 16;
   localparam int  MAX_SWEEP = 81;
+  localparam int  MAX_ROWS = 9;
   localparam int  STATES = 6;
   localparam real PI = 3.141592653589793;
 
@@ -31,8 +34,8 @@ module ocobpf_biquad #(
   real vdd, rf, wire_t, wire_p, buffer_cin, startup_s;
   real bank_t_r[2], bank_t_c[2], bank_p_r[2], bank_p_c[2];
   real buffer_gain[2], buffer_delay[2];
-  int  points, sweep_steps;
-  real span_p, span_t;
+  int  points, sweep_steps, cross_steps_t, cross_steps_p;
+  real span_p, span_t, cross_span_t, cross_span_p;
 
   // per Itune point
   real pt_itune[MAX_POINTS], pt_vt0[MAX_POINTS], pt_vp0[MAX_POINTS], pt_vout0[MAX_POINTS];
@@ -41,17 +44,19 @@ module ocobpf_biquad #(
   real pt_g_pp[MAX_POINTS], pt_c_pp[MAX_POINTS], pt_g_z[MAX_POINTS], pt_tau_z[MAX_POINTS];
   real table_tp[MAX_POINTS][MAX_SWEEP], table_pp[MAX_POINTS][MAX_SWEEP];
   real table_pt[MAX_POINTS][MAX_SWEEP], table_tt[MAX_POINTS][MAX_SWEEP];
+  real table_cross[MAX_POINTS][MAX_SWEEP][MAX_ROWS], pt_skew[MAX_POINTS];
 
   // parameters at the present Itune and range
   real vt0, vp0, vout0, g_tt, g_tp, tau_tp, g_pt, tau_pt, g_pp, g_z, tau_z;
   real cf, rt, cp, rp, gain, lag;
   real res_tp[MAX_SWEEP], res_pp[MAX_SWEEP], res_pt[MAX_SWEEP], res_tt[MAX_SWEEP];
+  real res_cross[MAX_SWEEP + 2][MAX_ROWS + 2], skew;
   real inductance, series_r;
 
   // reading
 
   task automatic read_params();
-    integer fd, count, index, j, rng;
+    integer fd, count, index, j, k, rng;
     string key, rest;
     real value, a, b;
     fd = $fopen(PARAMS, "r");
@@ -84,6 +89,18 @@ module ocobpf_biquad #(
         buffer_gain[rng] = a;
         buffer_delay[rng] = b;
       end else if (key == "sweep") count = $fscanf(fd, "%d %g %g", sweep_steps, span_p, span_t);
+      else if (key == "cross")
+        count = $fscanf(fd, "%d %d %g %g", cross_steps_t, cross_steps_p, cross_span_t, cross_span_p);
+      else if (key == "skew") count = $fscanf(fd, "%d %g", index, pt_skew[index]);
+      else if (key == "cross_p") begin
+        count = $fscanf(fd, "%d", index);
+        for (j = 0; j <= cross_steps_t; j++)
+          for (k = 0; k <= cross_steps_p; k++) begin
+            count = $fscanf(fd, "%g", value);
+            if (count != 1) $fatal(1, "ocobpf_biquad: short cross_p line %0d in %s", index, PARAMS);
+            table_cross[index][j][k] = value;
+          end
+      end
       else if (key == "points") count = $fscanf(fd, "%d", points);
       else if (key == "point") begin
         count = $fscanf(fd, "%d", index);
@@ -107,7 +124,8 @@ module ocobpf_biquad #(
       if (count < 1) $fatal(1, "ocobpf_biquad: unreadable %s in %s", key, PARAMS);
     end
     $fclose(fd);
-    if (points < 2 || points > MAX_POINTS || sweep_steps < 4 || sweep_steps >= MAX_SWEEP || rf <= 0)
+    if (points < 2 || points > MAX_POINTS || sweep_steps < 4 || sweep_steps >= MAX_SWEEP || rf <= 0 ||
+        cross_steps_t < 2 || cross_steps_t >= MAX_SWEEP || cross_steps_p < 2 || cross_steps_p >= MAX_ROWS)
       $fatal(1, "ocobpf_biquad: incomplete parameters in %s", PARAMS);
   endtask
 
@@ -124,7 +142,7 @@ module ocobpf_biquad #(
   endfunction
 
   task automatic settle_parameters(input real current, input logic rng);
-    integer k, j;
+    integer k, j, n;
     real w;
     k = 0;
     while (k < points - 2 && current > pt_itune[k + 1]) k++;
@@ -148,6 +166,20 @@ module ocobpf_biquad #(
       res_pp[j] = blend(table_pp[k][j], table_pp[k + 1][j], w);
       res_pt[j] = blend(table_pt[k][j], table_pt[k + 1][j], w);
       res_tt[j] = blend(table_tt[k][j], table_tt[k + 1][j], w);
+    end
+    skew = blend(pt_skew[k], pt_skew[k + 1], w);
+
+    // cross term with one sample beyond each edge, extended linearly
+    for (j = 0; j <= cross_steps_t; j++)
+      for (n = 0; n <= cross_steps_p; n++)
+        res_cross[j + 1][n + 1] = blend(table_cross[k][j][n], table_cross[k + 1][j][n], w);
+    for (n = 1; n <= cross_steps_p + 1; n++) begin
+      res_cross[0][n] = 2.0 * res_cross[1][n] - res_cross[2][n];
+      res_cross[cross_steps_t + 2][n] = 2.0 * res_cross[cross_steps_t + 1][n] - res_cross[cross_steps_t][n];
+    end
+    for (j = 0; j <= cross_steps_t + 2; j++) begin
+      res_cross[j][0] = 2.0 * res_cross[j][1] - res_cross[j][2];
+      res_cross[j][cross_steps_p + 2] = 2.0 * res_cross[j][cross_steps_p + 1] - res_cross[j][cross_steps_p];
     end
 
     // The core's own capacitances join the bank units behind their series resistance, an error of
@@ -175,8 +207,33 @@ module ocobpf_biquad #(
     p0 = (j > 0) ? sample(which, j - 1) : 2.0 * p1 - p2;
     p3 = (j + 2 <= sweep_steps) ? sample(which, j + 2) : 2.0 * p2 - p1;
     if (frac < 0.0 || frac > 1.0) return p1 + frac * (p2 - p1);
+    return catmull_rom(p0, p1, p2, p3, frac);
+  endfunction
+
+  function automatic real catmull_rom(input real p0, input real p1, input real p2, input real p3,
+                                      input real frac);
     return p1 + 0.5 * frac * (p2 - p0 + frac * (2.0 * p0 - 5.0 * p1 + 4.0 * p2 - p3
-                                                  + frac * (3.0 * (p1 - p2) + p3 - p0)));
+                                                 + frac * (3.0 * (p1 - p2) + p3 - p0)));
+  endfunction
+
+  // cross term of P's current, Catmull-Rom along T and P; beyond the grid the edge value holds
+  function automatic real cross_at(input real v_t, input real v_p);
+    real x, y, along_t[4];
+    integer j, n, b;
+    x = (v_t + cross_span_t) / (2.0 * cross_span_t) * cross_steps_t;
+    y = (v_p + cross_span_p) / (2.0 * cross_span_p) * cross_steps_p;
+    if (x < 0.0) x = 0.0;
+    if (x > cross_steps_t) x = cross_steps_t;
+    if (y < 0.0) y = 0.0;
+    if (y > cross_steps_p) y = cross_steps_p;
+    j = $rtoi($floor(x));
+    n = $rtoi($floor(y));
+    if (j > cross_steps_t - 1) j = cross_steps_t - 1;
+    if (n > cross_steps_p - 1) n = cross_steps_p - 1;
+    for (b = 0; b < 4; b++)
+      along_t[b] = catmull_rom(res_cross[j][n + b], res_cross[j + 1][n + b], res_cross[j + 2][n + b],
+                               res_cross[j + 3][n + b], x - j);
+    return catmull_rom(along_t[0], along_t[1], along_t[2], along_t[3], y - n);
   endfunction
 
   function automatic real sample(input integer which, input integer j);
@@ -327,14 +384,14 @@ module ocobpf_biquad #(
   // time stepping
 
   real x[STATES], next[STATES];
-  real vin_dev, vin_last, node_t, node_p, res_t, res_p, itune_set;
+  real vin_dev, vin_last, node_t, node_p, last_t, res_t, res_p, itune_set;
   logic range_set;
   realtime enabled_at;
   integer i, j;
 
   task automatic hold();
     for (i = 0; i < STATES; i++) x[i] = 0.0;
-    node_t = 0.0; node_p = 0.0; res_t = 0.0; res_p = 0.0; vin_last = 0.0;
+    node_t = 0.0; node_p = 0.0; last_t = 0.0; res_t = 0.0; res_p = 0.0; vin_last = 0.0;
   endtask
 
   initial begin
@@ -384,10 +441,15 @@ module ocobpf_biquad #(
         vin_last = vin_dev;
         probe_vin = vin_dev; probe_res_t = res_t; probe_res_p = res_p;
         equations();
+        last_t = node_t;
         node_t = probe_node_t;
         node_p = probe_node_p;
+
+        // The voltage follower's PMOS half sees T through one more level shifter than its NMOS half.
+        // Its even-order current then cancels only at DC, and the rest grows with the slope of T.
         res_t = on_grid(node_p, span_p, 0) + on_grid(node_t, span_t, 3);
-        res_p = on_grid(node_t, span_t, 2) + on_grid(node_p, span_p, 1);
+        res_p = on_grid(node_t, span_t, 2) + on_grid(node_p, span_p, 1) + cross_at(node_t, node_p)
+                + skew * (node_t - last_t) / step_s * (node_t - node_p);
         vt = vt0 + node_t;
         vout = vout0 + gain * x[BUF];
       end

@@ -282,3 +282,90 @@ def test_breakdown_garbled_fails(tmp_path):
     path.write_text("frequency i(vcx) i(vcx)\n1e5 1 0\n2e5 1 0\n")
     with pytest.raises(MeasureError):
         params.breakdown(path)
+
+
+# cross term and skew
+
+def write_grid(path, current, centre_t=1.65, centre_p=1.4, steps=(40, 4), span_t=0.45, span_p=0.15):
+    """A sweep of T at rows of P as the core deck writes it: T inner, then the sources' currents."""
+    lines = ["v-sweep i(vtc) i(vpc)"]
+    for vp in np.linspace(-span_p, span_p, steps[1] + 1):
+        for vt in np.linspace(-span_t, span_t, steps[0] + 1):
+            lines.append(f"{centre_t + vt:.9e} {-1e-3 * vp:.12e} {-current(vt, vp):.12e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_grid_and_cross_term_keep_only_the_joint_part(tmp_path):
+    path = tmp_path / "sweep_t.txt"
+    write_grid(path, lambda vt, vp: 2e-5 + 2e-4 * vt - 3e-6 * vp + 1e-5 * vt ** 2 + 4e-5 * vt * vp)
+    voltage, into_t, into_p = params.read_grid(path, 1.65, 1.4, 40, 0.45, 4, 0.15)
+    assert voltage == pytest.approx(np.linspace(-0.45, 0.45, 41), abs=1e-9)
+    vp = np.linspace(-0.15, 0.15, 5)
+    assert into_t[7] == pytest.approx(1e-3 * vp, abs=1e-15)
+    assert into_p[:, 2] == pytest.approx(2e-5 + 2e-4 * voltage + 1e-5 * voltage ** 2, abs=1e-15)
+    assert params.cross_term(into_p) == pytest.approx(4e-5 * voltage[:, None] * vp[None, :], abs=1e-15)
+
+
+def test_grid_off_centre_or_short_fails(tmp_path):
+    path = tmp_path / "sweep_t.txt"
+    write_grid(path, lambda vt, vp: vt * vp, centre_t=1.70)
+    with pytest.raises(MeasureError):
+        params.read_grid(path, 1.65, 1.4, 40, 0.45, 4, 0.15)
+    write_grid(path, lambda vt, vp: vt * vp, steps=(40, 2))
+    with pytest.raises(MeasureError):
+        params.read_grid(path, 1.65, 1.4, 40, 0.45, 4, 0.15)
+
+
+def test_on_grid_linear_inside_and_beyond():
+    table = 3e-6 * np.linspace(-0.3, 0.3, 41)
+    voltage = np.array([-0.5, -0.123, 0.0, 0.271, 0.6])
+    assert params.on_grid(table, 0.3, voltage) == pytest.approx(3e-6 * voltage, abs=1e-18)
+
+
+def test_on_grid_2d_product_inside_and_edge_beyond():
+    vt = np.linspace(-0.45, 0.45, 11)[:, None]
+    vp = np.linspace(-0.15, 0.15, 5)[None, :]
+    table = 4e-5 * vt * vp
+    assert params.on_grid_2d(table, 0.45, 0.15, np.array([0.13, -0.31]), np.array([-0.07, 0.11])) == \
+        pytest.approx(4e-5 * np.array([0.13 * -0.07, -0.31 * 0.11]), abs=1e-18)
+    assert params.on_grid_2d(table, 0.45, 0.15, np.array([0.9]), np.array([0.3])) == \
+        pytest.approx(4e-5 * 0.45 * 0.15, abs=1e-18)
+
+
+def write_skew(path, kappa, frequency=2.5e6, step=4e-9, centre_t=1.65, centre_p=1.4, swing_p=0.036, columns=None):
+    """The core driven as the core deck drives it, with P's current holding a skew term."""
+    time = np.arange(int(round(1.25 / frequency / step)) + 1) * step
+    w = 2 * math.pi * frequency
+    vt = 0.1 * np.sin(w * time)
+    vp = swing_p * np.sin(w * time - math.pi / 2)
+    slope_t = 0.1 * w * np.cos(w * time)
+    into_p = -2e-4 * vt + 3e-5 * vp ** 2 + 2e-5 * vt ** 2 + kappa * slope_t * (vt - vp)
+    names = columns or "time v(tc) v(pc) i(vtc) i(vpc)"
+    rows = [f"{t:.9e} {centre_t + a:.9e} {centre_p + b:.9e} {0.0:.9e} {-c:.12e}"
+            for t, a, b, c in zip(time, vt, vp, into_p)]
+    path.write_text(names + "\n" + "\n".join(rows) + "\n")
+
+
+def static_known(vt, vp):
+    return 3e-5 * vp ** 2 + 2e-5 * vt ** 2
+
+
+@pytest.mark.parametrize("kappa", [-2.3e-12, -4.6e-12, 2.3e-12])
+def test_fit_skew_known_answer_factor_and_sign(tmp_path, kappa):
+    path = tmp_path / "skew.txt"
+    write_skew(path, kappa)
+    fitted, quadrature = params.fit_skew(path, 2.5e6, 1.65, 1.4, static_known)
+    assert fitted == pytest.approx(kappa, rel=0.01)
+    assert quadrature < 0.01
+
+
+def test_fit_skew_garbled_or_undriven_fails(tmp_path):
+    path = tmp_path / "skew.txt"
+    write_skew(path, -2e-12, columns="time v(pc) v(tc) i(vtc) i(vpc)")
+    with pytest.raises(MeasureError):
+        params.fit_skew(path, 2.5e6, 1.65, 1.4, static_known)
+    write_skew(path, -2e-12, swing_p=0.0)
+    with pytest.raises(MeasureError):
+        params.fit_skew(path, 2.5e6, 1.65, 1.4, static_known)
+    with pytest.raises(MeasureError):
+        params.fit_skew(tmp_path / "none.txt", 2.5e6, 1.65, 1.4, static_known)

@@ -96,3 +96,63 @@ def test_thd_table_keeps_failed_runs():
     table, failures = sweeps.thd_table(results)
     assert "failed" in table
     assert failures == ["ss_hot, range 1, 300 mV: vvp failed"]
+
+
+# the thd bench beside the model
+
+def write_bench(folder, corner, r0="-46.3314", r1="-44.8065"):
+    path = folder / "spec" / "thd" / corner / "post.log"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"thd_r0_dbc = {r0}\nthd_r1_dbc = {r1}\n")
+
+
+def test_bench_thd_from_one_or_several_folders(tmp_path):
+    for corner in sweeps.CORNERS:
+        write_bench(tmp_path / "whole", corner)
+    figures, sources = sweeps.bench_thd([tmp_path / "whole"])
+    assert figures["ss_cold"] == {0: -46.3314, 1: -44.8065}
+    assert sources["tt"] == tmp_path / "whole"
+    for corner in sweeps.CORNERS:
+        write_bench(tmp_path / f"thd_{corner}", corner, r1="-43.4214")
+    figures, sources = sweeps.bench_thd([tmp_path / f"thd_{corner}" for corner in sweeps.CORNERS])
+    assert figures["ff_cold"][1] == -43.4214
+    assert sources["ss_hot"] == tmp_path / "thd_ss_hot"
+
+
+def test_bench_thd_missing_twice_or_garbled_fails(tmp_path):
+    for corner in sweeps.CORNERS[:3]:
+        write_bench(tmp_path / "a", corner)
+    with pytest.raises(MeasureError, match="ff_cold"):
+        sweeps.bench_thd([tmp_path / "a"])
+    with pytest.raises(MeasureError):
+        sweeps.bench_thd([tmp_path / "none"])
+    write_bench(tmp_path / "b", "ff_cold")
+    write_bench(tmp_path / "b", "tt")
+    with pytest.raises(MeasureError, match="both"):
+        sweeps.bench_thd([tmp_path / "a", tmp_path / "b"])
+    write_bench(tmp_path / "c", "ff_cold", r1="nan")
+    with pytest.raises(MeasureError):
+        sweeps.bench_thd([tmp_path / "a", tmp_path / "c"])
+    (tmp_path / "c" / "spec" / "thd" / "ff_cold" / "post.log").write_text("thd_r0_dbc = -47.1\n")
+    with pytest.raises(MeasureError):
+        sweeps.bench_thd([tmp_path / "a", tmp_path / "c"])
+
+
+def test_comparison_gap_sign_and_limit():
+    results = {(corner, rng, sweeps.BENCH_MV): (-50.0, 0.1) for corner in sweeps.CORNERS for rng in (0, 1)}
+    bench = {corner: {0: -48.0, 1: -46.5} for corner in sweeps.CORNERS}
+    bench["ss_hot"] = {0: -53.5, 1: -50.0}
+    results[("tt", 1, sweeps.BENCH_MV)] = MeasureError("vvp failed")
+    table, outside = sweeps.comparison(results, bench)
+    assert "| tt | 0 | -50.0 | -48.0 | -2.0 |" in table
+    assert "| ss_hot | 0 | -50.0 | -53.5 | +3.5 |" in table
+    assert outside == ["tt, range 1: the model's run failed", "ss_hot, range 0: +3.5 dB",
+                       "ss_cold, range 1: -3.5 dB", "ff_cold, range 1: -3.5 dB"]
+
+
+def test_comparison_prints_no_negative_zero():
+    results = {(corner, rng, sweeps.BENCH_MV): (-43.45, 0.1) for corner in sweeps.CORNERS for rng in (0, 1)}
+    bench = {corner: {0: -43.42, 1: -43.42} for corner in sweeps.CORNERS}
+    table, outside = sweeps.comparison(results, bench)
+    assert "| ff_cold | 1 | -43.5 | -43.4 | +0.0 |" in table
+    assert outside == []

@@ -127,7 +127,9 @@ core's two-port between T and P: the transconductances y_TP and y_PT with their 
 admittance and T's shunt, read against Itune, with the two banks as series R and C (the switches' Ron
 and off capacitance included) and the buffer as a gain and a delay. With C on P this gives
 L = C/(-y_TP*y_PT) and the inductor's series resistance from the P node's admittance. The large signal
-comes from DC sweeps of T and P on the extracted core. The command bench `model` makes every one of these
+comes from DC sweeps of T and P on the extracted core, with T swept at five values of P as well, since
+P's current depends on both jointly. A short transient of the core adds the skew of the voltage
+follower's class-AB halves, which shows only at speed. The command bench `model` makes every one of these
 block runs at each corner through the netlists that sign-off supplies, writes the parameter file, runs
 the model's impulse response in Icarus, and compares the model with an AC run of the whole filter. The
 tables hold seven Itune points from 5 uA to 50 uA. The parameter files of the four corners are
@@ -172,11 +174,11 @@ peak, with Itune placed on the carrier. Both are recorded with their tables in `
 
 ![Model THD against amplitude](plots/model_thd.png)
 
-The model's THD reads 2 to 10 dB better than the transistors' at 100 mV (for example -51.2 dBc against
--46.3 dBc at tt in range 0). A run of the extracted core with T and P driven on the resonance
-trajectory (design notes, Real-number model) shows the missing share: the core's current at P depends on T and P jointly, which the
-model's separate sweeps of T and P leave out, and part of it only shows at speed. So the THD curves give
-the core's trend with amplitude, and the thd bench's figures above stand for the filter.
+At 100 mV the model's THD lies within 1.3 dB of the thd bench's at every corner and range, for example
+-46.2 dBc against -46.3 dBc at tt in range 0 and -43.4 dBc against -43.4 dBc at ff_cold in range 1
+(model from `make model-params`, thd bench from `signoff sim signoff/ocobpf.toml thd` at each corner,
+extracted core). The model leaves out the buffer's and the bank switches' own distortion, so the thd
+bench's figures above still stand for the filter.
 
 ## Tuning-loop controller
 

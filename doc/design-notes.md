@@ -197,14 +197,34 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
   parameter, and the file's keywords are read with an if/else chain.
 - The model bench's range-1 block runs set RANGE from `v(vdd)` after an operating point, and failed
   while the deck's `save` list left that vector out. Every deck of the bench now saves `v(vdd)`.
-- The model's THD reads 2 to 10 dB better than the transistors' at 100 mV (`make model-thd` against the
+- The model's THD read 2 to 10 dB better than the transistors' at 100 mV (`make model-thd` against the
   thd bench). The thd bench, with T and P saved as well, gives the same THD at T as at OUT at tt
-  (-46.4 and -46.3 dBc in range 0), so the buffer adds nothing and the shortfall lies in the core. In a
-  transient of the extracted core at tt (Itune 15.8 uA, T driven with 100 mV and P with 34 mV 90 degrees
-  behind, as at resonance, run once by hand and not kept), the second harmonic of the current into P is
-  0.225 uA. The model's separate sweeps of T and P give 0.151 uA, and 0.185 uA once the dependence of
-  P's current on T and P together is added from T sweeps at P = VP0 +/- 30 mV. The rest only shows at
-  speed. The model keeps the separate sweeps, and the datasheet gives the THD curves as the core's trend.
+  (-46.4 and -46.3 dBc in range 0), so the buffer adds nothing and the shortfall lay in the core. We ran
+  the whole filter at tt once by hand with zero-volt sources in the core's T and P leads (extracted
+  core, Itune placed as in the thd bench, runs not kept) and fed the recorded V(T) and V(P) through the
+  model's current equations. T's current matched within 8 % at the second and third harmonics. P's second harmonic was 0.293 uA against the model's 0.171 uA in range 0, and 0.364 uA
+  against 0.157 uA in range 1. Two causes showed up.
+  - P's current is a joint function of T and P, because the voltage follower's X pair is driven by
+    V(T) - V(P). A 41 by 41 DC grid of both ports raised the model's figure to 0.238 uA (range 0) and
+    0.222 uA (range 1), and brought the third harmonic to within 4 % and 16 %.
+  - The rest doubled from 1.25 MHz to 2.5 MHz and fitted kappa * dV(T)/dt * (V(T) - V(P)) in both
+    ranges, with kappa real within 8 degrees: -2.3e-12 A*s/V^2 at tt and -3.4e-12 at ff_cold. This is
+    the skew between the follower's halves. The PMOS output takes its gate from A, two followers after
+    T, and the NMOS output from B, one follower after T, so their second-order currents cancel at DC
+    but not at speed. A first-order lag on the large-signal current, as on y_PT, moved the harmonic by
+    a few percent and the wrong way.
+
+  The model bench now sweeps T at five values of P (within +/-150 mV) in the run of its T sweep, and
+  the model adds the cross term of that grid to P's current. It also runs a 1.25-period transient of
+  the core with T and P driven as at resonance at each Itune point, and fits kappa to the second
+  harmonic that the DC tables leave out. The fit's quadrature share is printed as `skew_quadrature`
+  (0.07 to 0.22, worst at 5 uA). With both, the model reads within 1.3 dB of the thd bench at every
+  corner and range (Model THD against input amplitude, runs of `make model-params` and of the thd bench
+  at each corner). The core deck of the bench went from 80 s to 133 s of ngspice time at tt. The grid's
+  rows ride in the T sweep's own run, because as a DC run of their own (11 by 5 points) they cost more,
+  every run starting with an operating point.
+- `cross` is a SystemVerilog keyword (covergroups), and Icarus stops with a syntax error at a variable of
+  that name. The model names its present cross table `res_cross`.
 
 ## Tuning-loop controller
 
