@@ -23,8 +23,8 @@ COMPARE_POINTS = [5e-6] + [5e-6 * 10 ** ((k + 0.5) / 6) for k in range(6)] + [50
 
 # DC sweeps of the core's ports around their operating point, for the large signal. T is swept at five
 # values of P as well, for P's current as a joint function of both. P swings about a third of T at
-# resonance, so those rows span less. They share the T sweep's DC run, because every run starts with
-# an operating point, which costs more than the rows' own points.
+# resonance, so those rows span less. They share the T sweep's DC run, which saves an operating point:
+# every analysis of the core starts with one, at about a thousand Newton iterations.
 SWEEP_P = 0.30
 SWEEP_T = 0.45
 SWEEP_STEPS = 40

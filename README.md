@@ -142,7 +142,8 @@ make test          # what CI runs: unit tests, layout, rules, then signoff run o
 make crossings     # each block's shortest bench at eight crossings of the operating range (doc/crossings.md)
 make layout-plot   # doc/plots/ocobpf_core.png
 make model-params  # the model's parameter files in model/params, from the model bench at four corners
-make model-thd     # the model's THD against amplitude (doc/model-thd.md)
+make model-thd     # the model's THD against amplitude, beside the thd bench of the last whole sign-off
+                   # or of the runs in THD_RUNS (doc/model-thd.md)
 make model-tuning  # the model's f0 at every tuning code (doc/model-tuning.md)
 make noise-sources # the noise row broken down by source (doc/noise-sources.md)
 ```

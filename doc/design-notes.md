@@ -218,11 +218,14 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
   the model adds the cross term of that grid to P's current. It also runs a 1.25-period transient of
   the core with T and P driven as at resonance at each Itune point, and fits kappa to the second
   harmonic that the DC tables leave out. The fit's quadrature share is printed as `skew_quadrature`
-  (0.07 to 0.22, worst at 5 uA). With both, the model reads within 1.3 dB of the thd bench at every
+  (0.07 to 0.22 over the corners, worst at the ends of the Itune span). With both, the model reads within 1.3 dB of the thd bench at every
   corner and range (Model THD against input amplitude, runs of `make model-params` and of the thd bench
-  at each corner). The core deck of the bench went from 80 s to 133 s of ngspice time at tt. The grid's
-  rows ride in the T sweep's own run, because as a DC run of their own (11 by 5 points) they cost more,
-  every run starting with an operating point.
+  at each corner). The cost is in the core deck. Run side by side at tt, it took 168 s of ngspice
+  analysis time against 91 s before. Every analysis of the core starts with an operating point of
+  about a thousand Newton iterations (gmin stepping each time), so the grid's rows ride in the T
+  sweep's own run, where they add about 1,250 iterations an Itune point, and the transient adds one
+  operating point and about 400 iterations of its own. Sweeps of 21 points in place of 41 saved no
+  iterations, because each larger step took more of them.
 - `cross` is a SystemVerilog keyword (covergroups), and Icarus stops with a syntax error at a variable of
   that name. The model names its present cross table `res_cross`.
 
