@@ -218,9 +218,9 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
   the model adds the cross term of that grid to P's current. It also runs a 1.25-period transient of
   the core with T and P driven as at resonance at each Itune point, and fits kappa to the second
   harmonic that the DC tables leave out. The fit's quadrature share is printed as `skew_quadrature`
-  (0.07 to 0.22 over the corners, worst at the ends of the Itune span). With both, the model reads within 1.3 dB of the thd bench at every
-  corner and range (Model THD against input amplitude, runs of `make model-params` and of the thd bench
-  at each corner). The cost is in the core deck. Run side by side at tt, it took 168 s of ngspice
+  (0.07 to 0.22 over the corners, worst at the ends of the Itune span). With both, the model reads
+  within 1.3 dB of the thd bench at every corner and range (Model THD against input amplitude, runs of
+  `make model-params` and of the thd bench at each corner). The cost is in the core deck. Run side by side at tt, it took 168 s of ngspice
   analysis time against 91 s before. Every analysis of the core starts with an operating point of
   about a thousand Newton iterations (gmin stepping each time), so the grid's rows ride in the T
   sweep's own run, where they add about 1,250 iterations an Itune point, and the transient adds one
