@@ -144,9 +144,9 @@ found counts in `unknown_outputs`.
 
 ## Results
 
-Made by `signoff sim signoff/ocobpf.toml ctrl_sim --out build/sim/ctrl_sim` on the model with the
-parameter files of the extracted core. It printed failures = 0 and unknown_outputs = 0 in 1 min 45 s
-wall time (4 min 43 s of CPU on three workers). The table gives the power-up locks and the offset cases.
+Made by `signoff sim signoff/ocobpf.toml ctrl_sim` on the model with the parameter files of the
+extracted core. It printed failures = 0 and unknown_outputs = 0 in 2 min 19 s wall time (5 min 56 s of
+CPU on three workers). The table gives the power-up locks and the offset cases.
 The locks after every restart case are the same as the power-up lock of the same corner and range.
 "Expected" is the strobe's zero as the bench works it out, against the carrier, including the half step
 of the model. "Code 0" is the comparator's input at the last strobe at code 0.

@@ -225,7 +225,8 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
   about a thousand Newton iterations (gmin stepping each time), so the grid's rows ride in the T
   sweep's own run, where they add about 1,250 iterations an Itune point, and the transient adds one
   operating point and about 400 iterations of its own. Sweeps of 21 points in place of 41 saved no
-  iterations, because each larger step took more of them.
+  iterations, because each larger step took more of them. In Icarus the cross term is looked up at
+  every step, and ctrl_sim went from 4 min 43 s to 5 min 56 s of CPU with the same locks.
 - `cross` is a SystemVerilog keyword (covergroups), and Icarus stops with a syntax error at a variable of
   that name. The model names its present cross table `res_cross`.
 
