@@ -152,7 +152,8 @@ def read_grid(path, centre_t, centre_p, steps_t, span_t, steps_p, span_p):
     """T's voltage and the currents into T and P, each as [T index, P index], from a sweep of T at rows of P."""
     names, rows = measure.read_table(path)
     if len(names) != 3 or len(rows) != (steps_t + 1) * (steps_p + 1) or steps_t % 2 or steps_p % 2:
-        raise MeasureError(f"{path}: expected {(steps_t + 1) * (steps_p + 1)} rows of a T-by-P grid, got {len(rows)}")
+        raise MeasureError(f"{path}: expected {(steps_t + 1) * (steps_p + 1)} rows of a T-by-P grid, "
+                           f"got {len(rows)}")
     voltage_t = rows[:, 0].reshape(steps_p + 1, steps_t + 1) - centre_t
     if not np.allclose(voltage_t, np.linspace(-span_t, span_t, steps_t + 1)[None, :], atol=1e-6):
         raise MeasureError(f"{path}: T is not on the expected grid")
@@ -163,7 +164,8 @@ def read_grid(path, centre_t, centre_p, steps_t, span_t, steps_p, span_p):
 def cross_term(current):
     """I(t, p) - I(t, 0) - I(0, p) + I(0, 0): the part that the separate sweeps leave out, zero on both axes."""
     middle_t, middle_p = current.shape[0] // 2, current.shape[1] // 2
-    return current - current[:, middle_p:middle_p + 1] - current[middle_t:middle_t + 1, :] + current[middle_t, middle_p]
+    along_t, along_p = current[:, middle_p:middle_p + 1], current[middle_t:middle_t + 1, :]
+    return current - along_t - along_p + current[middle_t, middle_p]
 
 
 # the model's interpolation, as model/ocobpf_biquad.sv does it

@@ -125,7 +125,8 @@ def bench_thd(folders):
     missing = [corner for corner in CORNERS if corner not in found]
     if missing:
         raise MeasureError(f"no thd bench run of {', '.join(missing)} under {', '.join(str(f) for f in folders)}; "
-                           "run `signoff run signoff/ocobpf.toml`, or name folders of thd runs (THD_RUNS in make, --thd-runs here)")
+                           "run `signoff run signoff/ocobpf.toml`, or name folders of thd runs "
+                           "(THD_RUNS in make, --thd-runs here)")
     return ({corner: figures for corner, (figures, _) in found.items()},
             {corner: folder for corner, (_, folder) in found.items()})
 

@@ -93,6 +93,8 @@ module ocobpf_biquad #(
         count = $fscanf(fd, "%d %d %g %g", cross_steps_t, cross_steps_p, cross_span_t, cross_span_p);
       else if (key == "skew") count = $fscanf(fd, "%d %g", index, pt_skew[index]);
       else if (key == "cross_p") begin
+        if (cross_steps_t < 2 || cross_steps_p < 2)
+          $fatal(1, "ocobpf_biquad: cross_p comes before its cross line in %s", PARAMS);
         count = $fscanf(fd, "%d", index);
         for (j = 0; j <= cross_steps_t; j++)
           for (k = 0; k <= cross_steps_p; k++) begin

@@ -1,6 +1,7 @@
 """Known-answer tests of benches/model_params.py, the model's parameter extraction and comparison."""
 
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -369,3 +370,66 @@ def test_fit_skew_garbled_or_undriven_fails(tmp_path):
         params.fit_skew(path, 2.5e6, 1.65, 1.4, static_known)
     with pytest.raises(MeasureError):
         params.fit_skew(tmp_path / "none.txt", 2.5e6, 1.65, 1.4, static_known)
+
+
+# the model reads what format_file writes, and interpolates as the extraction does
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def synthetic_table(steps=20, rows=4):
+    grid_t = np.linspace(-0.45, 0.45, steps + 1)
+    grid_p = np.linspace(-0.3, 0.3, steps + 1)
+    cross_p = np.linspace(-0.15, 0.15, rows + 1)
+    points = []
+    for scale, itune in ((1.0, 10e-6), (1.6, 20e-6)):
+        points.append({
+            "itune": itune, "vt0": 1.65, "vp0": 1.39, "vout0": 1.65, "g_tt": 1e-9, "c_tt": 166e-15,
+            "g_tp": 2.2e-4 * scale, "tau_tp": 3e-9, "g_pt": -1.8e-4 * scale, "tau_pt": 2.8e-9,
+            "g_pp": -1.5e-6, "c_pp": 220e-15, "g_z": 5.6e-4 * scale, "tau_z": 6e-9,
+            "table_tp": 1e-5 * scale * grid_p ** 2, "table_pp": -2e-5 * scale * grid_p ** 2,
+            "table_pt": 3e-5 * scale * grid_t ** 2 - 1e-5 * grid_t ** 3, "table_tt": 1e-9 * grid_t ** 2,
+            "cross_p": 4e-5 * scale * grid_t[:, None] * cross_p[None, :] * (1 + grid_t[:, None]),
+            "skew": -2.3e-12 * scale})
+    return {"corner": "tt", "rf": 39573.0, "wire_t": 60e-15, "wire_p": 80e-15, "buffer_cin": 45e-15,
+            "startup_s": 7e-6, "sweep": (steps, 0.3, 0.45), "cross": (steps, rows, 0.45, 0.15),
+            "bank_t": [(28.7, 11e-12), (0.03, 5.4e-12)], "bank_p": [(70.5, 69e-12), (146.0, 34e-12)],
+            "buffer": [(1.0, 2.3e-9), (1.0, 2.3e-9)], "points": points}
+
+
+def test_model_reads_the_file_and_interpolates_as_the_extraction(tmp_path):
+    table = synthetic_table()
+    path = tmp_path / "params.txt"
+    path.write_text(params.format_file(table, "a test", 3.3))
+    build = tmp_path / "probe.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", f"-Pmodel_probe.PARAMS=\"{path}\"", "-s", "model_probe",
+                               "-o", str(build), str(ROOT / "model" / "ocobpf_biquad.sv"),
+                               str(ROOT / "tests" / "cases" / "model_probe.sv")], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    # halfway between the points on a log scale, where the model blends them equally
+    itune = math.sqrt(10e-6 * 20e-6)
+    result = subprocess.run(["vvp", "-n", str(build), f"+itune={itune:.9e}"], capture_output=True, text=True)
+    lines = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("probe ")]
+    assert result.returncode == 0 and len(lines) == 6, result.stdout + result.stderr
+
+    first, second = table["points"]
+    cross = (first["cross_p"] + second["cross_p"]) / 2
+    pt = (first["table_pt"] + second["table_pt"]) / 2
+    for voltage_t, voltage_p, cross_sv, pt_sv, skew_sv in (map(float, line) for line in lines):
+        expected = params.on_grid_2d(cross, 0.45, 0.15, voltage_t, voltage_p)
+        assert cross_sv == pytest.approx(expected, rel=1e-6, abs=1e-15)
+        assert pt_sv == pytest.approx(params.on_grid(pt, 0.45, voltage_t), rel=1e-6, abs=1e-15)
+        assert skew_sv == pytest.approx(-2.3e-12 * 1.3, rel=1e-6)
+
+
+def test_model_without_cross_lines_stops(tmp_path):
+    text = params.format_file(synthetic_table(), "a test", 3.3)
+    path = tmp_path / "params.txt"
+    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("cross ")) + "\n")
+    build = tmp_path / "probe.vvp"
+    subprocess.run(["iverilog", "-g2012", f"-Pmodel_probe.PARAMS=\"{path}\"", "-s", "model_probe",
+                    "-o", str(build), str(ROOT / "model" / "ocobpf_biquad.sv"),
+                    str(ROOT / "tests" / "cases" / "model_probe.sv")], check=True, capture_output=True)
+    result = subprocess.run(["vvp", "-n", str(build), "+itune=1.4e-5"], capture_output=True, text=True)
+    assert "probe " not in result.stdout
+    assert "cross_p comes before its cross line" in result.stdout + result.stderr
