@@ -175,10 +175,11 @@ peak, with Itune placed on the carrier. Both are recorded with their tables in `
 ![Model THD against amplitude](plots/model_thd.png)
 
 At 100 mV the model's THD lies within 1.3 dB of the thd bench's at every corner and range, for example
--46.2 dBc against -46.3 dBc at tt in range 0 and -43.4 dBc against -43.4 dBc at ff_cold in range 1
-(model from `make model-params`, thd bench from `signoff sim signoff/ocobpf.toml thd` at each corner,
-extracted core). The model leaves out the buffer's and the bank switches' own distortion, so the thd
-bench's figures above still stand for the filter.
+-46.2 dBc against -46.3 dBc at tt in range 0 and -43.4 dBc against -43.4 dBc at ff_cold in range 1. The
+model ran with the committed parameter files (`make model-thd`), and the thd bench ran as
+`signoff sim signoff/ocobpf.toml thd` at each corner on the extracted core. The model leaves out the
+buffer's and the bank switches' own distortion, so the thd bench's figures above still stand for the
+filter.
 
 ## Tuning-loop controller
 
