@@ -179,6 +179,9 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
   in the fourth digit (seven time constants of the slowest decay are about 8 us). The next clean-clone run
   took 28 min 35 s. In it the lowest Q over the 20 seeds at tt reads 3.214, where the earlier record gave
   3.22.
+- A bench's deck run by hand with plain `ngspice -b` stopped at "Unknown model type psp103va", because
+  the kit's OSDI device models are loaded by sign-off's start-up file, not by the decks. The run
+  folder's `spice/.spiceinit`, copied next to the deck, loads them.
 - Once the core ran extracted, the op deck's probes (`@n.xdut.xcore.xcf.xmp1...`) no longer named any
   device, because the extracted netlist numbers its devices (X0, X1 and so on, one per finger). The op
   bench is now a command bench: `benches/op_run.py` reads the netlist that sign-off supplies, walks the
