@@ -304,8 +304,8 @@ def main(argv=None):
             print(f"THD at {BENCH_MV} mV, model against the thd bench:")
             print(against)
             thd_plot(results, args.doc / "plots" / "model_thd.png")
-            text = THD_DOC.format(commit=commit, bench_mv=BENCH_MV, table=table, params=params_lines(), against=against,
-                                  runs=describe_runs(sources), outside=outside_text(outside),
+            text = THD_DOC.format(commit=commit, bench_mv=BENCH_MV, table=table, params=params_lines(),
+                                  against=against, runs=describe_runs(sources), outside=outside_text(outside),
                                   failures=failure_text(failures))
         else:
             curves = tuning_sweep(folder)
@@ -344,8 +344,8 @@ periods after 20 us of settling, from harmonics 2 to 9, as the transistor-level 
 These figures come from the model, not from a transistor run.
 
 The model's large signal comes from block runs of the extracted core. P's current is a joint function of
-T and P, given by the separate DC sweeps of both ports plus a cross term from a coarse grid of T and P.
-It also carries the skew of the voltage follower's class-AB halves, a current
+T and P, given by the separate DC sweeps of both ports plus a cross term from sweeps of T at five values
+of P. It also carries the skew of the voltage follower's class-AB halves, a current
 kappa * dV(T)/dt * (V(T) - V(P)), with kappa fitted to a short transient of the core driven at 2.5 MHz.
 The buffer's and the bank switches' own distortion is left out.
 
