@@ -223,7 +223,10 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
   harmonic that the DC tables leave out. The fit's quadrature share is printed as `skew_quadrature`
   (0.07 to 0.22 over the corners, worst at the ends of the Itune span). With both, the model reads
   within 1.3 dB of the thd bench at every corner and range (Model THD against input amplitude, runs of
-  `make model-params` and of the thd bench at each corner). The cost is in the core deck. Run side by side at tt, it took 168 s of ngspice
+  `make model-params` and of the thd bench at each corner). A hand run of the whole filter at tt with
+  250 mV on VIN (the thd bench's transients with the amplitude raised, extracted core, not kept) gave
+  -39.0 and -37.5 dBc in ranges 0 and 1, where the model reads -39.0 and -37.4 dBc. The cost is in
+  the core deck. Run side by side at tt, it took 168 s of ngspice
   analysis time against 91 s before. Every analysis of the core starts with an operating point of
   about a thousand Newton iterations (gmin stepping each time), so the grid's rows ride in the T
   sweep's own run, where they add about 1,250 iterations an Itune point, and the transient adds one
