@@ -200,6 +200,9 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
   in the fourth digit (seven time constants of the slowest decay are about 8 us). The next clean-clone run
   took 28 min 35 s. In it the lowest Q over the 20 seeds at tt reads 3.214, where the earlier record gave
   3.22.
+- A bench's deck run by hand with plain `ngspice -b` stopped at "Unknown model type psp103va", because
+  the kit's OSDI device models are loaded by sign-off's start-up file, not by the decks. The run
+  folder's `spice/.spiceinit`, copied next to the deck, loads them.
 - Once the core ran extracted, the op deck's probes (`@n.xdut.xcore.xcf.xmp1...`) no longer named any
   device, because the extracted netlist numbers its devices (X0, X1 and so on, one per finger). The op
   bench is now a command bench: `benches/op_run.py` reads the netlist that sign-off supplies, walks the
@@ -264,14 +267,41 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
   parameter, and the file's keywords are read with an if/else chain.
 - The model bench's range-1 block runs set RANGE from `v(vdd)` after an operating point, and failed
   while the deck's `save` list left that vector out. Every deck of the bench now saves `v(vdd)`.
-- The model's THD reads 2 to 10 dB better than the transistors' at 100 mV (`make model-thd` against the
+- The model's THD read 2 to 10 dB better than the transistors' at 100 mV (`make model-thd` against the
   thd bench). The thd bench, with T and P saved as well, gives the same THD at T as at OUT at tt
-  (-46.4 and -46.3 dBc in range 0), so the buffer adds nothing and the shortfall lies in the core. In a
-  transient of the extracted core at tt (Itune 15.8 uA, T driven with 100 mV and P with 34 mV 90 degrees
-  behind, as at resonance, run once by hand and not kept), the second harmonic of the current into P is
-  0.225 uA. The model's separate sweeps of T and P give 0.151 uA, and 0.185 uA once the dependence of
-  P's current on T and P together is added from T sweeps at P = VP0 +/- 30 mV. The rest only shows at
-  speed. The model keeps the separate sweeps, and the datasheet gives the THD curves as the core's trend.
+  (-46.4 and -46.3 dBc in range 0), so the buffer adds nothing and the shortfall lay in the core. We ran
+  the whole filter at tt once by hand with zero-volt sources in the core's T and P leads (extracted
+  core, Itune placed as in the thd bench, runs not kept) and fed the recorded V(T) and V(P) through the
+  model's current equations. T's current matched within 8 % at the second and third harmonics. P's second harmonic was 0.293 uA against the model's 0.171 uA in range 0, and 0.364 uA
+  against 0.157 uA in range 1. Two causes showed up.
+  - P's current is a joint function of T and P, because the voltage follower's X pair is driven by
+    V(T) - V(P). A 41 by 41 DC grid of both ports raised the model's figure to 0.238 uA (range 0) and
+    0.222 uA (range 1), and brought the third harmonic to within 4 % and 16 %.
+  - The rest doubled from 1.25 MHz to 2.5 MHz and fitted kappa * dV(T)/dt * (V(T) - V(P)) in both
+    ranges, with kappa real within 8 degrees: -2.3e-12 A*s/V^2 at tt and -3.4e-12 at ff_cold. This is
+    the skew between the follower's halves. The PMOS output takes its gate from A, two followers after
+    T, and the NMOS output from B, one follower after T, so their second-order currents cancel at DC
+    but not at speed. A first-order lag on the large-signal current, as on y_PT, moved the harmonic by
+    a few percent and the wrong way.
+
+  The model bench now sweeps T at five values of P (within +/-150 mV) in the run of its T sweep, and
+  the model adds the cross term of that grid to P's current. It also runs a 1.25-period transient of
+  the core with T and P driven as at resonance at each Itune point, and fits kappa to the second
+  harmonic that the DC tables leave out. The fit's quadrature share is printed as `skew_quadrature`
+  (0.07 to 0.22 over the corners, worst at the ends of the Itune span). With both, the model reads
+  within 1.3 dB of the thd bench at every corner and range (Model THD against input amplitude, runs of
+  `make model-params` and of the thd bench at each corner). A hand run of the whole filter at tt with
+  250 mV on VIN (the thd bench's transients with the amplitude raised, extracted core, not kept) gave
+  -39.0 and -37.5 dBc in ranges 0 and 1, where the model reads -39.0 and -37.4 dBc. The cost is in
+  the core deck. Run side by side at tt, it took 168 s of ngspice
+  analysis time against 91 s before. Every analysis of the core starts with an operating point of
+  about a thousand Newton iterations (gmin stepping each time), so the grid's rows ride in the T
+  sweep's own run, where they add about 1,250 iterations an Itune point, and the transient adds one
+  operating point and about 400 iterations of its own. Sweeps of 21 points in place of 41 saved no
+  iterations, because each larger step took more of them. In Icarus the cross term is looked up at
+  every step, and ctrl_sim went from 4 min 43 s to 5 min 56 s of CPU with the same locks.
+- `cross` is a SystemVerilog keyword (covergroups), and Icarus stops with a syntax error at a variable of
+  that name. The model names its present cross table `res_cross`.
 
 ## Tuning-loop controller
 
