@@ -141,7 +141,76 @@ current (the level shifters' gm into the output devices' gates) more than the pr
 series rppd cancels it at tt only, and its own spread (rppd and cap_cmim bcs at ff_cold, wcs at ss_hot)
 moves the same way. The corner means of Rs sit near -310 ohm at ff_cold and +290 ohm at ss_hot, where
 the plan wants both near +170 ohm. A compensation that tracks the bias current, or a smaller lag, is
-the next step. The two gain rows stand in the pending list with the extracted figures.
+the next step.
+
+**The lag is the shifters' own capacitance.** Doubling or quadrupling the level shifters (current and
+width together, so their density and the headroom stay) was expected to cut the lag. It cut Re(Zin)
+with an ideal C only from -750 to -619 and -631 ohm (tt, 20 uA, range 1, schematic), because most of
+the capacitance on A and B is the shifters' own. A run that adds 50 fF at one node at a time (same
+conditions) ranks the nodes: the voltage follower's B moves Re(Zin) by -117 ohm, its A by -80 ohm, the
+current follower's DP by -58 ohm, the voltage follower's S1 by -38 ohm, DN by -27 ohm, and every other
+node by under 15 ohm. The doubled shifters were kept for their noise (below), and the lag is now
+cancelled by a series element that follows it.
+
+**A series element that tracks 1/gm.** Each C unit returns to VSS through an NMOS in triode, gated from
+a diode that carries an Itune/2 copy, so its resistance follows 1/gm over process, temperature and
+Itune, as the lag does. Against tt, the triode's resistance at each corner's placed Itune reads 1.165
+(ff_cold), 0.856 (ss_hot) and 0.875 (ss_cold), where the lag's own ratios are 1.13, 0.90 and 0.91, and an
+rppd's are 0.84, 1.24 and 1.22 (schematic runs of the element alone and of the core with an ideal C). A
+diode of one 4 um finger tracks best: one of 1 um reads 1.355 at ff_cold, and wider ones 1.19 to 1.22.
+At ff_cold, where Rf*Cf is lowest, the Q row needs the lowest mean, so a 44 ohm rppd in series takes
+the part that the triode gives too much there. The lag on the extracted core with an ideal C, and the
+mean Rs with the bank, before and after:
+
+| corner | Itune (uA) | lag before (ns) | lag after (ns) | mean Rs before (ohm) | mean Rs after, range 0 / 1 (ohm) | sigma(Rs) after, range 0 / 1 (ohm) |
+|---|---|---|---|---|---|---|
+| tt | 20.2 | 4.4 | 4.05 | | 127 / 130 | 157 / 155 |
+| ss_hot | 35.7 | 3.6 | 3.63 | +290 | 199 / 193 | 95 / 93 |
+| ss_cold | 21.6 | | 3.67 | | SSCOLD |
+| ff_cold | 13.0 | 5.0 | 4.56 | -310 | 47 / 31 | 242 / 239 |
+
+The lag before was read at 18, 32 and 12 uA on the earlier drawing, and the means before are the
+figures above. The lag after is range 1 with an ideal C (`zid` exploration deck, extracted core of
+commit e1941e5). The means and sigmas after are the core bench over 20 seeds with Itune placed on each
+carrier (`signoff sim signoff/ocobpf_core.toml core --samples 20`, extracted core of commit e1941e5).
+The budget asks for means of +70 to +270 ohm and sigma(Rs) of at most 140 ohm at every corner. The
+ff_cold mean sits lower on purpose, and sigma(Rs) misses at tt and ff_cold (below).
+
+**Matching, three more attempts.** Runs that keep the kit's mismatch in one group of devices at a time
+(mm_ok=0 on the rest, 20 seeds at ff_cold, schematic, the gain at f0 in range 0) rank the groups. Before
+attempt 4 the bottom mirror (XMN1 to XMN3 with their resistors) gave sigma 0.39 dB of the whole 0.59 dB.
+
+| attempt | change | gain sigma at ff_cold, range 0 (schematic) | outcome |
+|---|---|---|---|
+| 4 | bottom mirror 15u/0.5u to 30u/1u, degeneration kept | 0.589 to 0.379 dB | kept |
+| 5 | X-stage NMOS and XMS1 at twice the width and length (12u/2u and 19.2u/2u) | 0.389 to 0.341 dB | not kept: the gain is small against 280 fF more on B and a new THD balance |
+| 6 | the lag compensation above, which moves the corner means | gain at ff_cold +0.95 / +0.90 dB at worst over the seeds (extracted) | kept |
+
+After attempt 4 the shifters (XMS, XMB and the filter bars) give 0.18 dB, the X-stage pairs 0.15 dB,
+the bottom mirror 0.13 dB, the other mirrors 0.10 and 0.09 dB, and the rest under 0.04 dB, so no single
+group is left to fix cheaply. With attempts 4 and 6 both gain rows over the seeds hold at ss_hot and
+ff_cold, and so do the Q rows. The margins at ff_cold are thin: the gain reaches +0.954 dB in range 1
+and Q falls to 2.570 in range 0 (`signoff sim signoff/ocobpf.toml ac --corner ff_cold --samples 20`,
+extracted core of commit e1941e5).
+
+**Noise.** The shifter bias VCN now reaches the A sinks through a low-pass of 100 kohm (ten rppd bars)
+and a 4.1 pF MIM, and the shifters run at Itune with twice the width. The noise bench at tt on the
+schematic core (range 0 / range 1, uVrms, `signoff sim ... noise --schematic`):
+
+| attempt | change | tt, range 0 / 1 |
+|---|---|---|
+| | new C bank, first-cut core | 243 / 330 |
+| 1 | VCN filter, 400 kohm rhigh and 2 pF MIM | 214 / 273 |
+| 2 | the same with the shifters doubled / quadrupled | 184 / 236, 161 / 210 |
+| 3 | 100 kohm rppd and 4.1 pF MIM with doubled shifters (kept) | 188 / 239 |
+| | the filter with 16 pF, or with an ideal 400 kohm | 161 / 217, 165 / 218 |
+| | an NMOS gate as the filter capacitor | 283 / 290 |
+
+The quadrupled shifters cost 4 dB of THD in range 0 at ff_cold (-48.1 to -44.4 dBc, schematic), so the
+doubled ones were kept. A larger filter buys little, because the filter's own resistor noise then
+matches the diode's, and the rest comes from the shifters, the Itune replica, the mirrors and the X
+pairs in about equal parts. An NMOS gate as the capacitor sits near its threshold and added noise of its
+own. The noise row stays missed (see the noise breakdown).
 
 ## Crossings
 
