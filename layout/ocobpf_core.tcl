@@ -27,6 +27,12 @@ set ring_half 0.08
 set device_table {
     cf.XMI1   nmos 1.0  0.45  1 cf.ENB EN       VSS     VSS
     cf.XMI2   pmos 2.0  0.4   1 cf.ENB EN       VDD     VDD
+    cf.XMD1   nmos 1.0  0.45  1 cf.B   cf.ENB   VSS     VSS
+    cf.XMD2   nmos 1.0  0.45  1 cf.A   cf.ENB   VSS     VSS
+    cf.XMD3   nmos 1.0  0.45  1 cf.S1  cf.ENB   VSS     VSS
+    cf.XMD4   nmos 1.0  0.45  1 cf.DP  cf.ENB   VSS     VSS
+    cf.XMD5   nmos 1.0  0.45  1 cf.PI  cf.ENB   VSS     VSS
+    cf.XMD6   pmos 1.0  0.4   1 cf.NI  EN       VDD     VDD
     cf.XMB1   pmos 5.0  2.0   8 cf.VCN VC       VDD     VDD
     cf.XMB2   nmos 8.0  2.0   4 cf.VCN cf.VCN   VSS     VSS
     cf.XMB3   nmos 1.0  0.45  1 cf.VCN cf.ENB   VSS     VSS
@@ -63,6 +69,11 @@ set device_table {
     cf.XMR3C  pmos 5.0  1.0  32 P      VCASP    cf.PR3  VDD
     vf.XMI1   nmos 1.0  0.45  1 vf.ENB EN       VSS     VSS
     vf.XMI2   pmos 2.0  0.4   1 vf.ENB EN       VDD     VDD
+    vf.XMD1   nmos 1.0  0.45  1 vf.B   vf.ENB   VSS     VSS
+    vf.XMD2   pmos 1.0  0.4   1 vf.A   EN       VDD     VDD
+    vf.XMD3   pmos 1.0  0.4   1 vf.S1  EN       VDD     VDD
+    vf.XMD4   pmos 1.0  0.4   1 vf.DP  EN       VDD     VDD
+    vf.XMD5   nmos 1.0  0.45  1 vf.DN  vf.ENB   VSS     VSS
     vf.XMB1   pmos 5.0  2.0   8 vf.VCN VC       VDD     VDD
     vf.XMB2   nmos 8.0  2.0   4 vf.VCN vf.VCN   VSS     VSS
     vf.XMB3   nmos 1.0  0.45  1 vf.VCN vf.ENB   VSS     VSS
@@ -137,13 +148,17 @@ set capacitor_table {
 # bar up. An island in the row is a device name, a resistor island (its resistors from the lowest bar
 # up), or a matched group: a finger pattern (d for a dummy, A for the first device, | for a break in
 # the diffusion) and the devices. A letter stands for one finger, and fingers that share a diffusion
-# column must share its net.
+# column must share its net. A row may name a device whose island is held on the core's middle line.
 # Every mirror unit has its own degeneration resistor, so the units of a group no longer share a
 # source and the diffusion is broken wherever the device changes. The input unit's resistor takes the
-# middle bar of its island. The XMP row is the widest, so its resistors go in its room and the other
-# mirror rows take theirs in line.
+# middle bar of its island. The XMP row is nearly the widest, so its resistors go in its room and the
+# other mirror rows take theirs in line.
 # Neighbouring bars that share a net on one side, which nothing else uses, are strapped there on Metal2
 # and take no track. The VCN filters stand at the ends of the bias row, next to the XMB2 that feeds them.
+# Each power-down clamp stands beside a device that carries the node it clamps, where that node already
+# has a track, so its drain only adds a stub. The clamps of A and S1 share an island in each follower,
+# with A's drain towards XMS3 and S1's towards XMS1. The B clamps stand at the ends of the PMOS shifter
+# row, next to XMS4, whose end columns are B.
 set row_table {
     {{} {
         {cf.XRQ2 cf.XRQ1 cf.XRQ3}
@@ -153,18 +168,23 @@ set row_table {
     {{} {
         {cf.XRN3 cf.XRN1 cf.XRN2}
         {dAA|BB|CCCC|BB|AAAA|BB|CCCC|BB|AAd cf.XMN1 cf.XMN2 cf.XMN3}
-        cf.XMN1C cf.XMN2C cf.XMN3C vf.XMN1 vf.XRN1
+        cf.XMN1C cf.XMN2C cf.XMN3C cf.XMD5 vf.XMD5 vf.XMN1 vf.XRN1
     }}
     {{} {
         {cf.XRF1 cf.XRF2 cf.XRF3 cf.XRF4 cf.XRF5 cf.XRF6 cf.XRF7 cf.XRF8 cf.XRF9 cf.XRF10}
         cf.XMB2 cf.XMB3 cf.XMI1 XMI1 XMHT1 XMHP1 vf.XMI1 vf.XMB3 vf.XMB2
         {vf.XRF1 vf.XRF2 vf.XRF3 vf.XRF4 vf.XRF5 vf.XRF6 vf.XRF7 vf.XRF8 vf.XRF9 vf.XRF10}
     }}
-    {{} {cf.XMS3 cf.XMS1 {dABBAd cf.XMO4 vf.XMO4} vf.XMS1 vf.XMS3}}
-    {{} {cf.XMS4 cf.XMS2 cf.XMS5 {dAABBBBAAd cf.XMO3 vf.XMO3} vf.XMS5 vf.XMS2 vf.XMS4}}
+    {{} {
+        cf.XMS3 {AB cf.XMD2 cf.XMD3} cf.XMS1 cf.XMD4 {dABBAd cf.XMO4 vf.XMO4}
+        vf.XMS1 {BA vf.XMD2 vf.XMD3} vf.XMS3 vf.XMD4
+    } cf.XMO4}
+    {{} {
+        cf.XMD1 cf.XMS4 cf.XMS2 cf.XMS5 {dAABBBBAAd cf.XMO3 vf.XMO3} vf.XMS5 vf.XMS2 vf.XMS4 vf.XMD1
+    } cf.XMO3}
     {{{cf.XMP1 cf.XRP3 cf.XRP1 cf.XRP2} {vf.XMP1 vf.XRP1}} {
         {dAA|BB|CCCC|BB|AAAA|BB|CCCC|BB|AAd cf.XMP1 cf.XMP2 cf.XMP3}
-        cf.XMP1C cf.XMP2C cf.XMP3C vf.XMP1
+        cf.XMP1C cf.XMP2C cf.XMP3C cf.XMD6 vf.XMP1
     }}
     {{} {cf.XMB1 cf.XMI2 XMI2 XMHT2 XMHP2 vf.XMI2 vf.XMB1}}
     {{} {
@@ -173,6 +193,10 @@ set row_table {
     }}
     {{} {cf.XMR1C cf.XMR2C cf.XMR3C}}
 }
+
+# level-shifter nodes, and the enable nets of the clamps, hold switches and bias off switches
+set shifter_nets {cf.A cf.B cf.S1 vf.A vf.B vf.S1}
+set enable_nets {EN ENB cf.ENB vf.ENB}
 
 # ports in the schematic's order, and their trunks on Metal4 from left to right
 set ports {VDD VSS EN VC VREF VCASP VCASN T P}
@@ -682,7 +706,7 @@ set placed_devices {}
 set placed_resistors {}
 set islands {}
 foreach row $row_table {
-    lassign $row room_members members
+    lassign $row room_members members centre
     set row_islands {}
     foreach member $members {
         if {[dict exists $resistors [lindex $member 0]]} {
@@ -734,7 +758,7 @@ foreach row $row_table {
         dict set geometry anchor [lindex $member 0]
         lappend room_islands $geometry
     }
-    lappend islands [list $room_islands $row_islands]
+    lappend islands [list $room_islands $row_islands $centre]
 }
 foreach name [dict keys $devices] {
     if {$name ni $placed_devices} {
@@ -768,30 +792,45 @@ set y_cursor 0.0
 set previous_ring_top ""
 set row_right 0.0
 # Rows are centred on the widest one, so that the X pairs in the middle of their rows stand over each
-# other.
+# other. A row that names a centre device holds that device's island on the middle line instead, and
+# counts as wide as its longer side makes it.
 proc island_gap {island} {
     return [expr {[dict get $island kind] eq "pmos" ? 3.2 : 1.2}]
 }
+
+# a row's span from its first ring to its last, and the middle of its centre island on that span
+proc row_extent {row_islands centre} {
+    set left 0.0
+    set middle ""
+    foreach island $row_islands {
+        lassign [dict get $island ring] rx1 -> rx2
+        if {$centre in [dict get $island names]} {
+            set middle [expr {$left + ($rx2 - $rx1) / 2.0}]
+        }
+        set span [expr {$left + $rx2 - $rx1}]
+        set left [expr {$span + [island_gap $island]}]
+    }
+    if {$centre ne "" && $middle eq ""} {
+        error "centre device $centre is not in its row"
+    }
+    if {$centre eq ""} {
+        set middle [expr {$span / 2.0}]
+    }
+    return [list $span $middle]
+}
+
 set widest 0.0
 foreach row $islands {
-    set span [expr {-[island_gap [lindex $row 1 end]]}]
-    foreach island [lindex $row 1] {
-        lassign [dict get $island ring] rx1 -> rx2
-        set span [expr {$span + $rx2 - $rx1 + [island_gap $island]}]
-    }
-    set widest [expr {max($widest, $span)}]
+    lassign [row_extent [lindex $row 1] [lindex $row 2]] span middle
+    set widest [expr {max($widest, 2.0 * $middle, 2.0 * ($span - $middle))}]
 }
 
 foreach row $islands {
-    lassign $row room_islands row_islands
+    lassign $row room_islands row_islands centre
 
     # islands from left to right
-    set span [expr {-[island_gap [lindex $row_islands end]]}]
-    foreach island $row_islands {
-        lassign [dict get $island ring] rx1 -> rx2
-        set span [expr {$span + $rx2 - $rx1 + [island_gap $island]}]
-    }
-    set x_cursor [snap [expr {($widest - $span) / 2.0}]]
+    lassign [row_extent $row_islands $centre] span middle
+    set x_cursor [snap [expr {$widest / 2.0 - $middle}]]
     set placed {}
     set ring_bottom 0.0
     set ring_top 0.0
@@ -903,6 +942,14 @@ foreach row $islands {
     foreach pin $gate_pins {
         if {[lindex $pin 0] ni $gate_nets} {lappend gate_nets [lindex $pin 0]}
     }
+
+    # A, B and S1 take the tracks nearest the row in both channels, which keeps their many stubs short,
+    # and the enable nets take the outer gate tracks, away from them.
+    set sd_nets [concat [lmap net $sd_nets {expr {$net in $shifter_nets ? [continue] : $net}}] \
+        [lmap net $sd_nets {expr {$net in $shifter_nets ? $net : [continue]}}]]
+    set gate_nets [concat [lmap net $gate_nets {expr {$net in $shifter_nets ? $net : [continue]}}] \
+        [lmap net $gate_nets {expr {$net in $shifter_nets || $net in $enable_nets ? [continue] : $net}}] \
+        [lmap net $gate_nets {expr {$net in $enable_nets ? $net : [continue]}}]]
 
     # Stubs from the room rise through the source channel. Each keeps clear of the device stubs that come
     # down to tracks no higher than its own.
@@ -1037,9 +1084,9 @@ foreach net $ports {
 
 # Each link runs at the x of one of its own pins, the one nearest the pins' mean that keeps clear of
 # the links already placed. The shifter bias links keep further from the A, B and S1 links, which
-# otherwise end up on the next pitch and pick up VCN's noise over most of their length.
-set quiet_nets {cf.VCN cf.VCNF vf.VCN vf.VCNF}
-set shifter_nets {cf.A cf.B cf.S1 vf.A vf.B vf.S1}
+# otherwise end up on the next pitch and pick up VCN's noise over most of their length. The enable
+# links keep the same distance, so that they add no capacitance there.
+set quiet_nets [concat {cf.VCN cf.VCNF vf.VCN vf.VCNF} $enable_nets]
 set apart_space 4.0
 set links {}
 dict for {net ys} $net_tracks {
