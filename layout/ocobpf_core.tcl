@@ -780,7 +780,8 @@ foreach {name width length top bottom} $capacitor_table {
 
 # place the islands
 # Islands in one row sit on a common centre line. PMOS islands keep their wells 1.8 um apart, since
-# neighbouring wells may carry different nets.
+# neighbouring wells may carry different nets, and keep the same gap to an NMOS island on either side,
+# whose tap must stand 0.62 um off the well inside ThickGateOx (NW.f1).
 set gate_to_diffcont [dict get $sg13g2::ruleset gate_to_diffcont]
 load ocobpf_core_placed -force
 box values 0 0 0 0
@@ -794,21 +795,25 @@ set row_right 0.0
 # Rows are centred on the widest one, so that the X pairs in the middle of their rows stand over each
 # other. A row that names a centre device holds that device's island on the middle line instead, and
 # counts as wide as its longer side makes it.
-proc island_gap {island} {
-    return [expr {[dict get $island kind] eq "pmos" ? 3.2 : 1.2}]
+proc island_gap {island {next ""}} {
+    set kinds [list [dict get $island kind]]
+    if {$next ne "" && [dict get $island kind] ne "resistor"} {
+        lappend kinds [dict get $next kind]
+    }
+    return [expr {"pmos" in $kinds ? 3.2 : 1.2}]
 }
 
 # a row's span from its first ring to its last, and the middle of its centre island on that span
 proc row_extent {row_islands centre} {
     set left 0.0
     set middle ""
-    foreach island $row_islands {
+    foreach island $row_islands next [lrange $row_islands 1 end] {
         lassign [dict get $island ring] rx1 -> rx2
         if {$centre in [dict get $island names]} {
             set middle [expr {$left + ($rx2 - $rx1) / 2.0}]
         }
         set span [expr {$left + $rx2 - $rx1}]
-        set left [expr {$span + [island_gap $island]}]
+        set left [expr {$span + [island_gap $island $next]}]
     }
     if {$centre ne "" && $middle eq ""} {
         error "centre device $centre is not in its row"
@@ -835,10 +840,10 @@ foreach row $islands {
     set ring_bottom 0.0
     set ring_top 0.0
     set right_edge 0.0
-    foreach island $row_islands {
+    foreach island $row_islands next [lrange $row_islands 1 end] {
         lassign [dict get $island ring] rx1 ry1 rx2 ry2
         set x_origin [snap [expr {$x_cursor - $rx1}]]
-        set x_cursor [expr {$x_origin + $rx2 + [island_gap $island]}]
+        set x_cursor [expr {$x_origin + $rx2 + [island_gap $island $next]}]
         set right_edge [expr {$x_origin + $rx2}]
         set ring_bottom [expr {min($ring_bottom, $ry1)}]
         set ring_top [expr {max($ring_top, $ry2)}]
