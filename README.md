@@ -90,12 +90,13 @@ is described in `doc/controller.md` and its layout in `doc/controller-layout.md`
 ## Layout
 
 The active-inductor core (`ocobpf_core`: both followers with their mirrors, degeneration resistors,
-level shifters, bias devices with their VCN filters and enable inverters, and the core's hold switches) is
-drawn by `layout/ocobpf_core.tcl` from the kit's Magic device generators as one flat cell of 33,320 um2
-(166.2 um by 200.5 um). Every device, or matched group of devices, is an island of fingers in its own guard
-ring, and the islands stand in nine rows, each centred on the widest. Sources and drains drop on Metal2 to
-Metal3 tracks under their row and gates rise to tracks above it. Short Metal4 links join a net's channels,
-and the ports run on Metal4 trunks at the right edge, where they are labelled. Magic writes the rppd
+level shifters, bias devices with their VCN filters, enable inverters and power-down clamps, and the core's
+hold switches) is drawn by `layout/ocobpf_core.tcl` from the kit's Magic device generators as one flat cell
+of 35,556 um2 (172.5 um by 206.1 um). Every device, or matched group of devices, is an island of fingers in
+its own guard ring, and the islands stand in nine rows, each centred on the widest. The two shifter rows
+are centred on their X group instead. Sources and drains drop on Metal2 to Metal3 tracks under their row
+and gates rise to tracks above it. Short Metal4 links join a net's channels, and the ports run on Metal4
+trunks at the right edge, where they are labelled. Magic writes the rppd
 resistors without their EXTBlock layer, so `layout/add_extblock.py` adds it to the GDS.
 
 ![ocobpf_core](doc/plots/ocobpf_core.png)
@@ -123,30 +124,68 @@ TopVia1 and Via4 drop it onto the VCNF link. LVS extracts each one as a 52u x 52
 VSS of its follower. The filters make the bias row taller, so the core is 6.5 um taller and 1,120 um2
 (3.5 %) larger than before them.
 
+The eleven power-down clamps (XMD1 to XMD6 of the current follower, XMD1 to XMD5 of the voltage
+follower) are single-finger islands, each beside a device that carries the node it clamps, so that its
+drain drops onto a track that the node already has. The clamps of A and S1 share one island in each
+follower, between XMS3 and XMS1 in the NMOS shifter row, with the A drain towards XMS3. The B clamps stand
+at the two ends of the PMOS shifter row, next to the end columns of XMS4, which are B. The DP, DN, PI and NI
+clamps stand beside XMO4, the dummy load XMN1, XMN3C and XMP3C, except the voltage follower's DP clamp,
+which stands at the end of the NMOS shifter row under the DP track. The B clamps make the PMOS shifter row
+the widest, and the enable tracks add to the channels, so the core is 6.3 um wider and 5.6 um taller than
+before the clamps, and 2,236 um2 (6.7 %) larger.
+
+| clamp | node | kind, gate | row | beside |
+|---|---|---|---|---|
+| cf.XMD1 | B | NMOS, ENB | PMOS shifters | cf.XMS4, left end |
+| cf.XMD2, cf.XMD3 | A, S1 | NMOS, ENB | NMOS shifters | between cf.XMS3 and cf.XMS1 |
+| cf.XMD4 | DP | NMOS, ENB | NMOS shifters | X group (XMO4) |
+| cf.XMD5 | PI | NMOS, ENB | bottom mirror | cf.XMN3C |
+| cf.XMD6 | NI | PMOS, EN | top mirror | cf.XMP3C |
+| vf.XMD1 | B | NMOS, ENB | PMOS shifters | vf.XMS4, right end |
+| vf.XMD2, vf.XMD3 | A, S1 | PMOS, EN | NMOS shifters | between vf.XMS1 and vf.XMS3 |
+| vf.XMD4 | DP | PMOS, EN | NMOS shifters | right end, under the DP track |
+| vf.XMD5 | DN | NMOS, ENB | bottom mirror | vf.XMN1 |
+
 Wiring on the level-shifter nodes (A, B, S1) and the mirror inputs adds lag, which drives Re(Zin)
 negative. In an earlier drawing that took every net to trunks at the side, the 68 fF on the voltage
 follower's B node alone moved Re(Zin) at 2.5 MHz by about -250 ohm at tt (core bench on the extracted
-core), so these nets stay short, and the VCN and VCNF links keep 4 um away from theirs. In the sign-off
-run below, A, B and S1 of both followers carry 279 fF of wiring in all. The bottom mirror's input (DN)
-carries 65.6 fF in the current follower and 30.7 fF in the voltage follower. With the 15u/0.5u units
-the same Magic extraction, run by hand on the drawing of commit 394e5d8, gave 41.1 and 23.1 fF. The
-rise comes from the gate track over twice the fingers and from their gate contacts, and it is small
-next to the gates' own capacitance, which grew fourfold with their area.
+core), so these nets stay short, and the VCN, VCNF and enable links keep 4 um away from theirs. In
+both channels of a row, A, B and S1 take the tracks nearest the devices, which keeps their many drain
+and gate stubs short, and the enable nets take the outermost gate tracks. The table gives the wiring
+in the extracted netlist of the sign-off run below, and in the same Magic extraction of the drawing
+before the clamps (commit c90430a), where the tracks stood in the order in which their nets first
+appear in the row. A, B and S1 of both followers carry 262.7 fF in all, against 279.0 fF before.
 
-`signoff run signoff/ocobpf_core.toml -j 2` on the drawing of commit 40d9ed1 ends in SIGNOFF PASS. It
+| wiring (fF) | current follower, before clamps | current follower, now | voltage follower, before clamps | voltage follower, now |
+|---|---|---|---|---|
+| A | 66.6 | 57.8 | 56.2 | 55.2 |
+| B | 59.3 | 52.9 | 47.2 | 47.3 |
+| S1 | 26.8 | 25.0 | 22.9 | 24.5 |
+| DN | 65.6 | 65.4 | 30.7 | 32.7 |
+
+With the 15u/0.5u units of the bottom mirror, the same extraction, run by hand on the drawing of commit
+394e5d8, gave 41.1 and 23.1 fF on DN. The rise to the 30u/1u units comes from the gate track over twice
+the fingers and from their gate contacts, and it is small next to the gates' own capacitance, which grew
+fourfold with their area.
+
+`signoff run signoff/ocobpf_core.toml -j 2` on the drawing of commit e189569 ends in SIGNOFF PASS. It
 finds no DRC error in the kit's KLayout decks and an LVS match in netgen, and LVS catches the planted
 layout fault (`tests/faults/crossed_x_gates.patch`, the two followers' XMO4 units given each other's
 gate net). Its rows read Re(Zin) of the extracted core with its C bank at the carrier, and the core
 testbench places Itune on that carrier itself before each reading, with the same search as the filter's
-testbenches. The table gives the placed Itune and Re(Zin) as the testbench printed them. The schematic core was not run in
-these decks after the bottom mirror changed.
+testbenches. The table gives the placed Itune and Re(Zin) as the testbench printed them. The same decks on
+the drawing before the clamps (commit c90430a, `signoff run signoff/ocobpf_core.toml --only spec -j 2`,
+run by hand) read within 2 ohm of these figures at every corner in both ranges, so the clamps' own
+capacitance and the lower wiring on A, B and S1 roughly cancel. Both read 23 to 33 ohm higher at 2.5 MHz
+than the run on commit 40d9ed1, because the C units' series elements have moved since then. The
+schematic core was not run in these decks after the clamps were added.
 
 | extracted core, limit -270 to 500 ohm | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Itune placed for 1.25 MHz, range 0 | 19.25 uA | 33.72 uA | 20.49 uA | 12.44 uA |
-| Re(Zin) at 1.25 MHz, range 0 | 133.2 ohm | 198.7 ohm | 185.2 ohm | 62.6 ohm |
-| Itune placed for 2.5 MHz, range 1 | 20.16 uA | 35.74 uA | 21.58 uA | 13.03 uA |
-| Re(Zin) at 2.5 MHz, range 1 | 105.8 ohm | 166.0 ohm | 171.9 ohm | 11.0 ohm |
+| Itune placed for 1.25 MHz, range 0 | 19.25 uA | 33.71 uA | 20.48 uA | 12.44 uA |
+| Re(Zin) at 1.25 MHz, range 0 | 132.5 ohm | 197.3 ohm | 183.8 ohm | 62.5 ohm |
+| Itune placed for 2.5 MHz, range 1 | 20.17 uA | 35.76 uA | 21.59 uA | 13.04 uA |
+| Re(Zin) at 2.5 MHz, range 1 | 133.9 ohm | 189.4 ohm | 195.8 ohm | 44.1 ohm |
 
 `make rules` measures two of the kit's rules on the GDS with our own script, LU.b (every N+ area outside
 a well within 20 um of a substrate tie) and the wide-metal spacing of Metal1 to Metal5 and TopMetal2. It

@@ -105,6 +105,18 @@ extracted core is -43.4 dBc at worst (ff_cold, range 1; `signoff sim signoff/oco
   so the outline is unchanged. The wiring on DN rose from 41.1 to 65.6 fF in the current follower and
   from 23.1 to 30.7 fF in the voltage follower (Magic extraction of both drawings), and the core rows
   hold at every corner (`signoff run signoff/ocobpf_core.toml -j 2`, commit 40d9ed1).
+- The power-down clamps were first drawn with each channel's tracks in the order in which their nets
+  first appear in the row, as before. A, B and S1 of both followers then carried 292.7 fF of wiring,
+  against 279.0 fF before the clamps (Magic extraction by `signoff extract signoff/ocobpf_core.toml` of
+  both drawings). The current follower's shifters stand first in their rows, so its A, B and S1 had the
+  tracks farthest from the devices, and each of their drains crossed the whole source channel. Its B
+  clamp, first in the PMOS shifter row, added a 15 um stub between two VSS stubs of its own island, and
+  B rose by 4.0 fF. A, B and S1 now take the tracks nearest their row in both channels, and the enable
+  nets take the outer gate tracks, which brings the six nodes to 262.7 fF with the clamps.
+- In the first sign-off run of the clamps, the kit's DRC found three NW.f1 errors (NWell space to a
+  substrate tie inside ThickGateOx, 0.62 um), where an NMOS clamp stood 1.2 um before a PMOS island.
+  A PMOS island now keeps 3.2 um from a transistor island on either side. The resistor islands lie
+  outside ThickGateOx and keep 1.2 um, as before.
 - With the core extracted, the start-up bench took about 13 minutes a corner (its 1 ms ramp at a 20 ns
   step cap, and the other cases at 10 ns), which put CI near 45 minutes. The caps are now 100 ns on the
   1 ms ramp and 20 ns elsewhere. The figures moved by under 0.03 us (`signoff sim signoff/ocobpf.toml
@@ -312,13 +324,14 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
 
 ## Open notes
 
-- The drawn core does not have its power-down clamps yet. Until it is redrawn, the main and idd
-  benches on the extracted core still reach their EN-low operating point through the transient
-  fallback at tt (one of the two ranges) and ff_cold, and sign-off still prints the note for them.
-  ss_cold was not run through these benches, but its hand-run EN-low op falls back too. The clamps are
-  minimum devices gated by the followers' own EN and ENB, added after the enable inverter:
+- The core's power-down clamps are now drawn (see Layout), but the main and idd benches have not been
+  run on the drawn clamps yet. Before they were drawn, these benches on the extracted core reached
+  their EN-low operating point through the transient fallback at tt (one of the two ranges) and
+  ff_cold, and sign-off printed the note for them. ss_cold was not run through these benches, but its
+  hand-run EN-low op fell back too. The clamps are minimum devices gated by the followers' own EN and
+  ENB, placed after the enable inverter:
 
-  | cell | line to add | node | held at |
+  | cell | line | node | held at |
   |---|---|---|---|
   | ocobpf_cf | `XMD1 B ENB VSS VSS sg13_hv_nmos w=1u l=0.45u` | B | VSS |
   | ocobpf_cf | `XMD2 A ENB VSS VSS sg13_hv_nmos w=1u l=0.45u` | A | VSS |
