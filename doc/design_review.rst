@@ -129,6 +129,8 @@ Second review
        plate at VSS and at VDD before RANGE falls.
      - ``startup`` (``core_start_us``, project row ``core_range_startup``)
      - Fixed. ``core_start_us`` is 5.1 us at tt and 6.2 us at worst (ss_hot), with the core extracted.
+       The parked plate was first released at 2 ns, and its keeper brought it to VREF long before RANGE
+       fell, so both RANGE cases started from VREF. The bench now holds it at the rail until RANGE falls.
 
 Review of the first cut
 -----------------------
@@ -155,9 +157,10 @@ with the next step.
      - A budget of mean plus 3 sigma of Rs at each corner (T4), with matching from degeneration (T5).
      - project rows ``q_r0_mismatch_extremes``, ``q_r1_mismatch_extremes``,
        ``gain_r0_mismatch_extremes``, ``gain_r1_mismatch_extremes``
-     - Open after three recorded attempts (design notes). rppd degeneration of the mirrors halved the
-       gain spread, and the Q rows and the ss_hot gain now hold on the extracted core, but the gain at
-       ff_cold reaches +1.39 and +1.68 dB. Listed in the pending list.
+     - Met on the extracted core. The bottom mirror at four times its area and a series element on the C
+       units that follows the lag over the corners (design notes, Mismatch at the corner extremes) hold
+       both gain rows and both Q rows over the seeds. The margins are thin at ff_cold: the gain reaches
+       +0.95 dB and Q falls to 2.57 there.
    * - T2
      - The mirror input cascodes fall into triode with Itune placed at ff, 125 C, 2.7 V (-75 mV), and
        come near it at tt and with ss devices and bcs passives at 125 C, 2.7 V.
@@ -172,15 +175,19 @@ with the next step.
      - ``doc/crossings.md``
      - Run and recorded on the extracted core. Every block works at the eight crossings, and Q, gain,
        f0 coverage, start-up and phase margin hold. The op bench first read 42.7 mV at ff, wcs, -40 C,
-       3.6 V, which a weaker replica in the VCASP stack mended (72 mV). The core's own Re(Zin) row at a
-       fixed 18 uA misses at four crossings at 125 C and is listed in the pending list.
+       3.6 V, which a weaker replica in the VCASP stack mended (72 mV). The core's own Re(Zin) row, first
+       taken at a fixed 18 uA, missed at four crossings at 125 C. It now places Itune on the carrier and
+       holds at all eight (``doc/crossings.md``).
    * - T4
      - With sigma(Rs) cut to 130 ohm but the corner means left at +290 ohm (ss_hot) and -185 ohm
        (ff_cold), a 3-sigma seed still misses the gain row at both corners.
      - serious
      - Budget each corner as its mean plus 3 sigma and centre every mean near +170 ohm.
      - the T1 rows, project rows ``core_series_r0`` and ``core_series_r1``
-     - Open. The means follow the followers' lag, which follows the bias current (design notes).
+     - Partly met. A triode series element gated from an Itune copy follows the lag, so the means sit
+       at +127 to +199 ohm at tt, ss_hot and ss_cold. ff_cold is held at +31 to +47 ohm on purpose,
+       because its Q row has the least room. sigma(Rs) is 93 to 95 ohm at ss_hot but 155 and 240 ohm at
+       tt and ff_cold, over the 140 ohm budget (core bench over 20 seeds, extracted core).
    * - T5
      - Cutting sigma threefold by mirror area alone multiplies the shared mirror lag, which the C units'
        series rppd cancels at one corner only.
@@ -214,6 +221,80 @@ with the next step.
      - ``ctrl_sim`` sequences
      - Fixed. Power-up, and EN, reset, start and RANGE in the middle of a search, relock at the power-up
        code at every corner (``ctrl_sim``, model).
+
+Review of the third landing and of the later steps
+--------------------------------------------------
+
+The landed filter was run beyond its sign-off (a second draw of 20 seeds at ss_hot, ss_cold and
+ff_cold, six more corners, and its waveforms), which found V1 and V2. The plan's later steps were then
+read by hand calculation, which found U1 to U5. U1 to U5 concern the self-tuned mode, which is not built
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 16 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - V1
+     - The main, idd and startup benches reached their operating point only by ngspice's transient
+       fallback, which leaves floating nodes and latches where they fell.
+     - serious
+     - Find the cause and mend it, or show that the fallback's state is the intended start.
+     - ``main``, ``idd``, ``startup`` at every corner
+     - Fixed. The open ITUNE pin was pulled to about -24 V by the fixture's ideal sink, OUT floated
+       between the buffer's off devices, and the followers' shifter and mirror nodes floated in power-down.
+       The fixture's sink has a compliance diode, the buffer holds OUT at VSS and the followers clamp
+       their nodes while EN is low, and the startup bench starts its guesses and its parked plate from
+       the supply it starts with (design notes, Benches).
+   * - V2
+     - The model's THD at 100 mV read 2 to 10 dB better than the thd bench, while the transistors'
+       spectrum at ff_cold, range 1, is mostly second harmonic.
+     - serious
+     - Model P's current as a joint function of T and P, and the pair's imbalance.
+     - ``make model-thd`` beside the thd bench
+     - Fixed. A cross term from a grid of DC sweeps and a skew term of the voltage follower's halves
+       at speed bring the model within 1.3 dB of the thd bench at every corner in both ranges
+       (``doc/model-thd.md``).
+   * - U1
+     - A comparator latched on CLK hands the controller, where ``ref`` rises, the decision of 25 ns
+       before VIN steps, which moves the strobe's zero by +5.4 % in range 1 at tt.
+     - serious
+     - Latch on the level-shifted ``ref`` edge and count the remaining skew in the lock budget.
+     - ``lock``, ``ctrl_sim`` with the latch modelled
+     - Not built yet (self-tuned mode, in the pending list as ``tune_frontend``).
+   * - U2
+     - Keeping the first positive code puts the lock between the strobe's zero and one step above it,
+       up to +4.5 % at ff_cold, range 1.
+     - serious
+     - Keep the last negative code and trim the latch instant to centre the lock.
+     - ``lock``, ``ctrl_sim``
+     - Not built yet (``tune_frontend``).
+   * - U3
+     - Nothing waits for VDD: with a 1 ms VDD ramp the search ends near 1.6 V, and with VDDD low the
+       up-shifters can hold TUNE high while AUTO is low.
+     - serious
+     - Gate the controller's en with a VDD-good flag and count the wait from it, gate TUNE and the DAC in
+       the VDD domain, and define every up-shifter's output while VDDD is low.
+     - ``make lock-cases``, ``lock`` from a VDD ramp
+     - Not built yet (``tune_frontend``).
+   * - U4
+     - The comparator's mean starts from 0 V and still sits 30 to 45 mV below OUT at the first vote, so
+       every power-up at ss_hot ends in FAIL.
+     - serious
+     - Precharge the mean to OUT during the wait, and count its ripple as a known term.
+     - ``lock`` from power-up at ss_hot, comparator bench
+     - Not built yet (``tune_frontend``).
+   * - U5
+     - A 40 MHz CLK in the analog netlist makes the lock run 16 to 23 CPU minutes a corner.
+     - serious
+     - Keep CLK inside the co-simulation and latch on ``ref``, so the netlist sees only its edges.
+     - ``lock`` CPU time printed by CI
+     - Not built yet (``tune_frontend``).
 
 Planted faults
 --------------
@@ -262,3 +343,6 @@ The first cut changed three block interfaces from the plan, and these changes we
 second review: ``ocobpf_cbank`` takes VREF for the keepers of its parked units, ``ocobpf_buf`` brings its
 inverting input out as FB so that the loop can be broken in its bench (the top ties FB to OUT), and the
 Itune replica in ``ocobpf_bias`` is W/L 80 so that the followers' copies keep a small Vdsat at 50 uA.
+
+Later, ``ocobpf_cbank`` took VC as well, because the series elements of its C units take their gate
+drive from an Itune copy, and the core bench now places Itune on the carrier instead of holding 18 uA.
