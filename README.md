@@ -16,7 +16,7 @@ Itune sets their idle current and so f0.
                       |            |             |
                     RANGE       VF.X ----+---- CF.X ---- CF.Z- (x2)
                                          |
-                                  P -- C (cbank, series rppd)
+                                  P -- C (cbank, series triode from an Itune copy)
  ITUNE -> ocobpf_bias: Itune replica (VC), cascode biases from Itune copies (VCASN, VCASP),
           beta multiplier (VBN, VBP), start-up, EN
 ```

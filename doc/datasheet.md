@@ -19,7 +19,11 @@ the followers' idle current. That current is a fixed multiple of Itune, which th
 a diode-connected PMOS replica. A unity-gain two-stage buffer drives OUT.
 
 Each follower lags slightly, which leaves a negative series resistance -w^2*L*tau in the inductor and
-would raise Q. Each C unit therefore carries a series rppd with R*C close to that lag. Every mirror of
+would raise Q. The lag goes as 1/gm of the voltage follower's level shifters, so it moves with process,
+temperature and Itune. Each C unit therefore returns to VSS through an NMOS in triode, gated from a diode
+that carries an Itune copy, whose resistance follows 1/gm in the same way, and a short rppd in series.
+The level shifters' bias (VCN) reaches their sinks through a 100 kohm, 4.1 pF low-pass, which keeps the
+bias diode's noise off the X stages. Every mirror of
 the current follower has an rppd in the source of each unit, which cuts the mismatch of the 2:1 ratio,
 and the mirror cascodes are biased from copies of Itune at the mirrors' own current density, so they stay
 saturated from -40 C to 125 C. RANGE switches an
@@ -234,7 +238,7 @@ antenna violation. LVS is not run, because the flow as installed has no LVS deck
 | ocobpf_cf | current follower: class-AB X stage with Y at VREF, Z+ (1:1) and Z- (2:1) through cascoded, degenerated mirrors |
 | ocobpf_vf | voltage follower: the same X stage, its outputs into copies of the CF's mirror inputs |
 | ocobpf_core | the gyrator, with the switches that hold T and P at VREF while EN is low; drawn in Magic |
-| ocobpf_cbank | C (2 x 34.1 pF) and Cf (2 x 5.4 pF) in cap_cmim, gate-switched halves, series rppd on C, keepers |
+| ocobpf_cbank | C (2 x 34.1 pF) and Cf (2 x 5.4 pF) in cap_cmim, gate-switched halves, a triode series element on each C unit, keepers |
 | ocobpf_buf | two-stage Miller buffer, its inverting input FB tied to OUT at the top |
 | ocobpf | the top: blocks, Rf and the estimated wiring on T and P |
 
