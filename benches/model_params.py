@@ -94,6 +94,29 @@ def series_rc(admittance, frequency):
     return impedance.real, -1 / (2 * math.pi * frequency * impedance.imag)
 
 
+def near_carrier(frequency, carrier, path):
+    """Index of the AC point nearest the carrier, which must lie within 3 % of it."""
+    pick = int(np.argmin(np.abs(np.log(frequency / carrier))))
+    if abs(math.log(frequency[pick] / carrier)) > 0.03:
+        raise MeasureError(f"{path}: no point near {carrier:g} Hz")
+    return pick
+
+
+def read_bank(folder, count):
+    """Series R and C of the Cf bank (T) and of the C bank (P) at each Itune point, as [range][point]."""
+    banks = {"t": [[], []], "p": [[], []]}
+    for rng, carrier in enumerate(CARRIER):
+        for index in range(count):
+            path = folder / f"bank_r{rng}_{index}.txt"
+            frequency, vectors = measure.read_ac(path)
+            if sorted(vectors) != ["i(vpb)", "i(vtb)"]:
+                raise MeasureError(f"{path}: expected i(vtb) and i(vpb), got {list(vectors)}")
+            pick = near_carrier(frequency, carrier, path)
+            for node in ("t", "p"):
+                banks[node][rng].append(series_rc(-vectors[f"i(v{node}b)"][pick], frequency[pick]))
+    return banks
+
+
 def in_band(frequency):
     mask = (frequency >= FIT_BAND[0]) & (frequency <= FIT_BAND[1])
     if mask.sum() < 5:
@@ -251,16 +274,17 @@ def extract(folder, points, top, corner, span_p, span_t, steps, startup, rows, s
     """
     table = {"corner": corner, "rf": None, "wire_t": top["wire_t"], "wire_p": top["wire_p"],
              "startup_s": startup, "sweep": (steps, span_p, span_t), "cross": (steps, rows[0], span_t, rows[1]),
-             "bank_t": [], "bank_p": [], "buffer": [], "points": []}
+             "buffer": [], "points": []}
     rows_steps, rows_span = rows
+
+    # The Cf bank has no element that follows Itune, so the middle point stands for all.
+    banks = read_bank(folder, len(points))
+    table["bank_t"] = [banks["t"][rng][len(points) // 2] for rng in (0, 1)]
+    table["bank_p"] = banks["p"]
     for rng, carrier in enumerate(CARRIER):
         frequency, vectors = measure.read_ac(folder / f"passives_r{rng}.txt")
-        pick = int(np.argmin(np.abs(np.log(frequency / carrier))))
-        if abs(math.log(frequency[pick] / carrier)) > 0.03:
-            raise MeasureError(f"passives_r{rng}.txt: no point near {carrier:g} Hz")
+        pick = near_carrier(frequency, carrier, f"passives_r{rng}.txt")
         at = frequency[pick]
-        table["bank_t"].append(series_rc(-measure.vector(vectors, "i(vtb)")[pick], at))
-        table["bank_p"].append(series_rc(-measure.vector(vectors, "i(vpb)")[pick], at))
         gain = measure.vector(vectors, "v(out)")[pick]
         delay = -np.angle(gain) / (2 * math.pi * at)
         table["buffer"].append((abs(gain), delay))
@@ -322,7 +346,6 @@ def format_file(table, generator, vdd):
              f"startup_s {table['startup_s']:.6g}"]
     for rng in (0, 1):
         lines.append(f"bank_t {rng} {table['bank_t'][rng][0]:.8g} {table['bank_t'][rng][1]:.8g}")
-        lines.append(f"bank_p {rng} {table['bank_p'][rng][0]:.8g} {table['bank_p'][rng][1]:.8g}")
         lines.append(f"buffer {rng} {table['buffer'][rng][0]:.8g} {table['buffer'][rng][1]:.8g}")
     steps, span_p, span_t = table["sweep"]
     lines.append(f"sweep {steps} {span_p:.6g} {span_t:.6g}")
@@ -332,6 +355,12 @@ def format_file(table, generator, vdd):
     lines.append("# point k " + " ".join(POINT_KEYS))
     for index, point in enumerate(table["points"]):
         lines.append(f"point {index} " + " ".join(f"{point[key]:.8g}" for key in POINT_KEYS))
+    if any(len(table["bank_p"][rng]) != len(table["points"]) for rng in (0, 1)):
+        raise MeasureError("the C bank needs one series R and C per Itune point in each range")
+    lines.append("# bank_p_point range k series_r series_c")
+    for rng in (0, 1):
+        for index, (resistance, capacitance) in enumerate(table["bank_p"][rng]):
+            lines.append(f"bank_p_point {rng} {index} {resistance:.8g} {capacitance:.8g}")
     for index, point in enumerate(table["points"]):
         for key in TABLE_KEYS:
             lines.append(f"{key} {index} " + " ".join(f"{value:.6e}" for value in point[key]))

@@ -40,6 +40,9 @@ SKEW_STEP = 4e-9
 
 AC_SWEEP = "dec 50 150k 15meg"
 
+# the bank at each Itune point, three AC points within this share of the carrier
+BANK_BAND = 0.02
+
 # The model holds the core off this long after EN rises: the worst core start-up of the startup bench
 # (6.2 us at ss_hot, extracted core), rounded up.
 STARTUP = 7e-6
@@ -92,9 +95,22 @@ def filter_deck(header, netlist):
     return "".join(lines)
 
 
-def passives_deck(header, netlist, middle, top):
-    """The bank with its nodes forced, the buffer driven at its input, and Rf alone, both ranges."""
-    current, vt0, vp0, _ = middle
+def bank_sweeps(points, rng):
+    """The bank at every Itune point near its range's carrier: the C units' triode follows Itune."""
+    carrier = params.CARRIER[rng]
+    lines = []
+    for index, (current, vt0, vp0, _) in enumerate(points):
+        lines.append(f"alter iitune dc = {current:.6e}\nalter vtb dc = {vt0:.9g}\nalter vpb dc = {vp0:.9g}\n")
+        lines.append(f"ac lin 3 {carrier * (1 - BANK_BAND):g} {carrier * (1 + BANK_BAND):g}\n")
+        lines.append(f"wrdata bank_r{rng}_{index}.txt i(vtb) i(vpb)\n")
+    return "".join(lines)
+
+
+def passives_deck(header, netlist, points, top):
+    """The bank with its nodes forced at every Itune point, and at the middle one the buffer driven at its
+    input and Rf alone, both ranges."""
+    current, vt0, vp0, _ = points[len(points) // 2]
+    restore = f"alter iitune dc = {current:.6e}\nalter vtb dc = {vt0:.9g}\nalter vpb dc = {vp0:.9g}\n"
     rf_line = " ".join(top["rf"])
     text = head("bank, buffer and Rf", header, netlist) + SUPPLY + f"""
 * bank, its nodes forced at the filter's operating point
@@ -124,9 +140,9 @@ let vo = v(out)
 echo "$&vo" > buffer_op.txt
 ac {AC_SWEEP}
 wrdata passives_r0.txt i(vtb) i(vpb) i(vbin) i(vrfa) v(out)
-{range_high()}ac {AC_SWEEP}
+{bank_sweeps(points, 0)}{restore}{range_high()}ac {AC_SWEEP}
 wrdata passives_r1.txt i(vtb) i(vpb) i(vbin) i(vrfa) v(out)
-rusage time
+{bank_sweeps(points, 1)}rusage time
 .endc
 .end
 """
@@ -254,7 +270,7 @@ def main():
         ngspice(folder, "op", op_deck(header, netlist))
         points = params.read_op_points(folder / "op_points.txt", len(ITUNE_POINTS))
         jobs = [pool.submit(ngspice, folder, "core", core_deck(header, netlist, points)),
-                pool.submit(ngspice, folder, "passives", passives_deck(header, netlist, points[len(points) // 2], top))]
+                pool.submit(ngspice, folder, "passives", passives_deck(header, netlist, points, top))]
         ngspice(folder, "followers", followers_deck(header, netlist, points[BREAKDOWN_POINT]))
         for job in jobs + [reference]:
             job.result()

@@ -3,7 +3,8 @@
 // ocobpf band-pass, real-number model of the filter around the drawn core's two-port between T and P.
 // Rf feeds T, where the Cf bank and the core's T port sit; the C bank and the core's P port share P.
 // The core's small-signal two-port (y_TP and y_PT with their lags, the P node's own admittance, T's
-// shunt) and its large-signal residuals come from block runs at one corner, as tables against Itune.
+// shunt), its large-signal residuals and the C bank's series R and C come from block runs at one
+// corner, as tables against Itune.
 // P's large-signal current is a joint function of T and P (separate sweeps plus a cross term), and
 // carries the skew of the voltage follower's class-AB halves, which only shows at speed.
 // With C on P the two-port gives Zin(T) = (s*C + y_PP)/(-y_TP*y_PT): L = C/(-y_TP*y_PT), and Rs from
@@ -32,7 +33,7 @@ module ocobpf_biquad #(
 
   // corner parameters
   real vdd, rf, wire_t, wire_p, buffer_cin, startup_s;
-  real bank_t_r[2], bank_t_c[2], bank_p_r[2], bank_p_c[2];
+  real bank_t_r[2], bank_t_c[2];
   real buffer_gain[2], buffer_delay[2];
   int  points, sweep_steps, cross_steps_t, cross_steps_p;
   real span_p, span_t, cross_span_t, cross_span_p;
@@ -45,6 +46,7 @@ module ocobpf_biquad #(
   real table_tp[MAX_POINTS][MAX_SWEEP], table_pp[MAX_POINTS][MAX_SWEEP];
   real table_pt[MAX_POINTS][MAX_SWEEP], table_tt[MAX_POINTS][MAX_SWEEP];
   real table_cross[MAX_POINTS][MAX_SWEEP][MAX_ROWS], pt_skew[MAX_POINTS];
+  real bank_p_r[2][MAX_POINTS], bank_p_c[2][MAX_POINTS];
 
   // parameters at the present Itune and range
   real vt0, vp0, vout0, g_tt, g_tp, tau_tp, g_pt, tau_pt, g_pp, g_z, tau_z;
@@ -62,6 +64,8 @@ module ocobpf_biquad #(
     fd = $fopen(PARAMS, "r");
     if (fd == 0) $fatal(1, "ocobpf_biquad: can't open %s", PARAMS);
     points = 0;
+    for (rng = 0; rng < 2; rng++)
+      for (index = 0; index < MAX_POINTS; index++) bank_p_c[rng][index] = 0.0;
     forever begin
       count = $fscanf(fd, "%s", key);
       if (count != 1) $fatal(1, "ocobpf_biquad: %s ends before 'end'", PARAMS);
@@ -80,10 +84,12 @@ module ocobpf_biquad #(
         count = $fscanf(fd, "%d %g %g", rng, a, b);
         bank_t_r[rng] = a;
         bank_t_c[rng] = b;
-      end else if (key == "bank_p") begin
-        count = $fscanf(fd, "%d %g %g", rng, a, b);
-        bank_p_r[rng] = a;
-        bank_p_c[rng] = b;
+      end else if (key == "bank_p_point") begin
+        count = $fscanf(fd, "%d %d %g %g", rng, index, a, b);
+        if (count != 4 || rng < 0 || rng > 1 || index < 0 || index >= MAX_POINTS)
+          $fatal(1, "ocobpf_biquad: unreadable bank_p_point line in %s", PARAMS);
+        bank_p_r[rng][index] = a;
+        bank_p_c[rng][index] = b;
       end else if (key == "buffer") begin
         count = $fscanf(fd, "%d %g %g", rng, a, b);
         buffer_gain[rng] = a;
@@ -129,6 +135,10 @@ module ocobpf_biquad #(
     if (points < 2 || points > MAX_POINTS || sweep_steps < 4 || sweep_steps >= MAX_SWEEP || rf <= 0 ||
         cross_steps_t < 2 || cross_steps_t >= MAX_SWEEP || cross_steps_p < 2 || cross_steps_p >= MAX_ROWS)
       $fatal(1, "ocobpf_biquad: incomplete parameters in %s", PARAMS);
+    for (rng = 0; rng < 2; rng++)
+      for (index = 0; index < points; index++)
+        if (!(bank_p_c[rng][index] > 0.0) || bank_p_r[rng][index] < 0.0)
+          $fatal(1, "ocobpf_biquad: no C bank at range %0d point %0d in %s", rng, index, PARAMS);
   endtask
 
   // interpolation on log(Itune)
@@ -188,8 +198,9 @@ module ocobpf_biquad #(
     // a few percent of that resistance's small effect on Q.
     cf = bank_t_c[rng] + wire_t + buffer_cin + blend(pt_c_tt[k], pt_c_tt[k + 1], w);
     rt = bank_t_r[rng];
-    cp = bank_p_c[rng] + wire_p + blend(pt_c_pp[k], pt_c_pp[k + 1], w);
-    rp = bank_p_r[rng];
+    // The C units' series triode goes as a power of Itune, as the transconductances do.
+    cp = blend(bank_p_c[rng][k], bank_p_c[rng][k + 1], w) + wire_p + blend(pt_c_pp[k], pt_c_pp[k + 1], w);
+    rp = blend_log(bank_p_r[rng][k], bank_p_r[rng][k + 1], w);
     gain = buffer_gain[rng];
     lag = buffer_delay[rng];
   endtask

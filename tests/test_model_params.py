@@ -393,22 +393,28 @@ def synthetic_table(steps=20, rows=4):
             "skew": -2.3e-12 * scale})
     return {"corner": "tt", "rf": 39573.0, "wire_t": 60e-15, "wire_p": 80e-15, "buffer_cin": 45e-15,
             "startup_s": 7e-6, "sweep": (steps, 0.3, 0.45), "cross": (steps, rows, 0.45, 0.15),
-            "bank_t": [(28.7, 11e-12), (0.03, 5.4e-12)], "bank_p": [(70.5, 69e-12), (146.0, 34e-12)],
+            "bank_t": [(28.7, 11e-12), (0.03, 5.4e-12)],
+            "bank_p": [[(150.0, 69e-12), (110.0, 70e-12)], [(230.0, 34e-12), (170.0, 35e-12)]],
             "buffer": [(1.0, 2.3e-9), (1.0, 2.3e-9)], "points": points}
 
 
-def test_model_reads_the_file_and_interpolates_as_the_extraction(tmp_path):
-    table = synthetic_table()
-    path = tmp_path / "params.txt"
-    path.write_text(params.format_file(table, "a test", 3.3))
-    build = tmp_path / "probe.vvp"
+def probe_model(folder, text, *arguments):
+    """Builds the probe around the model with a parameter file of the given text, and runs it."""
+    path = folder / "params.txt"
+    path.write_text(text)
+    build = folder / "probe.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", f"-Pmodel_probe.PARAMS=\"{path}\"", "-s", "model_probe",
                                "-o", str(build), str(ROOT / "model" / "ocobpf_biquad.sv"),
                                str(ROOT / "tests" / "cases" / "model_probe.sv")], capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
+    return subprocess.run(["vvp", "-n", str(build)] + list(arguments), capture_output=True, text=True)
+
+
+def test_model_reads_the_file_and_interpolates_as_the_extraction(tmp_path):
+    table = synthetic_table()
     # halfway between the points on a log scale, where the model blends them equally
     itune = math.sqrt(10e-6 * 20e-6)
-    result = subprocess.run(["vvp", "-n", str(build), f"+itune={itune:.9e}"], capture_output=True, text=True)
+    result = probe_model(tmp_path, params.format_file(table, "a test", 3.3), f"+itune={itune:.9e}")
     lines = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("probe ")]
     assert result.returncode == 0 and len(lines) == 6, result.stdout + result.stderr
 
@@ -424,12 +430,92 @@ def test_model_reads_the_file_and_interpolates_as_the_extraction(tmp_path):
 
 def test_model_without_cross_lines_stops(tmp_path):
     text = params.format_file(synthetic_table(), "a test", 3.3)
-    path = tmp_path / "params.txt"
-    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("cross ")) + "\n")
-    build = tmp_path / "probe.vvp"
-    subprocess.run(["iverilog", "-g2012", f"-Pmodel_probe.PARAMS=\"{path}\"", "-s", "model_probe",
-                    "-o", str(build), str(ROOT / "model" / "ocobpf_biquad.sv"),
-                    str(ROOT / "tests" / "cases" / "model_probe.sv")], check=True, capture_output=True)
-    result = subprocess.run(["vvp", "-n", str(build), "+itune=1.4e-5"], capture_output=True, text=True)
+    text = "\n".join(line for line in text.splitlines() if not line.startswith("cross ")) + "\n"
+    result = probe_model(tmp_path, text, "+itune=1.4e-5")
     assert "probe " not in result.stdout
     assert "cross_p comes before its cross line" in result.stdout + result.stderr
+
+
+# the C bank against Itune
+
+def bank_of(result):
+    lines = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("bank ")]
+    assert result.returncode == 0 and len(lines) == 1, result.stdout + result.stderr
+    return [float(value) for value in lines[0]]
+
+
+@pytest.mark.parametrize("rng", [0, 1])
+def test_model_interpolates_the_c_bank_against_itune(tmp_path, rng):
+    table = synthetic_table()
+    text = params.format_file(table, "a test", 3.3)
+    (low_r, low_c), (high_r, high_c) = table["bank_p"][rng]
+    shunt_p = table["wire_p"] + 220e-15
+    shunt_t = table["wire_t"] + table["buffer_cin"] + 166e-15
+    flags = ["+range=1"] if rng else []
+
+    # halfway on a log scale: the geometric mean of R, the mean of C
+    middle = bank_of(probe_model(tmp_path, text, f"+itune={math.sqrt(10e-6 * 20e-6):.9e}", *flags))
+    assert middle[0] == pytest.approx(math.sqrt(low_r * high_r), rel=1e-6)
+    assert middle[1] == pytest.approx((low_c + high_c) / 2 + shunt_p, rel=1e-6)
+    assert middle[2] == pytest.approx(table["bank_t"][rng][0], rel=1e-6)
+    assert middle[3] == pytest.approx(table["bank_t"][rng][1] + shunt_t, rel=1e-6)
+
+    # on the points, and held beyond the span's ends
+    for itune, resistance, capacitance in ((20e-6, high_r, high_c), (5e-6, low_r, low_c), (40e-6, high_r, high_c)):
+        found = bank_of(probe_model(tmp_path, text, f"+itune={itune:.9e}", *flags))
+        assert found[:2] == pytest.approx([resistance, capacitance + shunt_p], rel=1e-6)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda line: "" if line.startswith("bank_p_point 1 1 ") else line, "no C bank at range 1 point 1"),
+    (lambda line: "bank_p 0 70.5 6.9e-11" if line.startswith("bank_p_point 0 0 ") else line, "unknown key bank_p"),
+    (lambda line: "bank_p_point 0 0 150 x" if line.startswith("bank_p_point 0 0 ") else line, "unreadable bank_p_point"),
+    (lambda line: "bank_p_point 2 0 150 6.9e-11" if line.startswith("bank_p_point 0 0 ") else line,
+     "unreadable bank_p_point"),
+])
+def test_model_with_missing_old_or_garbled_bank_lines_stops(tmp_path, change, message):
+    text = params.format_file(synthetic_table(), "a test", 3.3)
+    text = "\n".join(change(line) for line in text.splitlines()) + "\n"
+    result = probe_model(tmp_path, text, "+itune=1.4e-5")
+    assert not any(line.startswith("bank ") for line in result.stdout.splitlines())
+    assert message in result.stdout + result.stderr
+
+
+def test_format_file_needs_the_bank_at_every_point():
+    table = synthetic_table()
+    table["bank_p"][1] = table["bank_p"][1][:1]
+    with pytest.raises(MeasureError):
+        params.format_file(table, "a test", 3.3)
+
+
+def write_bank(path, carrier, series_t, series_p, names=("i(vtb)", "i(vpb)")):
+    """The bank deck's record near one carrier: the sources' currents, minus the currents into the bank."""
+    frequency = carrier * np.array([0.98, 1.0, 1.02])
+    vectors = {}
+    for name, (resistance, capacitance) in zip(names, (series_t, series_p)):
+        vectors[name] = -1 / (resistance + 1 / (2j * math.pi * frequency * capacitance))
+    write_ac(path, frequency, vectors)
+
+
+def test_read_bank_known_answer(tmp_path):
+    for rng, carrier in enumerate(params.CARRIER):
+        for index in range(2):
+            write_bank(tmp_path / f"bank_r{rng}_{index}.txt", carrier, (28.7 / (rng + 1), 11e-12 / (rng + 1)),
+                       (150.0 - 40 * index + 80 * rng, 69e-12 / (rng + 1)))
+    banks = params.read_bank(tmp_path, 2)
+    assert banks["p"][0][1] == pytest.approx((110.0, 69e-12), rel=1e-9)
+    assert banks["p"][1][0] == pytest.approx((230.0, 34.5e-12), rel=1e-9)
+    assert banks["t"][1][1] == pytest.approx((14.35, 5.5e-12), rel=1e-9)
+
+
+def test_read_bank_missing_swapped_or_off_carrier_fails(tmp_path):
+    for rng, carrier in enumerate(params.CARRIER):
+        write_bank(tmp_path / f"bank_r{rng}_0.txt", carrier, (28.7, 11e-12), (150.0, 69e-12))
+    with pytest.raises(MeasureError):
+        params.read_bank(tmp_path, 2)
+    write_bank(tmp_path / "bank_r1_0.txt", 2.5e6, (28.7, 11e-12), (150.0, 69e-12), names=("i(vtb)", "i(vrfa)"))
+    with pytest.raises(MeasureError):
+        params.read_bank(tmp_path, 1)
+    write_bank(tmp_path / "bank_r1_0.txt", 1.25e6, (28.7, 11e-12), (150.0, 69e-12))
+    with pytest.raises(MeasureError):
+        params.read_bank(tmp_path, 1)

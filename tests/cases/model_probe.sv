@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-// Prints the model's cross term, P's residual against T and the skew at a few (T, P) pairs
+// Prints the model's cross term, P's residual against T and the skew at a few (T, P) pairs, and the C bank
 module model_probe #(parameter PARAMS = "");
 
   logic en = 1'b0, range = 1'b0;
@@ -14,11 +14,13 @@ module model_probe #(parameter PARAMS = "");
     .f0_hz(f0_hz), .q(q), .buf_delay_s(buf_delay_s));
 
   initial begin
-    if (!$value$plusargs("itune=%g", itune)) $fatal(1, "usage: +itune=AMPERES");
+    if (!$value$plusargs("itune=%g", itune)) $fatal(1, "usage: +itune=AMPERES [+range=1]");
+    if ($test$plusargs("range=1")) range = 1'b1;
     #3;
     for (i = 0; i < 6; i++)
       $display("probe %.9e %.9e %.9e %.9e %.9e", voltage_t[i], voltage_p[i],
                dut.cross_at(voltage_t[i], voltage_p[i]), dut.on_grid(voltage_t[i], dut.span_t, 2), dut.skew);
+    $display("bank %.9e %.9e %.9e %.9e", dut.rp, dut.cp, dut.rt, dut.cf);
     $finish;
   end
 
