@@ -16,7 +16,7 @@ Itune sets their idle current and so f0.
                       |            |             |
                     RANGE       VF.X ----+---- CF.X ---- CF.Z- (x2)
                                          |
-                                  P -- C (cbank, series rppd)
+                                  P -- C (cbank, series triode)
  ITUNE -> ocobpf_bias: Itune replica (VC), cascode biases from Itune copies (VCASN, VCASP),
           beta multiplier (VBN, VBP), start-up, EN
 ```
@@ -73,19 +73,24 @@ follower's level shifters and their bias give two thirds of the noise power.
 `model/ocobpf_biquad.sv` is a real-number SystemVerilog model of the filter, built around the drawn
 core's two-port between T and P. The command bench `model` extracts its parameters at each corner from
 block runs of the extracted core, the banks and the buffer, and compares its f0 with an AC run of the
-whole filter. `rtl/ocobpf_tune.sv` is the tuning-loop controller, which locks f0 to the microcontroller's
+whole filter. The C bank's series triode follows Itune, so the bench measures the bank at every Itune
+point of the model's tables, and the model interpolates the bank's series R and C as it does the core's
+figures. `rtl/ocobpf_tune.sv` is the tuning-loop controller, which locks f0 to the microcontroller's
 clock through the tuning DAC's code. Its testbench runs in Icarus around the model with the parameters of
 all four corners, and the stock OpenROAD flow takes it to a routed layout on ihp-sg13g2. The controller
 is described in `doc/controller.md` and its layout in `doc/controller-layout.md`.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| model f0 against the transistors, both ranges, 5 to 50 uA | within 3 % | -0.52 % | ss_hot |
+| model f0 against the transistors, both ranges, 5 to 50 uA | within 3 % | +0.65 % | ss_hot |
 | controller testbench failures (`ctrl_sim`) | 0 | 0 | model, four corners |
 | outputs unknown after reset, in Icarus | 0 | 0 | model, four corners |
 | DRC, routing and antenna violations after the stock flow | 0 | 0 | routed |
 | setup slack, slow and fast corners, 5 % derate | at least 0 ns | 18.78 ns | slow |
 | hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.159 ns | fast |
+
+The model f0 row comes from `signoff sim signoff/ocobpf.toml model --corner C --samples 0` at each of
+the four corners (extracted core, commit 65b7d0f), the bench that also makes the parameter files.
 
 ## Layout
 

@@ -125,7 +125,9 @@ The plot is drawn by `doc/plot_response.py` from the ac runs of `signoff run sig
 and for the tuning loop's bench. It steps in time (trapezoidal rule, 1 ns by default) around the drawn
 core's two-port between T and P: the transconductances y_TP and y_PT with their lags, the P node's own
 admittance and T's shunt, read against Itune, with the two banks as series R and C (the switches' Ron
-and off capacitance included) and the buffer as a gain and a delay. With C on P this gives
+and off capacitance included) and the buffer as a gain and a delay. The C bank's series triode follows
+Itune, so its R and C are measured at every point of the tables and interpolated like them. The Cf bank
+has no such element and is one R and C a range. With C on P this gives
 L = C/(-y_TP*y_PT) and the inductor's series resistance from the P node's admittance. The large signal
 comes from DC sweeps of T and P on the extracted core, with T swept at five values of P as well, since
 P's current depends on both jointly. A short transient of the core adds the skew of the voltage
@@ -142,13 +144,18 @@ too. The Q and gain rows are at Itune 19.2 uA, the comparison point nearest the 
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| model f0 against the transistors, worst of 16 points (%) | +0.32 | -0.52 | +0.29 | +0.38 | within 3 |
-| model Q against the transistors, worst of 16 points (%) | -2.3 | -2.7 | -2.0 | -1.8 | |
-| model gain at f0 against the transistors, worst (dB) | -0.15 | -0.10 | -0.12 | -0.12 | |
-| Q, range 0, transistors / model | 3.58 / 3.56 | 3.13 / 3.12 | 3.86 / 3.84 | 3.80 / 3.78 | |
-| Q, range 1, transistors / model | 3.50 / 3.47 | 3.16 / 3.12 | 3.78 / 3.75 | 3.84 / 3.78 | |
-| gain at f0, range 0, transistors / model (dB) | +0.06 / +0.04 | -0.15 / -0.16 | -0.50 / -0.51 | +0.20 / +0.18 | |
-| gain at f0, range 1, transistors / model (dB) | +0.10 / +0.05 | +0.05 / +0.01 | -0.52 / -0.56 | +0.40 / +0.32 | |
+| model f0 against the transistors, worst of 16 points (%) | +0.63 | +0.65 | +0.57 | +0.65 | within 3 |
+| model Q against the transistors, worst of 16 points (%) | +5.1 | -1.4 | +2.9 | +13.3 | |
+| model gain at f0 against the transistors, worst (dB) | +0.45 | -0.10 | +0.26 | +1.05 | |
+| Q, range 0, transistors / model | 3.35 / 3.32 | 2.97 / 2.93 | 3.72 / 3.67 | 3.48 / 3.47 | |
+| Q, range 1, transistors / model | 3.31 / 3.29 | 2.92 / 2.91 | 3.62 / 3.62 | 3.54 / 3.57 | |
+| gain at f0, range 0, transistors / model (dB) | -0.43 / -0.49 | -0.56 / -0.66 | -0.78 / -0.86 | -0.36 / -0.41 | |
+| gain at f0, range 1, transistors / model (dB) | -0.40 / -0.39 | -0.45 / -0.48 | -0.69 / -0.68 | -0.18 / -0.07 | |
+
+The worst Q and gain errors lie at 50 uA in range 1, where f0 is highest (5.3 MHz at ff_cold). At the
+comparison points on either side of the carrier the Q errors stay within 1.5 % and the gain errors
+within 0.12 dB. The design notes (section Real-number model) compare these with the model that held
+the C bank at its middle point.
 
 The drawn core is one flat cell, so its two followers can't be measured apart. The same bench runs the
 followers' schematics alone at Itune 15.8 uA (the tables' middle point) for a breakdown of the
@@ -234,7 +241,7 @@ antenna violation. LVS is not run, because the flow as installed has no LVS deck
 | ocobpf_cf | current follower: class-AB X stage with Y at VREF, Z+ (1:1) and Z- (2:1) through cascoded, degenerated mirrors |
 | ocobpf_vf | voltage follower: the same X stage, its outputs into copies of the CF's mirror inputs |
 | ocobpf_core | the gyrator, with the switches that hold T and P at VREF while EN is low; drawn in Magic |
-| ocobpf_cbank | C (2 x 34.1 pF) and Cf (2 x 5.4 pF) in cap_cmim, gate-switched halves, series rppd on C, keepers |
+| ocobpf_cbank | C (2 x 34.1 pF) and Cf (2 x 5.4 pF) in cap_cmim, gate-switched halves, a series triode that follows Itune and 44 ohm of rppd on each C unit, keepers |
 | ocobpf_buf | two-stage Miller buffer, its inverting input FB tied to OUT at the top |
 | ocobpf | the top: blocks, Rf and the estimated wiring on T and P |
 

@@ -371,6 +371,38 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
   every step, and ctrl_sim went from 4 min 43 s to 5 min 56 s of CPU with the same locks.
 - `cross` is a SystemVerilog keyword (covergroups), and Icarus stops with a syntax error at a variable of
   that name. The model names its present cross table `res_cross`.
+- After the C units got their series triode (see A series element that tracks 1/gm, above), the model
+  drifted at the ends of the Itune span. The bench measured the bank once, at the middle table point
+  (15.8 uA), and the model held one series R and C a range, but the C bank's series R now runs from
+  193 ohm at 5 uA to 63 ohm at 50 uA in range 0 at tt (316 to 104 ohm in range 1). With too much R at
+  the top of the span the model's Q fell up to 17.7 % short of the transistors' and its gain at f0 up to
+  1.6 dB, and with too little at the bottom its Q read up to 4.7 % high. The passives deck now also runs
+  the bank at each of the seven table points, with VC from the bias cell at that Itune and T and P
+  forced at that point's operating point, an AC of three frequencies within 2 % of the carrier each. The
+  model interpolates the series R on log(Itune) as it does the transconductances, and the C linearly.
+  The Cf bank has no element that follows Itune and moves by under 0.03 ohm and 0.0001 % over the span
+  at every corner, so it stays one R and C a range. The deck's analysis time went from 1.0 to 1.7 s to 3.2 to 6.6 s
+  a corner with two benches running side by side, and by 0.24 s at tt when run alone.
+
+  | corner | run | f0, worst (%) | Q, 5 uA, range 0 / 1 (%) | Q, 50 uA, range 0 / 1 (%) | gain, 5 uA, range 0 / 1 (dB) | gain, 50 uA, range 0 / 1 (dB) |
+  |---|---|---|---|---|---|---|
+  | tt | before | +0.62 | +1.6 / +3.7 | -13.3 / -16.6 | +0.18 / +0.34 | -1.29 / -1.55 |
+  | tt | after | +0.63 | -1.3 / -0.9 | +1.4 / +5.1 | -0.08 / -0.05 | +0.06 / +0.45 |
+  | ss_hot | before | +0.55 | +1.3 / +3.0 | -13.0 / -17.7 | +0.14 / +0.29 | -1.24 / -1.59 |
+  | ss_hot | after | +0.65 | -1.2 / -0.8 | -0.9 / -0.5 | -0.07 / -0.04 | -0.09 / +0.02 |
+  | ss_cold | before | +0.52 | +2.3 / +4.7 | -15.6 / -16.3 | +0.21 / +0.41 | -1.41 / -1.67 |
+  | ss_cold | after | +0.57 | -1.2 / -0.6 | -0.6 / +2.9 | -0.09 / -0.04 | -0.02 / +0.26 |
+  | ff_cold | before | +0.55 | +1.9 / +4.4 | -13.5 / -6.5 | +0.21 / +0.39 | -1.17 / -0.78 |
+  | ff_cold | after | +0.65 | -1.4 / -0.8 | +1.8 / +13.3 | -0.08 / -0.04 | +0.24 / +1.05 |
+
+  The errors are the model less the transistors (`signoff sim signoff/ocobpf.toml model --corner C
+  --samples 0`, extracted core, at commit 0241726 before and 65b7d0f after). What is left grows with
+  f0 rather than with Itune. It is largest in range 1 at 50 uA, where f0 is 5.3 MHz at ff_cold, 4.1 MHz
+  at tt and under 3 MHz at ss_hot, and the frozen R had hidden it at ff_cold. It does not come from the
+  bank: read at each point's own f0 instead of the carrier, the series R moves by under 0.2 ohm (a hand
+  run of the same deck at tt, not kept). The next suspect is the core's two-port fit, whose lags are
+  single poles over 0.2 to 8 MHz. At the comparison points on either side of the carrier, where the
+  loop places Itune, the Q errors stay within 1.5 % and the gain errors within 0.12 dB.
 
 ## Tuning-loop controller
 
