@@ -13,6 +13,8 @@ CARRIER = (1.25e6, 2.5e6)
 
 # the core's two-port is fitted over the band where f0 can lie
 FIT_BAND = (0.2e6, 8e6)
+# shortest excess lag of the P node that the fit may take: the model's default time step
+TAU_Z_MIN = 1e-9
 
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -144,12 +146,15 @@ def fit_node(frequency, admittance):
     """g, c, gz and tauz of g + s*c + gz*s*tauz/(1 + s*tauz), the P node's own admittance.
 
     The last term is the Z- path's excess lag: a conductance that sets in above 1/(2*pi*tauz).
+    Far above the fitting band the term reads as s*gz*tauz - (s*tauz)^2*gz, so a shorter tauz with a
+    larger gz and a more negative c fits as well; at 50 uA, ff_cold, the search ran to 52 ps with
+    c = -343 pF, more than the C bank, and the model's P node went unstable. tauz starts at TAU_Z_MIN.
     """
     mask = in_band(frequency)
     omega, target = 2 * math.pi * frequency[mask], admittance[mask]
     scale = np.abs(target) + np.abs(target).max() * 1e-3
     best = None
-    for tau in np.geomspace(0.05e-9, 200e-9, 400):
+    for tau in np.geomspace(TAU_Z_MIN, 200e-9, 400):
         high = 1j * omega * tau / (1 + 1j * omega * tau)
         basis = np.stack([np.ones_like(omega) + 0j, 1j * omega, high], axis=1) / scale[:, None]
         matrix = np.concatenate([basis.real, basis.imag])

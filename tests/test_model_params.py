@@ -128,6 +128,16 @@ def test_fit_node_known_answer():
     assert conductance == pytest.approx(-1.5e-6, abs=0.3e-6)
 
 
+def test_fit_node_keeps_the_excess_lag_at_its_floor():
+    # a real part that rises as w^2 with no corner, as P's admittance at 50 uA, ff_cold: a shorter lag fits
+    # it ever better with an ever more negative capacitance, so the fit must stop at the floor
+    admittance = -2.4e-6 + 1j * OMEGA * 5e-12 + 1.7e-20 * OMEGA ** 2
+    conductance, capacitance, excess, fitted_tau = params.fit_node(FREQUENCY, admittance)
+    assert fitted_tau == pytest.approx(params.TAU_Z_MIN, rel=0.05)
+    assert capacitance > -30e-12
+    assert conductance == pytest.approx(-2.4e-6, abs=0.5e-6)
+
+
 def test_fit_needs_points_in_band():
     frequency = np.geomspace(1e3, 1e4, 20)
     with pytest.raises(MeasureError):

@@ -416,6 +416,14 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
   single poles over 0.2 to 8 MHz. At the comparison points on either side of the carrier, where the
   loop places Itune, the Q errors stay within 1.5 % and the gain errors within 0.12 dB.
 
+- After the merge of the bank's interpolation, `make model-params` stopped at ff_cold with "model_r0_6.txt
+  holds nan or inf". At 50 uA the P node's real part rises as w^2 with no corner inside the fitting band,
+  and the fit of its excess lag (g + s*c + gz*s*tauz/(1 + s*tauz)) then fits better the shorter tauz is,
+  with a larger gz and a more negative c: the search ran to its floor of 52 ps with c at -343 pF, more
+  than the C bank, so the model's capacitance at P went negative and the node ran away. The search now
+  starts at TAU_Z_MIN, 1 ns, the model's default time step, and a unit test with a w^2 real part holds
+  it there.
+
 ## Tuning-loop controller
 
 - The first start-up wait was 16 us (640 clocks). The model holds OUT 100 mV above VREF for its 7 us
