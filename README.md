@@ -82,7 +82,7 @@ is described in `doc/controller.md` and its layout in `doc/controller-layout.md`
 
 | row | limit | worst | where |
 |---|---|---|---|
-| model f0 against the transistors, both ranges, 5 to 50 uA | within 3 % | +0.65 % | ss_hot |
+| model f0 against the transistors, both ranges, 5 to 50 uA | within 3 % | +0.67 % | ss_hot |
 | controller testbench failures (`ctrl_sim`) | 0 | 0 | model, four corners |
 | outputs unknown after reset, in Icarus | 0 | 0 | model, four corners |
 | DRC, routing and antenna violations after the stock flow | 0 | 0 | routed |
@@ -90,7 +90,8 @@ is described in `doc/controller.md` and its layout in `doc/controller-layout.md`
 | hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.159 ns | fast |
 
 The model f0 row comes from `signoff sim signoff/ocobpf.toml model --corner C --samples 0` at each of
-the four corners (extracted core, commit 65b7d0f), the bench that also makes the parameter files.
+the four corners (extracted core, commit 8915142, run by `make model-params`), the bench that also makes
+the parameter files.
 
 ## Layout
 

@@ -148,18 +148,19 @@ too. The Q and gain rows are at Itune 19.2 uA, the comparison point nearest the 
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| model f0 against the transistors, worst of 16 points (%) | +0.63 | +0.65 | +0.57 | +0.65 | within 3 |
-| model Q against the transistors, worst of 16 points (%) | +5.1 | -1.4 | +2.9 | +13.3 | |
-| model gain at f0 against the transistors, worst (dB) | +0.45 | -0.10 | +0.26 | +1.05 | |
-| Q, range 0, transistors / model | 3.35 / 3.32 | 2.97 / 2.93 | 3.72 / 3.67 | 3.48 / 3.47 | |
-| Q, range 1, transistors / model | 3.31 / 3.29 | 2.92 / 2.91 | 3.62 / 3.62 | 3.54 / 3.57 | |
-| gain at f0, range 0, transistors / model (dB) | -0.43 / -0.49 | -0.56 / -0.66 | -0.78 / -0.86 | -0.36 / -0.41 | |
-| gain at f0, range 1, transistors / model (dB) | -0.40 / -0.39 | -0.45 / -0.48 | -0.69 / -0.68 | -0.18 / -0.07 | |
+| model f0 against the transistors, worst of 16 points (%) | +0.64 | +0.67 | +0.58 | +0.66 | within 3 |
+| model Q against the transistors, worst of 16 points (%) | +23.2 | +1.7 | +13.0 | +38.6 | |
+| model gain at f0 against the transistors, worst (dB) | +1.80 | +0.19 | +1.17 | +2.97 | |
+| Q, range 0, transistors / model | 3.35 / 3.33 | 2.97 / 2.93 | 3.72 / 3.68 | 3.48 / 3.50 | |
+| Q, range 1, transistors / model | 3.31 / 3.32 | 2.93 / 2.92 | 3.62 / 3.65 | 3.54 / 3.64 | |
+| gain at f0, range 0, transistors / model (dB) | -0.43 / -0.47 | -0.56 / -0.65 | -0.78 / -0.84 | -0.36 / -0.36 | |
+| gain at f0, range 1, transistors / model (dB) | -0.39 / -0.33 | -0.45 / -0.46 | -0.69 / -0.61 | -0.18 / +0.09 | |
 
-The worst Q and gain errors lie at 50 uA in range 1, where f0 is highest (5.3 MHz at ff_cold). At the
-comparison points on either side of the carrier the Q errors stay within 1.5 % and the gain errors
-within 0.12 dB. The design notes (section Real-number model) compare these with the model that held
-the C bank at its middle point.
+The worst Q and gain errors lie at 50 uA in range 1, where f0 is highest (5.3 MHz at ff_cold). There
+the model reads Q 7.58 against 5.47 at ff_cold. At the comparison points on either side of the carrier,
+where the loop places Itune, the Q errors stay within 2.8 % and the gain errors within 0.24 dB. These
+figures come from the runs of `make model-params` at commit 8915142 (extracted core). The design notes
+(section Real-number model) say why the top of the span reads worse than in the earlier drawing.
 
 The drawn core is one flat cell, so its two followers can't be measured apart. The same bench runs the
 followers' schematics alone at Itune 15.8 uA (the tables' middle point) for a breakdown of the
@@ -169,9 +170,9 @@ two-port.
 |---|---|---|---|---|
 | CF Rx (kohm) | 4.52 | 5.59 | 4.25 | 3.86 |
 | CF alpha (X to Z+) | 1.001 | 1.001 | 1.001 | 1.002 |
-| CF gamma (X to Z-) | 2.007 | 2.004 | 2.004 | 2.011 |
-| VF Rx (kohm) | 4.51 | 5.59 | 4.24 | 3.86 |
-| VF beta (Y to X) | 0.828 | 0.805 | 0.815 | 0.840 |
+| CF gamma (X to Z-) | 2.006 | 2.003 | 2.004 | 2.010 |
+| VF Rx (kohm) | 4.51 | 5.58 | 4.24 | 3.86 |
+| VF beta (Y to X) | 0.827 | 0.804 | 0.814 | 0.839 |
 
 ### Model curves
 

@@ -178,7 +178,7 @@ mean Rs with the bank, before and after:
 |---|---|---|---|---|---|---|
 | tt | 20.2 | 4.4 | 4.05 | | 127 / 130 | 157 / 155 |
 | ss_hot | 35.7 | 3.6 | 3.63 | +290 | 199 / 193 | 95 / 93 |
-| ss_cold | 21.6 | | 3.67 | | SSCOLD |
+| ss_cold | 21.6 | | 3.67 | | 182 / 194 | 137 / 136 |
 | ff_cold | 13.0 | 5.0 | 4.56 | -310 | 47 / 31 | 242 / 239 |
 
 The lag before was read at 18, 32 and 12 uA on the earlier drawing, and the means before are the
@@ -423,6 +423,17 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
   than the C bank, so the model's capacitance at P went negative and the node ran away. The search now
   starts at TAU_Z_MIN, 1 ns, the model's default time step, and a unit test with a w^2 real part holds
   it there.
+
+- The parameters regenerated on the drawing with the power-down clamps (`make model-params` at commit
+  8915142, extracted core) keep the model's f0 within 0.67 % at every corner, and near the carriers its
+  Q within 2.8 % and its gain within 0.24 dB. At the top of the span they read worse than on the drawing
+  before the clamps (model-bank table above): at 50 uA in range 1 the model's Q is high by 23.2 % at tt,
+  13.0 % at ss_cold and 38.6 % at ff_cold (+5.1, +2.9 and +13.3 % before), and its gain by up to
+  2.97 dB. The fit of the P node's excess lag now ends at large gz with a short tauz and c_pp down to
+  -8 pF there, and the skew fit's quadrature share has risen to 0.47 to 0.70. The new lag floor is not
+  the cause. We refitted the same tt runs with the old floor by hand (not kept), and the Q error read
+  +23.7 %. We have not found which of the clamps' loads the single-pole form of the P node misses, and
+  the model's figures above 3 MHz are not to be trusted until it is.
 
 ## Tuning-loop controller
 
