@@ -9,7 +9,7 @@ its row in the sign-off configuration. MET and MISSED are signoff's own verdicts
 `signoff sim benches/crossings.toml BENCH --corner CROSSING --samples 0`. A run that crashed or gave
 no figure reads FAILED with its reason.
 
-The runs were made at commit e812b3f. As signoff reports it, the runs simulated the schematic of
+The runs were made at commit 8915142. As signoff reports it, the runs simulated the schematic of
 ocobpf_bias, ocobpf_buf, ocobpf_cbank, and the extracted layout of ocobpf_core.
 
 | crossing | process | res, cap, hbt | VDD (V) | temp (C) |
@@ -25,12 +25,7 @@ ocobpf_bias, ocobpf_buf, ocobpf_cbank, and the extracted layout of ocobpf_core.
 
 ## Misses and failures
 
-- ff_bcs_hot_2v7, core: core_series_r0 -278.1 ohm missed (at least -270, at most 500)
-- ff_bcs_hot_2v7, core: core_series_r1 -584.4 ohm missed (at least -270, at most 500)
-- tt_typ_hot_2v7, core: core_series_r1 -458.9 ohm missed (at least -270, at most 500)
-- ss_bcs_hot_2v7, core: core_series_r0 -303.9 ohm missed (at least -270, at most 500)
-- ss_bcs_hot_2v7, core: core_series_r1 -707.9 ohm missed (at least -270, at most 500)
-- fs_typ_hot_3v6, core: core_series_r1 -426.3 ohm missed (at least -270, at most 500)
+Every figure met its row at every crossing.
 
 ## Bias and core start-up (startup)
 
@@ -39,14 +34,14 @@ EN rises, and the core after RANGE falls.
 
 | crossing | bias_startup, us (at most 20) | core_startup, us (at most 20) | core_range_startup, us (at most 20) | note |
 |---|---|---|---|---|
-| ss_wcs_cold_3v6 | 0.08499 MET | 5.672 MET | 4.585 MET |  |
-| ff_bcs_hot_2v7 | 0.05348 MET | 4.307 MET | 3.194 MET |  |
-| tt_typ_hot_2v7 | 0.08712 MET | 4.967 MET | 3.664 MET |  |
-| ss_bcs_hot_2v7 | 0.06417 MET | 4.138 MET | 3.329 MET |  |
-| ss_bcs_cold_2v7 | 0.08077 MET | 3.898 MET | 2.914 MET |  |
-| ff_wcs_cold_3v6 | 0.08449 MET | 5.693 MET | 4.32 MET |  |
-| ff_wcs_hot_2v7 | 0.1001 MET | 5.955 MET | 4.411 MET |  |
-| fs_typ_hot_3v6 | 0.09139 MET | 5.253 MET | 3.954 MET |  |
+| ss_wcs_cold_3v6 | 0.08667 MET | 5.979 MET | 5.471 MET |  |
+| ff_bcs_hot_2v7 | 0.05335 MET | 4.263 MET | 4.326 MET |  |
+| tt_typ_hot_2v7 | 0.08762 MET | 4.93 MET | 5.116 MET |  |
+| ss_bcs_hot_2v7 | 0.06409 MET | 4.125 MET | 4.317 MET |  |
+| ss_bcs_cold_2v7 | 0.08164 MET | 4.314 MET | 4.197 MET |  |
+| ff_wcs_cold_3v6 | 0.08432 MET | 5.962 MET | 5.443 MET |  |
+| ff_wcs_hot_2v7 | 0.09863 MET | 5.836 MET | 6 MET |  |
+| fs_typ_hot_3v6 | 0.08806 MET | 5.251 MET | 5.245 MET |  |
 
 ## Headroom of the signal path (op)
 
@@ -56,30 +51,30 @@ device of each case is given beside it.
 
 | crossing | sat_margin, mV (at least 50) | Itune placed | Itune 50 uA | note |
 |---|---|---|---|---|
-| ss_wcs_cold_3v6 | 83 MET | 83, xcore.x20 (xcf_sq1 xcf_ni xcf_ni1) | 86.2, xcore.x40 (xcf_dp1 xcf_dp xcf_sp1) |  |
-| ff_bcs_hot_2v7 | 82.99 MET | 82.99, xcore.x5 (xcf_dp VCASP xcf_dp1) | 105.5, xcore.x39 (xcf_dn VCASN xcf_dn1) |  |
-| tt_typ_hot_2v7 | 124.9 MET | 124.9, xcore.x20 (xcf_sq1 xcf_ni xcf_ni1) | 125.9, xcore.x65 (VSS xvf_vcn xvf_a) |  |
-| ss_bcs_hot_2v7 | 70.08 MET | 129.1, xcore.x20 (xcf_sq1 xcf_ni xcf_ni1) | 70.08, xcore.x65 (VSS xvf_vcn xvf_a) |  |
-| ss_bcs_cold_2v7 | 78.91 MET | 85.23, xcore.x20 (xcf_sq1 xcf_ni xcf_ni1) | 78.91, xcore.x65 (VSS xvf_vcn xvf_a) |  |
-| ff_wcs_cold_3v6 | 72.31 MET | 72.31, xcore.x20 (xcf_sq1 xcf_ni xcf_ni1) | 75.13, xcore.x40 (xcf_dp1 xcf_dp xcf_sp1) |  |
-| ff_wcs_hot_2v7 | 117.1 MET | 117.1, xcore.x5 (xcf_dp VCASP xcf_dp1) | 127.5, xcore.x39 (xcf_dn VCASN xcf_dn1) |  |
-| fs_typ_hot_3v6 | 116 MET | 116, xcore.x20 (xcf_sq1 xcf_ni xcf_ni1) | 146.1, xcore.x8 (xcf_ni1 VCASN xcf_ni) |  |
+| ss_wcs_cold_3v6 | 83.57 MET | 83.57, xcore.x13 (xcf_ni1 xcf_ni xcf_sq1) | 86.26, xcore.x27 (xcf_dp1 xcf_dp xcf_sp1) |  |
+| ff_bcs_hot_2v7 | 83.27 MET | 83.27, xcore.x81 (xcf_dp1 VCASP xcf_dp) | 107.3, xcore.x81 (xcf_dp1 VCASP xcf_dp) |  |
+| tt_typ_hot_2v7 | 125.9 MET | 126.2, xcore.x13 (xcf_ni1 xcf_ni xcf_sq1) | 125.9, xcore.x10 (xvf_a xvf_vcnf VSS) |  |
+| ss_bcs_hot_2v7 | 70.11 MET | 130.3, xcore.x13 (xcf_ni1 xcf_ni xcf_sq1) | 70.11, xcore.x10 (xvf_a xvf_vcnf VSS) |  |
+| ss_bcs_cold_2v7 | 78.96 MET | 85.98, xcore.x13 (xcf_ni1 xcf_ni xcf_sq1) | 78.96, xcore.x10 (xvf_a xvf_vcnf VSS) |  |
+| ff_wcs_cold_3v6 | 72.92 MET | 72.92, xcore.x13 (xcf_ni1 xcf_ni xcf_sq1) | 75.25, xcore.x27 (xcf_dp1 xcf_dp xcf_sp1) |  |
+| ff_wcs_hot_2v7 | 118.2 MET | 118.2, xcore.x81 (xcf_dp1 VCASP xcf_dp) | 131.4, xcore.x39 (xcf_dn1 VCASN xcf_dn) |  |
+| fs_typ_hot_3v6 | 117.2 MET | 117.2, xcore.x13 (xcf_ni1 xcf_ni xcf_sq1) | 144.6, xcore.x39 (xcf_dn1 VCASN xcf_dn) |  |
 
 ## Re(Zin) of the core (core)
 
-This bench covers the followers and the core. It reads Re(Zin) of the core with its C bank at Itune 18
-uA, at 1.25 MHz in range 0 and at 2.5 MHz in range 1.
+This bench covers the followers and the core. It places Itune on each carrier with Cf on T, then reads
+Re(Zin) of the core with its C bank alone, at 1.25 MHz in range 0 and at 2.5 MHz in range 1.
 
-| crossing | core_series_r0, ohm (at least -270, at most 500) | core_series_r1, ohm (at least -270, at most 500) | note |
-|---|---|---|---|
-| ss_wcs_cold_3v6 | 30.14 MET | 130.5 MET |  |
-| ff_bcs_hot_2v7 | -278.1 MISSED | -584.4 MISSED |  |
-| tt_typ_hot_2v7 | -202.7 MET | -458.9 MISSED |  |
-| ss_bcs_hot_2v7 | -303.9 MISSED | -707.9 MISSED |  |
-| ss_bcs_cold_2v7 | -77.75 MET | -159.3 MET |  |
-| ff_wcs_cold_3v6 | 20.23 MET | 123.1 MET |  |
-| ff_wcs_hot_2v7 | -78.6 MET | -156 MET |  |
-| fs_typ_hot_3v6 | -231.1 MET | -426.3 MISSED |  |
+| crossing | core_series_r0, ohm (at least -270, at most 500) | core_series_r1, ohm (at least -270, at most 500) | Itune r0, uA | Itune r1, uA | note |
+|---|---|---|---|---|---|
+| ss_wcs_cold_3v6 | 161.2 MET | 199.2 MET | 19.06 | 19.96 |  |
+| ff_bcs_hot_2v7 | 94.35 MET | 33.61 MET | 21.41 | 22.56 |  |
+| tt_typ_hot_2v7 | 153.2 MET | 124 MET | 26.84 | 28.34 |  |
+| ss_bcs_hot_2v7 | 115.6 MET | 36.35 MET | 23.72 | 25.14 |  |
+| ss_bcs_cold_2v7 | 108.2 MET | 52.34 MET | 14.73 | 15.58 |  |
+| ff_wcs_cold_3v6 | 149.9 MET | 195.5 MET | 17.14 | 17.96 |  |
+| ff_wcs_hot_2v7 | 178.7 MET | 188.2 MET | 29.88 | 31.46 |  |
+| fs_typ_hot_3v6 | 126.9 MET | 119.4 MET | 25.46 | 26.74 |  |
 
 ## f0 at the ends of the Itune span (tune)
 
@@ -87,14 +82,14 @@ This bench covers the C bank and the whole filter, with f0 at Itune 5 uA and 50 
 
 | crossing | f0_r0_at_itune_min, MHz (at most 1.25) | f0_r0_at_itune_max, MHz (at least 1.25) | f0_r1_at_itune_min, MHz (at most 2.5) | f0_r1_at_itune_max, MHz (at least 2.5) | note |
 |---|---|---|---|---|---|
-| ss_wcs_cold_3v6 | 0.5491 MET | 2.16 MET | 1.074 MET | 4.191 MET |  |
-| ff_bcs_hot_2v7 | 0.4901 MET | 2.014 MET | 0.9535 MET | 3.891 MET |  |
-| tt_typ_hot_2v7 | 0.4325 MET | 1.745 MET | 0.8428 MET | 3.379 MET |  |
-| ss_bcs_hot_2v7 | 0.4666 MET | 1.839 MET | 0.906 MET | 3.55 MET |  |
-| ss_bcs_cold_2v7 | 0.6374 MET | 2.465 MET | 1.237 MET | 4.748 MET |  |
-| ff_wcs_cold_3v6 | 0.5838 MET | 2.305 MET | 1.143 MET | 4.473 MET |  |
-| ff_wcs_hot_2v7 | 0.4048 MET | 1.656 MET | 0.7912 MET | 3.215 MET |  |
-| fs_typ_hot_3v6 | 0.4446 MET | 1.833 MET | 0.8681 MET | 3.555 MET |  |
+| ss_wcs_cold_3v6 | 0.5459 MET | 2.141 MET | 1.065 MET | 4.131 MET |  |
+| ff_bcs_hot_2v7 | 0.4871 MET | 1.993 MET | 0.9453 MET | 3.835 MET |  |
+| tt_typ_hot_2v7 | 0.4302 MET | 1.73 MET | 0.8363 MET | 3.336 MET |  |
+| ss_bcs_hot_2v7 | 0.4642 MET | 1.828 MET | 0.8989 MET | 3.514 MET |  |
+| ss_bcs_cold_2v7 | 0.6332 MET | 2.439 MET | 1.226 MET | 4.673 MET |  |
+| ff_wcs_cold_3v6 | 0.5801 MET | 2.283 MET | 1.132 MET | 4.403 MET |  |
+| ff_wcs_hot_2v7 | 0.4027 MET | 1.641 MET | 0.7852 MET | 3.171 MET |  |
+| fs_typ_hot_3v6 | 0.4422 MET | 1.817 MET | 0.8614 MET | 3.508 MET |  |
 
 ## Q and gain at f0 (ac)
 
@@ -103,14 +98,14 @@ shown beside the rows.
 
 | crossing | q_r0 (at least 2.5, at most 5) | q_r1 (at least 2.5, at most 5) | gain_r0, dB (at least -2, at most 1) | gain_r1, dB (at least -2, at most 1) | Itune r0, uA | Itune r1, uA | note |
 |---|---|---|---|---|---|---|---|
-| ss_wcs_cold_3v6 | 4.114 MET | 4.027 MET | -0.2039 MET | -0.4932 MET | 18.91 | 19.79 |  |
-| ff_bcs_hot_2v7 | 3.029 MET | 3.215 MET | 0.2636 MET | 0.6426 MET | 21.24 | 22.37 |  |
-| tt_typ_hot_2v7 | 3.573 MET | 3.705 MET | -0.08112 MET | 0.1106 MET | 26.63 | 28.09 |  |
-| ss_bcs_hot_2v7 | 2.983 MET | 3.189 MET | 0.1349 MET | 0.5623 MET | 23.56 | 24.98 |  |
-| ss_bcs_cold_2v7 | 2.912 MET | 3.082 MET | 0.1957 MET | 0.5335 MET | 14.61 | 15.46 |  |
-| ff_wcs_cold_3v6 | 4.168 MET | 4.069 MET | -0.09375 MET | -0.3942 MET | 16.99 | 17.74 |  |
-| ff_wcs_hot_2v7 | 4.153 MET | 4.131 MET | -0.3941 MET | -0.5383 MET | 29.62 | 31.12 |  |
-| fs_typ_hot_3v6 | 3.644 MET | 3.733 MET | 0.0915 MET | 0.1855 MET | 25.25 | 26.5 |  |
+| ss_wcs_cold_3v6 | 3.933 MET | 3.967 MET | -0.605 MET | -0.6385 MET | 19.16 | 20.17 |  |
+| ff_bcs_hot_2v7 | 2.853 MET | 2.968 MET | -0.2658 MET | -0.05389 MET | 21.54 | 22.83 |  |
+| tt_typ_hot_2v7 | 3.396 MET | 3.536 MET | -0.5358 MET | -0.3084 MET | 26.99 | 28.66 |  |
+| ss_bcs_hot_2v7 | 2.825 MET | 2.97 MET | -0.3515 MET | -0.05907 MET | 23.86 | 25.46 |  |
+| ss_bcs_cold_2v7 | 2.756 MET | 2.871 MET | -0.2947 MET | -0.08671 MET | 14.81 | 15.77 |  |
+| ff_wcs_cold_3v6 | 3.959 MET | 3.972 MET | -0.5504 MET | -0.6292 MET | 17.23 | 18.13 |  |
+| ff_wcs_hot_2v7 | 3.99 MET | 4.102 MET | -0.754 MET | -0.6213 MET | 30.03 | 31.78 |  |
+| fs_typ_hot_3v6 | 3.445 MET | 3.536 MET | -0.4081 MET | -0.2976 MET | 25.6 | 27.03 |  |
 
 ## Buffer phase margin (buf_pm)
 
@@ -118,12 +113,12 @@ The buffer loop is broken at the output and loaded with 200 ohm and 5 pF.
 
 | crossing | buffer_phase_margin, deg (at least 55) | note |
 |---|---|---|
-| ss_wcs_cold_3v6 | 79.95 MET |  |
-| ff_bcs_hot_2v7 | 71.89 MET |  |
+| ss_wcs_cold_3v6 | 79.94 MET |  |
+| ff_bcs_hot_2v7 | 71.88 MET |  |
 | tt_typ_hot_2v7 | 74.42 MET |  |
 | ss_bcs_hot_2v7 | 71.63 MET |  |
 | ss_bcs_cold_2v7 | 72.62 MET |  |
-| ff_wcs_cold_3v6 | 80.55 MET |  |
+| ff_wcs_cold_3v6 | 80.54 MET |  |
 | ff_wcs_hot_2v7 | 77.22 MET |  |
 | fs_typ_hot_3v6 | 75.58 MET |  |
 
@@ -134,9 +129,9 @@ runs shared the machine at a time.
 
 | bench | ss_wcs_cold_3v6 | ff_bcs_hot_2v7 | tt_typ_hot_2v7 | ss_bcs_hot_2v7 | ss_bcs_cold_2v7 | ff_wcs_cold_3v6 | ff_wcs_hot_2v7 | fs_typ_hot_3v6 |
 |---|---|---|---|---|---|---|---|---|
-| startup | 695.3 / 502.0 | 463.4 / 336.9 | 433.0 / 325.7 | 496.1 / 356.8 | 689.1 / 499.7 | 664.4 / 500.4 | 478.3 / 354.0 | 531.6 / 371.4 |
-| op | 104.3 / 74.2 | 81.3 / 57.2 | 115.2 / 82.1 | 101.5 / 78.1 | 105.4 / 82.5 | 81.0 / 68.7 | 61.4 / 61.6 | 57.0 / 57.2 |
-| core | 19.7 / 20.0 | 14.2 / 14.5 | 13.6 / 13.6 | 14.1 / 14.2 | 15.8 / 15.9 | 20.3 / 20.5 | 12.7 / 12.9 | 16.4 / 16.4 |
-| tune | 42.6 / 42.7 | 21.4 / 21.6 | 22.4 / 22.4 | 31.7 / 31.8 | 29.5 / 29.8 | 31.6 / 31.8 | 25.5 / 25.6 | 25.7 / 25.8 |
-| ac | 70.4 / 70.6 | 42.7 / 42.9 | 50.4 / 50.5 | 55.3 / 55.5 | 55.4 / 55.6 | 60.0 / 60.1 | 49.0 / 48.9 | 44.8 / 44.9 |
-| buf_pm | 1.4 / 1.6 | 1.8 / 2.1 | 1.8 / 2.0 | 1.4 / 1.6 | 1.7 / 1.8 | 1.6 / 1.9 | 1.4 / 1.4 | 1.5 / 1.8 |
+| startup | 594.0 / 567.3 | 431.2 / 408.6 | 465.4 / 443.4 | 383.1 / 381.9 | 522.6 / 521.5 | 468.8 / 469.4 | 381.8 / 382.5 | 360.3 / 361.2 |
+| op | 78.0 / 78.5 | 65.3 / 65.8 | 71.4 / 71.9 | 69.3 / 69.9 | 88.1 / 88.7 | 70.3 / 71.0 | 74.2 / 74.8 | 67.2 / 67.7 |
+| core | 75.3 / 75.9 | 46.4 / 46.9 | 59.3 / 59.9 | 69.8 / 70.4 | 98.1 / 98.5 | 56.0 / 56.5 | 56.0 / 56.5 | 47.3 / 47.2 |
+| tune | 34.5 / 34.1 | 23.7 / 23.6 | 31.4 / 31.4 | 27.3 / 27.5 | 32.8 / 33.0 | 30.6 / 30.6 | 25.7 / 25.8 | 31.6 / 31.6 |
+| ac | 65.6 / 65.6 | 55.2 / 55.3 | 59.9 / 60.1 | 64.3 / 64.7 | 76.3 / 76.6 | 61.1 / 61.5 | 61.9 / 62.2 | 54.2 / 54.5 |
+| buf_pm | 1.5 / 1.8 | 1.6 / 1.8 | 1.1 / 1.4 | 1.1 / 1.4 | 1.4 / 1.7 | 1.5 / 1.8 | 1.4 / 1.8 | 1.5 / 1.7 |

@@ -227,13 +227,15 @@ own. The noise row stays missed (see the noise breakdown).
 ## Crossings
 
 `make crossings` runs each block's shortest bench at eight crossings of the operating range, with the
-core extracted, and `doc/crossings.md` records every figure. Every block works there, and the filter's
-rows with Itune placed hold (Q 2.91 to 4.17, gain at f0 -0.54 to +0.64 dB). Two things missed. The op
-bench read 42.7 mV with ff devices and wcs passives at -40 C and 3.6 V, mended in the VCASP stack (see
-above). The core's own Re(Zin) row, which holds Itune at 18 uA, reads down to -708 ohm at 2.5 MHz with ss
-devices and bcs passives at 125 C and 2.7 V, and misses at three more crossings at 125 C. There f0 needs
-21 to 28 uA, and at 18 uA the followers' lag is larger, as in the corner means above. That case stands in
-the pending list.
+core extracted, and `doc/crossings.md` records every figure. In its first record two things missed. The
+op bench read 42.7 mV with ff devices and wcs passives at -40 C and 3.6 V, mended in the VCASP stack
+(see above). The core's own Re(Zin) row, which then held Itune at 18 uA, read down to -708 ohm at 2.5 MHz
+with ss devices and bcs passives at 125 C and 2.7 V, and missed at three more crossings at 125 C, where
+f0 needs 21 to 28 uA and the followers' lag at 18 uA is larger. The core bench now places Itune on each
+carrier, and the C units' series triode follows the lag. The record of commit 8915142 has no miss at
+any crossing. Re(Zin) of the core reads +34 to +199 ohm (lowest with ff and ss devices and bcs passives
+at 125 C, 2.7 V, range 1), Q 2.76 to 4.10, the gain at f0 -0.75 to -0.05 dB, the least Vds - Vdsat
+70.1 mV and the slowest start-up 6.0 us.
 
 ## Headroom
 
