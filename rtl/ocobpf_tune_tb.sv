@@ -164,6 +164,7 @@ module ocobpf_tune_corner #(
 
   // OUT's swing over each reference period, and the comparator's input at each strobe
   real out_high = 0.0, out_low = 0.0, amplitude = 0.0, reading = 0.0, bottom_reading = 0.0;
+  int  amplitude_code = 0;
 
   always @(vout) begin
     if (vout > out_high) out_high = vout;
@@ -172,6 +173,7 @@ module ocobpf_tune_corner #(
 
   always @(posedge reference) begin
     amplitude = (out_high - out_low) / 2.0;
+    amplitude_code = code;
     reading   = vout - mean - offset;
     out_high  = vout;
     out_low   = vout;
@@ -248,7 +250,7 @@ module ocobpf_tune_corner #(
           $sformatf("%s: no search under way (tune_mode %b code %0d)", name, tune_mode, code));
   endtask
 
-  // Expected lock, worked out from the model's q and buffer lag at the locked code.
+  // First guess at the lock, from the model's q and buffer lag at the locked code.
   // The strobe reads OUT just before VIN steps up, and in the periodic response of the biquad to a
   // square wave that reading is zero where the reference equals the damped frequency
   // f0*sqrt(1 - 1/(4q^2)). A lag d then asks the tank for a lead of 2*pi*f*d, which it has only with
@@ -257,8 +259,8 @@ module ocobpf_tune_corner #(
   // trapezoidal rule spreads VIN's edge over the step that follows it.
   // The comparator's offset and the mean filter's ripple (OUT's swing over 2*pi*f*tau, low at the
   // strobe) move it by (offset/swing - 1/(2*pi*f*tau))/(2q).
-  function automatic real expected_lock(input real f_ref, input real q_lock, input real delay,
-                                        input real swing, input real comparator_offset);
+  function automatic real first_order_lock(input real f_ref, input real q_lock, input real delay,
+                                           input real swing, input real comparator_offset);
     real damped, buffer, comparator;
     damped     = 1.0 / $sqrt(1.0 - 1.0 / (4.0 * q_lock * q_lock));
     buffer     = 1.0 + PI * f_ref * delay / q_lock;
@@ -266,6 +268,78 @@ module ocobpf_tune_corner #(
                        (2.0 * q_lock);
     return f_ref * damped * buffer * comparator;
   endfunction
+
+  // Strobe reading of a band-pass with unit peak gain, driven by a +/-1 square wave at f_ref and seen
+  // through the lag. Over the half period after a rising edge OUT is Im(c*exp(p*t)), with p the
+  // tank's pole, and the mean's ripple is the integral of OUT over tau.
+  task automatic strobe_response(input real f0, input real q_tank, input real f_ref,
+                                 input real delay, output real reading, output real swing);
+    real w0, alpha, wd, half, decay, k, d_re, d_im, d_mag, c_re, c_im, u_re, u_im, t, e, v;
+    real integral, integral_0, integral_half;
+    w0    = 2.0 * PI * f0;
+    alpha = w0 / (2.0 * q_tank);
+    wd    = w0 * $sqrt(1.0 - 1.0 / (4.0 * q_tank * q_tank));
+    half  = 0.5 / f_ref;
+
+    // c = 2*(w0/q)/wd / (1 + exp(p*half))
+    decay = $exp(-alpha * half);
+    d_re  = 1.0 + decay * $cos(wd * half);
+    d_im  = decay * $sin(wd * half);
+    d_mag = d_re * d_re + d_im * d_im;
+    k     = 2.0 * w0 / (q_tank * wd);
+    c_re  = k * d_re / d_mag;
+    c_im  = -k * d_im / d_mag;
+
+    // u = c/p, with |p| = w0
+    u_re = (-alpha * c_re + wd * c_im) / (w0 * w0);
+    u_im = (-alpha * c_im - wd * c_re) / (w0 * w0);
+
+    // peak of the half period
+    swing = 0.0;
+    for (int n = 0; n <= 2000; n++) begin
+      t = half * n / 2000.0;
+      v = $exp(-alpha * t) * (c_re * $sin(wd * t) + c_im * $cos(wd * t));
+      if ($abs(v) > swing) swing = $abs(v);
+    end
+
+    // OUT falls as the mirror of its first half, so it reads -v at half - delay after the last edge
+    integral_0    = u_im;
+    integral_half = decay * (u_re * $sin(wd * half) + u_im * $cos(wd * half));
+    t = half - delay;
+    e = $exp(-alpha * t);
+    v = e * (c_re * $sin(wd * t) + c_im * $cos(wd * t));
+    integral = e * (u_re * $sin(wd * t) + u_im * $cos(wd * t)) - 0.5 * (integral_0 + integral_half);
+    reading = -v + integral / (MEAN_TAU_NS * 1e-9);
+  endtask
+
+  // Expected lock, where the strobe reading equals the offset. The first-order guess leaves out terms
+  // of second order in the detuning and the change of q between the zero and the locked code, which
+  // put it up to 0.12 of a code step off, so the strobe's periodic response is solved instead. The
+  // swing, read at f_swing, scales the reading. q is taken in proportion to f0, as in a tank whose C
+  // and R stay put while Itune moves L.
+  task automatic expected_lock(input real f_ref, input real q_lock, input real f_lock,
+                               input real delay, input real swing, input real f_swing,
+                               input real comparator_offset, output real f);
+    real unit_swing, target, f_prev, f_next, g_prev, g;
+    strobe_response(f_swing, q_lock * f_swing / f_lock, f_ref, delay, g, unit_swing);
+    target = comparator_offset / swing * unit_swing;
+
+    // secant from the first-order guess
+    f_prev = first_order_lock(f_ref, q_lock, delay, swing, comparator_offset);
+    f      = 1.001 * f_prev;
+    strobe_response(f_prev, q_lock * f_prev / f_lock, f_ref, delay, g_prev, unit_swing);
+    g_prev = g_prev - target;
+    for (int n = 0; n < 30; n++) begin
+      strobe_response(f, q_lock * f / f_lock, f_ref, delay, g, unit_swing);
+      g = g - target;
+      if (g == g_prev) break;
+      f_next = f - g * (f - f_prev) / (g - g_prev);
+      f_prev = f;
+      g_prev = g;
+      f = f_next;
+      if ($abs(f - f_prev) < 1e-9 * f) break;
+    end
+  endtask
 
   // f0 of the model at another code, read by moving the DAC for a few steps after the lock
   task automatic probe_f0(input int value, output real f0);
@@ -278,7 +352,8 @@ module ocobpf_tune_corner #(
   endtask
 
   task automatic check_lock(input string name);
-    real f_ref, f_lock, q_lock, delay, swing, f_expected, f_below, f_above, error_pct, step_pct;
+    real f_ref, f_lock, q_lock, delay, swing, f_swing, f_expected, f_below, f_above, error_pct,
+         step_pct;
     int  locked;
     locked = code;
     f_ref  = CLOCK_HZ / (range ? 16.0 : 32.0);
@@ -288,7 +363,12 @@ module ocobpf_tune_corner #(
     swing  = amplitude;
     check(swing > 1e-3, $sformatf("%s: OUT swing %0.2f mV at the last strobe", name, swing * 1e3));
     if (swing <= 1e-3) swing = 1e-3;
-    f_expected = expected_lock(f_ref, q_lock, delay, swing, offset);
+
+    // A lock that follows a vote at the code below holds no strobe of its own, so the swing was read
+    // at that code.
+    f_swing = f_lock;
+    if (amplitude_code != locked) probe_f0(amplitude_code, f_swing);
+    expected_lock(f_ref, q_lock, f_lock, delay, swing, f_swing, offset, f_expected);
 
     if (locked > 0) probe_f0(locked - 1, f_below);
     if (locked < 63) probe_f0(locked + 1, f_above);

@@ -435,6 +435,40 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
   every 50 um each clock buffer drives four.
 - Icarus pads a string chosen by a conditional operator to the longer operand's length, so the
   testbench's case-set name did not match. It is chosen with if/else.
+- With the model parameters of the redrawn core (bf56400), ctrl_sim failed one check of 45 at ff_cold.
+  With a +5 mV comparator offset in range 0 the loop locked at code 28 (1.3355 MHz), and the expected
+  lock of 1.3042 MHz lay below code 27 (1.3065 MHz). We held the model at each code around the locks
+  and read OUT less its mean at each rising edge of ref, as the comparator does. The strobe zero there
+  is 1.3076 MHz, 0.04 of a code step above code 27, so code 28 is the right lock. Every lock at every
+  corner is the first code above its zero, and the controller was not at fault. Nor was the model,
+  although the P node's fit now trades a larger g_z*tau_z against a negative c_pp (net 3.4 to 5.3 pF
+  at ff_cold, smooth in Itune). Its small-signal response puts the zero within 0.02 % of an ideal
+  band-pass with the model's own f0 and q, and its large-signal terms move it by under 0.03 %. The
+  expectation was the weak part. It added the damped frequency, the lag, the offset and the mean's
+  ripple to first order, with q and the swing taken at the locked code, and it read 0.12 of a code
+  step low here. The testbench now solves the band-pass's periodic response to the square wave for
+  the f0 at which the strobe reads the offset, with the lag and the mean filter. It takes q in
+  proportion to f0 (C and R stay put while Itune moves L), and scales the reading by the swing at the
+  code where that swing was read. A lock that follows a vote at the code below holds no strobe of its
+  own, and ss_cold in range 1 with -5 mV is such a case. The tolerance is still one code step each
+  side.
+
+  | range | offset (mV) | code | strobe zero (MHz) | first order (MHz) | error (steps) | solved (MHz) | error (steps) |
+  |---|---|---|---|---|---|---|---|
+  | 0 | 0 | 26 | 1.2686 | 1.2696 | +0.036 | 1.2686 | +0.000 |
+  | 0 | +5 | 28 | 1.3076 | 1.3042 | -0.117 | 1.3076 | +0.001 |
+  | 0 | -5 | 25 | 1.2318 | 1.2333 | +0.054 | 1.2318 | -0.001 |
+  | 1 | 0 | 28 | 2.5481 | 2.5509 | +0.051 | 2.5479 | -0.003 |
+  | 1 | +5 | 29 | 2.6219 | 2.6169 | -0.087 | 2.6218 | -0.001 |
+  | 1 | -5 | 26 | 2.4792 | 2.4837 | +0.083 | 2.4790 | -0.004 |
+
+  The rows are ff_cold. At tt, ss_hot and ss_cold the first-order expectation lay within 0.075 of a
+  step of the zero and the solved one lies within 0.016 (-0.016 at ss_hot, range 1). The strobe zeros
+  come from the model alone (`ocobpf_biquad` held at each code with the testbench's front end at
+  2.5 ns steps, a hand run, not kept), and the expectations from `python3 benches/ctrl_sim.py` at
+  bf56400 and with this fix. Note that the check keeps no margin where a zero sits just above a code.
+  At tt in range 1 with no offset the zero is 0.013 of a step above code 39, and the solved
+  expectation clears it by 0.006.
 
 ## Capacitor banks
 
