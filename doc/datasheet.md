@@ -87,22 +87,22 @@ VIN to T) lies within 0.5 % of the carrier, unless the row says otherwise.
 
 ### Noise by source
 
-The noise row misses its stretch limit at every corner. `make noise-sources` splits the same figure by
-source with ngspice's .noise (`doc/noise-sources.md`, extracted core, four corners). The current
-follower's level shifters (XMS1 to XMS5) and the diode that biases them (XMB1, XMB2) give two thirds of
-the noise power at every corner and in both ranges, and the voltage follower's copies of the same two
-blocks another 12 %. The current follower's mirrors with their degeneration resistors give about 16 %, the
-X stages 4 %, and Rf, the banks and the buffer together under 1 %. The level shifters drive the X
-stages' gates, so their noise reaches X unattenuated, and the next design step for noise is there.
+The noise row misses its stretch limit at every corner but ff_cold in range 0. `make noise-sources`
+splits the same figure by source with ngspice's .noise (`doc/noise-sources.md`, commit 952e826,
+extracted core, four corners). The level shifters' bias (VCN) reaches their sinks through a low-pass,
+so it gives only 1 to 4 % of the noise power. The current follower's mirrors with their degeneration
+resistors and its level shifters now give about three quarters between them, and the Itune replica, the
+X stages and the voltage follower's shifters most of the rest.
 
 | source, share of the noise power (range 1) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| CF level shifters and their bias | 67.3 % | 66.8 % | 66.8 % | 66.8 % |
-| VF level shifters and their bias | 12.1 % | 12.4 % | 12.0 % | 12.2 % |
-| CF mirrors and degeneration | 15.7 % | 15.8 % | 16.2 % | 16.2 % |
-| CF and VF X stages | 3.9 % | 4.1 % | 4.1 % | 3.9 % |
-| Rf, banks, buffer, bias and the rest | 0.9 % | 0.8 % | 0.8 % | 1.0 % |
-| total (uVrms) | 311.6 | 410.1 | 296.6 | 246.4 |
+| CF mirrors and degeneration | 38.2 % | 37.8 % | 37.7 % | 39.2 % |
+| CF level shifters and their bias | 35.9 % | 35.7 % | 35.7 % | 35.2 % |
+| Itune replica | 9.7 % | 9.7 % | 9.9 % | 9.3 % |
+| CF and VF X stages | 8.5 % | 9.1 % | 9.1 % | 8.2 % |
+| VF level shifters and their bias | 6.5 % | 6.6 % | 6.4 % | 6.4 % |
+| Rf, banks, buffer, bias and the rest | 1.4 % | 1.2 % | 1.4 % | 1.5 % |
+| total (uVrms) | 218.3 | 277.0 | 200.5 | 176.7 |
 
 At tt only: the supply current with Itune placed is 0.69 mA (limit 2.4 mA). At fixed Itune, f0 moves by
 -2.77 % (range 0) and -2.92 % (range 1) from 3.3 V to 2.7 V at -40 C, and by -2.02 % and -2.19 % at 125 C

@@ -222,7 +222,20 @@ The quadrupled shifters cost 4 dB of THD in range 0 at ff_cold (-48.1 to -44.4 d
 doubled ones were kept. A larger filter buys little, because the filter's own resistor noise then
 matches the diode's, and the rest comes from the shifters, the Itune replica, the mirrors and the X
 pairs in about equal parts. An NMOS gate as the capacitor sits near its threshold and added noise of its
-own. The noise row stays missed (see the noise breakdown).
+own.
+
+On the extracted core with the filter kept, the noise bench reads 177 / 218 uVrms at tt (range 0 / 1),
+224 / 277 at ss_hot, 163 / 201 at ss_cold and 145 / 177 at ff_cold, against 230 / 312, 300 / 410,
+216 / 297 and 185 / 246 before the issue's changes (`make noise-sources` at commit 952e826, and at
+commit 666aac4 before). The row misses at 150 uVrms, and our own worst-corner budget of 250 uVrms misses
+at ss_hot in range 1. The breakdown shows where the noise went. The shifter bias fell from a third of
+the noise power to 1 to 4 %. In range 1 at tt the current follower's level shifters now give 35 %, the
+mirrors' degeneration resistors 22 %, the Itune replica 10 %, the Z+ and Z- mirrors 10 % and 7 %, and
+its X pair 7 %. The replica's share rose from 0.2 %. The shifters' sources (XMS4) take their
+current from VC directly, while the VCN filter now keeps the same noise off their sinks (XMS3), so it
+no longer cancels between the two. We read it so from the breakdown and have not run the case alone. The next step would filter VC where it feeds the shifters, or trade
+degeneration resistance for mirror area, and both move the core's lag and matching again. The row
+stays in the pending list.
 
 ## Crossings
 
