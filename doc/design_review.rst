@@ -185,9 +185,10 @@ with the next step.
      - Budget each corner as its mean plus 3 sigma and centre every mean near +170 ohm.
      - the T1 rows, project rows ``core_series_r0`` and ``core_series_r1``
      - Partly met. A triode series element gated from an Itune copy follows the lag, so the means sit
-       at +127 to +199 ohm at tt, ss_hot and ss_cold. ff_cold is held at +31 to +47 ohm on purpose,
-       because its Q row has the least room. sigma(Rs) is 93 to 95 ohm at ss_hot but 155 and 240 ohm at
-       tt and ff_cold, over the 140 ohm budget (core bench over 20 seeds, extracted core).
+       at +132 to +200 ohm at tt, ss_hot and ss_cold. ff_cold is held at +40 to +59 ohm on purpose,
+       because its Q row has the least room. sigma(Rs) is 87 ohm at ss_hot and 136 to 137 ohm at
+       ss_cold, but 140.3 and 215 ohm at tt and ff_cold, over the 140 ohm budget (core bench over 20
+       seeds, extracted core). Both stand in the pending list.
    * - T5
      - Cutting sigma threefold by mirror area alone multiplies the shared mirror lag, which the C units'
        series rppd cancels at one corner only.

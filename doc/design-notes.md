@@ -176,17 +176,21 @@ mean Rs with the bank, before and after:
 
 | corner | Itune (uA) | lag before (ns) | lag after (ns) | mean Rs before (ohm) | mean Rs after, range 0 / 1 (ohm) | sigma(Rs) after, range 0 / 1 (ohm) |
 |---|---|---|---|---|---|---|
-| tt | 20.2 | 4.4 | 4.05 | | 127 / 130 | 157 / 155 |
-| ss_hot | 35.7 | 3.6 | 3.63 | +290 | 199 / 193 | 95 / 93 |
+| tt | 20.2 | 4.4 | 4.05 | | 132 / 133 | 140.2 / 140.3 |
+| ss_hot | 35.7 | 3.6 | 3.63 | +290 | 200 / 192 | 87 / 87 |
 | ss_cold | 21.6 | | 3.67 | | 182 / 194 | 137 / 136 |
-| ff_cold | 13.0 | 5.0 | 4.56 | -310 | 47 / 31 | 242 / 239 |
+| ff_cold | 13.0 | 5.0 | 4.56 | -310 | 59 / 40 | 214 / 215 |
 
 The lag before was read at 18, 32 and 12 uA on the earlier drawing, and the means before are the
 figures above. The lag after is range 1 with an ideal C (`zid` exploration deck, extracted core of
 commit e1941e5). The means and sigmas after are the core bench over 20 seeds with Itune placed on each
-carrier (`signoff sim signoff/ocobpf_core.toml core --samples 20`, extracted core of commit e1941e5).
-The budget asks for means of +70 to +270 ohm and sigma(Rs) of at most 140 ohm at every corner. The
-ff_cold mean sits lower on purpose, and sigma(Rs) misses at tt and ff_cold (below).
+carrier (`signoff sim signoff/ocobpf_core.toml core --samples 20`, extracted core of commit bf56400, and
+of 8915142 at ss_cold, with the same cells). The budget asks for means of +70 to +270 ohm and sigma(Rs)
+of at most 140 ohm at every corner. The ff_cold mean sits lower on purpose, sigma(Rs) misses at ff_cold,
+and at tt it misses by 0.3 ohm (below). On the drawing of commit e1941e5, before the series elements
+moved toward the fixed unit and before the power-down clamps, the same runs read means of 127 / 130,
+199 / 193 and 47 / 31 ohm with sigmas of 157 / 155, 95 / 93 and 242 / 239 ohm at tt, ss_hot and
+ff_cold.
 
 **Matching, three more attempts.** Runs that keep the kit's mismatch in one group of devices at a time
 (mm_ok=0 on the rest, 20 seeds at ff_cold, schematic, the gain at f0 in range 0) rank the groups. Before
