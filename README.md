@@ -30,43 +30,46 @@ Itune (5 uA to 50 uA, drawn out of the ITUNE pin). The datasheet is `doc/datashe
 ## Results
 
 Every row of the filter runs with the core extracted from its drawn layout and the other blocks (bias,
-capacitor banks, buffer) on their schematics. Figures are from the clean-clone CI run of `.ci/run`
-(`signoff run signoff/ocobpf.toml`), worst over the four corners tt, ss_hot, ss_cold and ff_cold unless
-the row names fewer. Signoff labels these rows "on the schematic" because three of the four blocks are
-not drawn yet. The locked mismatch rows are 20 fixed seeds at tt, and our own rows add 20 seeds at
-ss_hot and ff_cold.
+capacitor banks, buffer) on their schematics. Figures are from the clean-clone CI run of `.ci/run` at
+commit a5faca5 (`signoff run signoff/ocobpf.toml`, SIGNOFF PASS), worst over the four corners tt,
+ss_hot, ss_cold and ff_cold unless the row names fewer. Signoff labels these rows "on the schematic"
+because three of the four blocks are not drawn yet. The locked mismatch rows are 20 fixed seeds at tt,
+and our own rows add 20 seeds at ss_hot and ff_cold.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| f0 at Itune 50 uA, range 0 / range 1 | at least 1.25 / 2.5 MHz | 1.51 / 2.92 MHz | ss_hot |
-| f0 at Itune 5 uA, range 0 / range 1 | at most 1.25 / 2.5 MHz | 0.71 / 1.38 MHz | ff_cold |
-| carrier gain started by EN, range 0 / 1 | -2 to +1 dB | -0.61 to +0.38 / -0.66 to +0.65 dB | all corners |
-| carrier gain started by EN at tt, range 0 / 1 | -2 to +1 dB | +0.06 / +0.14 dB | tt |
-| f0/2 tone rejection, range 0 / 1 | at least 10 dB | 13.4 / 13.8 dB | ff_cold |
-| Q, range 0 / 1 | 2.5 to 5.0 | 3.00 to 4.05 / 3.14 to 4.07 | all corners |
-| Q over 20 seeds at tt, range 0 / 1 | 2.5 to 5.0 | 3.21 to 3.86 / 3.29 to 3.95 | tt |
-| gain at f0, range 0 / 1 | -2 to +1 dB | -0.60 to +0.44 / -0.66 to +0.71 dB | all corners |
-| ringing, late over early, range 0 / 1 (with 20 seeds) | at most -40 dB | -150 / -154 dB | tt seeds |
-| THD, 100 mV peak, range 0 / 1 | at most -40 dBc | -46.3 / -43.4 dBc | tt / ff_cold |
+| f0 at Itune 50 uA, range 0 / range 1 | at least 1.25 / 2.5 MHz | 1.50 / 2.90 MHz | ss_hot |
+| f0 at Itune 5 uA, range 0 / range 1 | at most 1.25 / 2.5 MHz | 0.70 / 1.36 MHz | ff_cold |
+| carrier gain started by EN, range 0 / 1 | -2 to +1 dB | -0.90 to -0.21 / -0.66 to -0.13 dB | all corners |
+| carrier gain started by EN at tt, range 0 / 1 | -2 to +1 dB | -0.44 / -0.36 dB | tt |
+| f0/2 tone rejection, range 0 / 1 | at least 10 dB | 12.8 / 12.9 dB | ff_cold |
+| Q, range 0 / 1 | 2.5 to 5.0 | 2.80 to 3.92 / 2.87 to 4.10 | all corners |
+| Q over 20 seeds at tt, range 0 / 1 | 2.5 to 5.0 | 3.20 to 3.65 / 3.27 to 3.74 | tt |
+| gain at f0, range 0 / 1 | -2 to +1 dB | -0.89 to -0.15 / -0.63 to -0.07 dB | all corners |
+| ringing, late over early, range 0 / 1 | at most -40 dB | -134 / -130 dB | tt / ss_hot |
+| the same over 20 seeds at tt, range 0 / 1 | at most -40 dB | -150 / -149 dB | tt seeds |
+| THD, 100 mV peak, range 0 / 1 | at most -40 dBc | -46.0 / -45.6 dBc | tt |
 | f0 shift from 3.3 V to 2.7 V or 3.6 V, range 0 / 1 | within 3 % | -2.77 / -2.92 % | tt, -40 C |
-| supply current, Itune placed | at most 2.4 mA | 0.69 mA | tt |
+| supply current, Itune placed | at most 2.4 mA | 0.74 mA | tt |
 | buffer phase margin into 200 ohm and 5 pF | at least 55 deg | 75.1 deg | ff_cold |
 | bias start-up | at most 20 us | 0.10 us | ss_hot |
 | core start-up, P started at 0 V and at VDD | at most 20 us | 6.2 us | ss_hot |
-| noise over the -3 dB band (stretch) | at most 150 uVrms | 410 uVrms, missed | ss_hot |
+| noise over the -3 dB band (stretch) | at most 150 uVrms | 277 uVrms, missed | ss_hot |
 | f0 shift from 27 C to -40 C or 125 C (stretch) | within 20 % | -16.1 % | tt |
-| least Vds - Vdsat, Itune placed and at 50 uA (own row) | at least 50 mV | 69.0 mV | ss_hot |
-| the same with tt and ff devices at 125 C and 2.7 V (own row) | at least 50 mV | 83.0 mV | ff, 125 C, 2.7 V |
-| Q over 20 seeds at ss_hot and ff_cold, range 0 / 1 (own row) | 2.5 to 5.0 | 2.67 to 4.26 / 2.79 to 4.27 | ff_cold (low), ss_hot (high) |
-| gain at f0 over 20 seeds at ss_hot and ff_cold, range 0 / 1 (own row) | -2 to +1 dB | -1.36 to +1.39 / -1.39 to +1.68 dB, missed | ss_hot (low), ff_cold (high) |
-| Re(Zin) of the core at 1.25 / 2.5 MHz (own row) | -270 to 500 ohm | -93 to +68 / -230 to +150 ohm | all corners |
-| core settling after RANGE falls (own row) | at most 20 us | 4.6 us | ss_hot |
+| least Vds - Vdsat, Itune placed and at 50 uA (own row) | at least 50 mV | 69.8 mV | ff_cold |
+| the same with tt and ff devices at 125 C and 2.7 V (own row) | at least 50 mV | 83.3 mV | ff, 125 C, 2.7 V |
+| Q over 20 seeds at ss_hot and ff_cold, range 0 / 1 (own row) | 2.5 to 5.0 | 2.64 to 4.16 / 2.70 to 4.34 | ff_cold (low), ss_hot (high) |
+| gain at f0 over 20 seeds at ss_hot and ff_cold, range 0 / 1 (own row) | -2 to +1 dB | -1.31 to +0.74 / -1.05 to +0.81 dB | ss_hot (low), ff_cold (high) |
+| Re(Zin) of the core at 1.25 / 2.5 MHz (own row) | -270 to 500 ohm | +62.5 to +197.3 / +44.1 to +195.8 ohm | all corners |
+| core settling after RANGE falls (own row) | at most 20 us | 6.0 us | ss_hot |
 
-The gain over seeds at the corner extremes is missed at ff_cold (4 and 8 of 40 seeds outside) after three
-recorded attempts (design notes, Mismatch at the corner extremes). Both rows stand in `signoff/pending`,
-with the tuning loop's transistor-level front, which is not designed yet. The noise row is a stretch row and
-is missed. `make noise-sources` breaks it down by source (`doc/noise-sources.md`): the current
-follower's level shifters and their bias give two thirds of the noise power.
+Every locked row and every row of our own is met. The noise row is a stretch row and is missed at every
+corner but ff_cold in range 0 (145 uVrms). `make noise-sources` breaks it down by source
+(`doc/noise-sources.md`): the current follower's mirrors with their degeneration resistors and its level
+shifters give about three quarters of the noise power, since the shifters' bias is filtered. It stands
+in `signoff/pending` with the spread of the inductor's series loss over seeds, which misses our own
+budget at tt and ff_cold, and with the blocks that are not drawn yet and the tuning loop's
+transistor-level front.
 
 ## Model and tuning loop
 
@@ -218,7 +221,9 @@ make model-tuning  # the model's f0 at every tuning code (doc/model-tuning.md)
 make noise-sources # the noise row broken down by source (doc/noise-sources.md)
 ```
 
-`make test` prints the ngspice analysis time of every bench and takes about 29 minutes on 8 cores with nothing else running (clean-clone CI run, 29 min 16 s).
+`make test` prints the ngspice analysis time of every bench and takes about 42 minutes on 8 cores with nothing else
+running (clean-clone CI run at commit a5faca5, 42 min 11 s, of which the filter's rows took 28.5 minutes and its
+planted faults 12 minutes).
 `make crossings` is not part of CI. It writes `doc/crossings.md`, and it exits with an error while any
 crossing misses a row.
 

@@ -4,8 +4,8 @@ ocobpf is a second-order band-pass filter whose inductor is an active gyrator, f
 microcontroller on IHP SG13G2 (3.3 V devices). It selects a 1.25 MHz or 2.5 MHz carrier with a Q near
 3.5 and drives the ADC's sampling load directly. A tuning-loop controller locks f0 to the
 microcontroller's clock. Unless a section says otherwise, the figures below come from the clean-clone CI
-run of `signoff run signoff/ocobpf.toml`, with the active-inductor core extracted from its drawn layout
-and the bias, the capacitor banks and the buffer on their schematics. The sections on the model and the
+run of `signoff run signoff/ocobpf.toml` at commit a5faca5, with the active-inductor core extracted from
+its drawn layout and the bias, the capacitor banks and the buffer on their schematics. The sections on the model and the
 controller say where their figures come from.
 
 ## How it works
@@ -62,28 +62,30 @@ VIN to T) lies within 0.5 % of the carrier, unless the row says otherwise.
 
 | figure | range | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|---|
-| placed Itune (uA) | 0 | 19.1 | 33.5 | 20.3 | 12.3 | 5 to 50 |
-| placed Itune (uA) | 1 | 20.0 | 35.5 | 21.4 | 12.9 | 5 to 50 |
-| f0 at Itune 5 uA (MHz) | 0 | 0.53 | 0.39 | 0.53 | 0.71 | at most 1.25 |
-| f0 at Itune 50 uA (MHz) | 0 | 2.16 | 1.51 | 2.02 | 2.80 | at least 1.25 |
-| f0 at Itune 5 uA (MHz) | 1 | 1.04 | 0.75 | 1.03 | 1.38 | at most 2.5 |
-| f0 at Itune 50 uA (MHz) | 1 | 4.17 | 2.92 | 3.90 | 5.40 | at least 2.5 |
-| Q | 0 | 3.57 | 4.05 | 4.00 | 3.00 | 2.5 to 5.0 |
-| Q | 1 | 3.65 | 4.07 | 3.98 | 3.14 | 2.5 to 5.0 |
-| gain at f0 (dB) | 0 | +0.10 | -0.60 | -0.45 | +0.44 | -2 to +1 |
-| gain at f0 (dB) | 1 | +0.17 | -0.66 | -0.60 | +0.71 | -2 to +1 |
-| carrier gain, started by EN (dB) | 0 | +0.06 | -0.61 | -0.48 | +0.38 | -2 to +1 |
-| carrier gain, started by EN (dB) | 1 | +0.14 | -0.66 | -0.63 | +0.65 | -2 to +1 |
-| f0/2 tone rejection (dB) | 0 | 14.7 | 15.7 | 15.7 | 13.4 | at least 10 |
-| f0/2 tone rejection (dB) | 1 | 14.9 | 15.8 | 15.6 | 13.8 | at least 10 |
-| THD, 100 mV peak (dBc) | 0 | -46.3 | -48.7 | -48.2 | -47.1 | at most -40 |
-| THD, 100 mV peak (dBc) | 1 | -44.8 | -49.2 | -47.9 | -43.4 | at most -40 |
-| ringing, late over early (dB) | 1 | -172 | -210 | -170 | -163 | at most -40 |
+| placed Itune (uA) | 0 | 19.4 | 33.9 | 20.6 | 12.5 | 5 to 50 |
+| placed Itune (uA) | 1 | 20.4 | 36.2 | 21.8 | 13.2 | 5 to 50 |
+| f0 at Itune 5 uA (MHz) | 0 | 0.53 | 0.38 | 0.52 | 0.70 | at most 1.25 |
+| f0 at Itune 50 uA (MHz) | 0 | 2.14 | 1.50 | 2.00 | 2.77 | at least 1.25 |
+| f0 at Itune 5 uA (MHz) | 1 | 1.04 | 0.75 | 1.02 | 1.36 | at most 2.5 |
+| f0 at Itune 50 uA (MHz) | 1 | 4.12 | 2.90 | 3.85 | 5.32 | at least 2.5 |
+| Q | 0 | 3.38 | 3.92 | 3.86 | 2.80 | 2.5 to 5.0 |
+| Q | 1 | 3.45 | 4.10 | 3.98 | 2.87 | 2.5 to 5.0 |
+| gain at f0 (dB) | 0 | -0.41 | -0.89 | -0.77 | -0.15 | -2 to +1 |
+| gain at f0 (dB) | 1 | -0.33 | -0.63 | -0.63 | -0.07 | -2 to +1 |
+| carrier gain, started by EN (dB) | 0 | -0.44 | -0.90 | -0.80 | -0.21 | -2 to +1 |
+| carrier gain, started by EN (dB) | 1 | -0.36 | -0.63 | -0.66 | -0.13 | -2 to +1 |
+| f0/2 tone rejection (dB) | 0 | 14.2 | 15.4 | 15.3 | 12.8 | at least 10 |
+| f0/2 tone rejection (dB) | 1 | 14.4 | 15.8 | 15.6 | 12.9 | at least 10 |
+| THD, 100 mV peak (dBc) | 0 | -46.0 | -48.9 | -47.4 | -47.1 | at most -40 |
+| THD, 100 mV peak (dBc) | 1 | -45.6 | -49.3 | -47.7 | -45.9 | at most -40 |
+| ringing, late over early (dB) | 0 | -134 | -158 | -158 | -139 | at most -40 |
+| ringing, late over early (dB) | 1 | -157 | -130 | -156 | -140 | at most -40 |
 | buffer phase margin (deg) | | 76.1 | 76.9 | 77.8 | 75.1 | at least 55 |
 | buffer unity-gain bandwidth (MHz) | | 52.9 | 41.4 | 45.1 | 66.2 | |
-| core start-up (us) | | 5.1 | 6.2 | 5.7 | 4.1 | at most 20 |
-| least Vds - Vdsat (mV) | | 89 | 69 | 79 | 69 | at least 50 |
-| noise over the -3 dB band (uVrms, stretch) | 1 | 312 | 410 | 297 | 246 | at most 150 |
+| core start-up (us) | | 5.2 | 6.2 | 5.8 | 4.2 | at most 20 |
+| least Vds - Vdsat (mV) | | 90 | 70 | 79 | 70 | at least 50 |
+| noise over the -3 dB band (uVrms, stretch) | 0 | 177 | 224 | 163 | 145 | at most 150 |
+| noise over the -3 dB band (uVrms, stretch) | 1 | 218 | 277 | 200 | 177 | at most 150 |
 
 ### Noise by source
 
@@ -104,19 +106,20 @@ X stages and the voltage follower's shifters most of the rest.
 | Rf, banks, buffer, bias and the rest | 1.4 % | 1.2 % | 1.4 % | 1.5 % |
 | total (uVrms) | 218.3 | 277.0 | 200.5 | 176.7 |
 
-At tt only: the supply current with Itune placed is 0.69 mA (limit 2.4 mA). At fixed Itune, f0 moves by
--2.77 % (range 0) and -2.92 % (range 1) from 3.3 V to 2.7 V at -40 C, and by -2.02 % and -2.19 % at 125 C
-(limit 3 %). From 27 C to the temperature ends f0 moves by at most -16.1 % (stretch limit 20 %). With tt
-and ff devices at 125 C and 2.7 V the least Vds - Vdsat is 125 mV and 83 mV.
+At tt only: the supply current with Itune placed is 0.74 mA (limit 2.4 mA), read from a transient. At
+fixed Itune, f0 moves by -2.77 % (range 0) and -2.92 % (range 1) from 3.3 V to 2.7 V at -40 C, and by
+-2.01 % and -2.18 % at 125 C (limit 3 %). From 27 C to the temperature ends f0 moves by at most -16.1 %
+(stretch limit 20 %). With tt and ff devices at 125 C and 2.7 V the least Vds - Vdsat is 126 mV and
+83 mV.
 
 ## Mismatch
 
-Over 20 fixed seeds at tt, Q stays between 3.21 and 3.95 and the late ringing stays at or below -149 dB
+Over 20 fixed seeds at tt, Q stays between 3.20 and 3.74 and the late ringing stays at or below -149 dB
 of the early ringing. Over 20 seeds at ss_hot and at ff_cold, where the process spread of Rf*Cf leaves the
-least room, Q stays between 2.67 and 4.27, but the gain at f0 reaches +1.39 dB (range 0) and +1.68 dB
-(range 1) at ff_cold, against the +1 dB limit, on 4 and 8 of the 40 values. This row is not met. The
-design notes give the three attempts and the cause (the corner mean of the inductor's series
-resistance).
+least room, Q stays between 2.64 and 4.34, and the gain at f0 between -1.31 and +0.74 dB in range 0 and
+between -1.05 and +0.81 dB in range 1. The highest gain and the lowest Q both fall at ff_cold. The
+design notes give the matching attempts and the series element on the C units that follows the
+followers' lag.
 
 ![VIN to OUT at each corner, Itune placed](plots/response.png)
 
@@ -179,19 +182,20 @@ two-port.
 `make model-tuning` gives the model's f0 at every code of the tuning DAC (Itune = 5 uA * 10^(code/63)) at
 each corner, and `make model-thd` gives the THD at OUT against the input amplitude from 10 mV to 300 mV
 peak, with Itune placed on the carrier. Both are recorded with their tables in `doc/model-tuning.md` and
-`doc/model-thd.md`. One code moves f0 by at most 2.5 %, and the carrier lies at code 25 (ff_cold) to 54
+`doc/model-thd.md`. One code moves f0 by at most 2.52 %, and the carrier lies at code 25 (ff_cold) to 55
 (ss_hot).
 
 ![Model f0 against the tuning code](plots/model_tuning.png)
 
 ![Model THD against amplitude](plots/model_thd.png)
 
-At 100 mV the model's THD lies within 1.3 dB of the thd bench's at every corner and range, for example
--46.2 dBc against -46.3 dBc at tt in range 0 and -43.4 dBc against -43.4 dBc at ff_cold in range 1. The
-model ran with the committed parameter files (`make model-thd`), and the thd bench ran as
-`signoff sim signoff/ocobpf.toml thd` at each corner on the extracted core. The model leaves out the
-buffer's and the bank switches' own distortion, so the thd bench's figures above still stand for the
-filter.
+At 100 mV the model's THD reads 1.0 to 3.3 dB better than the thd bench's, for example -47.6 dBc against
+-46.0 dBc at tt in range 0 and -46.9 dBc against -45.9 dBc at ff_cold in range 1. The gap is widest at
+ss_cold in range 0 (-50.7 against -47.4 dBc). The model ran with the committed parameter files
+(`make model-thd`), and the thd bench's figures are those of the clean-clone CI run at commit a5faca5
+(extracted core). The design notes (section Real-number model) give what the model leaves out. It also
+leaves out the buffer's and the bank switches' own distortion, so the thd bench's figures above still
+stand for the filter.
 
 ## Tuning-loop controller
 
@@ -217,18 +221,20 @@ switch on VIN, the comparator with its mean filter and the Itune DAC) is not des
 | code[5:0] | output | Itune DAC code, Itune = 5 uA * 10^(code/63) |
 | done, fail | output | the search has locked, or has failed |
 
-In the model at the four corners (`signoff sim signoff/ocobpf.toml ctrl_sim`, model parameters of the
-extracted core), every search with no comparator offset locks at a code whose f0 lies 1.4 % to 3.0 %
-above the carrier, which is the strobe's lock bias from the damped frequency and the buffer's lag plus
-up to one code step, and every search finishes within 180 us. A comparator offset of 5 mV moves the lock
-by about 2 %. The bench's failures and unknown outputs are both 0.
+In the model at the four corners (the ctrl_sim run of the clean-clone CI run, model parameters of the
+extracted core from `make model-params`), every search with no comparator offset locks at a code whose
+f0 lies 1.4 % to 3.7 % above the carrier. That is the strobe's lock bias from the damped frequency and
+the buffer's lag, plus up to one code step. Every search finishes within 190 us. A comparator offset of
+5 mV moves the lock by about 2 %. The testbench checks every lock against the f0 at which the strobe
+reads the offset, solved from the band-pass's periodic response, and its failures and unknown outputs
+are both 0.
 
 | corner | range 0 code, f0 against the carrier | range 1 code, f0 against the carrier |
 |---|---|---|
-| tt | 38, +3.0 % | 39, +2.5 % |
-| ss_hot | 53, +1.8 % | 55, +2.4 % |
-| ss_cold | 39, +1.4 % | 41, +2.9 % |
-| ff_cold | 26, +2.9 % | 27, +2.5 % |
+| tt | 38, +2.4 % | 40, +3.7 % |
+| ss_hot | 53, +1.4 % | 55, +1.6 % |
+| ss_cold | 40, +2.9 % | 41, +1.8 % |
+| ff_cold | 26, +2.2 % | 28, +3.6 % |
 
 The stock OpenROAD flow on ihp-sg13g2 (`signoff sim signoff/ocobpf.toml ctrl_flow`, `doc/controller-layout.md`)
 places and routes it in a 180 um by 180 um die with 7,644 um^2 of cells (460 cells, 64 flip-flops). With a
@@ -253,23 +259,24 @@ antenna violation. LVS is not run, because the flow as installed has no LVS deck
 ## Layout and area
 
 The active-inductor core is drawn (`layout/ocobpf_core.tcl`, Magic with the kit's device generators) and
-measures 166.0 um by 194.0 um, 32,200 um^2. It passes the kit's DRC with no errors and matches its
-schematic in LVS. The tuning-loop controller is routed by the stock flow in a 180 um by 180 um die
-(32,400 um^2, of which 7,644 um^2 are cells), a size set by the platform's power ring, not by the logic.
-The other blocks are not drawn yet, so their area is an estimate. The cap_cmim plates
-take 52,600 um^2 (C 45,400 um^2, Cf 7,200 um^2) before enclosures and spacing, and Rf (2 um by 306 um of
-rppd) about 650 um^2. For the transistor blocks we scale their gate and resistor area by the drawn
-core's own ratio of layout to gate and resistor area (32,200 um^2 over 2,830 um^2, about 11).
+measures 172.5 um by 206.1 um, 35,556 um^2. It passes the kit's DRC with no errors and matches its
+schematic in LVS (the clean-clone CI run). The tuning-loop controller is routed by the stock flow in a
+180 um by 180 um die (32,400 um^2, of which 7,644 um^2 are cells), a size set by the platform's power
+ring, not by the logic. The other blocks are not drawn yet, so their area is an estimate. The cap_cmim
+plates take 52,600 um^2 (C 45,400 um^2, Cf 7,200 um^2) before enclosures and spacing, and Rf (2 um by
+306 um of rppd) about 650 um^2. For the transistor blocks we scale their gate and resistor area by the
+drawn core's own ratio of layout to gate and resistor area (35,556 um^2 over 4,355 um^2, about 8.2).
+A MIM capacitor of a block is added at its plate area, since our wiring stops below its plates.
 
 | block | area (um^2) | source |
 |---|---|---|
-| ocobpf_core | 32,200 | drawn |
+| ocobpf_core | 35,556 | drawn |
 | C and Cf plates (ocobpf_cbank) | 52,600 | plates only, estimate |
-| bank switches, keepers and series rppd (ocobpf_cbank) | 3,500 | estimate, 309 um^2 of gates and rppd |
-| ocobpf_bias | 13,000 | estimate, 1,155 um^2 of gates and rppd |
-| ocobpf_buf | 7,100 | estimate, 580 um^2 of gates and rppd plus 490 um^2 of Miller capacitor |
+| bank switches, keepers, series triodes and rppd (ocobpf_cbank) | 8,200 | estimate, 959 um^2 of gates and rppd plus the 400 um^2 MIM on the triodes' gate |
+| ocobpf_bias | 9,400 | estimate, 1,155 um^2 of gates and rppd |
+| ocobpf_buf | 5,200 | estimate, 581 um^2 of gates and rppd plus 484 um^2 of Miller capacitor |
 | Rf | 1,300 | estimate, 650 um^2 of rppd with twice that for its contacts and spacing |
-| filter, total | about 110,000 | mostly estimate |
+| filter, total | about 112,000 | mostly estimate |
 | ocobpf_tune (controller) | 32,400 | routed die, 7,644 um^2 of cells |
 
 ![ocobpf_core, drawn](plots/ocobpf_core.png)

@@ -454,6 +454,15 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
   +23.7 %. We have not found which of the clamps' loads the single-pole form of the P node misses, and
   the model's figures above 3 MHz are not to be trusted until it is.
 
+- With the same parameters the model's THD at 100 mV reads 1.0 to 3.3 dB better than the thd bench of
+  the clean-clone CI run at commit a5faca5 (`make model-thd`, `doc/model-thd.md`), where the drawing
+  before the clamps gave -1.3 to +0.6 dB. The gap exceeds 3 dB only at ss_cold in range 0 (-50.7
+  against -47.4 dBc). The model reads low at every corner, so it misses part of the second harmonic,
+  and the skew fit says where. Its kappa is real, and the share of the fitted harmonic that it leaves
+  in quadrature rose from 0.07 to 0.22 to 0.47 to 0.70 with this drawing (`skew_quadrature`, the same
+  model-params runs). A complex kappa, or a second skew term in d2V(T)/dt2, would take that share. We
+  have not tried either, so the gap stays recorded here and in the design review (V2).
+
 ## Tuning-loop controller
 
 - The first start-up wait was 16 us (640 clocks). The model holds OUT 100 mV above VREF for its 7 us
@@ -527,12 +536,12 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
 
 ## Open notes
 
-- The core's power-down clamps are now drawn (see Layout), but the main and idd benches have not been
-  run on the drawn clamps yet. Before they were drawn, these benches on the extracted core reached
-  their EN-low operating point through the transient fallback at tt (one of the two ranges) and
-  ff_cold, and sign-off printed the note for them. ss_cold was not run through these benches, but its
-  hand-run EN-low op fell back too. The clamps are minimum devices gated by the followers' own EN and
-  ENB, placed after the enable inverter:
+- The core's power-down clamps are drawn (see Layout). In the clean-clone CI run at commit a5faca5 the
+  main, idd and startup benches on the extracted core reach every operating point without ngspice's
+  transient fallback at all four corners, and the idle current comes from the idd bench's transient.
+  Before the clamps were drawn, the main and idd benches reached their EN-low operating point through
+  the fallback at tt (one of the two ranges) and ff_cold, and sign-off printed the note for them. The
+  clamps are minimum devices gated by the followers' own EN and ENB, placed after the enable inverter:
 
   | cell | line | node | held at |
   |---|---|---|---|
@@ -566,7 +575,17 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
   | idd, r0 / r1 (mA) | 0.6813 / 0.6873, unchanged | 0.6689 / 0.6727, unchanged |
   | startup, core start after EN / P low / P high (us) | not run | 2.99 / 4.15 / 3.44, 3.27 / 3.49 / 3.45 |
 
-- The noise stretch row is missed (184 to 410 uVrms against 150). `make noise-sources` breaks it down
-  (`doc/noise-sources.md`): the current follower's level shifters and the diode that biases them give two
-  thirds of the noise power at every corner, and Rf under 0.5 %. The rppd's own noise in .noise equals
-  4kT*R within 0.02 %.
+- The noise stretch row is missed (145 to 277 uVrms against 150, the clean-clone CI run at commit
+  a5faca5). `make noise-sources` breaks it down (`doc/noise-sources.md`, see Noise above), and Rf gives
+  under 1 % of the noise power. The rppd's own noise in .noise equals 4kT*R within 0.02 %.
+- In the same CI run one operating point of the ac bench fell back to ngspice's transient op, and
+  sign-off printed its note. It was an intermediate step of the Itune search in range 0 at ss_hot,
+  mismatch seed 2. Newton met a singular matrix on two nodes inside the VCN filter's rppd chain of the
+  current follower, which carries no DC current. The search's next step and the final AC's operating
+  point converged by gmin stepping, so the placed Itune, Q and gain of that seed come from a regular
+  operating point. We have not mended it.
+- The clean-clone CI run at commit a5faca5 took 42 min 11 s, over our aim of 30 minutes. The filter's
+  rows took 28.5 minutes on 8 cores, and the planted faults 12 minutes more. Of those, the no_startup
+  fault reruns the startup bench at four corners (5 to 7 minutes each), and sign-off ran them two at a
+  time. The 29-minute run of the earlier drawing kept no time for each bench, so we cannot say which
+  benches grew. The startup bench (eight transients with reltol 1e-4) is the first place to look.
