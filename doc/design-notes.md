@@ -460,8 +460,8 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
   against -47.4 dBc). The model reads low at every corner, so it misses part of the second harmonic,
   and the skew fit says where. Its kappa is real, and the share of the fitted harmonic that it leaves
   in quadrature rose from 0.07 to 0.22 to 0.47 to 0.70 with this drawing (`skew_quadrature`, the same
-  model-params runs). A complex kappa, or a second skew term in d2V(T)/dt2, would take that share. We
-  have not tried either, so the gap stays recorded here and in the design review (V2).
+  model-params runs). A complex kappa (a second skew term in quadrature) would take that share. We
+  have not tried it, so the gap stays recorded here and in the design review (V2).
 
 ## Tuning-loop controller
 
