@@ -10,6 +10,6 @@ XBUF VDD VSS EN VBN T OUT OUT ocobpf_buf
 XRF VIN T VSS rppd w=2u l=306u   $ 153 squares, Q = Rf*w0*Cf = 3.5
 
 * estimated wiring between the core and the banks
-CWT T VSS 60f
-CWP P VSS 80f
+CWT T VSS 60f   $ core port to Cf and the buffer input
+CWP P VSS 80f   $ core port to the C top plates; the series triodes sit below the plates
 .ends ocobpf

@@ -515,6 +515,10 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
   worse than at ss_cold. It is now NMOS 160 um and PMOS 240 um (51 ohm at ss_hot).
 - A parked unit left floating would pull P by about 0.8 V when RANGE falls. Small keepers hold the parked
   plates at VREF, and P now moves by under 3 mV.
+- The series triodes that follow the lag sit in the bank, below the C units' bottom plates, so they
+  add no wire to P. The top's estimate on P (80 fF from the core's port to the top plates) stands
+  until the bank is drawn. The triodes' own wiring lands on the bottom-plate nets, where 100 fF is
+  about 640 kohm at 2.5 MHz beside a triode of about 115 ohm, so the estimate leaves it out.
 
 ## Output buffer
 
