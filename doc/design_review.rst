@@ -159,8 +159,8 @@ with the next step.
        ``gain_r0_mismatch_extremes``, ``gain_r1_mismatch_extremes``
      - Met on the extracted core. The bottom mirror at four times its area and a series element on the C
        units that follows the lag over the corners (design notes, Mismatch at the corner extremes) hold
-       both gain rows and both Q rows over the seeds. The margins are thin at ff_cold: the gain reaches
-       +0.95 dB and Q falls to 2.57 there.
+       both gain rows and both Q rows over the seeds. At ff_cold the gain reaches +0.81 dB and Q falls
+       to 2.64 (clean-clone CI run at commit a5faca5).
    * - T2
      - The mirror input cascodes fall into triode with Itune placed at ff, 125 C, 2.7 V (-75 mV), and
        come near it at tt and with ss devices and bcs passives at 125 C, 2.7 V.

@@ -177,7 +177,8 @@ With the 15u/0.5u units of the bottom mirror, the same extraction, run by hand o
 the fingers and from their gate contacts, and it is small next to the gates' own capacitance, which grew
 fourfold with their area.
 
-`signoff run signoff/ocobpf_core.toml -j 2` on the drawing of commit e189569 ends in SIGNOFF PASS. It
+`signoff run signoff/ocobpf_core.toml -j 2` on the drawing of commit e189569 ends in SIGNOFF PASS, and so
+does the clean-clone CI run at commit a5faca5, whose core rows read the same figures. It
 finds no DRC error in the kit's KLayout decks and an LVS match in netgen, and LVS catches the planted
 layout fault (`tests/faults/crossed_x_gates.patch`, the two followers' XMO4 units given each other's
 gate net). Its rows read Re(Zin) of the extracted core with its C bank at the carrier, and the core

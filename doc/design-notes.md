@@ -205,9 +205,12 @@ attempt 4 the bottom mirror (XMN1 to XMN3 with their resistors) gave sigma 0.39 
 After attempt 4 the shifters (XMS, XMB and the filter bars) give 0.18 dB, the X-stage pairs 0.15 dB,
 the bottom mirror 0.13 dB, the other mirrors 0.10 and 0.09 dB, and the rest under 0.04 dB, so no single
 group is left to fix cheaply. With attempts 4 and 6 both gain rows over the seeds hold at ss_hot and
-ff_cold, and so do the Q rows. The margins at ff_cold are thin: the gain reaches +0.954 dB in range 1
-and Q falls to 2.570 in range 0 (`signoff sim signoff/ocobpf.toml ac --corner ff_cold --samples 20`,
-extracted core of commit e1941e5).
+ff_cold, and so do the Q rows. On the drawing of commit e1941e5 the margins at ff_cold were thin: the
+gain reached +0.954 dB in range 1 and Q fell to 2.570 in range 0 (`signoff sim signoff/ocobpf.toml ac
+--corner ff_cold --samples 20`, extracted core). With the series elements moved toward the fixed unit
+(commit f7fad26) and the clamps drawn, the clean-clone CI run at commit a5faca5 reads the gain over the
+seeds at ff_cold from -0.73 to +0.74 dB in range 0 and from -0.65 to +0.81 dB in range 1, and Q down to
+2.64 and 2.70 (extracted core).
 
 **Noise.** The shifter bias VCN now reaches the A sinks through a low-pass of 100 kohm (ten rppd bars)
 and a 4.1 pF MIM, and the shifters run at Itune with twice the width. The noise bench at tt on the
