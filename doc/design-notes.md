@@ -595,4 +595,8 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
   rows took 28.5 minutes on 8 cores, and the planted faults 12 minutes more. Of those, the no_startup
   fault reruns the startup bench at four corners (5 to 7 minutes each), and sign-off ran them two at a
   time. The 29-minute run of the earlier drawing kept no time for each bench, so we cannot say which
-  benches grew. The startup bench (eight transients with reltol 1e-4) is the first place to look.
+  benches grew. The startup bench's eight transients are held at 20 ns steps (100 ns for the 1 ms
+  ramp) and make about 34,000 time points a corner. With 50 ns steps in the four runs that time the
+  core's settling and 200 ns in the 1 ms ramp they make about 21,000, but the core's settling times
+  then read about 0.1 us later (5.32 against 5.21 us at tt and 5.91 against 5.80 us at ss_cold, a hand
+  run of the startup bench, not kept). We kept the finer steps for now.
