@@ -26,7 +26,7 @@ First review
      - Complementary (class-AB) X stages in both followers, sized at ff_cold.
      - ``thd`` at every corner
      - Met. An unequal PMOS/NMOS pair first gave -25.5 dBc (design notes); the balanced pair gives
-       -43.4 dBc at worst on the extracted core.
+       -45.6 dBc at worst on the extracted core (clean-clone CI run at commit a5faca5).
    * - R2
      - Headroom at ss_hot, range 1, f0 placed: the PMOS follower with P = VREF + Vsg leaves 0 to 0.13 V
        for the current sources, so f0 tops out near 1.9 MHz.
