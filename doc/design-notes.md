@@ -197,8 +197,8 @@ the clean-clone CI run at commit a5faca5 (extracted core) reads what they cost. 
 is 0.74 mA (0.69 mA before), within the plan's 1.5 mA. The worst THD over the four corners is -45.6 dBc
 (-43.4 dBc before), and the least Vds - Vdsat is 69.8 mV, and 83.3 mV with tt and ff devices at 125 C
 and 2.7 V. The supply row is unchanged at -2.77 % (range 0) and -2.92 % (range 1) from 3.3 V to 2.7 V
-at tt, -40 C. It meets the 3 % limit but not our aim of 2 %, since neither the shifters' bias nor the
-triodes' gate drive moves the part of f0 that follows VDD, and we have not found that part yet.
+at tt, -40 C. It meets the 3 % limit but not our aim of 2 %. The changes took their bias from VC and left
+the row where it was, and we have not yet looked for what in f0 follows VDD.
 
 **Matching, three more attempts.** Runs that keep the kit's mismatch in one group of devices at a time
 (mm_ok=0 on the rest, 20 seeds at ff_cold, schematic, the gain at f0 in range 0) rank the groups. Before
