@@ -15,6 +15,9 @@ CARRIER = (1.25e6, 2.5e6)
 FIT_BAND = (0.2e6, 8e6)
 # shortest excess lag of the P node that the fit may take: the model's default time step
 TAU_Z_MIN = 1e-9
+# The skew's lag is held within 60 degrees at the fitted harmonic, where kappa has grown by a factor of
+# two. Beyond that the fit trades a large kappa for a long lag on one harmonic alone.
+SKEW_LAG_LIMIT = math.tan(math.radians(60))
 
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -237,11 +240,12 @@ def on_grid_2d(table, span_t, span_p, voltage_t, voltage_p):
 
 
 def fit_skew(path, frequency, centre_t, centre_p, static):
-    """kappa of kappa * dV(T)/dt * (V(T) - V(P)) in P's current, and the share of the misfit in quadrature.
+    """kappa and tau of P's skew current, kappa * dV(T)/dt * (V(T) - V(P)) through a lag of tau.
 
     The record is the core driven at T and P with pure sines at frequency; its last period is used.
-    static(vt, vp) is the model's own large-signal current at P, so kappa takes exactly the second
-    harmonic that the DC sweeps leave out.
+    static(vt, vp) is the model's own large-signal current at P, so the pair takes exactly the second
+    harmonic that the DC sweeps leave out. Also returned is the share of that harmonic which the pair
+    leaves: a lead, or a lag beyond SKEW_LAG_LIMIT.
     """
     time, vectors = measure.read_tran(path)
     if list(vectors) != ["v(tc)", "v(pc)", "i(vtc)", "i(vpc)"]:
@@ -259,10 +263,19 @@ def fit_skew(path, frequency, centre_t, centre_p, static):
 
     basis = second(slope_t * (vt - vp))
     miss = second(-samples["i(vpc)"]) - second(static(vt, vp))
-    ratio = miss / basis
-    if not np.isfinite(ratio):
+    with np.errstate(all="ignore"):
+        ratio = miss / basis
+    if not np.isfinite(ratio) or ratio == 0:
         raise MeasureError(f"{path}: no second harmonic to fit")
-    return float(ratio.real), float(abs(ratio.imag) / abs(ratio))
+
+    # ratio = kappa / (1 + j*w2*tau) at the second harmonic w2, with kappa real
+    with np.errstate(all="ignore"):
+        phase = -ratio.imag / ratio.real
+    phase = float(np.clip(np.nan_to_num(phase, nan=0.0, posinf=SKEW_LAG_LIMIT), 0.0, SKEW_LAG_LIMIT))
+    response = 1 / (1 + 1j * phase)
+    kappa = (ratio * response.conjugate()).real / abs(response) ** 2
+    left = abs(ratio - kappa * response) / abs(ratio)
+    return float(kappa), phase / (4 * math.pi * frequency), float(left)
 
 
 def read_sweep(path, centre, steps):
@@ -331,8 +344,8 @@ def extract(folder, points, top, corner, span_p, span_t, steps, startup, rows, s
             return (on_grid(point["table_pt"], span_t, vt) + on_grid(point["table_pp"], span_p, vp)
                     + on_grid_2d(point["cross_p"], span_t, rows_span, vt, vp))
 
-        point["skew"], point["skew_quadrature"] = fit_skew(folder / f"skew_{index}.txt", skew_frequency, vt0,
-                                                              vp0, static)
+        point["skew"], point["skew_lag"], point["skew_left"] = fit_skew(folder / f"skew_{index}.txt",
+                                                                       skew_frequency, vt0, vp0, static)
         table["points"].append(point)
     return table
 
@@ -371,6 +384,7 @@ def format_file(table, generator, vdd):
             lines.append(f"{key} {index} " + " ".join(f"{value:.6e}" for value in point[key]))
         lines.append(f"cross_p {index} " + " ".join(f"{value:.6e}" for value in point["cross_p"].ravel()))
         lines.append(f"skew {index} {point['skew']:.6e}")
+        lines.append(f"skew_lag {index} {point['skew_lag']:.6e}")
     lines.append("end")
     return "\n".join(lines) + "\n"
 

@@ -286,7 +286,8 @@ def main():
     model_runs = icarus(folder, parameter_file, COMPARE_POINTS)
     figures = params.compare(folder, model_runs, len(COMPARE_POINTS))
     figures.update(params.breakdown(folder / "followers.txt"))
-    figures["skew_quadrature"] = max(point["skew_quadrature"] for point in table["points"])
+    figures["skew_left"] = max(point["skew_left"] for point in table["points"])
+    figures["skew_lag_ns"] = max(1e9 * point["skew_lag"] for point in table["points"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

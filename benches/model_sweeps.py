@@ -346,7 +346,8 @@ These figures come from the model, not from a transistor run.
 The model's large signal comes from block runs of the extracted core. P's current is a joint function of
 T and P, given by the separate DC sweeps of both ports plus a cross term from sweeps of T at five values
 of P. It also carries the skew of the voltage follower's class-AB halves, a current
-kappa * dV(T)/dt * (V(T) - V(P)), with kappa fitted to a short transient of the core driven at 2.5 MHz.
+kappa * dV(T)/dt * (V(T) - V(P)) that reaches P through a first-order lag. kappa and the lag are fitted to
+the second harmonic of a short transient of the core driven at 2.5 MHz.
 The buffer's and the bank switches' own distortion is left out.
 
 ![Model THD against amplitude](plots/model_thd.png)

@@ -6,7 +6,8 @@
 // shunt), its large-signal residuals and the C bank's series R and C come from block runs at one
 // corner, as tables against Itune.
 // P's large-signal current is a joint function of T and P (separate sweeps plus a cross term), and
-// carries the skew of the voltage follower's class-AB halves, which only shows at speed.
+// carries the skew of the voltage follower's class-AB halves, which only shows at speed and reaches P
+// through a lag of its own.
 // With C on P the two-port gives Zin(T) = (s*C + y_PP)/(-y_TP*y_PT): L = C/(-y_TP*y_PT), and Rs from
 // the P node's admittance and the lags. The model steps in time with the trapezoidal rule.
 module ocobpf_biquad #(
@@ -45,14 +46,14 @@ module ocobpf_biquad #(
   real pt_g_pp[MAX_POINTS], pt_c_pp[MAX_POINTS], pt_g_z[MAX_POINTS], pt_tau_z[MAX_POINTS];
   real table_tp[MAX_POINTS][MAX_SWEEP], table_pp[MAX_POINTS][MAX_SWEEP];
   real table_pt[MAX_POINTS][MAX_SWEEP], table_tt[MAX_POINTS][MAX_SWEEP];
-  real table_cross[MAX_POINTS][MAX_SWEEP][MAX_ROWS], pt_skew[MAX_POINTS];
+  real table_cross[MAX_POINTS][MAX_SWEEP][MAX_ROWS], pt_skew[MAX_POINTS], pt_skew_lag[MAX_POINTS];
   real bank_p_r[2][MAX_POINTS], bank_p_c[2][MAX_POINTS];
 
   // parameters at the present Itune and range
   real vt0, vp0, vout0, g_tt, g_tp, tau_tp, g_pt, tau_pt, g_pp, g_z, tau_z;
   real cf, rt, cp, rp, gain, lag;
   real res_tp[MAX_SWEEP], res_pp[MAX_SWEEP], res_pt[MAX_SWEEP], res_tt[MAX_SWEEP];
-  real res_cross[MAX_SWEEP + 2][MAX_ROWS + 2], skew;
+  real res_cross[MAX_SWEEP + 2][MAX_ROWS + 2], skew, skew_lag, skew_pull;
   real inductance, series_r;
 
   // reading
@@ -66,6 +67,7 @@ module ocobpf_biquad #(
     points = 0;
     for (rng = 0; rng < 2; rng++)
       for (index = 0; index < MAX_POINTS; index++) bank_p_c[rng][index] = 0.0;
+    for (index = 0; index < MAX_POINTS; index++) pt_skew_lag[index] = -1.0;
     forever begin
       count = $fscanf(fd, "%s", key);
       if (count != 1) $fatal(1, "ocobpf_biquad: %s ends before 'end'", PARAMS);
@@ -97,7 +99,16 @@ module ocobpf_biquad #(
       end else if (key == "sweep") count = $fscanf(fd, "%d %g %g", sweep_steps, span_p, span_t);
       else if (key == "cross")
         count = $fscanf(fd, "%d %d %g %g", cross_steps_t, cross_steps_p, cross_span_t, cross_span_p);
-      else if (key == "skew") count = $fscanf(fd, "%d %g", index, pt_skew[index]);
+      else if (key == "skew" || key == "skew_lag") begin
+        count = $fscanf(fd, "%d", index);
+        if (count != 1 || index < 0 || index >= MAX_POINTS)
+          $fatal(1, "ocobpf_biquad: unreadable %s line in %s", key, PARAMS);
+        count = $fscanf(fd, "%g", value);
+        if (count != 1) $fatal(1, "ocobpf_biquad: unreadable %s line %0d in %s", key, index, PARAMS);
+        if (key == "skew") pt_skew[index] = value;
+        else if (value >= 0.0) pt_skew_lag[index] = value;
+        else $fatal(1, "ocobpf_biquad: negative skew_lag at point %0d in %s", index, PARAMS);
+      end
       else if (key == "cross_p") begin
         if (cross_steps_t < 2 || cross_steps_p < 2)
           $fatal(1, "ocobpf_biquad: cross_p comes before its cross line in %s", PARAMS);
@@ -139,6 +150,8 @@ module ocobpf_biquad #(
       for (index = 0; index < points; index++)
         if (!(bank_p_c[rng][index] > 0.0) || bank_p_r[rng][index] < 0.0)
           $fatal(1, "ocobpf_biquad: no C bank at range %0d point %0d in %s", rng, index, PARAMS);
+    for (index = 0; index < points; index++)
+      if (pt_skew_lag[index] < 0.0) $fatal(1, "ocobpf_biquad: no skew_lag at point %0d in %s", index, PARAMS);
   endtask
 
   // interpolation on log(Itune)
@@ -180,6 +193,7 @@ module ocobpf_biquad #(
       res_tt[j] = blend(table_tt[k][j], table_tt[k + 1][j], w);
     end
     skew = blend(pt_skew[k], pt_skew[k + 1], w);
+    skew_lag = blend(pt_skew_lag[k], pt_skew_lag[k + 1], w);
 
     // cross term with one sample beyond each edge, extended linearly
     for (j = 0; j <= cross_steps_t; j++)
@@ -397,14 +411,14 @@ module ocobpf_biquad #(
   // time stepping
 
   real x[STATES], next[STATES];
-  real vin_dev, vin_last, node_t, node_p, last_t, res_t, res_p, itune_set;
+  real vin_dev, vin_last, node_t, node_p, last_t, res_t, res_p, skew_state, itune_set;
   logic range_set;
   realtime enabled_at;
   integer i, j;
 
   task automatic hold();
     for (i = 0; i < STATES; i++) x[i] = 0.0;
-    node_t = 0.0; node_p = 0.0; last_t = 0.0; res_t = 0.0; res_p = 0.0; vin_last = 0.0;
+    node_t = 0.0; node_p = 0.0; last_t = 0.0; res_t = 0.0; res_p = 0.0; vin_last = 0.0; skew_state = 0.0;
   endtask
 
   initial begin
@@ -426,6 +440,7 @@ module ocobpf_biquad #(
       settle_parameters(itune < 1e-9 ? 1e-9 : itune, range === 1'b1);
       build_stepper();
       small_signal();
+      skew_pull = (skew_lag > 0.0) ? 1.0 - $exp(-step_s / skew_lag) : 1.0;
       buf_delay_s = lag;
     end
 
@@ -460,9 +475,11 @@ module ocobpf_biquad #(
 
         // The voltage follower's PMOS half sees T through one more level shifter than its NMOS half.
         // Its even-order current then cancels only at DC, and the rest grows with the slope of T.
+        // That current reaches P through a lag (skew_lag), which is stepped exactly, so any lag is stable.
+        skew_state = skew_state + skew_pull * ((node_t - last_t) / step_s * (node_t - node_p) - skew_state);
         res_t = on_grid(node_p, span_p, 0) + on_grid(node_t, span_t, 3);
         res_p = on_grid(node_t, span_t, 2) + on_grid(node_p, span_p, 1) + cross_at(node_t, node_p)
-                + skew * (node_t - last_t) / step_s * (node_t - node_p);
+                + skew * skew_state;
         vt = vt0 + node_t;
         vout = vout0 + gain * x[BUF];
       end

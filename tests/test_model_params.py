@@ -343,14 +343,24 @@ def test_on_grid_2d_product_inside_and_edge_beyond():
         pytest.approx(4e-5 * 0.45 * 0.15, abs=1e-18)
 
 
-def write_skew(path, kappa, frequency=2.5e6, step=4e-9, centre_t=1.65, centre_p=1.4, swing_p=0.036, columns=None):
-    """The core driven as the core deck drives it, with P's current holding a skew term."""
+def write_skew(path, kappa, lag=0.0, frequency=2.5e6, step=4e-9, centre_t=1.65, centre_p=1.4, swing_p=0.036,
+               columns=None):
+    """The core driven as the core deck drives it, with P's current holding a skew term behind a lag.
+
+    The lag is applied to the skew term's second harmonic only, which is all that the fit reads.
+    """
     time = np.arange(int(round(1.25 / frequency / step)) + 1) * step
     w = 2 * math.pi * frequency
     vt = 0.1 * np.sin(w * time)
     vp = swing_p * np.sin(w * time - math.pi / 2)
     slope_t = 0.1 * w * np.cos(w * time)
-    into_p = -2e-4 * vt + 3e-5 * vp ** 2 + 2e-5 * vt ** 2 + kappa * slope_t * (vt - vp)
+    product = slope_t * (vt - vp)
+    # second harmonic of the product, from its closed form with vp = -swing_p*cos(wt)
+    sine, cosine = 0.5 * 0.1 * 0.1 * w, 0.5 * 0.1 * swing_p * w
+    response = 1 / (1 + 2j * w * lag)
+    lagged = (product - sine * np.sin(2 * w * time) - cosine * np.cos(2 * w * time)
+              + (response * (cosine - 1j * sine) * np.exp(2j * w * time)).real)
+    into_p = -2e-4 * vt + 3e-5 * vp ** 2 + 2e-5 * vt ** 2 + kappa * lagged
     names = columns or "time v(tc) v(pc) i(vtc) i(vpc)"
     rows = [f"{t:.9e} {centre_t + a:.9e} {centre_p + b:.9e} {0.0:.9e} {-c:.12e}"
             for t, a, b, c in zip(time, vt, vp, into_p)]
@@ -361,13 +371,34 @@ def static_known(vt, vp):
     return 3e-5 * vp ** 2 + 2e-5 * vt ** 2
 
 
-@pytest.mark.parametrize("kappa", [-2.3e-12, -4.6e-12, 2.3e-12])
-def test_fit_skew_known_answer_factor_and_sign(tmp_path, kappa):
+@pytest.mark.parametrize("kappa, lag", [(-2.3e-12, 0.0), (-2.3e-12, 15e-9), (-4.6e-12, 15e-9), (2.3e-12, 15e-9),
+                                        (-2.3e-12, 30e-9)])
+def test_fit_skew_known_answer_factor_and_sign(tmp_path, kappa, lag):
     path = tmp_path / "skew.txt"
-    write_skew(path, kappa)
-    fitted, quadrature = params.fit_skew(path, 2.5e6, 1.65, 1.4, static_known)
+    write_skew(path, kappa, lag)
+    fitted, fitted_lag, left = params.fit_skew(path, 2.5e6, 1.65, 1.4, static_known)
     assert fitted == pytest.approx(kappa, rel=0.01)
-    assert quadrature < 0.01
+    assert fitted_lag == pytest.approx(lag, rel=0.02, abs=0.2e-9)
+    assert left < 0.01
+
+
+def test_fit_skew_lead_is_left_over(tmp_path):
+    # a lead is what a negative lag would give: the lag stays at zero and the quadrature is left over
+    path = tmp_path / "skew.txt"
+    write_skew(path, -2.3e-12, -10e-9)
+    fitted, fitted_lag, left = params.fit_skew(path, 2.5e6, 1.65, 1.4, static_known)
+    phase = math.atan(4 * math.pi * 2.5e6 * 10e-9)
+    assert fitted_lag == 0.0
+    assert fitted == pytest.approx(-2.3e-12 * math.cos(phase) ** 2, rel=0.01)
+    assert left == pytest.approx(math.sin(phase), rel=0.01)
+
+
+def test_fit_skew_lag_held_at_its_limit(tmp_path):
+    path = tmp_path / "skew.txt"
+    write_skew(path, -2.3e-12, 200e-9)
+    _, fitted_lag, left = params.fit_skew(path, 2.5e6, 1.65, 1.4, static_known)
+    assert fitted_lag == pytest.approx(params.SKEW_LAG_LIMIT / (4 * math.pi * 2.5e6), rel=1e-9)
+    assert left > 0.1
 
 
 def test_fit_skew_garbled_or_undriven_fails(tmp_path):
@@ -380,6 +411,10 @@ def test_fit_skew_garbled_or_undriven_fails(tmp_path):
         params.fit_skew(path, 2.5e6, 1.65, 1.4, static_known)
     with pytest.raises(MeasureError):
         params.fit_skew(tmp_path / "none.txt", 2.5e6, 1.65, 1.4, static_known)
+    write_skew(path, -2e-12, 15e-9)
+    path.write_text(path.read_text().replace("e-", "x-", 5))
+    with pytest.raises(MeasureError):
+        params.fit_skew(path, 2.5e6, 1.65, 1.4, static_known)
 
 
 # the model reads what format_file writes, and interpolates as the extraction does
@@ -400,7 +435,7 @@ def synthetic_table(steps=20, rows=4):
             "table_tp": 1e-5 * scale * grid_p ** 2, "table_pp": -2e-5 * scale * grid_p ** 2,
             "table_pt": 3e-5 * scale * grid_t ** 2 - 1e-5 * grid_t ** 3, "table_tt": 1e-9 * grid_t ** 2,
             "cross_p": 4e-5 * scale * grid_t[:, None] * cross_p[None, :] * (1 + grid_t[:, None]),
-            "skew": -2.3e-12 * scale})
+            "skew": -2.3e-12 * scale, "skew_lag": 10e-9 * scale})
     return {"corner": "tt", "rf": 39573.0, "wire_t": 60e-15, "wire_p": 80e-15, "buffer_cin": 45e-15,
             "startup_s": 7e-6, "sweep": (steps, 0.3, 0.45), "cross": (steps, rows, 0.45, 0.15),
             "bank_t": [(28.7, 11e-12), (0.03, 5.4e-12)],
@@ -431,11 +466,12 @@ def test_model_reads_the_file_and_interpolates_as_the_extraction(tmp_path):
     first, second = table["points"]
     cross = (first["cross_p"] + second["cross_p"]) / 2
     pt = (first["table_pt"] + second["table_pt"]) / 2
-    for voltage_t, voltage_p, cross_sv, pt_sv, skew_sv in (map(float, line) for line in lines):
+    for voltage_t, voltage_p, cross_sv, pt_sv, skew_sv, lag_sv in (map(float, line) for line in lines):
         expected = params.on_grid_2d(cross, 0.45, 0.15, voltage_t, voltage_p)
         assert cross_sv == pytest.approx(expected, rel=1e-6, abs=1e-15)
         assert pt_sv == pytest.approx(params.on_grid(pt, 0.45, voltage_t), rel=1e-6, abs=1e-15)
         assert skew_sv == pytest.approx(-2.3e-12 * 1.3, rel=1e-6)
+        assert lag_sv == pytest.approx(10e-9 * 1.3, rel=1e-6)
 
 
 def test_model_without_cross_lines_stops(tmp_path):
@@ -444,6 +480,21 @@ def test_model_without_cross_lines_stops(tmp_path):
     result = probe_model(tmp_path, text, "+itune=1.4e-5")
     assert "probe " not in result.stdout
     assert "cross_p comes before its cross line" in result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda line: "" if line.startswith("skew_lag 1 ") else line, "no skew_lag at point 1"),
+    (lambda line: "skew_lag 0 x" if line.startswith("skew_lag 0 ") else line, "unreadable skew_lag line 0"),
+    (lambda line: "skew_lag 0 -1e-9" if line.startswith("skew_lag 0 ") else line, "negative skew_lag at point 0"),
+    (lambda line: "skew_lag 99 1e-9" if line.startswith("skew_lag 0 ") else line, "unreadable skew_lag line"),
+    (lambda line: "skew_phase 0 0.3" if line.startswith("skew_lag 0 ") else line, "unknown key skew_phase"),
+])
+def test_model_with_missing_or_garbled_skew_lag_stops(tmp_path, change, message):
+    text = params.format_file(synthetic_table(), "a test", 3.3)
+    text = "\n".join(change(line) for line in text.splitlines()) + "\n"
+    result = probe_model(tmp_path, text, "+itune=1.4e-5")
+    assert "probe " not in result.stdout
+    assert message in result.stdout + result.stderr
 
 
 # the C bank against Itune

@@ -1,6 +1,7 @@
 `timescale 1ns/1ps
 
-// Prints the model's cross term, P's residual against T and the skew at a few (T, P) pairs, and the C bank
+// Prints the model's cross term, P's residual against T and the skew and its lag at a few (T, P) pairs,
+// and the C bank
 module model_probe #(parameter PARAMS = "");
 
   logic en = 1'b0, range = 1'b0;
@@ -18,8 +19,9 @@ module model_probe #(parameter PARAMS = "");
     if ($test$plusargs("range=1")) range = 1'b1;
     #3;
     for (i = 0; i < 6; i++)
-      $display("probe %.9e %.9e %.9e %.9e %.9e", voltage_t[i], voltage_p[i],
-               dut.cross_at(voltage_t[i], voltage_p[i]), dut.on_grid(voltage_t[i], dut.span_t, 2), dut.skew);
+      $display("probe %.9e %.9e %.9e %.9e %.9e %.9e", voltage_t[i], voltage_p[i],
+               dut.cross_at(voltage_t[i], voltage_p[i]), dut.on_grid(voltage_t[i], dut.span_t, 2), dut.skew,
+               dut.skew_lag);
     $display("bank %.9e %.9e %.9e %.9e", dut.rp, dut.cp, dut.rt, dut.cf);
     $finish;
   end
