@@ -258,11 +258,12 @@ yet.
      - serious
      - Model P's current as a joint function of T and P, and the pair's imbalance.
      - ``make model-thd`` beside the thd bench
-     - Partly met. A cross term from a grid of DC sweeps and a skew term of the voltage follower's
-       halves at speed brought the model within 1.3 dB of the thd bench at every corner in both ranges
-       on the drawing before the clamps. On the present drawing the model reads 1.0 to 3.3 dB better,
-       beyond 3 dB only at ss_cold in range 0, because the real skew term leaves about half of the
-       fitted second harmonic in quadrature (``doc/model-thd.md``, design notes).
+     - Met. A cross term from a grid of DC sweeps and a skew term of the voltage follower's halves at
+       speed brought the model within 1.3 dB of the thd bench at every corner in both ranges on the
+       drawing before the clamps. On the present drawing the skew current lags its basis by 8 to 32 ns,
+       and with that lag fitted the model lies within 2.4 dB of the thd bench at every corner and range
+       (within 0.4 dB in range 1). It still reads better in range 0, where the skew's frequency
+       dependence is assumed, not measured (Model THD against input amplitude, design notes).
    * - U1
      - A comparator latched on CLK hands the controller, where ``ref`` rises, the decision of 25 ns
        before VIN steps, which moves the strobe's zero by +5.4 % in range 1 at tt.

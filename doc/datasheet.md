@@ -138,10 +138,10 @@ has no such element and is one R and C a range. With C on P this gives
 L = C/(-y_TP*y_PT) and the inductor's series resistance from the P node's admittance. The large signal
 comes from DC sweeps of T and P on the extracted core, with T swept at five values of P as well, since
 P's current depends on both jointly. A short transient of the core adds the skew of the voltage
-follower's class-AB halves, which shows only at speed. The command bench `model` makes every one of these
-block runs at each corner through the netlists that sign-off supplies, writes the parameter file, runs
-the model's impulse response in Icarus, and compares the model with an AC run of the whole filter. The
-tables hold seven Itune points from 5 uA to 50 uA. The parameter files of the four corners are
+follower's class-AB halves, which shows only at speed and reaches P through a lag of 8 to 32 ns. The
+command bench `model` makes every one of these block runs at each corner through the netlists that
+sign-off supplies, writes the parameter file, runs the model's impulse response in Icarus, and compares
+the model with an AC run of the whole filter. The tables hold seven Itune points from 5 uA to 50 uA. The parameter files of the four corners are
 committed in `model/params/` (made by `make model-params`).
 
 The figures below come from `make model-params` (`signoff sim signoff/ocobpf.toml model` at each
@@ -189,13 +189,15 @@ peak, with Itune placed on the carrier. Both are recorded with their tables in `
 
 ![Model THD against amplitude](plots/model_thd.png)
 
-At 100 mV the model's THD reads 1.0 to 3.3 dB better than the thd bench's, for example -47.6 dBc against
--46.0 dBc at tt in range 0 and -46.9 dBc against -45.9 dBc at ff_cold in range 1. The gap is widest at
-ss_cold in range 0 (-50.7 against -47.4 dBc). The model ran with the committed parameter files
-(`make model-thd`), and the thd bench's figures are those of the clean-clone CI run at commit a5faca5
-(extracted core). The design notes (section Real-number model) give what the model leaves out. It also
-leaves out the buffer's and the bank switches' own distortion, so the thd bench's figures above still
-stand for the filter.
+At 100 mV the model's THD lies within 2.4 dB of the thd bench's at every corner and range, for example
+-47.0 dBc against -46.0 dBc at tt in range 0 and -45.6 dBc against -45.9 dBc at ff_cold in range 1. In
+range 1 the two agree within 0.4 dB. In range 0 the model reads 0.8 to 2.4 dB better, most at ss_cold
+(-49.9 against -47.4 dBc), because the skew is fitted at range 1's second harmonic only. The model ran
+with the committed parameter files, made by the model bench at each corner on commit 4c18bf4
+(`make model-thd` at commit 9bfbd38), and the thd bench's figures are those of the clean-clone CI run at
+commit a5faca5 (extracted core both). The design notes (section Real-number model) give what the model
+leaves out. It also leaves out the buffer's and the bank switches' own distortion, so the thd bench's
+figures above still stand for the filter.
 
 ## Tuning-loop controller
 

@@ -454,14 +454,44 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
   +23.7 %. We have not found which of the clamps' loads the single-pole form of the P node misses, and
   the model's figures above 3 MHz are not to be trusted until it is.
 
-- With the same parameters the model's THD at 100 mV reads 1.0 to 3.3 dB better than the thd bench of
-  the clean-clone CI run at commit a5faca5 (`make model-thd`, `doc/model-thd.md`), where the drawing
-  before the clamps gave -1.3 to +0.6 dB. The gap exceeds 3 dB only at ss_cold in range 0 (-50.7
-  against -47.4 dBc). The model reads low at every corner, so it misses part of the second harmonic,
-  and the skew fit says where. Its kappa is real, and the share of the fitted harmonic that it leaves
-  in quadrature rose from 0.07 to 0.22 to 0.47 to 0.70 with this drawing (`skew_quadrature`, the same
-  model-params runs). A complex kappa (a second skew term in quadrature) would take that share. We
-  have not tried it, so the gap stays recorded here and in the design review (V2).
+- With the same parameters the model's THD at 100 mV read 1.0 to 3.3 dB better than the thd bench of
+  the clean-clone CI run at commit a5faca5, where the drawing before the clamps gave -1.3 to +0.6 dB.
+  The model read low at every corner, so it missed part of the second harmonic. The skew fit's real
+  kappa left 0.47 to 0.70 of the fitted harmonic in quadrature on this drawing (0.07 to 0.22 before),
+  and at every Itune point of every corner that share was a lag of the skew current behind
+  kappa * dV(T)/dt * (V(T) - V(P)), 15 to 45 degrees at 5 MHz. The lag grows with Itune, from 8 ns at
+  5 uA to 17 ns (ss_hot) and 32 ns (ff_cold) at 50 uA. The skew current now reaches P through a
+  first-order lag, and the fit takes kappa and the lag's time constant from the same second harmonic
+  (`skew` and `skew_lag` in the parameter file). kappa grows with the lag, by 1/cos of its phase, so the
+  fit holds the phase within 60 degrees and reports what it then leaves (`skew_left`). On the present
+  drawing it leaves nothing (below 1e-15 at every corner).
+
+  We chose the lag over a second coefficient on the time derivative of the skew product, which takes
+  the same quadrature at 5 MHz. The model steps the lag exactly (an exponential update), so it is stable
+  at any step, and it smooths the one-step pulse of the impulse bench, where a second difference of T
+  would spike. The two forms also part below the fitted frequency. The derivative's quadrature falls as
+  the square of frequency, and the lag's share only as the frequency itself, so the lag keeps more of
+  the skew at 2.5 MHz, the second harmonic in range 0, where the model read furthest from the bench.
+
+  | corner | range | thd bench (dBc) | model, real kappa (dBc) | model, kappa with lag (dBc) | model less bench, after (dB) |
+  |---|---|---|---|---|---|
+  | tt | 0 | -46.0 | -47.6 | -47.0 | -0.9 |
+  | tt | 1 | -45.6 | -46.6 | -45.6 | +0.0 |
+  | ss_hot | 0 | -48.9 | -51.1 | -50.7 | -1.8 |
+  | ss_hot | 1 | -49.3 | -50.8 | -49.7 | -0.4 |
+  | ss_cold | 0 | -47.4 | -50.7 | -49.9 | -2.4 |
+  | ss_cold | 1 | -47.7 | -49.4 | -48.0 | -0.3 |
+  | ff_cold | 0 | -47.1 | -48.9 | -47.9 | -0.8 |
+  | ff_cold | 1 | -45.9 | -46.9 | -45.6 | +0.3 |
+
+  The thd bench's figures are those of the clean-clone CI run at commit a5faca5 (extracted core). The
+  model's figures are `make model-thd` at 100 mV, before with the parameters of `make model-params` at
+  commit 8915142 and after with those of the model bench run at each corner on commit 4c18bf4 (extracted
+  core both times). Only the skew lines of the parameter files moved, so the model's f0, Q and gain
+  did not. In range 1 the model now reads within 0.4 dB of the bench. In range 0 it still reads 0.8 to
+  2.4 dB better. The fit sees the skew at one frequency only, and range 0's second harmonic lies an
+  octave below it, so how the skew falls with frequency is assumed there, not measured. A second
+  transient of the core at 1.25 MHz would settle that.
 
 ## Tuning-loop controller
 
