@@ -398,8 +398,9 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
   The model bench now sweeps T at five values of P (within +/-150 mV) in the run of its T sweep, and
   the model adds the cross term of that grid to P's current. It also runs a 1.25-period transient of
   the core with T and P driven as at resonance at each Itune point, and fits kappa to the second
-  harmonic that the DC tables leave out. The fit's quadrature share is printed as `skew_quadrature`
-  (0.07 to 0.22 over the corners, worst at the ends of the Itune span). With both, the model reads
+  harmonic that the DC tables leave out. The fit's quadrature share was printed as `skew_quadrature`
+  (0.07 to 0.22 over the corners, worst at the ends of the Itune span), where the bench now prints
+  `skew_left` and `skew_lag_ns` (below). With both, the model reads
   within 1.3 dB of the thd bench at every corner and range (Model THD against input amplitude, runs of
   `make model-params` and of the thd bench at each corner). A hand run of the whole filter at tt with
   250 mV on VIN (the thd bench's transients with the amplitude raised, extracted core, not kept) gave
