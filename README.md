@@ -31,7 +31,8 @@ Itune (5 uA to 50 uA, drawn out of the ITUNE pin). The datasheet is `doc/datashe
 
 Every row of the filter runs with the core extracted from its drawn layout and the other blocks (bias,
 capacitor banks, buffer) on their schematics. Figures are from the clean-clone CI run of `.ci/run` at
-commit a5faca5 (`signoff run signoff/ocobpf.toml`, SIGNOFF PASS), worst over the four corners tt,
+commit 5ebd5bc (`signoff run signoff/ocobpf.toml`, SIGNOFF PASS; the run at commit a5faca5 read the
+same figures), worst over the four corners tt,
 ss_hot, ss_cold and ff_cold unless the row names fewer. Signoff labels these rows "on the schematic"
 because three of the four blocks are not drawn yet. The locked mismatch rows are 20 fixed seeds at tt,
 and our own rows add 20 seeds at ss_hot and ff_cold.
@@ -178,7 +179,7 @@ the fingers and from their gate contacts, and it is small next to the gates' own
 fourfold with their area.
 
 `signoff run signoff/ocobpf_core.toml -j 2` on the drawing of commit e189569 ends in SIGNOFF PASS, and so
-does the clean-clone CI run at commit a5faca5, whose core rows read the same figures. It
+does the clean-clone CI run at commit 5ebd5bc, whose core rows read the same figures. It
 finds no DRC error in the kit's KLayout decks and an LVS match in netgen, and LVS catches the planted
 layout fault (`tests/faults/crossed_x_gates.patch`, the two followers' XMO4 units given each other's
 gate net). Its rows read Re(Zin) of the extracted core with its C bank at the carrier, and the core
@@ -222,9 +223,10 @@ make model-tuning  # the model's f0 at every tuning code (doc/model-tuning.md)
 make noise-sources # the noise row broken down by source (doc/noise-sources.md)
 ```
 
-`make test` prints the ngspice analysis time of every bench and takes about 42 minutes on 8 cores with nothing else
-running (clean-clone CI run at commit a5faca5, 42 min 11 s, of which the filter's rows took 28.5 minutes and its
-planted faults 12 minutes).
+`make test` prints the ngspice analysis time of every bench and takes 42 to 47 minutes on 8 cores with nothing
+else running (clean-clone CI runs at commit a5faca5, 42 min 11 s, and at commit 5ebd5bc, 47 min 5 s). The
+filter's rows take 28 to 30 minutes of that and its planted faults 12 to 15 minutes, over our aim of 30
+minutes in all (design notes, Benches).
 `make crossings` is not part of CI. It writes `doc/crossings.md`, and it exits with an error while any
 crossing misses a row.
 
