@@ -270,12 +270,12 @@ def fit_skew(path, frequency, centre_t, centre_p, static):
 
     # ratio = kappa / (1 + j*w2*tau) at the second harmonic w2, with kappa real
     with np.errstate(all="ignore"):
-        phase = -ratio.imag / ratio.real
-    phase = float(np.clip(np.nan_to_num(phase, nan=0.0, posinf=SKEW_LAG_LIMIT), 0.0, SKEW_LAG_LIMIT))
-    response = 1 / (1 + 1j * phase)
+        w2_tau = -ratio.imag / ratio.real
+    w2_tau = float(np.clip(np.nan_to_num(w2_tau, nan=0.0, posinf=SKEW_LAG_LIMIT), 0.0, SKEW_LAG_LIMIT))
+    response = 1 / (1 + 1j * w2_tau)
     kappa = (ratio * response.conjugate()).real / abs(response) ** 2
     left = abs(ratio - kappa * response) / abs(ratio)
-    return float(kappa), phase / (4 * math.pi * frequency), float(left)
+    return float(kappa), w2_tau / (4 * math.pi * frequency), float(left)
 
 
 def read_sweep(path, centre, steps):

@@ -95,12 +95,18 @@ def filter_deck(header, netlist):
     return "".join(lines)
 
 
+def force_point(point):
+    """Itune and the bank's forced T and P of one operating point."""
+    current, vt0, vp0, _ = point
+    return f"alter iitune dc = {current:.6e}\nalter vtb dc = {vt0:.9g}\nalter vpb dc = {vp0:.9g}\n"
+
+
 def bank_sweeps(points, rng):
     """The bank at every Itune point near its range's carrier: the C units' triode follows Itune."""
     carrier = params.CARRIER[rng]
     lines = []
-    for index, (current, vt0, vp0, _) in enumerate(points):
-        lines.append(f"alter iitune dc = {current:.6e}\nalter vtb dc = {vt0:.9g}\nalter vpb dc = {vp0:.9g}\n")
+    for index, point in enumerate(points):
+        lines.append(force_point(point))
         lines.append(f"ac lin 3 {carrier * (1 - BANK_BAND):g} {carrier * (1 + BANK_BAND):g}\n")
         lines.append(f"wrdata bank_r{rng}_{index}.txt i(vtb) i(vpb)\n")
     return "".join(lines)
@@ -109,8 +115,8 @@ def bank_sweeps(points, rng):
 def passives_deck(header, netlist, points, top):
     """The bank with its nodes forced at every Itune point, and at the middle one the buffer driven at its
     input and Rf alone, both ranges."""
-    current, vt0, vp0, _ = points[len(points) // 2]
-    restore = f"alter iitune dc = {current:.6e}\nalter vtb dc = {vt0:.9g}\nalter vpb dc = {vp0:.9g}\n"
+    middle = points[len(points) // 2]
+    current, vt0, vp0, _ = middle
     rf_line = " ".join(top["rf"])
     text = head("bank, buffer and Rf", header, netlist) + SUPPLY + f"""
 * bank, its nodes forced at the filter's operating point
@@ -139,9 +145,9 @@ op
 let vo = v(out)
 echo "$&vo" > buffer_op.txt
 ac {AC_SWEEP}
-wrdata passives_r0.txt i(vtb) i(vpb) i(vbin) i(vrfa) v(out)
-{bank_sweeps(points, 0)}{restore}{range_high()}ac {AC_SWEEP}
-wrdata passives_r1.txt i(vtb) i(vpb) i(vbin) i(vrfa) v(out)
+wrdata passives_r0.txt i(vbin) i(vrfa) v(out)
+{bank_sweeps(points, 0)}{force_point(middle)}{range_high()}ac {AC_SWEEP}
+wrdata passives_r1.txt i(vbin) i(vrfa) v(out)
 {bank_sweeps(points, 1)}rusage time
 .endc
 .end
