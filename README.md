@@ -31,8 +31,8 @@ Itune (5 uA to 50 uA, drawn out of the ITUNE pin). The datasheet is `doc/datashe
 
 Every row of the filter runs with the core extracted from its drawn layout and the other blocks (bias,
 capacitor banks, buffer) on their schematics. Figures are from the clean-clone CI run of `.ci/run` at
-commit 5ebd5bc (`signoff run signoff/ocobpf.toml`, SIGNOFF PASS; the run at commit a5faca5 read the
-same figures), worst over the four corners tt,
+commit d93f58d (`signoff run signoff/ocobpf.toml`, SIGNOFF PASS; the runs at commits a5faca5 and
+5ebd5bc read the same figures), worst over the four corners tt,
 ss_hot, ss_cold and ff_cold unless the row names fewer. Signoff labels these rows "on the schematic"
 because three of the four blocks are not drawn yet. The locked mismatch rows are 20 fixed seeds at tt,
 and our own rows add 20 seeds at ss_hot and ff_cold.
@@ -224,7 +224,8 @@ make noise-sources # the noise row broken down by source (doc/noise-sources.md)
 ```
 
 `make test` prints the ngspice analysis time of every bench and takes 42 to 47 minutes on 8 cores with nothing
-else running (clean-clone CI runs at commit a5faca5, 42 min 11 s, and at commit 5ebd5bc, 47 min 5 s). The
+else running (clean-clone CI runs at commits a5faca5, 5ebd5bc and d93f58d: 42 min 11 s, 47 min 5 s and
+43 min 29 s). The
 filter's rows take 28 to 30 minutes of that and its planted faults 12 to 15 minutes, over our aim of 30
 minutes in all (design notes, Benches).
 `make crossings` is not part of CI. It writes `doc/crossings.md`, and it exits with an error while any

@@ -632,7 +632,8 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
   operating point. We have not mended it.
 - The clean-clone CI run at commit a5faca5 took 42 min 11 s, over our aim of 30 minutes. The filter's
   rows took 28.5 minutes on 8 cores, and the planted faults 12 minutes more. The run at commit 5ebd5bc,
-  with the same benches and figures, took 47 min 5 s (30 and 15 minutes). Of those, the no_startup
+  with the same benches and figures, took 47 min 5 s (30 and 15 minutes), and the run at commit
+  d93f58d 43 min 29 s (29 and 13 minutes). Of those, the no_startup
   fault reruns the startup bench at four corners (5 to 7 minutes each), and sign-off ran them two at a
   time. The 29-minute run of the earlier drawing kept no time for each bench, so we cannot say which
   benches grew. The startup bench's eight transients are held at 20 ns steps (100 ns for the 1 ms
