@@ -4,7 +4,7 @@ ocobpf is a second-order band-pass filter whose inductor is an active gyrator, f
 microcontroller on IHP SG13G2 (3.3 V devices). It selects a 1.25 MHz or 2.5 MHz carrier with a Q near
 3.5 and drives the ADC's sampling load directly. A tuning-loop controller locks f0 to the
 microcontroller's clock. Unless a section says otherwise, the figures below come from the clean-clone CI
-run of `signoff run signoff/ocobpf.toml` at commit 5ebd5bc, with the active-inductor core extracted from
+run of `signoff run signoff/ocobpf.toml` at commit d93f58d, with the active-inductor core extracted from
 its drawn layout and the bias, the capacitor banks and the buffer on their schematics. The sections on the model and the
 controller say where their figures come from.
 
