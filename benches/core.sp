@@ -16,7 +16,7 @@ rcfhold tcf vref 1m
 
 * Rf and the buffer's gate load, as in the filter
 vsig vin 0 dc {vdd/2} ac 1
-xin vdd 0 vin tr ocobpf_input
+xin vdd 0 0 0 vin vref tr ocobpf_input
 vsense tr t 0
 xbuf vdd 0 en vbn t out out ocobpf_buf
 rload out adc 200

@@ -25,13 +25,15 @@ def fixture(root):
     return (Path(root) / "benches" / "fixture.inc").read_text().replace(".include cells/", f".include {root}/cells/")
 
 
-def run_ngspice(folder, name):
-    """Runs NAME.sp in batch in folder into NAME.log; a non-zero exit or an error line fails the bench."""
+def run_ngspice(folder, name, harmless=None):
+    """Runs NAME.sp in batch in folder into NAME.log; a non-zero exit or an error line fails the bench,
+    except error lines that match the pattern harmless."""
     folder = Path(folder)
     with open(folder / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / f"{name}.log").read_text(errors="replace")
-    errors = [line for line in text.splitlines() if re.match(r"\s*Error", line)]
+    errors = [line for line in text.splitlines()
+              if re.match(r"\s*Error", line) and not (harmless and re.search(harmless, line))]
     if result.returncode != 0 or errors:
         raise MeasureError(f"{name}: ngspice failed ({result.returncode}): {errors[:3]}")
 
@@ -508,13 +510,70 @@ def resistance_error(frequency, drawn, reference):
 
 
 def bench_rf(folder):
+    """Rf between the switch and T against the kit's bars, and the closed input switch's share of Rf."""
     frequency, vectors = read_ac(folder / "rf.txt")
     through = vector(vectors, "i(vt)")
-    r_drawn, r_kit, error = resistance_error(frequency, through, vector(vectors, "i(vrt)"))
+    across = vector(vectors, "v(xdut.a)")
+    r_drawn, r_kit, error = resistance_error(frequency, through / across, vector(vectors, "i(vrt)"))
+    switch = switch_share(across[0], through[0], r_kit)
     # The bars see half of VIN's drive on average, so the current lost to VSS is doubled for their capacitance.
     lost = -vector(vectors, "i(vin)") - through
     shunt = 2.0 * np.imag(lost[-1]) / (2 * math.pi * frequency[-1])
-    return {"rf_kohm": r_drawn / 1e3, "rf_kit_kohm": r_kit / 1e3, "rf_error_pct": error, "c_shunt_ff": shunt * 1e15}
+    return {"rf_kohm": r_drawn / 1e3, "rf_kit_kohm": r_kit / 1e3, "rf_error_pct": error,
+            "switch_pct": switch, "c_shunt_ff": shunt * 1e15}
+
+
+def switch_share(across, through, resistance):
+    """The input switch's resistance in percent of resistance, from the voltage across Rf at a 1 V drive
+    and the current through it."""
+    if not (0.0 < np.real(across) < 1.0 and np.real(through) > 0.0):
+        raise MeasureError(f"no drop across the input switch: v(a) = {across:.4g}, i = {through:.4g}")
+    return float((1.0 - np.real(across)) / np.real(through) / resistance * 100.0)
+
+
+# The tuning reference at the filter's input: REF rises at 0.2 us and every 400 ns after it.
+REFWAVE_PERIOD = 400e-9
+REFWAVE_EDGES = (1.0e-6, 1.4e-6, 1.8e-6)
+
+
+def plateaus(time, values, edges, period):
+    """Mean high and low levels of a square wave over the second half of each half period after edges."""
+    highs = [average(time, values, edge + period / 4, edge + period / 2) for edge in edges]
+    lows = [average(time, values, edge + 3 * period / 4, edge + period) for edge in edges]
+    return float(np.mean(highs)), float(np.mean(lows))
+
+
+def worst(values):
+    """The value furthest from zero, with its sign."""
+    if not values:
+        raise MeasureError("no values to pick the worst of")
+    return max(values, key=abs)
+
+
+def square_wave(high, low, reference, amplitude):
+    """Amplitude error (%) against amplitude, and mean offset (mV) from reference, of one square wave."""
+    if not high > low:
+        raise MeasureError(f"the square wave is upside down or flat: high {high:.4g} V, low {low:.4g} V")
+    return ((high - low) / 2.0 / amplitude - 1.0) * 100.0, ((high + low) / 2.0 - reference) * 1e3
+
+
+def bench_refwave(folder):
+    time, vectors = read_tran(folder / "refwave.txt")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not vdd > 0:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    reference = average(time, vector(vectors, "v(vref)", "refwave"), REFWAVE_EDGES[0], REFWAVE_EDGES[-1] + REFWAVE_PERIOD)
+    errors, offsets, figures = [], [], {}
+    for name, node in (("loaded", "v(xload.a)"), ("open", "v(xopen.a)")):
+        high, low = plateaus(time, vector(vectors, node, "refwave"), REFWAVE_EDGES, REFWAVE_PERIOD)
+        error, offset = square_wave(high, low, reference, vdd / 60.0)
+        figures[f"amplitude_{name}_mv"] = (high - low) / 2.0 * 1e3
+        errors.append(error)
+        offsets.append(offset)
+    supply = -average(time, vector(vectors, "i(vdd)", "refwave"), REFWAVE_EDGES[0], REFWAVE_EDGES[-1] + REFWAVE_PERIOD)
+    figures.update({"amplitude_error_pct": worst(errors), "mean_offset_mv": worst(offsets),
+                    "tune_current_ua": supply / 2.0 * 1e6})
+    return figures
 
 
 def capacitance(frequency, voltage, current):
@@ -552,7 +611,7 @@ def bench_cbank(folder):
 BENCHES = {"startup": bench_startup, "bias_startup": bench_bias_startup, "buf_pm": bench_buf_pm, "tune": bench_tune,
            "ac": bench_ac, "main": bench_main, "thd": bench_thd, "ring": bench_ring, "psens": bench_psens,
            "tdrift": bench_tdrift, "idd": bench_idd, "noise": bench_noise, "op": bench_op, "core": bench_core,
-           "rf": bench_rf, "cbank": bench_cbank}
+           "rf": bench_rf, "cbank": bench_cbank, "refwave": bench_refwave}
 
 
 def main(argv):

@@ -132,7 +132,7 @@ rload out adc 200
 cadc adc 0 5p
 
 * Rf, the input block
-xin vdd 0 rfa rfb ocobpf_input
+xin vdd 0 0 0 rfa vref rfb ocobpf_input
 vrfa rfa 0 dc {{vdd/2}} ac 1
 vrfb rfb 0 dc {vt0:.9g} ac 0
 

@@ -1,10 +1,12 @@
-* ocobpf_input: Rf and its capacitance, against the kit's rppd of the same bars
+* ocobpf_input: Rf, its capacitance and the input switch, against the kit's rppd of the same bars
 vdd vdd 0 {vdd}
 vbias mid 0 {vdd/2}
 
-* drawn input, driven at VIN with T held at mid-supply
+* drawn input in normal mode, driven at VIN with T held at mid-supply
 vin vin mid dc 0 ac 1
-xdut vdd 0 vin t ocobpf_input
+vtune tune 0 0
+vrefclk refclk 0 0
+xdut vdd 0 tune refclk vin mid t ocobpf_input
 vt t mid 0
 
 * the schematic's bars straight from the kit
@@ -20,9 +22,9 @@ vrt rt mid 0
 .control
 set wr_singlescale
 set wr_vecnames
-save vt#branch vrt#branch vin#branch
+save vt#branch vrt#branch vin#branch xdut.a
 ac lin 3 100k 2.5meg 4.9meg
-wrdata rf.txt i(vt) i(vrt) i(vin)
+wrdata rf.txt i(vt) i(vrt) i(vin) v(xdut.a)
 rusage time
 .endc
 .end

@@ -49,7 +49,7 @@ xfbias vddf 0 en itunef vref vcf vbnf vbpf vcaspf vcasnf ocobpf_bias
 xfcore vddf 0 en vcf vref vcaspf vcasnf t p ocobpf_core
 xfbank vddf 0 rng vref vcf t p ocobpf_cbank
 xfbuf vddf 0 en vbnf t out out ocobpf_buf
-xfin vddf 0 vinf t ocobpf_input
+xfin vddf 0 0 0 vinf vref t ocobpf_input
 rfin vref vinf 50
 rload out adc 200
 cadc adc 0 5p

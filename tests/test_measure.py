@@ -384,6 +384,17 @@ def test_run_ngspice_fails_on_error_or_missing_deck(tmp_path, name, body):
         measure.run_ngspice(tmp_path, name)
 
 
+def test_run_ngspice_passes_only_the_harmless_error_lines(tmp_path):
+    deck = "* echo\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho Error: time reversal from 2 to 1 in Icarus Shim VPI!\n.endc\n.end\n"
+    (tmp_path / "echo.sp").write_text(deck)
+    with pytest.raises(measure.MeasureError, match="time reversal"):
+        measure.run_ngspice(tmp_path, "echo")
+    measure.run_ngspice(tmp_path, "echo", harmless=r"time reversal .* in Icarus Shim VPI")
+    (tmp_path / "other.sp").write_text(deck.replace("time reversal", "singular matrix"))
+    with pytest.raises(measure.MeasureError, match="singular"):
+        measure.run_ngspice(tmp_path, "other", harmless=r"time reversal .* in Icarus Shim VPI")
+
+
 def test_run_ngspice_passes_a_clean_deck(tmp_path):
     (tmp_path / "good.sp").write_text("* good\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
     measure.run_ngspice(tmp_path, "good")
@@ -398,12 +409,12 @@ def test_fixture_includes_cells_from_the_root(tmp_path):
 
 # Rf of the drawn input
 
-def rf_currents(frequency, r_drawn, r_kit, shunt):
+def rf_currents(frequency, r_drawn, r_kit, shunt, r_switch=100.0):
     w = 2 * math.pi * frequency
-    through = np.full(frequency.shape, 1.0 / r_drawn, dtype=complex)
+    through = np.full(frequency.shape, 1.0 / (r_drawn + r_switch), dtype=complex)
     # a uniform RC line driven with 1 V at one end and held at 0 V at the other loses about jwC/2
     return {"i(vt)": through, "i(vrt)": np.full(frequency.shape, 1.0 / r_kit, dtype=complex),
-            "i(vin)": -(through + 0.5j * w * shunt)}
+            "i(vin)": -(through + 0.5j * w * shunt), "v(xdut.a)": through * r_drawn}
 
 
 def test_bench_rf_known_answer(tmp_path):
@@ -414,6 +425,25 @@ def test_bench_rf_known_answer(tmp_path):
     assert figures["rf_kit_kohm"] == pytest.approx(40.0)
     assert figures["rf_error_pct"] == pytest.approx(1.0)
     assert figures["c_shunt_ff"] == pytest.approx(150.0)
+
+
+def test_bench_rf_switch_share(tmp_path):
+    frequency = np.array([1e5, 2.5e6, 4.9e6])
+    write_ac(tmp_path / "rf.txt", frequency, rf_currents(frequency, 40e3, 40e3, 150e-15, r_switch=400.0))
+    figures = measure.bench_rf(tmp_path)
+    assert figures["rf_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["switch_pct"] == pytest.approx(1.0)
+    write_ac(tmp_path / "rf.txt", frequency, rf_currents(frequency, 40e3, 40e3, 150e-15, r_switch=800.0))
+    assert measure.bench_rf(tmp_path)["switch_pct"] == pytest.approx(2.0)
+
+
+def test_bench_rf_no_drop_across_switch_fails(tmp_path):
+    frequency = np.array([1e5, 2.5e6, 4.9e6])
+    currents = rf_currents(frequency, 40e3, 40e3, 150e-15)
+    currents["v(xdut.a)"] = currents["v(xdut.a)"] * 1.01
+    write_ac(tmp_path / "rf.txt", frequency, currents)
+    with pytest.raises(measure.MeasureError, match="no drop"):
+        measure.bench_rf(tmp_path)
 
 
 def test_bench_rf_low_drawn_reads_negative(tmp_path):
@@ -562,3 +592,66 @@ def test_bench_cbank_wrong_frequency_or_missing_file_fails(tmp_path):
                                                                      "i(vt)": np.full(2, -1e-4j)})
     with pytest.raises(measure.MeasureError, match="no point at the carrier"):
         measure.bench_cbank(tmp_path)
+
+
+# the tuning reference at the filter's input
+
+def refwave_vectors(vdd, loaded=(0.97, 0.0), opened=(1.02, 0.0), reference=None):
+    """Both blocks' inputs as square waves, each at a share of VDD/60 in amplitude and an offset (V)."""
+    time = np.arange(0.0, 2.4e-6, 1e-9)
+    reference = vdd / 2 if reference is None else reference
+    high = ((time - 0.2e-6) % measure.REFWAVE_PERIOD) < measure.REFWAVE_PERIOD / 2
+    sign = np.where(high, 1.0, -1.0)
+    vectors = {}
+    for node, (share, offset) in (("v(xload.a)", loaded), ("v(xopen.a)", opened)):
+        vectors[node] = reference + offset + sign * share * vdd / 60.0
+    vectors["v(vref)"] = np.full(time.shape, reference)
+    vectors["i(vdd)"] = np.full(time.shape, -40e-6)
+    return time, vectors
+
+
+def test_bench_refwave_known_answer(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    time, vectors = refwave_vectors(3.3, loaded=(0.95, 0.5e-3), opened=(1.02, -0.2e-3))
+    write_tran(tmp_path / "refwave.txt", time, vectors)
+    figures = measure.bench_refwave(tmp_path)
+    assert figures["amplitude_error_pct"] == pytest.approx(-5.0, abs=0.01)
+    assert figures["mean_offset_mv"] == pytest.approx(0.5, abs=0.01)
+    assert figures["amplitude_loaded_mv"] == pytest.approx(0.95 * 55.0, abs=0.01)
+    assert figures["tune_current_ua"] == pytest.approx(20.0)
+
+
+def test_bench_refwave_worst_in_both_orders(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "2.7")
+    time, vectors = refwave_vectors(2.7, loaded=(1.03, -1e-3), opened=(0.92, 0.2e-3))
+    write_tran(tmp_path / "refwave.txt", time, vectors)
+    figures = measure.bench_refwave(tmp_path)
+    assert figures["amplitude_error_pct"] == pytest.approx(-8.0, abs=0.01)
+    assert figures["mean_offset_mv"] == pytest.approx(-1.0, abs=0.01)
+
+
+def test_bench_refwave_half_amplitude(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    time, vectors = refwave_vectors(3.3, loaded=(0.5, 0.0), opened=(0.5, 0.0))
+    write_tran(tmp_path / "refwave.txt", time, vectors)
+    assert measure.bench_refwave(tmp_path)["amplitude_error_pct"] == pytest.approx(-50.0, abs=0.01)
+
+
+def test_bench_refwave_upside_down_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    time, vectors = refwave_vectors(3.3, loaded=(-1.0, 0.0))
+    write_tran(tmp_path / "refwave.txt", time, vectors)
+    with pytest.raises(measure.MeasureError, match="upside down"):
+        measure.bench_refwave(tmp_path)
+
+
+def test_bench_refwave_missing_input_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    time, vectors = refwave_vectors(3.3)
+    del vectors["v(xopen.a)"]
+    write_tran(tmp_path / "refwave.txt", time, vectors)
+    with pytest.raises(measure.MeasureError, match="v\\(xopen.a\\)"):
+        measure.bench_refwave(tmp_path)
+    monkeypatch.delenv("SIGNOFF_VDD")
+    with pytest.raises(measure.MeasureError, match="SIGNOFF_VDD"):
+        measure.bench_refwave(tmp_path)
