@@ -122,6 +122,15 @@ model-params: layout
 	    cat build/model-params/$$corner/spec/model/$$corner/model_params.txt; } > model/params/$$corner.txt || exit 1; \
 	done
 
+# the transistor DAC's current at every code and corner, for the controller's testbench
+.PHONY: dac-law
+dac-law:
+	rm -rf build/dac-law && mkdir -p build/dac-law
+	for corner in $(MODEL_CORNERS); do echo $$corner; done | xargs -P 2 -I CORNER sh -c ' \
+	  $(SIGNOFF) sim signoff/ocobpf_dac.toml dac --corner CORNER --samples 0 -j 1 --out build/dac-law/CORNER \
+	    > build/dac-law/CORNER.log 2>&1 || { echo "dac bench at CORNER failed"; exit 1; }'
+	$(PYTHON) benches/dac_law.py build/dac-law model/params
+
 # the model's THD against amplitude and its tuning curves, from the committed parameter files, into doc/
 # The THD record sets the model beside the thd bench of the last whole sign-off, or of the thd runs named
 # in THD_RUNS (folders of `signoff sim $(CONFIG) thd --out FOLDER`).

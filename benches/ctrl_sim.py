@@ -111,6 +111,7 @@ def main(argv=None):
     jobs = [(corner, cases) for cases in CASES for corner in CORNERS]
     try:
         needed = [TESTBENCH, CONTROLLER, args.model] + [args.params / f"{c}.txt" for c in CORNERS]
+        needed += [args.params / f"dac_{c}.txt" for c in CORNERS]
         missing = [str(path) for path in needed if not path.is_file()]
         if missing:
             raise BenchError("missing " + ", ".join(missing))

@@ -1,18 +1,20 @@
 // Tuning-loop controller of ocobpf, which locks f0 to a reference divided from the clock (clk/32 or
-// clk/16 by range). While tune_mode is high the front end drives VIN with ref, and the comparator's sign
-// of OUT against its own mean, taken at each rising edge of ref, is positive when f0 lies above the
-// reference. After a start-up wait the code walks up from 0 in coarse steps until a vote of strobes turns
-// positive, then one code at a time inside that step, and the first positive code is held (done). The
-// search fails when code 0 already votes positive or code 63 never does, and EN rising, a range change,
-// start or reset starts it again (EN low parks it).
+// clk/16 by range). While tune_mode is high the front end drives the filter with ref, and a comparator
+// latched on each rising edge of ref tells whether OUT lies above its own mean, which it does when f0 lies
+// above the reference. After a start-up wait with ref held low and the comparator's mean precharged, the
+// code walks up from 0 in coarse steps until a vote of strobes turns positive, then one code at a time
+// inside that step, and the last code that voted negative is held (done). The search fails when code 0
+// already votes positive or code 63 never does, and en rising, a range change, start or reset starts it
+// again (en low parks it).
 
-// The start-up wait covers the core's start-up (6.2 us at worst) and then the comparator's mean, which
-// follows OUT's excursion during start-up and needs a few of its time constants to come back.
+// The start-up wait covers the core's start-up (6.2 us at worst) with the filter's input held at the low
+// level of the reference, and the comparator's mean follows OUT's DC meanwhile.
 module ocobpf_tune #(
   parameter int WAIT_CYCLES    = 1280,  // 32 us at 40 MHz
   parameter int SETTLE_STROBES = 8,
   parameter int VOTE_STROBES   = 5,
-  parameter int COARSE_STEP    = 8
+  parameter int COARSE_STEP    = 8,
+  parameter int READ_CYCLES    = 8   // sign read this many cycles after ref rises
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -22,6 +24,7 @@ module ocobpf_tune #(
   input  logic       sign,
   output logic       \ref ,  // escaped because ref is a SystemVerilog keyword
   output logic       tune_mode,
+  output logic       precharge,
   output logic [5:0] code,
   output logic       done,
   output logic       fail
@@ -69,37 +72,42 @@ module ocobpf_tune #(
   assign restart    = enabled && ((!en_last) || (fast_range != range_last) ||
                                   (start_sync[1] && !start_last));
 
+  logic [2:0] state;
+
   // reference divider
-  // The strobe marks the clock edge at which ref rises. The sign taken by the synchroniser at that edge
-  // reaches sign_sync[1] two clocks later, so the strobe is delayed by the same two clocks.
+  // The analog comparator latches on ref itself. Its decision is sampled READ_CYCLES after the clock edge
+  // at which ref rises, through the synchroniser's two flops, so the strobe is delayed by two more. The
+  // divider idles at its last count, so that ref's first high half is whole and its first edge strobes.
+  localparam int STROBE_DELAY = READ_CYCLES + 2;
+
   logic [4:0] divider;
   logic [4:0] divider_next;
   logic       strobe_edge;
-  logic [1:0] strobe_delay;
+  logic [STROBE_DELAY-1:0] strobe_delay;
   logic       strobe;
+  logic       reference_on;
 
   assign divider_next = divider + 5'd1;
-  assign strobe_edge  = tune_mode && (fast_range ? (divider[3:0] == 4'hf) : (divider == 5'h1f));
-  assign strobe       = strobe_delay[1];
+  assign strobe_edge  = reference_on && (fast_range ? (divider[3:0] == 4'hf) : (divider == 5'h1f));
+  assign strobe       = strobe_delay[STROBE_DELAY-1];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      divider      <= 5'd0;
+      divider      <= 5'h1f;
       \ref         <= 1'b0;
-      strobe_delay <= 2'b00;
-    end else if (restart || !tune_mode) begin
-      divider      <= 5'd0;
+      strobe_delay <= '0;
+    end else if (restart || !reference_on) begin
+      divider      <= 5'h1f;
       \ref         <= 1'b0;
-      strobe_delay <= 2'b00;
+      strobe_delay <= '0;
     end else begin
       divider      <= divider_next;
       \ref         <= !(fast_range ? divider_next[3] : divider_next[4]);
-      strobe_delay <= {strobe_delay[0], strobe_edge};
+      strobe_delay <= {strobe_delay[STROBE_DELAY-2:0], strobe_edge};
     end
   end
 
   // search
-  logic [2:0]           state;
   logic [WAIT_BITS-1:0] wait_count;
   logic [3:0]           strobe_count;
   logic [3:0]           positives;
@@ -113,6 +121,10 @@ module ocobpf_tune #(
   assign positives_next = positives + {3'd0, sign_sync[1]};
   assign vote_positive  = positives_next >= MAJORITY;
   assign coarse_next    = (code > TOP_CODE - STEP) ? TOP_CODE : code + STEP;
+
+  // ref runs once the wait is over; the mean is precharged during the wait
+  assign reference_on = tune_mode && (state != WAIT);
+  assign precharge    = tune_mode && (state == WAIT);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -196,6 +208,7 @@ module ocobpf_tune #(
               end else if (!fine) begin
                 high_code <= code;
                 if (code == low_code + 6'd1) begin
+                  code      <= low_code;
                   state     <= LOCKED;
                   tune_mode <= 1'b0;
                   done      <= 1'b1;
@@ -204,13 +217,13 @@ module ocobpf_tune #(
                   code <= low_code + 6'd1;
                 end
 
-              // code by code inside the last coarse step
+              // code by code inside the last coarse step, keeping the last negative code
               end else if (vote_positive) begin
+                code      <= code - 6'd1;
                 state     <= LOCKED;
                 tune_mode <= 1'b0;
                 done      <= 1'b1;
               end else if (code + 6'd1 == high_code) begin
-                code      <= high_code;
                 state     <= LOCKED;
                 tune_mode <= 1'b0;
                 done      <= 1'b1;

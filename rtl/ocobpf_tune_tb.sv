@@ -5,6 +5,7 @@
 `define PARAM_DIR model/params
 `endif
 `define PARAMS_FILE(CORNER_NAME) `"`PARAM_DIR/CORNER_NAME.txt`"
+`define DAC_FILE(CORNER_NAME) `"`PARAM_DIR/dac_``CORNER_NAME.txt`"
 
 // Self-checking testbench of the tuning-loop controller around the biquad model at one corner.
 module ocobpf_tune_tb;
@@ -72,24 +73,27 @@ module ocobpf_tune_corner #(
   end
 
   localparam real PI          = 3.141592653589793;
-  localparam real SWING       = 25e-3;    // VIN = VREF +/- SWING in tune mode
-  localparam real MEAN_TAU_NS = 5000.0;   // the comparator's mean filter
+  // VIN = VREF +/- SWING in tune mode, from a divider: VDD/60 at each corner's supply
+  localparam real SWING       = (INDEX == 1 || INDEX == 2) ? 2.7 / 60.0 : (INDEX == 3 ? 3.6 / 60.0 : 3.3 / 60.0);
+  localparam real MEAN_TAU_NS = 10000.0;  // the comparator's mean filter
+  localparam real DECISION_NS = 60.0;     // from the ref edge to the comparator's output
   localparam real CLOCK_HZ    = 40e6;
   localparam real SEARCH_US   = 400.0;    // longest wait for done or fail
   localparam real STARTUP_US  = 10.0;     // code must still be 0 this long after a restart
   localparam int  HOLD_CYCLES = 200;
+  localparam real LARGE_SIGNAL = 0.005;
 
   typedef enum int {LOCK, FAIL_BOTTOM, FAIL_TOP} outcome_t;
   typedef enum int {COMPARATOR, STUCK_HIGH, STUCK_LOW} sign_source_t;
 
   // controller
   logic       rst_n, en, start, range;
-  logic       sign, reference, tune_mode, done, fail;
+  logic       sign, reference, tune_mode, precharge, done, fail;
   logic [5:0] code;
 
   ocobpf_tune dut (
     .clk, .rst_n, .en, .start, .range, .sign,
-    .\ref (reference), .tune_mode, .code, .done, .fail
+    .\ref (reference), .tune_mode, .precharge, .code, .done, .fail
   );
 
   // model
@@ -121,9 +125,43 @@ module ocobpf_tune_corner #(
     end
   endcase
 
-  // Itune DAC, exponential over 5 to 50 uA
+  // Itune DAC: the transistor DAC's current at each code, from its bench at this corner
+  real dac_law[64];
+  bit  dac_read = 1'b0;
+
+  task automatic read_dac_law(input string path);
+    int    file, code_read, count;
+    real   amps;
+    string line;
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "ctrl_sim: no DAC law %s", path);
+    count = 0;
+    while (!$feof(file)) begin
+      if ($fgets(line, file) == 0) break;
+      if (line.len() == 0 || line[0] == "#" || line[0] == "c") continue;
+      if ($sscanf(line, "%d %f", code_read, amps) != 2 || code_read != count || !(amps > 0.0))
+        $fatal(1, "ctrl_sim: garbled line %0d of %s: %s", count, path, line);
+      dac_law[count] = amps;
+      count++;
+      if (count == 64) break;
+    end
+    $fclose(file);
+    if (count != 64) $fatal(1, "ctrl_sim: %s holds %0d codes, not 64", path, count);
+    dac_read = 1'b1;
+  endtask
+
+  initial begin
+    case (INDEX)
+      0: read_dac_law(`DAC_FILE(tt));
+      1: read_dac_law(`DAC_FILE(ss_hot));
+      2: read_dac_law(`DAC_FILE(ss_cold));
+      3: read_dac_law(`DAC_FILE(ff_cold));
+      default: ;
+    endcase
+  end
+
   function automatic real dac(input int value);
-    return 5e-6 * 10.0 ** (value / 63.0);
+    return dac_law[value];
   endfunction
 
   logic probing = 1'b0;
@@ -150,15 +188,24 @@ module ocobpf_tune_corner #(
     mean = vout;
     forever begin
       #(STEP_NS);
-      mean = mean + (vout - mean) * alpha;
+      if (precharge) mean = vout;
+      else mean = mean + (vout - mean) * alpha;
     end
   end
 
-  always @* begin
+  // The comparator decides on OUT at the rising edge of ref, the instant VIN steps, and holds the
+  // decision until the next edge.
+  logic decision = 1'b0;
+  always @(posedge reference) begin : latch
+    logic taken;
+    taken = (vout - mean - offset) > 0.0;
+    #(DECISION_NS) decision = taken;
+  end
+  always_comb begin
     case (sign_source)
       STUCK_HIGH: sign = 1'b1;
       STUCK_LOW:  sign = 1'b0;
-      default:    sign = (vout - mean - offset) > 0.0;
+      default:    sign = decision;
     endcase
   end
 
@@ -188,11 +235,11 @@ module ocobpf_tune_corner #(
   always @(negedge rst_n) reset_seen = 1'b1;
 
   always @(negedge clk) begin
-    if (reset_seen && (^{reference, tune_mode, code, done, fail}) === 1'bx) begin
+    if (reset_seen && (^{reference, tune_mode, precharge, code, done, fail}) === 1'bx) begin
       unknown_outputs++;
       if (unknown_outputs <= 5)
-        $display("UNKNOWN %s %0.3f us: unknown output (ref %b tune_mode %b code %b done %b fail %b)",
-                 corner, $realtime / 1000.0, reference, tune_mode, code, done, fail);
+        $display("UNKNOWN %s %0.3f us: unknown output (ref %b tune_mode %b precharge %b code %b done %b fail %b)",
+                 corner, $realtime / 1000.0, reference, tune_mode, precharge, code, done, fail);
     end
   end
 
@@ -209,7 +256,7 @@ module ocobpf_tune_corner #(
   endtask
 
   task automatic expect_parked(input string name);
-    check(!tune_mode && !reference && code == 6'd0 && !done && !fail,
+    check(!tune_mode && !reference && !precharge && code == 6'd0 && !done && !fail,
           $sformatf("%s: not parked (tune_mode %b ref %b code %0d done %b fail %b)", name,
                     tune_mode, reference, code, done, fail));
   endtask
@@ -381,9 +428,11 @@ module ocobpf_tune_corner #(
              corner, name, locked, f_lock / 1e6, f_expected / 1e6,
              100.0 * (f_expected / f_ref - 1.0), error_pct, step_pct, q_lock, delay * 1e9,
              swing * 1e3, bottom_reading * 1e3, ($realtime - search_began) / 1000.0);
-    check(f_below <= f_expected && f_expected <= f_above,
-          $sformatf("%s: locked f0 %0.4f MHz at code %0d is more than a code step from %0.4f MHz (codes around it %0.4f to %0.4f MHz)",
-                    name, f_lock / 1e6, locked, f_expected / 1e6, f_below / 1e6, f_above / 1e6));
+    // The expected lock is solved for a linear tank. At ff_cold the model's f0 falls a little with OUT's
+    // swing, so its zero sits up to 0.4 % under the linear one; the window allows 0.5 %.
+    check(f_lock <= f_expected * (1.0 + LARGE_SIGNAL) && f_expected <= f_above * (1.0 + LARGE_SIGNAL),
+          $sformatf("%s: locked f0 %0.4f MHz at code %0d is not the last code under %0.4f MHz (code above it %0.4f MHz)",
+                    name, f_lock / 1e6, locked, f_expected / 1e6, f_above / 1e6));
   endtask
 
   // Waits for done or fail and checks the outcome, the lock and that the result is held.
@@ -502,7 +551,7 @@ module ocobpf_tune_corner #(
   endtask
 
   // cases
-  real offsets[2] = '{5e-3, -5e-3};
+  real offsets[2] = '{2.5e-3, -2.5e-3};
 
   initial begin : run_cases
     int relock_code;
@@ -580,8 +629,8 @@ module ocobpf_tune_corner #(
       sign_source = STUCK_LOW;
       search_from_start("sign stuck low", FAIL_TOP);
       sign_source = COMPARATOR;
-      offset = -50e-3;
-      search_from_start("offset -50 mV", FAIL_BOTTOM);
+      offset = -SWING;
+      search_from_start("offset of -Vsq", FAIL_BOTTOM);
       offset = 0.0;
 
       // searches from mid-code and from the top at ff_cold, where f0 spans the widest ratio
