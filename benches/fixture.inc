@@ -12,6 +12,13 @@ iitune itune 0 dc 16u
 ditune 0 itune dcompliance
 .model dcompliance d is=1e-15
 vrange range 0 0
-xdut vdd 0 vin vref itune range en out ocobpf
+
+* AUTO low: Itune from the pin, and the tuning controller parked, its outputs low
+vvddd vddd 0 {vddd}
+vauto auto 0 0
+xdut vdd 0 vin vref itune range en out vddd auto 0 0 0 0 0 0 0 0 0 en_d range_d sign_d ocobpf
+cen_d en_d 0 5f
+crange_d range_d 0 5f
+csign_d sign_d 0 5f
 rload out adc 200
 cadc adc 0 5p

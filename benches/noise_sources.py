@@ -196,6 +196,7 @@ GROUPS = {
     "bias_beta": ("beta multiplier", "the beta multiplier, its start-up and the VBN and VBP outputs"),
     "cbank": ("C bank", "C and Cf with their series resistors, switches, keepers and range drive"),
     "buffer": ("buffer", "the output buffer"),
+    "front": ("tuning front", "the input switch and reference divider, level shifters, DAC and comparator"),
     "enable": ("enable and hold", "enable inverters, hold switches, power-down clamps and the start-up pull-up"),
     "dummies": ("dummies", "shorted dummy fingers of the drawn core"),
     "ties": ("extraction ties", "the 1e15 ohm resistors that extraction puts on floating nets"),
@@ -237,6 +238,10 @@ RULES = (
 
     Rule("cbank", "xbank"),
     Rule("buffer", "xbuf"),
+    Rule("front", "xin"),
+    Rule("front", "xlvl"),
+    Rule("front", "xdac"),
+    Rule("front", "xcmp"),
 )
 
 
@@ -388,7 +393,8 @@ def referred(frequency, power, grid, response, carrier):
 # device names
 
 OWNERS = {"xcf": "CF", "xvf": "VF", "xcore": "core", "xbias": "bias", "xbank": "C bank", "xbuf": "buffer",
-          "xin": "input", "ocobpf": "top", "bench": "testbench"}
+          "xin": "input", "xlvl": "level shifters", "xdac": "DAC", "xcmp": "comparator", "ocobpf": "top",
+          "bench": "testbench"}
 
 
 def signature(kind, terminals):
