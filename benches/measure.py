@@ -549,10 +549,36 @@ def bench_cbank(folder):
             "c_ratio": c_ratio, "cf_ratio": cf_ratio, "ratio_error_pct": ratio_error((c_ratio, cf_ratio))}
 
 
+def code_law(path, codes=64):
+    """Currents (A) of a DAC table with one row for each code from 0 up, in order."""
+    names, rows = read_table(path)
+    if len(names) != 2 or rows.shape[0] != codes:
+        raise MeasureError(f"{path}: expected two columns and {codes} codes, found {len(names)} and {rows.shape[0]}")
+    if np.any(rows[:, 0] != np.arange(codes)):
+        raise MeasureError(f"{path}: codes are not 0 to {codes - 1} in order")
+    return rows[:, 1]
+
+
+def law_steps(current):
+    """The smallest and largest step from each code to the next, in % of the lower code's current."""
+    if not np.all(current > 0):
+        raise MeasureError("the law holds a code with no current into the DAC")
+    steps = 100.0 * (current[1:] / current[:-1] - 1.0)
+    return float(np.min(steps)), float(np.max(steps))
+
+
+def bench_dac(folder):
+    current = code_law(folder / "dac_law.txt")
+    supply = code_law(folder / "dac_supply.txt")
+    smallest, largest = law_steps(current)
+    return {"dac_min_step_pct": smallest, "dac_max_step_pct": largest, "dac_low_ua": current[0] * 1e6,
+            "dac_high_ua": current[-1] * 1e6, "dac_supply_ratio_max": float(np.max(supply / current))}
+
+
 BENCHES = {"startup": bench_startup, "bias_startup": bench_bias_startup, "buf_pm": bench_buf_pm, "tune": bench_tune,
            "ac": bench_ac, "main": bench_main, "thd": bench_thd, "ring": bench_ring, "psens": bench_psens,
            "tdrift": bench_tdrift, "idd": bench_idd, "noise": bench_noise, "op": bench_op, "core": bench_core,
-           "rf": bench_rf, "cbank": bench_cbank}
+           "rf": bench_rf, "cbank": bench_cbank, "dac": bench_dac}
 
 
 def main(argv):

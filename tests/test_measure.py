@@ -562,3 +562,72 @@ def test_bench_cbank_wrong_frequency_or_missing_file_fails(tmp_path):
                                                                      "i(vt)": np.full(2, -1e-4j)})
     with pytest.raises(measure.MeasureError, match="no point at the carrier"):
         measure.bench_cbank(tmp_path)
+
+
+# Itune DAC law
+
+def write_law(folder, current, supply=None, name="dac_law.txt"):
+    codes = np.arange(len(current))
+    rows = [f"{code:.10e} {value:.10e}" for code, value in zip(codes, current)]
+    (folder / name).write_text("code current\n" + "\n".join(rows) + "\n")
+    if supply is not None:
+        write_law(folder, supply, name="dac_supply.txt")
+
+
+def exponential_law(step=0.035, start=8e-6):
+    return start * (1 + step) ** np.arange(64)
+
+
+def test_bench_dac_known_answer(tmp_path):
+    current = exponential_law()
+    write_law(tmp_path, current, 0.3 * current)
+    figures = measure.bench_dac(tmp_path)
+    assert figures["dac_min_step_pct"] == pytest.approx(3.5)
+    assert figures["dac_max_step_pct"] == pytest.approx(3.5)
+    assert figures["dac_low_ua"] == pytest.approx(8.0)
+    assert figures["dac_high_ua"] == pytest.approx(8.0 * 1.035 ** 63)
+    assert figures["dac_supply_ratio_max"] == pytest.approx(0.3)
+
+
+def test_bench_dac_doubled_step_and_falling_law(tmp_path):
+    write_law(tmp_path, exponential_law(0.07), exponential_law(0.07))
+    assert measure.bench_dac(tmp_path)["dac_max_step_pct"] == pytest.approx(7.0)
+    write_law(tmp_path, exponential_law()[::-1], exponential_law())
+    figures = measure.bench_dac(tmp_path)
+    assert figures["dac_min_step_pct"] == pytest.approx(100 * (1 / 1.035 - 1))
+    assert figures["dac_max_step_pct"] < 0
+
+
+@pytest.mark.parametrize("low, high", [(15, 47), (47, 15)])
+def test_bench_dac_takes_the_worst_steps_in_either_order(tmp_path, low, high):
+    steps = np.full(63, 0.035)
+    steps[low] = -0.01
+    steps[high] = 0.045
+    current = 8e-6 * np.concatenate(([1.0], np.cumprod(1 + steps)))
+    write_law(tmp_path, current, 0.3 * current)
+    figures = measure.bench_dac(tmp_path)
+    assert figures["dac_min_step_pct"] == pytest.approx(-1.0)
+    assert figures["dac_max_step_pct"] == pytest.approx(4.5)
+
+
+def test_bench_dac_bad_tables_fail(tmp_path):
+    current = exponential_law()
+    write_law(tmp_path, current)
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.bench_dac(tmp_path)
+    write_law(tmp_path, current[:63], current[:63])
+    with pytest.raises(measure.MeasureError, match="64 codes"):
+        measure.bench_dac(tmp_path)
+    write_law(tmp_path, current, current)
+    text = (tmp_path / "dac_law.txt").read_text().splitlines()
+    text[3], text[4] = text[4], text[3]
+    (tmp_path / "dac_law.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises(measure.MeasureError, match="in order"):
+        measure.bench_dac(tmp_path)
+    current[10] = 0.0
+    write_law(tmp_path, current, current)
+    with pytest.raises(measure.MeasureError, match="no current"):
+        measure.bench_dac(tmp_path)
+    (tmp_path / "dac_law.txt").write_text("code current\n0 1e-6\n1 nan5\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_dac(tmp_path)
