@@ -549,10 +549,128 @@ def bench_cbank(folder):
             "c_ratio": c_ratio, "cf_ratio": cf_ratio, "ratio_error_pct": ratio_error((c_ratio, cf_ratio))}
 
 
+# level shifters
+
+def edge_delay(time, source, target, source_level, target_level, start, stop, rising):
+    """Delay from source crossing source_level to target crossing target_level, both in the same direction,
+    each the first such crossing between start and stop."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no samples between {start:g} and {stop:g} s")
+    found = []
+    for values, level in ((source, source_level), (target, target_level)):
+        crossing = _crossing(time[inside], values[inside], level, falling=not rising)
+        if crossing is None:
+            edge = "rise" if rising else "fall"
+            raise MeasureError(f"no {edge} through {level:g} V between {start:g} and {stop:g} s")
+        found.append(crossing)
+    return found[1] - found[0]
+
+
+def rising_at(time, values, level, reference):
+    """reference at the last upward crossing of values through level (a vector or a number); the values
+    must end above level, else the flag never stays up."""
+    margin = values - level
+    if margin[-1] <= 0:
+        raise MeasureError("the signal ends below its threshold")
+    crossing = _crossing(time[::-1], margin[::-1], 0.0, falling=True)
+    if crossing is None:
+        raise MeasureError("the signal is above its threshold from the start")
+    return float(np.interp(crossing, time, reference))
+
+
+def shifter_current(total, detectors):
+    """Supply current of the shifters alone: the block's own less its detectors'. It fails where the
+    detectors would carry clearly more than the block draws, which no real run gives."""
+    rest = total - sum(abs(current) for current in detectors)
+    if rest < -max(1e-9, 0.01 * abs(total)):
+        raise MeasureError(f"detectors {sum(map(abs, detectors)):.4g} A exceed the block's {total:.4g} A")
+    return abs(rest)
+
+
+def undefined_count(vectors, names, limit):
+    """Outputs whose highest value exceeds limit."""
+    return sum(1 for name in names if float(np.max(vector(vectors, name))) > limit)
+
+
+LVL_UP = ("tune", "ref", "pre", "code0", "code1", "code2", "code3", "code4", "code5")
+LVL_DOWN = ("sign", "range")
+LVL_DETECTORS = ("xprp", "xgtop", "xgpb", "xgwk")
+LVL_STATES = {"low": (8e-6, 9.9e-6), "enabled": (37e-6, 39.9e-6), "high": (47e-6, 49.9e-6)}
+
+
+def bench_lvl(folder):
+    time, vectors = read_tran(folder / "lvl_edges.txt")
+    vdd = average(time, vector(vectors, "v(vdd)"), 37e-6, 39.9e-6)
+    vddd = average(time, vector(vectors, "v(vddd)"), 37e-6, 39.9e-6)
+    figures = {}
+
+    # edges
+    edges = []
+    for name in LVL_UP:
+        source = vector(vectors, f"v({name}_d)" if not name.startswith("code") else f"v(code_d{name[-1]})")
+        for start, rising in ((39.9e-6, True), (49.9e-6, False)):
+            edges.append((f"{name}_{'rise' if rising else 'fall'}_ns", source, vector(vectors, f"v({name})"),
+                          vddd / 2, vdd / 2, start, rising))
+    for name in LVL_DOWN:
+        for start, rising in ((39.9e-6, True), (49.9e-6, False)):
+            edges.append((f"{name}_{'rise' if rising else 'fall'}_ns", vector(vectors, f"v({name})"),
+                          vector(vectors, f"v({name}_d)"), vdd / 2, vddd / 2, start, rising))
+    for name, level in (("act", vdd / 2), ("en_d", vddd / 2)):
+        for start, rising in ((59.9e-6, True), (54.9e-6, False)):
+            edges.append((f"{name}_{'rise' if rising else 'fall'}_ns", vector(vectors, "v(auto)"),
+                          vector(vectors, f"v({name})"), vdd / 2, level, start, rising))
+    for label, source, target, source_level, target_level, start, rising in edges:
+        figures[label] = edge_delay(time, source, target, source_level, target_level, start, start + 5e-6,
+                                    rising) * 1e9
+    figures["delay_ns"] = max(figures[label] for label, *_ in edges)
+
+    # static states
+    detector_names = [f"@n.xdut.{name}.nsg13_hv_pmos[ids]" for name in LVL_DETECTORS]
+    worst = 0.0
+    for state, (start, stop) in LVL_STATES.items():
+        total = average(time, vector(vectors, "vlvl#branch"), start, stop)
+        detectors = [average(time, vector(vectors, name), start, stop) for name in detector_names]
+        low_side = abs(average(time, vector(vectors, "vdlvl#branch"), start, stop))
+        high_side = shifter_current(total, detectors)
+        figures[f"idd_{state}_ua"] = abs(total) * 1e6
+        figures[f"shifters_vdd_{state}_na"] = high_side * 1e9
+        figures[f"shifters_vddd_{state}_na"] = low_side * 1e9
+        figures[f"present_detector_{state}_ua"] = abs(detectors[0]) * 1e6
+        figures[f"vgood_detector_{state}_ua"] = sum(abs(current) for current in detectors[1:]) * 1e6
+        worst = max(worst, high_side, low_side)
+    figures["static_na"] = worst * 1e9
+
+    # VDDD lost
+    # The outputs must be high before the drop, or the case would prove nothing.
+    time, vectors = read_tran(folder / "lvl_vdddoff.txt")
+    outputs = [f"v({name})" for name in LVL_UP if not name.startswith("code")] + ["v(act)"]
+    outputs += [f"v(code{bit})" for bit in range(6)]
+    before = (time >= 43e-6) & (time <= 44.9e-6)
+    late = time >= 55e-6
+    if np.count_nonzero(before) < 2 or np.count_nonzero(late) < 2:
+        raise MeasureError("the VDDD-lost run does not cover its windows")
+    supply = float(np.min(vector(vectors, "v(vdd)")[before]))
+    low_before = [name for name in outputs if float(np.min(vector(vectors, name)[before])) < 0.9 * supply]
+    if low_before:
+        raise MeasureError(f"outputs not high before VDDD is lost: {low_before}")
+    if float(np.max(vector(vectors, "v(vddd)")[late])) > 0.05:
+        raise MeasureError("VDDD is not down in the check window")
+    held = {name: vector(vectors, name)[late] for name in outputs}
+    figures["undefined"] = undefined_count(held, outputs, 0.1 * float(np.min(vector(vectors, "v(vdd)")[late])))
+
+    # slow VDD ramp
+    time, vectors = read_tran(folder / "lvl_ramp.txt")
+    supply = vector(vectors, "v(vdd)")
+    figures["vgood_on_v"] = rising_at(time, vector(vectors, "v(xdut.vgood)"), supply / 2, supply)
+    figures["en_d_on_v"] = rising_at(time, vector(vectors, "v(en_d)"), vector(vectors, "v(vddd)") / 2, supply)
+    return figures
+
+
 BENCHES = {"startup": bench_startup, "bias_startup": bench_bias_startup, "buf_pm": bench_buf_pm, "tune": bench_tune,
            "ac": bench_ac, "main": bench_main, "thd": bench_thd, "ring": bench_ring, "psens": bench_psens,
            "tdrift": bench_tdrift, "idd": bench_idd, "noise": bench_noise, "op": bench_op, "core": bench_core,
-           "rf": bench_rf, "cbank": bench_cbank}
+           "rf": bench_rf, "cbank": bench_cbank, "lvl": bench_lvl}
 
 
 def main(argv):

@@ -562,3 +562,151 @@ def test_bench_cbank_wrong_frequency_or_missing_file_fails(tmp_path):
                                                                      "i(vt)": np.full(2, -1e-4j)})
     with pytest.raises(measure.MeasureError, match="no point at the carrier"):
         measure.bench_cbank(tmp_path)
+
+
+# level shifters
+
+def ramp_signal(time, edges, high, start_high=False, edge=0.4e-9):
+    """A logic waveform that toggles at each time of edges (50 % points), with linear edges."""
+    points, level = [0.0], [high if start_high else 0.0]
+    state = start_high
+    for at in edges:
+        points += [at - edge / 2, at + edge / 2]
+        level += [level[-1], 0.0 if state else high]
+        state = not state
+    points.append(time[-1])
+    level.append(level[-1])
+    return np.interp(time, points, level)
+
+
+def lvl_time(stop, edges):
+    fine = [np.linspace(at - 20e-9, at + 20e-9, 401) for at in edges]
+    return np.unique(np.concatenate([np.linspace(0, stop, 2001), *fine]))
+
+
+LVL_IN = 40e-6, 50e-6
+LVL_AUTO = 10e-6, 55e-6, 60e-6
+
+
+def write_lvl(folder, delays=None, stuck=(), never=(), vgood_at=2.5, total=12e-6, detectors=(2.5e-6, 6e-6, 3e-6, 0.45e-6)):
+    """Bench files with every output a copy of its input, late by delays[name] (seconds, rise and fall)."""
+    delays = delays or {}
+    vdd, vddd = 3.3, 1.2
+    edges = [*LVL_IN, *LVL_AUTO]
+    edges += [at + delays.get(name, 1e-9) for name in ("tune", "sign_d", "act", "en_d") for at in edges]
+    time = lvl_time(65e-6, sorted(set(edges)))
+    flat = np.ones_like(time)
+    vectors = {"v(vdd)": vdd * flat, "v(vddd)": vddd * flat, "v(auto)": ramp_signal(time, LVL_AUTO, vdd)}
+    for name in measure.LVL_UP:
+        source = f"v({name}_d)" if not name.startswith("code") else f"v(code_d{name[-1]})"
+        vectors[source] = ramp_signal(time, LVL_IN, vddd)
+        late = delays.get(name, 1e-9)
+        vectors[f"v({name})"] = ramp_signal(time, [at + late for at in LVL_IN], vdd)
+    for name in measure.LVL_DOWN:
+        vectors[f"v({name})"] = ramp_signal(time, LVL_IN, vdd)
+        late = delays.get(f"{name}_d", 1e-9)
+        vectors[f"v({name}_d)"] = ramp_signal(time, [at + late for at in LVL_IN], vddd)
+    for name, high in (("act", vdd), ("en_d", vddd)):
+        late = delays.get(name, 1e-9)
+        vectors[f"v({name})"] = ramp_signal(time, [at + late for at in LVL_AUTO], high)
+    vectors["vlvl#branch"] = total * flat
+    vectors["vdlvl#branch"] = 2e-9 * flat
+    for name, current in zip(measure.LVL_DETECTORS, detectors):
+        vectors[f"@n.xdut.{name}.nsg13_hv_pmos[ids]"] = -current * flat
+    write_tran(folder / "lvl_edges.txt", time, vectors)
+
+    time = np.linspace(0, 58e-6, 2321)
+    off = {name: ramp_signal(time, [40e-6] if name in stuck else [40e-6, 46e-6], vdd)
+           for name in ("v(tune)", "v(ref)", "v(pre)", "v(act)", *(f"v(code{bit})" for bit in range(6)))}
+    off |= {name: np.zeros_like(time) for name in never}
+    off["v(vdd)"] = vdd * np.ones_like(time)
+    off["v(vddd)"] = np.interp(time, [0, 45e-6, 46e-6, 58e-6], [vddd, vddd, 0, 0])
+    write_tran(folder / "lvl_vdddoff.txt", time, off)
+
+    time = np.linspace(0, 1.05e-3, 4201)
+    supply = np.interp(time, [0, 1e-3, 1.05e-3], [0, vdd, vdd])
+    on = np.interp(vgood_at, supply[time <= 1e-3], time[time <= 1e-3])
+    flag = ramp_signal(time, [on], 1.0) * supply
+    write_tran(folder / "lvl_ramp.txt", time, {"v(vdd)": supply, "v(xdut.vgood)": flag,
+                                               "v(en_d)": ramp_signal(time, [on + 1e-6], vddd),
+                                               "v(vddd)": vddd * np.ones_like(time)})
+
+
+def test_edge_delay_known_answer():
+    time = np.linspace(0, 10e-9, 10001)
+    source = ramp_signal(time, [2e-9], 1.2)
+    target = ramp_signal(time, [4.5e-9], 3.3)
+    assert measure.edge_delay(time, source, target, 0.6, 1.65, 0, 10e-9, True) == pytest.approx(2.5e-9, abs=1e-12)
+    early = ramp_signal(time, [1.5e-9], 3.3)
+    assert measure.edge_delay(time, source, early, 0.6, 1.65, 0, 10e-9, True) == pytest.approx(-0.5e-9, abs=1e-12)
+
+
+def test_edge_delay_of_an_inverted_output_fails():
+    time = np.linspace(0, 10e-9, 10001)
+    source = ramp_signal(time, [2e-9], 1.2)
+    inverted = ramp_signal(time, [4.5e-9], 3.3, start_high=True)
+    with pytest.raises(measure.MeasureError, match="no rise"):
+        measure.edge_delay(time, source, inverted, 0.6, 1.65, 0, 10e-9, True)
+
+
+def test_rising_at_reads_the_last_rise_and_fails_undecided():
+    time = np.linspace(0, 1e-3, 1001)
+    supply = 3.3 * time / 1e-3
+    flag = ramp_signal(time, [0.1e-3, 0.2e-3, 0.75e-3], 1.0) * supply
+    assert measure.rising_at(time, flag, supply / 2, supply) == pytest.approx(2.475, abs=0.01)
+    with pytest.raises(measure.MeasureError, match="ends below"):
+        measure.rising_at(time, ramp_signal(time, [0.5e-3, 0.9e-3], 1.0) * supply, supply / 2, supply)
+    with pytest.raises(measure.MeasureError, match="from the start"):
+        measure.rising_at(time, np.full_like(time, 3.3), 1.65, supply)
+
+
+def test_shifter_current_subtracts_the_detectors():
+    assert measure.shifter_current(10e-6, [-2.5e-6, 7.45e-6]) == pytest.approx(50e-9)
+    with pytest.raises(measure.MeasureError, match="exceed"):
+        measure.shifter_current(10e-6, [2.5e-6, 8e-6])
+
+
+def test_bench_lvl_known_answer(tmp_path):
+    write_lvl(tmp_path, {"tune": 2e-9, "sign_d": 0.5e-9, "act": 1.5e-9})
+    figures = measure.bench_lvl(tmp_path)
+    assert figures["tune_rise_ns"] == pytest.approx(2.0, abs=0.01)
+    assert figures["tune_fall_ns"] == pytest.approx(2.0, abs=0.01)
+    assert figures["ref_rise_ns"] == pytest.approx(1.0, abs=0.01)
+    assert figures["sign_fall_ns"] == pytest.approx(0.5, abs=0.01)
+    assert figures["act_rise_ns"] == pytest.approx(1.5, abs=0.01)
+    assert figures["delay_ns"] == pytest.approx(2.0, abs=0.01)
+    assert figures["static_na"] == pytest.approx(50.0, rel=1e-3)
+    assert figures["vgood_detector_high_ua"] == pytest.approx(9.45, rel=1e-3)
+    assert figures["undefined"] == 0
+    assert figures["vgood_on_v"] == pytest.approx(2.5, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [("tune", "act"), ("act", "tune")])
+def test_bench_lvl_takes_the_slowest_edge_in_both_orders(tmp_path, first, second):
+    write_lvl(tmp_path, {first: 4e-9, second: 3e-9})
+    assert measure.bench_lvl(tmp_path)["delay_ns"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_bench_lvl_counts_an_output_left_high(tmp_path):
+    write_lvl(tmp_path, stuck=("v(code3)",))
+    assert measure.bench_lvl(tmp_path)["undefined"] == 1
+
+
+def test_bench_lvl_vdddoff_without_a_high_state_fails(tmp_path):
+    write_lvl(tmp_path, never=("v(pre)",))
+    with pytest.raises(measure.MeasureError, match="not high before"):
+        measure.bench_lvl(tmp_path)
+
+
+def test_bench_lvl_missing_or_garbled_input_fails(tmp_path):
+    write_lvl(tmp_path)
+    (tmp_path / "lvl_ramp.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.bench_lvl(tmp_path)
+    write_lvl(tmp_path)
+    path = tmp_path / "lvl_edges.txt"
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="unreadable"):
+        measure.bench_lvl(tmp_path)
