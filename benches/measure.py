@@ -579,6 +579,12 @@ def rising_at(time, values, level, reference):
     return float(np.interp(crossing, time, reference))
 
 
+def upward_crossings(values, level):
+    """How many times values pass upward through level (a vector or a number)."""
+    above = values > level
+    return int(np.count_nonzero(above[1:] & ~above[:-1]))
+
+
 def shifter_current(total, detectors):
     """Supply current of the shifters alone: the block's own less its detectors'. It fails where the
     detectors would carry clearly more than the block draws, which no real run gives."""
@@ -663,7 +669,12 @@ def bench_lvl(folder):
     time, vectors = read_tran(folder / "lvl_ramp.txt")
     supply = vector(vectors, "v(vdd)")
     figures["vgood_on_v"] = rising_at(time, vector(vectors, "v(xdut.vgood)"), supply / 2, supply)
-    figures["en_d_on_v"] = rising_at(time, vector(vectors, "v(en_d)"), vector(vectors, "v(vddd)") / 2, supply)
+    enable, threshold = vector(vectors, "v(en_d)"), vector(vectors, "v(vddd)") / 2
+    figures["en_d_on_v"] = rising_at(time, enable, threshold, supply)
+    # Each rise of EN_D restarts the controller, so an early pulse is a failure even if it falls again.
+    rises = upward_crossings(enable, threshold)
+    if rises != 1:
+        raise MeasureError(f"EN_D rises {rises} times on the ramp")
     return figures
 
 

@@ -57,14 +57,14 @@ XTUOP2 TUNE ACTB TUNE_S VDD sg13_hv_pmos w=4u l=0.4u ng=1
 
 XRFIN REF_N REF_D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XRFIP REF_N REF_D VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
-XRFNA REF_A REF_D VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XRFNB REF_B REF_N VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XRFNA REF_A REF_D VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2   $ twice the others, for a short REF rise
+XRFNB REF_B REF_N VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2
 XRFPA REF_A REF_B VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1
 XRFPB REF_B REF_A VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1
-XRFON1 REF REF_A VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XRFON2 REF ACTB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XRFOP1 REF_S REF_A VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1
-XRFOP2 REF ACTB REF_S VDD sg13_hv_pmos w=4u l=0.4u ng=1
+XRFON1 REF REF_A VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XRFON2 REF ACTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XRFOP1 REF_S REF_A VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2     $ REF carries the latch and the input switch
+XRFOP2 REF ACTB REF_S VDD sg13_hv_pmos w=8u l=0.4u ng=2
 
 XPRIN2 PRE_N PRE_D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XPRIP2 PRE_N PRE_D VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1

@@ -710,3 +710,14 @@ def test_bench_lvl_missing_or_garbled_input_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(measure.MeasureError, match="unreadable"):
         measure.bench_lvl(tmp_path)
+
+
+def test_bench_lvl_early_pulse_of_en_d_fails(tmp_path):
+    write_lvl(tmp_path)
+    path = tmp_path / "lvl_ramp.txt"
+    names, rows = measure.read_table(path)
+    column = names.index("v(en_d)")
+    rows[100:110, column] = 1.2
+    write_tran(path, rows[:, 0], {name: rows[:, index] for index, name in enumerate(names) if index})
+    with pytest.raises(measure.MeasureError, match="rises 2 times"):
+        measure.bench_lvl(tmp_path)
