@@ -9,7 +9,7 @@ XPRP ABSENT VBP VDD VDD sg13_hv_pmos w=5u l=2u ng=1       $ one VBP unit, 2.5 uA
 XPRN ABSENT VDDD PRS VSS sg13_hv_nmos w=1u l=1u ng=1      $ sinks the unit once VDDD passes about 0.8 V
 XPRE PRS EN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1        $ no bias path while EN is low
 XPRC ABSENT EN VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1    $ holds ABSENT high while EN is low
-XPRIN PRESENT ABSENT VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XPRIN PRESENT ABSENT VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1  $ slow node, small inverter
 XPRIP PRESENT ABSENT VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 XPRBN HOLD PRESENT VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1  $ HOLD drives the six code gates
 XPRBP HOLD PRESENT VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
@@ -27,35 +27,35 @@ XGBL Q VDD VSS VSS sg13_hv_nmos w=0.15u l=40u ng=1        $ bleeder, well under 
 XGN2 GOODB Q VSS VSS sg13_hv_nmos w=10u l=1u ng=2         $ wide, near its threshold at one VBP unit
 XGPB GOODB VBP VDD VDD sg13_hv_pmos w=5u l=2u ng=1        $ one VBP unit
 XGWK GOODB VSS VDD VDD sg13_hv_pmos w=0.15u l=40u ng=1    $ default with the bias off, far under the unit
-XGIN VGOOD GOODB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XGIN VGOOD GOODB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1   $ slow node, small inverter
 XGIP VGOOD GOODB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 
 * ACT = AUTO and EN and VDDD present
-XACN1 ACTB EN ACS1 VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XACN1 ACTB EN ACS1 VSS sg13_hv_nmos w=2u l=0.45u ng=1       $ series stack, twice the PMOS
 XACN2 ACS1 AUTO ACS2 VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XACN3 ACS2 PRESENT VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XACP1 ACTB EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XACP1 ACTB EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1         $ one gate load each
 XACP2 ACTB AUTO VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 XACP3 ACTB PRESENT VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
-XACON ACT ACTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1     $ drives the DAC's and comparator's enables
+XACON ACT ACTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1       $ drives the DAC's and comparator's enables
 XACOP ACT ACTB VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1
 
 * up-shifters
 * Each is a cross-coupled pair. The input NMOS sees only VDDD on its gate, so the PMOS pair is kept weak
 * enough to be overpowered at 1.08 V. The output NOR reads the pulled-down side, so a rising input reaches
 * the output through one NMOS and the NOR alone.
-XTUIN TUNE_N TUNE_D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XTUIN TUNE_N TUNE_D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ thin oxide on VDDD, drives one gate
 XTUIP TUNE_N TUNE_D VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
-XTUNA TUNE_A TUNE_D VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XTUNA TUNE_A TUNE_D VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1  $ W/L 4.4 overpowers the pair at 1.08 V of gate drive
 XTUNB TUNE_B TUNE_N VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XTUPA TUNE_A TUNE_B VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1
+XTUPA TUNE_A TUNE_B VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1   $ weak pair, W/L 0.5
 XTUPB TUNE_B TUNE_A VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1
-XTUON1 TUNE TUNE_A VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XTUON1 TUNE TUNE_A VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1   $ pull-down of 100 fF
 XTUON2 TUNE ACTB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XTUOP1 TUNE_S TUNE_A VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1
+XTUOP1 TUNE_S TUNE_A VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1  $ series pair, 4u each for a rise under 2 ns
 XTUOP2 TUNE ACTB TUNE_S VDD sg13_hv_pmos w=4u l=0.4u ng=1
 
-XRFIN REF_N REF_D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XRFIN REF_N REF_D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ as TUNE's
 XRFIP REF_N REF_D VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
 XRFNA REF_A REF_D VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2   $ twice the others, for a short REF rise
 XRFNB REF_B REF_N VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2
@@ -66,18 +66,18 @@ XRFON2 REF ACTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XRFOP1 REF_S REF_A VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2     $ REF carries the latch and the input switch
 XRFOP2 REF ACTB REF_S VDD sg13_hv_pmos w=8u l=0.4u ng=2
 
-XPRIN2 PRE_N PRE_D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XPRIP2 PRE_N PRE_D VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
-XPRNA PRE_A PRE_D VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XPRNB PRE_B PRE_N VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XPRPA PRE_A PRE_B VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1
-XPRPB PRE_B PRE_A VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1
-XPRON1 PRE PRE_A VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XPRON2 PRE ACTB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XPROP1 PRE_S PRE_A VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1
-XPROP2 PRE ACTB PRE_S VDD sg13_hv_pmos w=4u l=0.4u ng=1
+XPEIN PRE_N PRE_D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ as TUNE's, lighter load
+XPEIP PRE_N PRE_D VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
+XPENA PRE_A PRE_D VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XPENB PRE_B PRE_N VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XPEPA PRE_A PRE_B VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1
+XPEPB PRE_B PRE_A VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1
+XPEON1 PRE PRE_A VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XPEON2 PRE ACTB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XPEOP1 PRE_S PRE_A VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1
+XPEOP2 PRE ACTB PRE_S VDD sg13_hv_pmos w=4u l=0.4u ng=1
 
-* code bits, held low while VDDD is absent or EN is low
+* code bits, sized as TUNE's and held low while VDDD is absent or EN is low
 XC0IN C0_N CODE_D0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XC0IP C0_N CODE_D0 VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
 XC0NA C0_A CODE_D0 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
@@ -147,26 +147,26 @@ XC5OP2 CODE5 HOLD C5_S VDD sg13_hv_pmos w=4u l=0.4u ng=1
 * down-shifters
 * The first stage runs on VDDD with thick-oxide gates, so the VDD-level input never meets a thin gate and
 * its PMOS is off with the input high. Two stages keep every output low while VDD is down.
-XSGN1 SIGN_M SIGN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XSGN1 SIGN_M SIGN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1    $ one standard-cell input to drive
 XSGP1 SIGN_M SIGN VDDD VDDD sg13_hv_pmos w=2u l=0.4u ng=1   $ only VDDD of gate drive
-XSGN2 SIGN_D SIGN_M VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XSGN2 SIGN_D SIGN_M VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ thin oxide on VDDD, one standard-cell load
 XSGP2 SIGN_D SIGN_M VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
 
-XRGN1 RANGE_M RANGE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XRGN1 RANGE_M RANGE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1  $ as SIGN's
 XRGP1 RANGE_M RANGE VDDD VDDD sg13_hv_pmos w=2u l=0.4u ng=1
 XRGN2 RANGE_D RANGE_M VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XRGP2 RANGE_D RANGE_M VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * EN_D = EN and AUTO and VGOOD
-XENN1 ENB EN ENS1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XENN1 ENB EN ENS1 VSS sg13_hv_nmos w=1u l=0.45u ng=1        $ logic only, small gates
 XENN2 ENS1 AUTO ENS2 VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XENN3 ENS2 VGOOD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XENP1 ENB EN VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1
 XENP2 ENB AUTO VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1
 XENP3 ENB VGOOD VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1
-XENIN ENH ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XENIN ENH ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1      $ small inverter
 XENIP ENH ENB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
-XENN4 EN_M ENH VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XENN4 EN_M ENH VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1       $ as SIGN's
 XENP4 EN_M ENH VDDD VDDD sg13_hv_pmos w=2u l=0.4u ng=1
 XENN5 EN_D EN_M VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XENP5 EN_D EN_M VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
