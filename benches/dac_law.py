@@ -14,18 +14,22 @@ class LawError(Exception):
 
 
 def read_law(path):
-    """Current (A) at each code from a dac_law.txt table: a header line, then code and current."""
+    """Current (A) at each code from a dac_law.txt table: a header line, then code and current, as wrdata
+    writes them."""
     if not path.is_file():
         raise LawError(f"no DAC law at {path}")
     currents = {}
     for number, line in enumerate(path.read_text().splitlines()):
         words = line.split()
-        if not words or number == 0 and not words[0].lstrip("-").isdigit():
+        if not words or number == 0 and words[0].isalpha():
             continue
         try:
-            code, amps = int(words[0]), float(words[1])
+            value, amps = float(words[0]), float(words[1])
         except (ValueError, IndexError):
             raise LawError(f"{path}:{number + 1}: garbled line {line!r}") from None
+        code = int(round(value))
+        if code != value:
+            raise LawError(f"{path}:{number + 1}: code {value:g} is not a whole number")
         if code in currents or not 0 <= code < CODES or not amps > 0:
             raise LawError(f"{path}:{number + 1}: code {code} at {amps:g} A is out of place")
         currents[code] = amps

@@ -30,6 +30,15 @@ def test_read_law_keeps_the_order_of_codes(tmp_path):
     assert currents[1] / currents[0] == pytest.approx(1.037)
 
 
+def test_read_law_takes_codes_written_as_reals(tmp_path):
+    path = tmp_path / "dac_law.txt"
+    path.write_text("code current\n" + "".join(f" {code:.10e}  {amps:.10e} \n" for code, amps in law()))
+    assert dac_law.read_law(path)[5] == pytest.approx(8e-6 * 1.037 ** 5)
+    path.write_text(path.read_text().replace(" 5.0000000000e+00 ", " 5.5000000000e+00 "))
+    with pytest.raises(dac_law.LawError, match="whole number"):
+        dac_law.read_law(path)
+
+
 def test_missing_code_fails(tmp_path):
     write_table(tmp_path / "dac_law.txt", law()[:-1])
     with pytest.raises(dac_law.LawError, match="63 codes"):
