@@ -4,78 +4,152 @@ set root [pwd]
 source [file join $root layout lib.tcl]
 start_block ocobpf_input
 
-# Rf bars, as in the schematic, with a dummy bar at each end
-set bar_width 2.0
-set bar_length 51.0
-set active_bars 6
-set port_width 1.0
-set port_drop 3.0
-
-# Bars are numbered from the right. Bar 1 takes VIN at its lower end and bar 6 gives T at its lower end,
-# so the straps alternate between the upper (right) and lower (left) terminals.
-set straps {}
-for {set index 1} {$index < $active_bars} {incr index} {
-    lappend straps [list $index [expr {$index % 2 ? "right" : "left"}]]
+# devices
+# name, kind, finger width, length, fingers, drain, gate, source, body
+set device_table {
+    XMIN   nmos 5.0  0.45  4 A      TUNEB  VIN   VSS
+    XMIP   pmos 5.0  0.4   8 A      TUNE   VIN   VDD
+    XMHN   nmos 4.0  0.45  2 A      SH     HI    VSS
+    XMHP   pmos 4.0  0.4   4 A      SHB    HI    VDD
+    XMLN   nmos 4.0  0.45  2 A      SL     LO    VSS
+    XMLP   pmos 4.0  0.4   4 A      SLB    LO    VDD
+    XMDP   pmos 4.0  0.4   1 DT     TUNEB  VDD   VDD
+    XMDN   nmos 2.0  0.45  1 DB     TUNE   VSS   VSS
+    XMT1N  nmos 2.0  0.45  1 TUNEB  TUNE   VSS   VSS
+    XMT1P  pmos 4.0  0.4   1 TUNEB  TUNE   VDD   VDD
+    XMR1N  nmos 1.0  0.45  1 REFB   REF    VSS   VSS
+    XMR1P  pmos 2.0  0.4   1 REFB   REF    VDD   VDD
+    XMH1N  nmos 2.0  0.45  1 SHB    TUNE   HN    VSS
+    XMH2N  nmos 2.0  0.45  1 HN     REF    VSS   VSS
+    XMH1P  pmos 2.0  0.4   1 SHB    TUNE   VDD   VDD
+    XMH2P  pmos 2.0  0.4   1 SHB    REF    VDD   VDD
+    XMH3N  nmos 1.0  0.45  1 SH     SHB    VSS   VSS
+    XMH3P  pmos 2.0  0.4   1 SH     SHB    VDD   VDD
+    XML1N  nmos 2.0  0.45  1 SLB    TUNE   LN    VSS
+    XML2N  nmos 2.0  0.45  1 LN     REFB   VSS   VSS
+    XML1P  pmos 2.0  0.4   1 SLB    TUNE   VDD   VDD
+    XML2P  pmos 2.0  0.4   1 SLB    REFB   VDD   VDD
+    XML3N  nmos 1.0  0.45  1 SL     SLB    VSS   VSS
+    XML3P  pmos 2.0  0.4   1 SL     SLB    VDD   VDD
 }
-set bars [draw_resistors rf_bars $bar_width $bar_length [expr {$active_bars + 2}] $straps]
 
-# The geometry comes back turned a quarter clockwise: bar centres there are -x here, terminals are +-y.
-set bar_x [lmap x [dict get $bars bars] {expr {-$x}}]
-set terminal_y [dict get $bars terminal_x]
-set pad_half [dict get $bars pad_half]
-lassign [bounds [layer_rects [read_rects rf_bars] psubdiffcont]] ring_x1 ring_y1 ring_x2 ring_y2
+# resistors, turned so that their bars lie along x
+# name, width, length, left net, right net, body
+# Rf's bars are turned end for end against the schematic (netgen permutes a resistor's ends), so that A
+# and T leave on the right, towards the switches and the trunks. The dummies have both ends on VSS.
+set resistor_table {
+    XRFD1  2.0 51.0 VSS    VSS    VSS
+    XRF1   2.0 51.0 R1     A      VSS
+    XRF2   2.0 51.0 R1     R2     VSS
+    XRF3   2.0 51.0 R3     R2     VSS
+    XRF4   2.0 51.0 R3     R4     VSS
+    XRF5   2.0 51.0 R5     R4     VSS
+    XRF6   2.0 51.0 R5     T      VSS
+    XRFD2  2.0 51.0 VSS    VSS    VSS
+    XRDD1  2.0 51.0 VSS    VSS    VSS
+    XRT1   2.0 51.0 DT     D1     VSS
+    XRB1   2.0 51.0 D8     DB     VSS
+    XRB2   2.0 51.0 D8     D7     VSS
+    XRT2   2.0 51.0 D2     D1     VSS
+    XRT3   2.0 51.0 D2     D3     VSS
+    XRB3   2.0 51.0 D6     D7     VSS
+    XRB4   2.0 51.0 D6     D5     VSS
+    XRT4   2.0 51.0 D4     D3     VSS
+    XRT5   2.0 51.0 D4     HI     VSS
+    XRB5   2.0 51.0 LO     D5     VSS
+    XRDD2  2.0 51.0 VSS    VSS    VSS
+    XRMD1  2.0 9.0  VSS    VSS    VSS
+    XRMH   2.0 9.0  HI     VREF   VSS
+    XRML   2.0 9.0  VREF   LO     VSS
+    XRMD2  2.0 9.0  VSS    VSS    VSS
+}
 
-load ocobpf_input -force
+# rows, bottom to top
+# An island is a device, a resistor island (its resistors from the lowest bar up) or a matched group: a
+# finger pattern (d for a dummy, A for the first device, | for a break in the diffusion) and its devices.
+# The divider's halves take the bars in the order TBBTTBBTTB, so that a gradient across the island moves
+# both halves alike and the taps stay centred on VREF. The reference switches of the two taps share
+# their islands in the same way, and the input switch stands at the right end, next to A and VIN.
+set row_table {
+    {XMDN XMT1N XMR1N XMH1N XMH2N XMH3N XML1N XML2N XML3N}
+    {XMDP XMT1P XMR1P XMH1P XMH2P XMH3P XML1P XML2P XML3P}
+    {{ABBA XMHN XMLN} {AABBBBAA XMHP XMLP} XMIN XMIP}
+    {{XRFD1 XRF1 XRF2 XRF3 XRF4 XRF5 XRF6 XRFD2}}
+    {{XRDD1 XRT1 XRB1 XRB2 XRT2 XRT3 XRB3 XRB4 XRT4 XRT5 XRB5 XRDD2} {XRMD1 XRMH XRML XRMD2}}
+}
+
+# ports in the schematic's order, and their trunks on Metal4 from left to right
+set ports {VDD VSS TUNE REF VIN VREF T}
+set trunk_order {VIN T VREF TUNE REF VSS VDD}
+set wide_trunks {VDD VSS}
+set wide_nets {}
+
+# inner nets that benches probe or that are named for debugging
+set probe_nets {A HI LO TUNEB}
+
+source [file join $root layout rows.tcl]
+
+# draw the islands
+read_tables
+set islands [lmap members $row_table {draw_islands $members}]
+check_placed
+
+# place the islands
+load ocobpf_input_placed -force
 box values 0 0 0 0
-getcell rf_bars child 0 0
 
-# dummies: both ends on Metal1 to the guard ring, so that netgen drops them as shorted
-foreach index [list 0 [expr {$active_bars + 1}]] {
-    set x [lindex $bar_x $index]
-    paint_rect metal1 [expr {$x - 0.3}] [expr {$terminal_y - 0.3}] [expr {$x + 0.3}] [expr {$ring_y2 - 0.1}]
-    paint_rect metal1 [expr {$x - 0.3}] [expr {$ring_y1 + 0.1}] [expr {$x + 0.3}] [expr {-$terminal_y + 0.3}]
-}
+lassign [lay_rows $islands] rows layout_top -> row_right
 
-# VIN and T leave downwards on Metal2, over the ring
-set bottom [expr {$ring_y1 - $port_drop}]
-set ports {}
-foreach net {VIN T} index [list 1 $active_bars] {
-    set x [lindex $bar_x $index]
-    paint_rect metal2 [expr {$x - $port_width / 2.0}] $bottom [expr {$x + $port_width / 2.0}] \
-        [expr {-$terminal_y + $pad_half}]
-    dict set ports $net [list [expr {$x - $port_width / 2.0}] $bottom [expr {$x + $port_width / 2.0}] \
-        [expr {$bottom + $port_width}]]
-}
-
-# VSS on the ring's Metal1 at the lower edge; VDD has no device yet and takes a pad beside it
-dict set ports VSS [list [expr {[lindex $bar_x 0] - 1.0}] $ring_y1 [expr {[lindex $bar_x 0] + 1.0}] \
-    [expr {$ring_y1 + 0.3}]]
-set vdd_x [expr {[lindex $bar_x end] - 1.0}]
-paint_rect metal2 [expr {$vdd_x - $port_width}] $bottom $vdd_x [expr {$bottom + $port_width}]
-dict set ports VDD [list [expr {$vdd_x - $port_width}] $bottom $vdd_x [expr {$bottom + $port_width}]]
-
-# The nets between the bars keep the schematic's names (R1 to R5), so that benches can give them a
-# starting guess: with nothing to hold them, ngspice found them singular while it stepped gmin.
-set strap_nets {}
-foreach strap $straps {
-    lassign $strap index side
-    set x [expr {([lindex $bar_x $index] + [lindex $bar_x [expr {$index + 1}]]) / 2.0}]
-    set y [expr {$side eq "right" ? $terminal_y : -$terminal_y}]
-    lappend strap_nets R$index [list $x $y]
-}
+# routing
+# Sources and drains drop on Metal2 to Metal3 tracks below their row, gates rise to tracks above it.
+# Ports reach Metal4 trunks right of the rows, and any other net that spans channels is joined by a
+# short Metal4 link over the rows.
+lassign [net_spans $rows] net_pins net_tracks
+set layout_right [place_trunks [expr {$row_right + 1.0}]]
+place_links $net_tracks $net_pins
+lassign [paint_routes $rows] trunk_spans track_boxes
+paint_trunks $trunk_spans $layout_top
 save ocobpf_input_placed
 
+# Rf's inner nets are straps between bars, found again from the row's placement
+set widest [tcl::mathfunc::max {*}[lmap row $islands {lindex [row_extent $row] 0}]]
+set strap_labels {}
+foreach row_islands $islands row $rows {
+    lassign [row_extent $row_islands] -> middle
+    lassign [place_row $row_islands [snap [expr {$widest / 2.0 - $middle}]]] placed
+    foreach island $placed {
+        if {[dict get $island kind] ne "resistor" || [dict get $island joined] eq ""} continue
+        set x0 [dict get $island x]
+        set names [dict get $island names]
+        set bar_y [dict get $island bars]
+        foreach {first second} [dict get $island joined] {
+            lassign $first name side
+            set index [lsearch -exact $names $name]
+            set net [dict get [resistor $name] $side]
+            if {![regexp {^R[1-5]$} $net]} continue
+            set x [expr {$x0 + ($side eq "right" ? 1 : -1) * [dict get $island terminal_x]}]
+            set y [expr {[dict get $row y] + ([lindex $bar_y $index] + [lindex $bar_y [expr {$index + 1}]]) / 2.0}]
+            lappend strap_labels $net [list $x $y]
+        }
+    }
+}
+if {[llength $strap_labels] != 10} {
+    error "Rf has [expr {[llength $strap_labels] / 2}] straps to label, not 5"
+}
+
+# flatten and label the ports, then the probed nets on their first track and Rf's straps
 flatten ocobpf_input
 load ocobpf_input
-set index 1
-foreach net {VDD VSS VIN T} layer {metal2 metal1 metal2 metal2} {
-    lassign [dict get $ports $net] x1 y1 x2 y2
+label_ports $layout_top
+foreach net $probe_nets {
+    if {![dict exists $track_boxes $net]} {
+        error "probed net $net has no track"
+    }
+    lassign [dict get $track_boxes $net] x1 y1 x2 y2
     box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $net c $layer
-    port make $index
-    incr index
+    label $net c metal3
 }
-foreach {net point} $strap_nets {
+foreach {net point} $strap_labels {
     lassign $point x y
     box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     label $net c metal2
@@ -83,5 +157,5 @@ foreach {net point} $strap_nets {
 save ocobpf_input
 
 write_gds ocobpf_input $gdsdir $root
-puts "ocobpf_input: bars [format %.1f [expr {[lindex $bar_x 0] - [lindex $bar_x end]}]] um apart"
+puts "ocobpf_input: [format %.1f $layout_right] x [format %.1f $layout_top] um"
 quit -noprompt
