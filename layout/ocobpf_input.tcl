@@ -69,11 +69,11 @@ set resistor_table {
 # finger pattern (d for a dummy, A for the first device, | for a break in the diffusion) and its devices.
 # The divider's halves take the bars in the order TBBTTBBTTB, so that a gradient across the island moves
 # both halves alike and the taps stay centred on VREF. The reference switches of the two taps share
-# their islands in the same way, and the input switch stands at the right end, next to A and VIN.
+# their islands, and they and the input switch stand at the right end of the transistor rows, under
+# A's end of Rf and next to the VIN trunk.
 set row_table {
-    {XMDN XMT1N XMR1N XMH1N XMH2N XMH3N XML1N XML2N XML3N}
-    {XMDP XMT1P XMR1P XMH1P XMH2P XMH3P XML1P XML2P XML3P}
-    {{ABBA XMHN XMLN} {AABBBBAA XMHP XMLP} XMIN XMIP}
+    {XMDN XMT1N XMR1N XMH1N XMH2N XMH3N XML1N XML2N XML3N {ABBA XMHN XMLN} XMIN}
+    {XMDP XMT1P XMR1P XMH1P XMH2P XMH3P XML1P XML2P XML3P {AABBBBAA XMHP XMLP} XMIP}
     {{XRFD1 XRF1 XRF2 XRF3 XRF4 XRF5 XRF6 XRFD2}}
     {{XRDD1 XRT1 XRB1 XRB2 XRT2 XRT3 XRB3 XRB4 XRT4 XRT5 XRB5 XRDD2} {XRMD1 XRMH XRML XRMD2}}
 }
