@@ -24,6 +24,11 @@ AC_SWEEP = {0: "ac dec 200 300k 6meg", 1: "ac dec 200 600k 12meg"}
 # ngspice to catch up, so the controller reads its inputs up to one analog step late.
 TIME_REVERSAL = r"time reversal .* in Icarus Shim VPI"
 
+# The controller's outputs reach the analog block over about 300 um of Metal2. Without the wire's R and C,
+# the buffers' 50 ps edges stalled ngspice in the PRE shifter's latch ("timestep too small").
+WIRE_OHMS = 200
+WIRE_FARADS = "30f"
+
 # controller ports after the kit's buffers, as d_cosim orders them
 OUTPUTS = (["ref", "tune", "pre"] + [f"c{bit}" for bit in reversed(range(CODE_BITS))]
            + ["done", "fail", "settled"])
@@ -151,7 +156,9 @@ def transient_deck(header, netlist, vvp, vdd, vddd, name):
     case = CASES[name]
     digital = " ".join(f"{port}_q" for port in OUTPUTS)
     bridged = " ".join(f"{port}_x" for port in OUTPUTS)
-    buffers = "\n".join(f"xbuf_{port} {port}_d {port}_x vddd 0 sg13g2_buf_1" for port in OUTPUTS)
+    buffers = "\n".join(f"xbuf_{port} {port}_b {port}_x vddd 0 sg13g2_buf_1\n"
+                        f"rwire_{port} {port}_b {port}_d {WIRE_OHMS}\ncwire_{port} {port}_d 0 {WIRE_FARADS}"
+                        for port in OUTPUTS)
     stimulus = "\n".join(case["stimulus"]).format(vdd=vdd, vddd=vddd)
     saved = " ".join(["v(done_d)", "v(fail_d)", "v(settled_d)", "v(xdut.tune)", "v(vdd)", "v(ref_d)", "v(sign_d)",
                       "v(en_d)"]
