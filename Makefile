@@ -23,11 +23,13 @@ unit:
 # The blocks' own configurations are short and run two cores' worth beside the filter's, one after
 # another, each into its own log. Every configuration runs even when one fails, so that CI prints every
 # verdict and wall time.
-CONFIGS := $(BLOCKS) ocobpf
+# every configuration in signoff/: the filter's, and one for each leaf block, drawn or not yet
+BLOCK_CONFIGS := $(sort $(filter-out ocobpf,$(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))))
+CONFIGS := $(BLOCK_CONFIGS) ocobpf
 
 test: unit layout rules
 	@mkdir -p build/times && rm -f build/times/* build/signoff-*.log
-	@( for config in $(BLOCKS); do \
+	@( for config in $(BLOCK_CONFIGS); do \
 	    start=$$(date +%s); \
 	    $(SIGNOFF) run signoff/$$config.toml -j 2 > build/signoff-$$config.log 2>&1; \
 	    echo $$? > build/times/$$config.exit; \
@@ -130,6 +132,28 @@ dac-law:
 	  $(SIGNOFF) sim signoff/ocobpf_dac.toml dac --corner CORNER --samples 0 -j 1 --out build/dac-law/CORNER \
 	    > build/dac-law/CORNER.log 2>&1 || { echo "dac bench at CORNER failed"; exit 1; }'
 	$(PYTHON) benches/dac_law.py build/dac-law model/params
+
+# the lock bench at every corner (CI runs tt), and the user sequences of the self-tuned mode at tt
+LOCK_CORNERS := tt ss_hot ss_cold ff_cold
+LOCK_CASES := lock_vddd_late lock_slow_ramp lock_drops lock_range_change lock_start lock_dac_ends
+
+.PHONY: lock-corners lock-cases
+lock-corners: layout
+	rm -rf build/lock-corners && mkdir -p build/lock-corners && git describe --always --dirty > build/lock-corners/commit
+	for corner in $(LOCK_CORNERS); do for bench in lock_r0 lock_r1; do echo $$bench $$corner; done; done | \
+	  xargs -P 3 -L 1 sh -c ' \
+	  folder=build/lock-corners/$$0/$$1; mkdir -p $$folder; \
+	  $(SIGNOFF) sim $(CONFIG) $$0 --corner $$1 --samples 0 -j 1 --out $$folder/sim > $$folder/signoff.log 2>&1; \
+	  echo $$? > $$folder/exit; echo "$$0 $$1: exit $$(cat $$folder/exit)"'
+	$(PYTHON) benches/lock_record.py corners build/lock-corners
+
+lock-cases: layout
+	rm -rf build/lock-cases && mkdir -p build/lock-cases && git describe --always --dirty > build/lock-cases/commit
+	for bench in $(LOCK_CASES); do echo $$bench; done | xargs -P 3 -L 1 sh -c ' \
+	  folder=build/lock-cases/$$0/tt; mkdir -p $$folder; \
+	  $(SIGNOFF) sim benches/lock_cases.toml $$0 --corner tt --samples 0 -j 1 --out $$folder/sim > $$folder/signoff.log 2>&1; \
+	  echo $$? > $$folder/exit; echo "$$0 tt: exit $$(cat $$folder/exit)"'
+	$(PYTHON) benches/lock_record.py cases build/lock-cases
 
 # the model's THD against amplitude and its tuning curves, from the committed parameter files, into doc/
 # The THD record sets the model beside the thd bench of the last whole sign-off, or of the thd runs named

@@ -617,7 +617,7 @@ module ocobpf_tune_corner #(
         offset = offsets[i];
         for (int r = 0; r < 2; r++) begin
           range = r[0];
-          search_from_start($sformatf("offset %+0.0f mV, range %0d", offset * 1e3, r), LOCK);
+          search_from_start($sformatf("offset %+0.1f mV, range %0d", offset * 1e3, r), LOCK);
         end
       end
       offset = 0.0;

@@ -658,6 +658,57 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
   At tt in range 1 with no offset the zero is 0.013 of a step above code 39, and the solved
   expectation clears it by 0.006.
 
+## Self-tuned mode
+
+- The first reference was VREF +/- VDD/30 (110 mV at 3.3 V), which kept the comparator's offset term
+  small. At ff_cold the model's f0 falls a little with OUT's swing, and ctrl_sim locked every search a
+  code under the linearly solved zero (1.2186 against 1.2710 MHz in range 0, -2.5 % from the carrier).
+  At VDD/60 the offset budget of 2.5 mV still costs only about 0.6 % (the strobe reads
+  (4/pi)*Vsq*sin(phi) with phi about 2Q*df/f0), the large-signal shift falls under 0.4 %, and the locks
+  at ff_cold land within 0.1 % of the carrier. The divider's taps moved from 19 um to 9 um bars.
+- The divider's first taps were set for VDD/30 open-circuit and read 10 % low with Rf loaded by a held
+  tank, because each tap sits about a kohm from VREF. They are now set a little wide (1.02 times open,
+  0.97 times loaded). The divider's middle is tied to VREF, so the square wave's mean follows VREF
+  whatever the bars' spread (within 0.52 mV at every corner, extracted).
+- The first input switch (40/80 um) read 0.27 % of Rf at ss_cold. It was halved to save area and
+  capacitance on A, and reads 0.22 to 0.75 % extracted, the most at ss_hot.
+- In the controller's testbench the comparator's held decision started at 0 and did not change before
+  the first vote, so `always @*` never ran and `sign` stayed unknown; the search then walked up one code
+  a vote. The block is `always_comb`, which runs once at time zero.
+- DAC, first cut: the law was 6 % steeper than its ratios, because each mirror's diode had a longer L
+  than its outputs and the gain grew with the current. Every mirror is now one finger throughout. At
+  ff_cold several nodes held only by leakage (clamped gates, the cascode node with ACT low) made its
+  operating point fall back to a transient; the DAC bench sets `rshunt=1e12`, and a broken point would
+  show as a failing step, not a false pass. The VBN copies went from 16 to 17.2 um so that code 0 sits
+  about 9 % under its 10.1 uA bound at ss_hot as well as 63 over 44.4 uA.
+- DAC over 20 seeds at tt (not a row): the steps never reverse, but the largest reaches 4.6 % (15 to 16)
+  against the row's 4 % at the nominal point. More area on the bit-3 diode and the PMOS mirror would
+  bring it in.
+- Level shifters, first cut: the VGOOD chain never conducted while its PMOS diodes had their bulks on VDD
+  and a 0.3/10 um bleeder took its current. The diodes' bulks are on their sources and the bleeder is
+  0.15/40 um. A narrow diode at the beta multiplier's current moved the threshold by 0.2 V from ss_cold
+  to ss_hot; one wide diode, whose drop falls with temperature, beside the rppd, whose drop rises with
+  the bias current, holds the spread to 0.04 V. Doubling REF's pull-down cut its rise at ss_hot from 1.92
+  to 1.15 ns at the cost of a 3.06 ns fall; the rise times the comparator and the input switch.
+- The comparator's first cut held IN on its first gate through a switch at REF's edge. Its decisions on
+  +/-2.5 mV failed at every corner: the switch's tracking lag (about 2 ns into 0.7 pF) is worth 2.4 to
+  4.7 mV at the sine's slew, its charge lands on one side (-1 to -3 mV), and a matched switch on the mean
+  pumps the 2 Mohm node by 0.5 to 2 mV. The second cut has no switch at IN or at the mean: a continuous
+  preamplifier ahead of a latch strobed by REF (see the comparator below).
+- The lock bench first drove the level shifters straight from the kit's buffers, whose 50 ps edges
+  stalled ngspice in the PRE shifter's latch ("timestep too small"). The controller's outputs now reach
+  the block through a wire of 200 ohm and 30 fF, as the routing from the controller will. The Icarus
+  shim of d_cosim prints "time reversal" whenever ngspice rejects a step after Icarus has run ahead;
+  Icarus then waits for ngspice, so the controller reads its inputs up to one analog step late. The
+  bench lets that one message through and fails on any other error line.
+- The lock bench costs about 37 ms of CPU a time point with the front on its schematic, and the square
+  wave asks for about 150 points a microsecond, so a search in range 0 takes 10 to 15 CPU minutes. CI
+  runs it at tt, and `make lock-corners` records the other corners.
+- Input layout: Rf's bars are drawn end for end against the schematic, so that A and T leave towards the
+  switches; netgen takes an rppd's ends as interchangeable. The row procedures strap neighbouring bars
+  that share a net used by nothing else, which would have left VREF without a track if both short bars
+  had their VREF end on the same side. The schematic gives the bars opposite orders.
+
 ## Capacitor banks
 
 - The first C-bank gate (NMOS 100 um, PMOS 200 um) reached 60.4 ohm at ss_hot, where hot mobility makes it
