@@ -56,7 +56,7 @@ cputime:
 	  awk -v bench=$$(basename $$(dirname $$(dirname $$folder)))/$$(basename $$folder) \
 	    'FNR == 1 { seen = 0 } /Total analysis time/ && !seen { total += $$NF; runs++; seen = 1 } \
 	    END { printf "  %-20s %8.1f s in %d runs\n", bench, total, runs }' \
-	    $$(ls $$folder*/run.log $$folder*/op.log 2>/dev/null); \
+	    $$(ls $$folder*/*.log 2>/dev/null); \
 	done
 
 pending:
