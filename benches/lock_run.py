@@ -49,6 +49,10 @@ cadc adc 0 5p
 """
 
 TRANSIENT = """
+* KLU, and Sparse without a shunt, stalled with "timestep too small" at edges of REF and PRE, where the
+* shifters' and the comparator's latches flip.
+.options sparse rshunt=1e12
+
 * VREF and VIN sit at mid-supply; the ITUNE pin is left open
 evref vref_src 0 vdd 0 0.5
 evin vin_src 0 vdd 0 0.5
@@ -161,7 +165,7 @@ def transient_deck(header, netlist, vvp, vdd, vddd, name):
                         for port in OUTPUTS)
     stimulus = "\n".join(case["stimulus"]).format(vdd=vdd, vddd=vddd)
     saved = " ".join(["v(done_d)", "v(fail_d)", "v(settled_d)", "v(xdut.tune)", "v(vdd)", "v(ref_d)", "v(sign_d)",
-                      "v(en_d)"]
+                      "v(en_d)", "i(vdd)"]
                      + [f"v(c{bit}_d)" for bit in range(CODE_BITS)])
     # A single search ends a microsecond after DONE or FAIL, once the code has settled.
     stop_when = f"stop when v(settled_d) > {vddd / 2}" if name in CI_CASES else ""
@@ -205,6 +209,15 @@ def tune_while_off(time, vectors, windows):
     return highest
 
 
+def supply_currents(time, vectors, done_at):
+    """VDD current (uA) over the last 20 us of the search and over the 0.4 us after DONE, the code
+    settled, while the run still lasts."""
+    supply = -measure.vector(vectors, "i(vdd)", "lock")
+    tuning = measure.average(time, supply, done_at - 20e-6, done_at - 0.1e-6)
+    locked = measure.average(time, supply, done_at + 0.1e-6, done_at + 0.5e-6)
+    return {"idd_tune_ua": tuning * 1e6, "idd_locked_ua": locked * 1e6}
+
+
 def range_at(case, moment_us):
     """The range in force at a moment (us) of a case."""
     return [rng for start, rng in case["range"] if start <= moment_us][-1]
@@ -240,6 +253,8 @@ def run_case(folder, header, netlist, vvp, vdd, vddd, name):
         rising = np.nonzero(tune > vdd / 2)[0]
         supply = measure.vector(vectors, "v(vdd)", "lock")
         figures["tune_vdd_v"] = float(supply[rising[0]]) if len(rising) else 0.0
+    if name in CI_CASES and found:
+        figures.update(supply_currents(time, vectors, found[0][0]))
     for index, (moment, code) in enumerate(found, 1):
         rng = range_at(case, moment * 1e6)
         f0, error = f0_at(folder, header, netlist, vdd, vddd, rng, code)

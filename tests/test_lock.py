@@ -137,3 +137,14 @@ def test_replace_section_needs_both_markers():
         "a\n<!-- lock-corners begin -->\nnew\n<!-- lock-corners end -->\nb\n")
     with pytest.raises(lock_record.RecordError):
         lock_record.replace_section("a\nb\n", "lock-corners", "new")
+
+
+def test_supply_currents_split_at_done():
+    time = np.linspace(0.0, 100e-6, 100001)
+    current = np.where(time < 80e-6, 0.95e-3, 0.8e-3)
+    vectors = {"i(vdd)": -current}
+    figures = lock_run.supply_currents(time, vectors, 80e-6)
+    assert figures["idd_tune_ua"] == pytest.approx(950.0)
+    assert figures["idd_locked_ua"] == pytest.approx(800.0)
+    with pytest.raises(measure.MeasureError):
+        lock_run.supply_currents(time, vectors, 99.8e-6)
