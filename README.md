@@ -19,10 +19,15 @@ Itune sets their idle current and so f0.
                                   P -- C (cbank, series triode from an Itune copy)
  ITUNE -> ocobpf_bias: Itune replica (VC), cascode biases from Itune copies (VCASN, VCASP),
           beta multiplier (VBN, VBP), start-up, EN
+
+ self-tuned (AUTO high): CLK -> ocobpf_tune (VDDD) -> ocobpf_lvl -> code -> ocobpf_dac -> ITUNE
+                         ref, tune_mode -> ocobpf_input: VIN side of Rf to VREF +/- VDD/60
+                         OUT -> ocobpf_cmp (against its own mean, latched on ref) -> sign -> ocobpf_lvl
 ```
 
 The range pin switches C and Cf together by two, so f0 halves at constant Q. Within a range, f0 follows
-Itune (5 uA to 50 uA, drawn out of the ITUNE pin). The datasheet is `doc/datasheet.md`, the design notes
+Itune: drawn out of the ITUNE pin (5 uA to 50 uA) with AUTO low, or sunk by a 6-bit DAC whose code the
+tuning loop sets with AUTO high, so that f0 locks to the microcontroller's 40 MHz clock. The datasheet is `doc/datasheet.md`, the design notes
 (each failure met and its fix) are `doc/design-notes.md`, the design review table is
 `doc/design_review.rst`, and the tuning-loop controller's flow and layout are described in
 `doc/controller-layout.md`.
@@ -93,12 +98,14 @@ core's two-port between T and P. The command bench `model` extracts its paramete
 block runs of the extracted core, the banks and the buffer, and compares its f0 with an AC run of the
 whole filter. The C bank's series triode follows Itune, so the bench measures the bank at every Itune
 point of the model's tables, and the model interpolates the bank's series R and C as it does the core's
-figures. `rtl/ocobpf_tune.sv` is the tuning-loop controller, which is to lock f0 to the
-microcontroller's clock through the tuning DAC's code. So far it runs only in Icarus around the model,
-with a behavioural front, since its reference switch, comparator and DAC are not designed yet. Its
-testbench carries the parameters of all four corners, and the stock OpenROAD flow takes it to a routed
-layout on ihp-sg13g2. The controller
-is described in `doc/controller.md` and its layout in `doc/controller-layout.md`.
+figures. `rtl/ocobpf_tune.sv` is the tuning-loop controller, which locks f0 to the microcontroller's
+clock through the DAC's code. Its front end is on transistors: the reference switch and divider in
+`ocobpf_input`, the comparator `ocobpf_cmp`, the DAC `ocobpf_dac` and the level shifters `ocobpf_lvl`.
+The command benches `lock_r0` and `lock_r1` run the whole filter with the controller in Icarus through
+d_cosim, from a VDD ramp, and measure f0 at the locked code. The controller's testbench runs it around
+the model with the transistor DAC's law at all four corners, and the stock OpenROAD flow takes it to a
+routed layout on ihp-sg13g2. The controller is described in `doc/controller.md` and its layout in
+`doc/controller-layout.md`.
 
 | row | limit | worst | where |
 |---|---|---|---|
@@ -219,23 +226,26 @@ schematic core was not run in these decks after the clamps were added.
 
 ### The other blocks
 
-The bias, the capacitor banks, the buffer and Rf are drawn in the same way, each by its own script
-(`layout/ocobpf_<block>.tcl`). The scripts share the drawing helpers in `layout/lib.tcl` and the row
-placement and routing in `layout/rows.tcl`, and each block has its own configuration of kind analog,
-`signoff/ocobpf_<block>.toml`, with DRC, LVS and one row of our own on the block alone.
+The bias, the capacitor banks, the buffer, the input block and the DAC are drawn in the same way, each by
+its own script (`layout/ocobpf_<block>.tcl`). The scripts share the drawing helpers in `layout/lib.tcl`
+and the row placement and routing in `layout/rows.tcl`, and each block has its own configuration of kind
+analog, `signoff/ocobpf_<block>.toml`, with DRC, LVS and rows of our own on the block alone. The level
+shifters and the comparator have their configurations and rows too, on their schematics; their rows
+stand open in `signoff/pending` until they are drawn.
 
-| block | size (um) | area (um2) | drawing | own row |
+| block | size (um) | area (um2) | drawing | own rows |
 |---|---|---|---|---|
 | ocobpf_cbank | 669.9 x 161.9 | 108,450 | C in a 2 x 6 and Cf in a 2 x 4 common-centroid array of fixed and switched units, each in a ring of 8 um dummy strips, with the switches, keepers, series triodes, their gate diode and its hold capacitor in a column between them | `cbank_range_ratio`: C and Cf in range 0 over range 1 within 1 % of two |
 | ocobpf_bias | 126.1 x 102.5 | 12,918 | the beta multiplier's K = 4 pair and its PMOS mirrors in common centroid with dummies, and the replica with its two copies on VC in one island of one finger | `bias_alone_startup`: start-up of the bias alone within 20 us |
 | ocobpf_buf | 102.6 x 71.3 | 7,312 | the input pair and the mirror in common centroid, the Miller capacitor and zero resistor beside the output stage | `buffer_alone_phase_margin`: at least 55 deg into 200 ohm and 5 pF |
-| ocobpf_input | 21.1 x 56.2 | 1,187 | Rf as one serpentine of six rppd bars strapped on Metal2, with a dummy bar at each end | `rf_drawn`: Rf within 1 % of the kit's rppd of the same bars |
+| ocobpf_input | 76.3 x 112.8 | 8,601 | Rf as one serpentine of six rppd bars strapped on Metal2, the switches and their drive in two rows, the divider's ten bars interleaved on one centre | `rf_drawn`, `input_switch` (at most 1 % of Rf), `reference_amplitude` (within 10 % of VDD/60), `reference_mean` (within 2.5 mV of VREF) |
+| ocobpf_dac | 223.0 x 196.5 | 43,727 | each mirror in six rows of unit fingers, the diode's in the middle, dummies at the ends | `dac_monotonic`, `dac_step` (at most 4 %), `dac_low` and `dac_high` (the span), `dac_off` |
 
 ![ocobpf_cbank](doc/plots/ocobpf_cbank.png)
 
 `make rules` measures two of the kit's rules on the GDS with our own script, LU.b (every N+ area outside
 a well within 20 um of a substrate tie) and the wide-metal spacing of Metal1 to Metal5 and TopMetal2. It
-finds no violation on any of the five blocks.
+finds no violation on any of the drawn blocks.
 
 ## Use
 
@@ -256,6 +266,9 @@ make model-thd     # the model's THD against amplitude, beside the thd bench of 
                    # or of the runs in THD_RUNS (doc/model-thd.md)
 make model-tuning  # the model's f0 at every tuning code (doc/model-tuning.md)
 make noise-sources # the noise row broken down by source (doc/noise-sources.md)
+make dac-law       # the transistor DAC's law at each corner, for the controller's testbench (model/params)
+make lock-corners  # the lock bench at all four corners, into doc/controller.md
+make lock-cases    # the self-tuned mode's user sequences at tt, into doc/controller.md
 ```
 
 Each block also has its own targets (`make layout-ocobpf_cbank`, `make rules-ocobpf_cbank`,
@@ -273,8 +286,8 @@ crossing misses a row.
 | folder | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block, and the core and top levels |
-| `benches/` | ngspice decks, the shared fixture and Itune search, `measure.py` (every deck bench's figures come from it), `op_run.py` (the op bench, which writes its deck from the netlist that sign-off supplies), the model bench with its parameter extraction (`model_run.py`, `model_params.py`), the model's sweeps (`model_sweeps.py`), the noise breakdown, `ctrl_sim.py`, and the crossings configuration with its table script |
-| `signoff/` | the locked limits (copied unchanged), one configuration per drawn block and one for the filter, and the pending list |
+| `benches/` | ngspice decks, the shared fixture and Itune search, `measure.py` (every deck bench's figures come from it), `op_run.py` (the op bench, which writes its deck from the netlist that sign-off supplies), the model bench with its parameter extraction (`model_run.py`, `model_params.py`), the model's sweeps (`model_sweeps.py`), the noise breakdown, `ctrl_sim.py`, the lock bench (`lock_run.py`, `lock_cosim.sv`) with its user sequences (`lock_cases.toml`) and their record (`lock_record.py`), the DAC law's copier (`dac_law.py`), and the crossings configuration with its table script |
+| `signoff/` | the locked limits (copied unchanged), one configuration per leaf block and one for the filter, and the pending list |
 | `layout/` | one Magic script per drawn block, the shared drawing and row procedures (`lib.tcl`, `rows.tcl`), the EXTBlock step, our own rule check and the plot script |
 | `model/` | the real-number model, its Icarus benches for the model bench and the sweeps, and the parameter files of the four corners (generated) |
 | `rtl/` | the tuning-loop controller and its testbench around the model |

@@ -2,13 +2,14 @@
 
 ocobpf is a second-order band-pass filter whose inductor is an active gyrator, for the ADC input of a
 microcontroller on IHP SG13G2 (3.3 V devices). It selects a 1.25 MHz or 2.5 MHz carrier with a Q near
-3.5 and drives the ADC's sampling load directly. Today f0 is placed by the Itune current drawn out of
-the ITUNE pin. A tuning-loop controller that is to lock f0 to the microcontroller's clock exists as RTL
-with a routed layout, but it has only been simulated around the real-number model with a behavioural
-front, since its reference switch, comparator and DAC are not designed yet. Unless a section says otherwise, the figures below come from the clean-clone CI
-run of `signoff run signoff/ocobpf.toml` at commit 2461059, with all five leaf blocks extracted from
-their drawn layouts. The sections on the model and the
-controller say where their figures come from.
+3.5 and drives the ADC's sampling load directly. f0 is set by Itune, either drawn out of the ITUNE pin
+(AUTO low) or sunk by an on-chip 6-bit DAC whose code a tuning loop sets so that f0 locks to the
+microcontroller's 40 MHz clock (AUTO high). The loop's front end (reference switch, comparator, DAC and
+level shifters) is on transistors. Its controller is RTL with a routed layout, simulated in Icarus with
+the filter's netlist in ngspice through d_cosim. Unless a section says otherwise, the figures below come
+from the clean-clone CI run of `signoff run signoff/ocobpf.toml` at commit CI_COMMIT, with every drawn
+leaf block extracted from its layout and the level shifters and comparator from their schematics. The
+sections on the model and the controller say where their figures come from.
 
 ## How it works
 
@@ -37,15 +38,31 @@ While EN is low, every block is off, T and P are held at VREF and OUT is held at
 
 ## Pins
 
-| pin | direction | description |
+The analog block `ocobpf` and the controller `ocobpf_tune` together make the IP. The first table lists
+the pins a chip sees, the second the nets between the two parts.
+
+| pin | direction | level | description |
+|---|---|---|---|
+| VDD, VSS | supply | | 2.7 V to 3.6 V |
+| VDDD | supply | | 1.08 V to 1.32 V, the controller's supply and the low side of the level shifters |
+| VIN | input | analog | signal, DC at VREF; disconnected while the loop tunes |
+| VREF | input | analog | mid-supply reference (VDD/2); gates, hold switches and the tuning reference's divider |
+| ITUNE | input | analog | tuning current drawn out of the pin into VSS, 5 uA to 50 uA, with AUTO low; open with AUTO high |
+| RANGE | input | VDD | low selects 1.25 MHz, high 2.5 MHz |
+| EN | input | VDD | low powers the filter and the loop down |
+| AUTO | input | VDD | high: the DAC sets Itune and the loop tunes; low: Itune from the ITUNE pin |
+| OUT | output | analog | band-pass output, for 200 ohm in series with 5 pF to VSS |
+| CLK | input | VDDD | the microcontroller's 40 MHz clock (controller) |
+| RST_N | input | VDDD | asynchronous reset of the controller, active low |
+| START | input | VDDD | a rising edge starts a new search |
+| DONE, FAIL | output | VDDD | the search has locked, or has failed |
+
+| net | from, to | description |
 |---|---|---|
-| VDD, VSS | supply | 2.7 V to 3.6 V |
-| VIN | input | signal, DC at VREF |
-| VREF | input | mid-supply reference (VDD/2), gates and hold switches only |
-| ITUNE | input | tuning current drawn out of the pin into VSS, 5 uA to 50 uA |
-| RANGE | input | CMOS level; low selects 1.25 MHz, high 2.5 MHz |
-| EN | input | CMOS level; low powers the filter down |
-| OUT | output | band-pass output, for 200 ohm in series with 5 pF to VSS |
+| TUNE_D, REF_D, PRE_D | controller to block | `tune_mode`, `ref`, `precharge` |
+| CODE_D0 to CODE_D5 | controller to block | the DAC's code |
+| EN_D | block to controller | EN and AUTO and VGOOD, the controller's `en` |
+| RANGE_D, SIGN_D | block to controller | RANGE, and the comparator's decision |
 
 ## Operating conditions
 
@@ -53,7 +70,8 @@ While EN is low, every block is off, T and P are held at VREF and OUT is held at
 |---|---|
 | supply | 2.7 V to 3.6 V |
 | temperature | -40 C to 125 C |
-| Itune | 5 uA to 50 uA |
+| Itune (AUTO low) | 5 uA to 50 uA |
+| VDDD | 1.08 V to 1.32 V, in either order with VDD |
 | input | 100 mV peak around VREF at the carrier |
 
 ## Characteristics
@@ -203,44 +221,46 @@ on that run). The design notes (section Real-number model) give what the model
 leaves out. It also leaves out the buffer's and the bank switches' own distortion, so the thd bench's
 figures above still stand for the filter.
 
-## Tuning-loop controller
+## Self-tuned mode
 
-`rtl/ocobpf_tune.sv` locks f0 to the microcontroller's 40 MHz clock. In tune mode the front end drives
-VIN with a square wave at clk/32 (range 0) or clk/16 (range 1), and a comparator gives the sign of OUT
-against its own low-passed mean at each rising edge of the reference. After a 32 us wait the search walks
-the 6-bit Itune code up from 0 in steps of 8, votes 3 of 5 strobes after 8 settling strobes, refines
-code by code inside the last step, and keeps the first positive code (`done`). It fails (`fail`) when
-code 0 already reads positive or code 63 still reads negative. EN rising, a RANGE change, `start` and
-reset restart it. `doc/controller.md` describes it in full. The transistor-level front (the reference
-switch on VIN, the comparator with its mean filter and the Itune DAC) is not designed yet.
+With AUTO high the controller (`rtl/ocobpf_tune.sv`) tunes after power-up, EN, a RANGE change or START.
+It disconnects VIN and drives the filter with a square wave of VREF +/- VDD/60 at clk/32 (range 0) or
+clk/16 (range 1) from a divider around VREF. A comparator latched on each rising edge of that reference
+reads OUT against its own low-passed mean, which is positive when f0 lies above the reference. After a
+32 us wait, during which the mean is precharged to OUT, the search walks the DAC's code up from 0 in
+steps of 8, votes 3 of 5 strobes after 8 settling strobes, refines code by code inside the last step and
+keeps the last code that read negative (DONE). It fails (FAIL) when code 0 already reads positive or code
+63 still reads negative. The controller's enable is EN and AUTO and a VDD-good flag, which rises once the
+bias runs and VDD has passed 2.36 to 2.56 V, so that a slow supply ramp cannot tune below the operating
+range. With AUTO low, or VDDD down, TUNE and the DAC are held off in the VDD domain and the filter works
+from the ITUNE pin. `doc/controller.md` describes the loop in full.
+
+The DAC's code multiplies Itune by a fixed ratio a bit, 3.2 to 3.6 % a step (1.5 to 2.1 % in f0), from
+6.0 to 9.3 uA at code 0 to 48.6 to 74.4 uA at code 63 over the corners (extracted layout, its own
+configuration).
+
+LOCK_TABLE
+
+The controller's ports:
 
 | port | direction | description |
 |---|---|---|
 | clk | input | 40 MHz clock |
 | rst_n | input | asynchronous reset, active low, released in step with clk |
-| en | input | the filter's EN; low parks the controller with code 0 |
+| en | input | EN_D: EN and AUTO and VGOOD; low parks the controller with code 0 |
 | start | input | a rising edge starts a new search |
-| range | input | the filter's RANGE |
-| sign | input | comparator output, high when OUT lies above its mean |
-| ref | output | reference square wave for VIN, low outside a search |
-| tune_mode | output | high while a search drives VIN |
-| code[5:0] | output | Itune DAC code, Itune = 5 uA * 10^(code/63) |
+| range | input | RANGE_D |
+| sign | input | SIGN_D, the comparator's decision at the last rising edge of ref |
+| ref | output | reference square wave, low outside a search and during the wait |
+| tune_mode | output | high while a search drives the filter's input |
+| precharge | output | high during the wait; ties the comparator's mean to OUT |
+| code[5:0] | output | the DAC's code |
 | done, fail | output | the search has locked, or has failed |
 
-In the model at the four corners (the ctrl_sim run of the clean-clone CI run, model parameters of the
-five extracted blocks from `make model-params`), every search with no comparator offset locks at a code
-whose f0 lies 1.0 % to 2.9 % above the carrier. That is the strobe's lock bias from the damped frequency
-and the buffer's lag, plus up to one code step. Every search finishes within 167 us. A comparator offset
-of 5 mV moves the lock by about 2 % to 5 %. The testbench checks every lock against the f0 at which the
-strobe reads the offset, solved from the band-pass's periodic response, and its failures and unknown
-outputs are both 0.
-
-| corner | range 0 code, f0 against the carrier | range 1 code, f0 against the carrier |
-|---|---|---|
-| tt | 38, +2.0 % | 40, +2.5 % |
-| ss_hot | 53, +1.0 % | 56, +2.2 % |
-| ss_cold | 40, +2.5 % | 42, +2.9 % |
-| ff_cold | 26, +1.9 % | 28, +2.4 % |
+Around the real-number model with the transistor DAC's law at the four corners (ctrl_sim, model
+parameters of the extracted blocks), every search with no comparator offset locks at a code whose f0 lies
+within -0.3 % to +1.1 % of the carrier, and every search finishes within 167 us. An offset of 2.5 mV,
+the comparator's budget, moves the lock by up to one code step.
 
 The stock OpenROAD flow on ihp-sg13g2 (`signoff sim signoff/ocobpf.toml ctrl_flow`, `doc/controller-layout.md`)
 places and routes it in a 180 um by 180 um die with 7,644 um^2 of cells (460 cells, 64 flip-flops). With a
@@ -257,19 +277,23 @@ antenna violation. LVS is not run, because the flow as installed has no LVS deck
 | ocobpf_bias | beta multiplier with start-up (VBN, VBP), Itune replica (VC), and the cascode biases VCASN and VCASP from Itune copies |
 | ocobpf_cf | current follower: class-AB X stage with Y at VREF, Z+ (1:1) and Z- (2:1) through cascoded, degenerated mirrors |
 | ocobpf_vf | voltage follower: the same X stage, its outputs into copies of the CF's mirror inputs |
-| ocobpf_core | the gyrator, with the switches that hold T and P at VREF while EN is low; drawn in Magic |
+| ocobpf_core | the gyrator, with the switches that hold T and P at VREF while EN is low |
 | ocobpf_cbank | C (2 x 34.1 pF) and Cf (2 x 5.4 pF) in cap_cmim, gate-switched halves, a series triode that follows Itune and 44 ohm of rppd on each C unit, keepers |
 | ocobpf_buf | two-stage Miller buffer, its inverting input FB tied to OUT at the top |
-| ocobpf_input | Rf, six 2 um by 51 um rppd bars in series from VIN to T |
+| ocobpf_input | Rf (six 2 um by 51 um rppd bars), the input switch, and the tuning reference: two switches to the taps of a divider around VREF, off with TUNE low |
+| ocobpf_dac | 6-bit exponential Itune sink into the bias's replica, a product of switched mirror ratios, referenced to VBN |
+| ocobpf_cmp | the mean of OUT (10 us) and a comparator of OUT against it, latched on REF |
+| ocobpf_lvl | level shifters between VDDD and VDD both ways, the mode's enable ACT, and the VDDD-present and VDD-good detectors |
 | ocobpf | the top: the blocks and the estimated wiring between them on T, P, OUT and VIN |
 
 ## Layout and area
 
-Every leaf block is drawn by a Magic script in `layout/` from the kit's device generators, with hand-placed
-wiring up to Metal4 (the bank's top plates also use TopMetal2), and each has its own sign-off
-configuration, which finds no DRC error in the kit's KLayout decks and an LVS match in netgen. The
-filter's benches run on the five extracted blocks. The areas below are signoff's figures for each drawn
-cell (`CELL.area_um2`).
+Every leaf block but the level shifters and the comparator is drawn by a Magic script in `layout/` from
+the kit's device generators, with hand-placed wiring up to Metal4 (the bank's top plates also use
+TopMetal2). Each has its own sign-off configuration, which finds no DRC error in the kit's KLayout decks
+and an LVS match in netgen. The filter's benches run on the extracted blocks and on the schematics of the
+two that are not drawn yet. The areas below are signoff's figures for each drawn cell (`CELL.area_um2`);
+the other two are estimates from their devices.
 
 | block | size (um) | area (um^2) |
 |---|---|---|
@@ -277,23 +301,31 @@ cell (`CELL.area_um2`).
 | ocobpf_cbank | 669.9 x 161.9 | 108,450 |
 | ocobpf_bias | 126.1 x 102.5 | 12,918 |
 | ocobpf_buf | 102.6 x 71.3 | 7,312 |
-| ocobpf_input | 21.1 x 56.2 | 1,187 |
-| sum of the drawn blocks | | 165,423 |
+| ocobpf_input | 76.3 x 112.8 | 8,601 |
+| ocobpf_dac | 223.0 x 196.5 | 43,727 |
+| sum of the drawn blocks | | 216,564 |
+| ocobpf_lvl, not drawn | | about 4,000 (estimate) |
+| ocobpf_cmp, not drawn | | about 9,000 (estimate) |
 | filter, estimated floorplan | 670 x 378 | about 253,000 |
 | ocobpf_tune (controller) | 180 x 180 | 32,400, 7,644 of cells |
 
 The top level is not drawn yet. In the floorplan that its wire loads assume, the bank lies along the
 bottom with its ports on its top edge. The core (mirrored so that its ports face down), the input block
 and the buffer (turned half round) stand over the bank's port column, 10 um off it, and the bias stands
-left of the core. The bank is long and flat, so about 88,000 um^2 above it stays empty.
+left of the core. The bank is long and flat, so about 88,000 um^2 lie above it, where the DAC, the level
+shifters and the comparator are to stand (an estimate; the front's wiring is not estimated in the top).
 
 The bank holds C as a 2 x 6 array of 61.5 um plates (fixed and switched units in common centroid) and
 Cf as a 2 x 4 array of 30 um plates, each array inside a ring of 8 um dummy strips, with the switches,
 keepers and series triodes in a column between them. The bias draws the beta multiplier's K = 4 pair
 and its PMOS mirrors in common centroid with dummies, and the replica with its two copies on VC as one
 island of one finger. The buffer draws its input pair and its mirror in common centroid, with the Miller
-capacitor and zero resistor beside the output stage. Rf is one serpentine of six rppd bars, strapped on
-Metal2 at alternate ends, with a dummy bar at each end tied to VSS.
+capacitor and zero resistor beside the output stage. The DAC draws each mirror as six rows of unit
+fingers with the diode's fingers in the middle and dummies at the ends, so that each ratio's units share
+a centroid. Rf is one serpentine of six rppd bars, strapped on
+Metal2 at alternate ends, with a dummy bar at each end tied to VSS. Beside it the input block holds the
+input and reference switches with their drive in two rows, and the divider's ten bars in one island,
+its two halves interleaved on one centre.
 
 ![ocobpf_core, drawn](plots/ocobpf_core.png)
 
@@ -304,3 +336,5 @@ Metal2 at alternate ends, with a dummy bar at each end tied to VSS.
 ![ocobpf_buf, drawn](plots/ocobpf_buf.png)
 
 ![ocobpf_input, drawn](plots/ocobpf_input.png)
+
+![ocobpf_dac, drawn](plots/ocobpf_dac.png)
