@@ -549,10 +549,80 @@ def bench_cbank(folder):
             "c_ratio": c_ratio, "cf_ratio": cf_ratio, "ratio_error_pct": ratio_error((c_ratio, cf_ratio))}
 
 
+def read_printed(path):
+    """The name = value lines and the decision lines that the cmp deck echoes."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    values, cases = {}, []
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            try:
+                values[words[0]] = float(words[2])
+            except ValueError:
+                raise MeasureError(f"{path}: unreadable value in '{line}'") from None
+        elif words and words[0] == "decision":
+            try:
+                cases.append(tuple(float(word) for word in words[1:]))
+            except ValueError:
+                raise MeasureError(f"{path}: unreadable decision line '{line}'") from None
+            if len(cases[-1]) != 9:
+                raise MeasureError(f"{path}: decision line with {len(cases[-1])} fields, not 9")
+    return values, cases
+
+
+def offset_mv(low, high, trip):
+    """The bisection's trip point, only when SIGN read 0 at the low end and 1 at the high end."""
+    if not (low < 0.2 and high > 0.8):
+        raise MeasureError(f"the bisection did not bracket the trip point (SIGN {low:.3g} and {high:.3g} of VDD)")
+    if abs(trip) >= 19.9:
+        raise MeasureError(f"trip point {trip:.4g} mV at the end of the bracket")
+    return trip
+
+
+# The decision window ends 300 ns after the edge, so a SIGN that never crossed is reported at that bound.
+DECISION_WINDOW_NS = 300.0
+
+
+def decision_figures(cases, tolerance_mv=0.15):
+    """Wrong decisions and the slowest decision over ranges, slopes and both signs of the input."""
+    wanted = {(rng, slope, target) for rng in (0, 1) for slope in (1, -1) for target in (2.5, -2.5)}
+    found = {(case[0], case[1], case[2]) for case in cases}
+    if found != wanted or len(cases) != len(wanted):
+        raise MeasureError(f"decision cases {sorted(found)} are not the eight expected")
+    errors, slowest = 0, 0.0
+    for rng, slope, target, diff, read, before, delay, ripple, held in cases:
+        if abs(diff - target) > tolerance_mv:
+            raise MeasureError(f"range {rng:g}, slope {slope:g}: IN - mean was {diff:.4g} mV, not {target:g} mV")
+        right = read > 0.8 if target > 0 else read < 0.2
+        primed = before < 0.2 if target > 0 else before > 0.8
+        if not (right and primed):
+            errors += 1
+        slowest = max(slowest, delay if delay > 0 else DECISION_WINDOW_NS)
+    return errors, slowest
+
+
+def bench_cmp(folder):
+    values, cases = read_printed(folder / "run.log")
+    for name in ("offset_bracket_low", "offset_bracket_high", "offset_trip_mv"):
+        if name not in values:
+            raise MeasureError(f"{name} is missing from run.log")
+    figures = {"offset_mv": offset_mv(values["offset_bracket_low"], values["offset_bracket_high"],
+                                      values["offset_trip_mv"])}
+    errors, slowest = decision_figures(cases)
+    figures["decision_errors"] = float(errors)
+    figures["decision_ns"] = slowest
+    for rng in (0, 1):
+        rising = [case[7] for case in cases if case[0] == rng and case[1] == 1]
+        figures[f"ripple_r{rng}_mv"] = sum(rising) / len(rising)
+    return figures
+
+
 BENCHES = {"startup": bench_startup, "bias_startup": bench_bias_startup, "buf_pm": bench_buf_pm, "tune": bench_tune,
            "ac": bench_ac, "main": bench_main, "thd": bench_thd, "ring": bench_ring, "psens": bench_psens,
            "tdrift": bench_tdrift, "idd": bench_idd, "noise": bench_noise, "op": bench_op, "core": bench_core,
-           "rf": bench_rf, "cbank": bench_cbank}
+           "rf": bench_rf, "cbank": bench_cbank, "cmp": bench_cmp}
 
 
 def main(argv):

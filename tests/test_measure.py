@@ -562,3 +562,75 @@ def test_bench_cbank_wrong_frequency_or_missing_file_fails(tmp_path):
                                                                      "i(vt)": np.full(2, -1e-4j)})
     with pytest.raises(measure.MeasureError, match="no point at the carrier"):
         measure.bench_cbank(tmp_path)
+
+
+# comparator
+
+def _cases(read_of=lambda target: 1.0 if target > 0 else 0.0, delay=47.0):
+    cases = []
+    for rng in (0, 1):
+        for slope in (1, -1):
+            for target in (2.5, -2.5):
+                read = read_of(target)
+                cases.append((rng, slope, target, target + 0.01, read, 1.0 - read, delay, -1.0 * slope, target))
+    return cases
+
+
+def test_offset_mv_bracketed_keeps_sign():
+    assert measure.offset_mv(0.0, 1.0, -1.25) == -1.25
+    assert measure.offset_mv(0.0, 1.0, 0.7) == 0.7
+
+
+def test_offset_mv_unbracketed_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.offset_mv(1.0, 1.0, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.offset_mv(0.0, 0.0, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.offset_mv(0.0, 1.0, 19.9988)
+
+
+def test_decision_figures_counts_wrong_and_worst_delay():
+    assert measure.decision_figures(_cases()) == (0, 47.0)
+    swapped = _cases(read_of=lambda target: 0.0 if target > 0 else 1.0)
+    assert measure.decision_figures(swapped)[0] == 8
+    cases = _cases()
+    cases[1] = cases[1][:6] + (120.0,) + cases[1][7:]
+    cases[5] = cases[5][:6] + (60.0,) + cases[5][7:]
+    assert measure.decision_figures(cases)[1] == 120.0
+    assert measure.decision_figures(list(reversed(cases)))[1] == 120.0
+
+
+def test_decision_figures_unprimed_edge_is_an_error():
+    cases = _cases()
+    rng, slope, target, diff, read, before, delay, ripple, held = cases[0]
+    cases[0] = (rng, slope, target, diff, read, read, delay, ripple, held)
+    assert measure.decision_figures(cases)[0] == 1
+
+
+def test_decision_figures_missing_delay_is_slow():
+    cases = _cases()
+    cases[2] = cases[2][:6] + (-1e9,) + cases[2][7:]
+    assert measure.decision_figures(cases)[1] == measure.DECISION_WINDOW_NS
+
+
+def test_decision_figures_refuses_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.decision_figures(_cases()[:-1])
+    cases = _cases()
+    cases[3] = cases[3][:3] + (1.2,) + cases[3][4:]
+    with pytest.raises(measure.MeasureError):
+        measure.decision_figures(cases)
+
+
+def test_bench_cmp_reads_run_log(tmp_path):
+    lines = ["offset_bracket_low = 0", "offset_bracket_high = 1", "offset_trip_mv = -0.9"]
+    lines += ["decision " + " ".join(f"{value:g}" for value in case) for case in _cases()]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    figures = measure.bench_cmp(tmp_path)
+    assert figures["offset_mv"] == -0.9
+    assert figures["decision_errors"] == 0.0
+    assert figures["ripple_r0_mv"] == -1.0
+    (tmp_path / "run.log").write_text("offset_bracket_low = 0\noffset_trip_mv = x\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_cmp(tmp_path)
