@@ -1,8 +1,7 @@
-* ocobpf_cmp: input offset by bisection and decisions on a fast-slewing sine
+* ocobpf_cmp: aperture delay and decisions on a 150 mV sine
 .include cells/ocobpf_bias.spice
 
-.param fin=2.5meg amp=0.15 dph=0 lead=0.5 tfirst=4u ttest=6u
-.param dx=0 mode=0 acton=1
+.param fin=2.5meg amp=0.15 lag=0 tfirst=4u ttest=6u
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -13,94 +12,128 @@ iitune itune 0 dc 16u
 xbias vdd 0 en itune mid vc vbn vbp vcasp vcasn ocobpf_bias
 
 * controls, VDD level with 1 ns edges through 1 kohm
-vact actsrc 0 pwl(0 0 100n 0 101n {vdd*acton})
+vact actsrc 0 pwl(0 0 100n 0 101n {vdd})
 ract actsrc act 1k
-vpre presrc 0 pwl(0 0 100n 0 101n {vdd*acton} 600n {vdd*acton} 601n 0)
+vpre presrc 0 pwl(0 0 100n 0 101n {vdd} 500n {vdd} 501n 0)
 rpre presrc pre 1k
-vref refsrc 0 pwl(0 0 {tfirst} 0 {tfirst+1n} {vdd*acton} {tfirst+0.5/fin} {vdd*acton} {tfirst+0.5/fin+1n} 0
-+ {ttest} 0 {ttest+1n} {vdd*acton} {ttest+0.5/fin} {vdd*acton} {ttest+0.5/fin+1n} 0)
+vref refsrc 0 pwl(0 0 {tfirst} 0 {tfirst+1n} {vdd} {tfirst+0.5/fin} {vdd} {tfirst+0.5/fin+1n} 0
++ {ttest} 0 {ttest+1n} {vdd} {ttest+0.5/fin} {vdd} {ttest+0.5/fin+1n} 0)
 rref refsrc ref 1k
 
 * IN, the filter's OUT through the buffer's 200 ohm, with the ADC's load
-* mode 0: a cosine from 0.7 us (it starts at its peak, so the mean has no start-up term), for the decisions.
-* mode 1: a step of dx at 0.8 us from the precharged level, for the bisection.
-bin insrc 0 v = {vdd/2} + (1 - {mode}) * {amp} * cos(6.283185307 * {fin} * (time - 0.7u) + {dph})
-+ * min(1, max(0, (time - 0.7u) / 5n)) + {mode} * {dx} * min(1, max(0, (time - 0.8u) / 1n))
+* A cosine from 0.6 us starts at its peak, so the mean carries no start-up term. lag delays it.
+bin insrc 0 v = {vdd/2} + {amp} * cos(6.283185307 * {fin} * (time - 0.6u - {lag}))
++ * min(1, max(0, (time - 0.6u) / 5n))
 rbuf insrc in 200
 radc in adc 200
 cadc adc 0 5p
 
-vdut vdd vddc 0
-xdut vddc 0 act vbn pre ref in sign ocobpf_cmp
+xdut vdd 0 act vbn pre ref in sign ocobpf_cmp
 csign sign 0 10f
 
 .control
 set wr_singlescale
-save v(in) v(ref) v(sign) v(mid) v(xdut.mean) v(xdut.hi) i(vdut)
-
-* offset: the mean precharged to VDD/2, IN stepped by dx 100 ns before the second REF edge
-* Fourteen steps halve a 40 mV bracket to 2.4 uV. The bracket's ends are checked first.
-alterparam mode = 1
-alterparam fin = 2.5meg
-alterparam tfirst = 0.65u
-alterparam ttest = 0.9u
-alterparam dx = -0.02
-reset
-tran 2n 1.15u
-let sg = -1
+save v(in) v(ref) v(sign) v(mid) v(xdut.mean)
+tran 2n 100n
 let hv = 0
-meas tran sg find v(sign) at=1.1u
-meas tran hv find v(mid) at=1.1u
+meas tran hv find v(mid) at=90n
 set half = "$&hv"
-let side = sg / (2 * $half)
-echo "offset_bracket_low = $&side"
-alterparam dx = 0.02
-reset
-tran 2n 1.15u
-let sg = -1
-let idd = 0
-meas tran sg find v(sign) at=1.1u
-meas tran idd avg i(vdut) from=0.7u to=0.8u
-let iddua = 1e6 * idd
-let side = sg / (2 * $half)
-echo "offset_bracket_high = $&side"
-echo "idd_active_ua = $&iddua"
-set lo = -0.02
-set hi = 0.02
-repeat 14
-  let trial = ($lo + $hi) / 2
-  set trialv = "$&trial"
-  alterparam dx = $trialv
-  reset
-  tran 2n 1.15u
-  let sg = -1
-  meas tran sg find v(sign) at=1.1u
-  if sg > $half
-    set hi = "$trialv"
+
+* aperture: on each slope the sine's lag is bisected for the flip of SIGN, and the flip is read as the
+* time from REF's 50 % crossing to the zero crossing of IN - mean
+alterparam fin = 2.5meg
+alterparam tfirst = 0.3u
+foreach slope 1 -1
+  if $slope = 1
+    set tagearly = aperture_rise_early
+    set taglate = aperture_rise_late
+    set tagns = aperture_rise_ns
+    set tagwidthns = aperture_rise_width_ns
+    set tagslewmvns = aperture_rise_slew_mv_ns
+    let test = 0.6u + 1.75 / 2.5meg - 0.5n
   else
-    set lo = "$trialv"
+    set tagearly = aperture_fall_early
+    set taglate = aperture_fall_late
+    set tagns = aperture_fall_ns
+    set tagwidthns = aperture_fall_width_ns
+    set tagslewmvns = aperture_fall_slew_mv_ns
+    let test = 0.6u + 1.25 / 2.5meg - 0.5n
+  end
+  let stop = test + 210n
+  set testv = "$&test"
+  set stopv = "$&stop"
+  alterparam ttest = $testv
+  set lo = -15n
+  set hi = 25n
+  set count = 0
+  set flipearly = -1000
+  set fliplate = 1000
+  foreach trial -15n 25n 0 0 0 0 0 0 0 0 0 0 0 0 0
+    if $count > 1
+      let mid = ($lo + $hi) / 2
+      set trial = "$&mid"
+    end
+    alterparam lag = $trial
+    reset
+    tran 1n $stopv
+    let edge = -1
+    let cross = -1
+    let sg = -1
+    let late = $testv + 200n
+    meas tran edge when v(ref)=$half rise=2
+    meas tran sg find v(sign) at=late
+    let from = edge - 30n
+    if $slope = 1
+      meas tran cross when v(in)=v(xdut.mean) rise=1 from=from
+    else
+      meas tran cross when v(in)=v(xdut.mean) fall=1 from=from
+    end
+    let ratio = sg / (2 * $half)
+    let flip = 1e9 * (cross - edge)
+    if $count = 0
+      echo "$tagearly = $&ratio"
+    end
+    if $count = 1
+      echo "$taglate = $&ratio"
+    end
+    if $count > 1
+      let onearly = (sg gt $half) * ($slope gt 0) + (sg lt $half) * ($slope lt 0)
+      if onearly > 0.5
+        set lo = "$trial"
+        set flipearly = "$&flip"
+      else
+        set hi = "$trial"
+        set fliplate = "$&flip"
+      end
+    end
+    let next = $count + 1
+    set count = "$&next"
+  end
+  let flipns = ($flipearly + $fliplate) / 2
+  let widthns = $fliplate - $flipearly
+  let tl = edge - 1n
+  let tr = edge + 1n
+  let vl = 0
+  let vr = 0
+  meas tran vl find v(in) at=tl
+  meas tran vr find v(in) at=tr
+  let slew = 1000 * abs(vr - vl) / 2
+  echo "$tagns = $&flipns"
+  echo "$tagwidthns = $&widthns"
+  echo "$tagslewmvns = $&slew"
+  if $slope = 1
+    set riseflip = "$&flipns"
+  else
+    set fallflip = "$&flipns"
   end
 end
-let trip = 1000 * ($lo + $hi) / 2
-echo "offset_trip_mv = $&trip"
+let aperture = ($riseflip + $fallflip) / 2
+set ap = "$&aperture"
 
-* supply and SIGN with ACT low
-alterparam acton = 0
-reset
-tran 2n 1.15u
-let idd = 1
-let sg = -1
-meas tran idd avg i(vdut) from=0.7u to=1.1u
-meas tran sg find v(sign) at=1.1u
-let iddua = 1e6 * idd
-echo "idd_idle_ua = $&iddua"
-echo "sign_idle = $&sg"
-alterparam acton = 1
-
-* decisions: REF rises once where IN peaks or dips, so that SIGN starts opposite, then where IN
-* crosses its mean. A first run finds IN - mean and its slope at the second edge, and the sine is
-* shifted so that the second run sees the target there.
-alterparam mode = 0
+* decisions: REF rises once where IN peaks or dips, so that SIGN starts opposite, then where IN - mean
+* reaches the target at REF's edge plus the aperture just measured. A first run finds IN - mean and its
+* slope there, and the sine is moved so that the last run sees the target.
+alterparam lag = 0
 foreach range 0 1
   if $range = 0
     set freq = 1.25e6
@@ -116,11 +149,11 @@ foreach range 0 1
     end
     foreach target 2.5 -2.5
       if $target > 0
-        let first = 0.7u + 2.5 / $freq - 0.5n
+        let first = 0.6u + 0.5 / $freq - 0.5n
       else
-        let first = 0.7u + 2 / $freq - 0.5n
+        let first = 0.6u + 1 / $freq - 0.5n
       end
-      let test = 0.7u + (4 + $phase) / $freq - 0.5n
+      let test = 0.6u + (2 + $phase) / $freq - 0.5n
       let stop = test + 300n
       set firstv = "$&first"
       set testv = "$&test"
@@ -129,24 +162,25 @@ foreach range 0 1
       alterparam ttest = $testv
       set shift = 0
       repeat 3
-        alterparam dph = $shift
+        alterparam lag = $shift
         reset
-        tran 2n $stopv
+        tran 1n $stopv
         let edge = -1
         let vin = 0
         let vmean = 0
         let vlate = 0
         let vearly = 0
         meas tran edge when v(ref)=$half rise=2
-        meas tran vin find v(in) at=edge
-        meas tran vmean find v(xdut.mean) at=edge
-        let tlate = edge + 1n
-        let tearly = edge - 1n
+        let sample = edge + $ap * 1e-9
+        let tlate = sample + 1n
+        let tearly = sample - 1n
+        meas tran vin find v(in) at=sample
+        meas tran vmean find v(xdut.mean) at=sample
         meas tran vlate find v(in) at=tlate
         meas tran vearly find v(in) at=tearly
         let rate = (vlate - vearly) / 2n
         let diff = vin - vmean
-        let newshift = $shift + 6.283185307 * $freq * ($target / 1000 - diff) / rate
+        let newshift = $shift - ($target / 1000 - diff) / rate
         set shift = "$&newshift"
       end
       let read = edge + 200n
@@ -157,18 +191,12 @@ foreach range 0 1
       meas tran sgread find v(sign) at=read
       meas tran sgbefore find v(sign) at=before
       meas tran delay when v(sign)=$half cross=1 td=edge
-      let held = edge + 10n
-      let vhi = 0
-      let vhm = 0
-      meas tran vhi find v(xdut.hi) at=held
-      meas tran vhm find v(xdut.mean) at=held
-      let heldmv = 1000 * (vhi - vhm)
       let ratio = sgread / (2 * $half)
       let early = sgbefore / (2 * $half)
       let diffmv = 1000 * diff
       let ripplemv = 1000 * (vmean - $half)
       let delayns = 1e9 * (delay - edge)
-      echo decision $range $slope $target $&diffmv $&ratio $&early $&delayns $&ripplemv $&heldmv
+      echo decision $range $slope $target $&diffmv $&ratio $&early $&delayns $&ripplemv
     end
   end
 end

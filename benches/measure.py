@@ -549,8 +549,8 @@ def bench_cbank(folder):
             "c_ratio": c_ratio, "cf_ratio": cf_ratio, "ratio_error_pct": ratio_error((c_ratio, cf_ratio))}
 
 
-def read_printed(path):
-    """The name = value lines and the decision lines that the cmp deck echoes."""
+def read_printed(path, fields=8):
+    """The name = value lines and the decision lines that the cmp decks echo."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: missing")
@@ -567,18 +567,59 @@ def read_printed(path):
                 cases.append(tuple(float(word) for word in words[1:]))
             except ValueError:
                 raise MeasureError(f"{path}: unreadable decision line '{line}'") from None
-            if len(cases[-1]) != 9:
-                raise MeasureError(f"{path}: decision line with {len(cases[-1])} fields, not 9")
+            if len(cases[-1]) != fields:
+                raise MeasureError(f"{path}: decision line with {len(cases[-1])} fields, not {fields}")
     return values, cases
 
 
-def offset_mv(low, high, trip):
+def require(values, names, source="run.log"):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{', '.join(missing)} missing from {source}")
+    return [values[name] for name in names]
+
+
+def offset_mv(low, high, trip, width):
     """The bisection's trip point, only when SIGN read 0 at the low end and 1 at the high end."""
     if not (low < 0.2 and high > 0.8):
         raise MeasureError(f"the bisection did not bracket the trip point (SIGN {low:.3g} and {high:.3g} of VDD)")
+    if not 0 <= width < 0.1:
+        raise MeasureError(f"the bisection ended {width:.3g} mV wide")
     if abs(trip) >= 19.9:
         raise MeasureError(f"trip point {trip:.4g} mV at the end of the bracket")
     return trip
+
+
+def bench_cmp_offset(folder):
+    values, _ = read_printed(folder / "run.log")
+    low, high, trip, width, active, idle, sign = require(values, (
+        "offset_bracket_low", "offset_bracket_high", "offset_trip_mv", "offset_width_mv",
+        "idd_active_ua", "idd_idle_ua", "sign_idle"))
+    if sign > 0.2:
+        raise MeasureError(f"SIGN sits at {sign:.3g} of VDD with ACT low")
+    return {"offset_mv": offset_mv(low, high, trip, width), "idd_active_ua": active, "idd_idle_ua": idle}
+
+
+# The bisection of the flip must end this narrow, in ns, or it was not a clean flip.
+FLIP_WIDTH_NS = 0.05
+
+
+def aperture(values):
+    """Aperture delay and dynamic offset from the flips on the rising and the falling slope."""
+    flips, slews = {}, {}
+    for slope, early_high in (("rise", True), ("fall", False)):
+        early, late, flip, width, slew = require(values, tuple(f"aperture_{slope}_{name}" for name in (
+            "early", "late", "ns", "width_ns", "slew_mv_ns")))
+        if early_high and not (early > 0.8 and late < 0.2) or not early_high and not (early < 0.2 and late > 0.8):
+            raise MeasureError(f"the {slope} slope's bisection did not bracket the flip (SIGN {early:.3g}, {late:.3g})")
+        if not 0 <= width <= FLIP_WIDTH_NS:
+            raise MeasureError(f"the {slope} slope's flip was found only to {width:.3g} ns")
+        if not slew > 0:
+            raise MeasureError(f"no slew on the {slope} slope")
+        flips[slope], slews[slope] = flip, slew
+    delay = (flips["rise"] + flips["fall"]) / 2
+    dynamic = (slews["rise"] + slews["fall"]) / 2 * (flips["fall"] - flips["rise"]) / 2
+    return delay, dynamic
 
 
 # The decision window ends 300 ns after the edge, so a SIGN that never crossed is reported at that bound.
@@ -592,7 +633,7 @@ def decision_figures(cases, tolerance_mv=0.15):
     if found != wanted or len(cases) != len(wanted):
         raise MeasureError(f"decision cases {sorted(found)} are not the eight expected")
     errors, slowest = 0, 0.0
-    for rng, slope, target, diff, read, before, delay, ripple, held in cases:
+    for rng, slope, target, diff, read, before, delay, ripple in cases:
         if abs(diff - target) > tolerance_mv:
             raise MeasureError(f"range {rng:g}, slope {slope:g}: IN - mean was {diff:.4g} mV, not {target:g} mV")
         right = read > 0.8 if target > 0 else read < 0.2
@@ -605,14 +646,10 @@ def decision_figures(cases, tolerance_mv=0.15):
 
 def bench_cmp(folder):
     values, cases = read_printed(folder / "run.log")
-    for name in ("offset_bracket_low", "offset_bracket_high", "offset_trip_mv"):
-        if name not in values:
-            raise MeasureError(f"{name} is missing from run.log")
-    figures = {"offset_mv": offset_mv(values["offset_bracket_low"], values["offset_bracket_high"],
-                                      values["offset_trip_mv"])}
+    delay, dynamic = aperture(values)
     errors, slowest = decision_figures(cases)
-    figures["decision_errors"] = float(errors)
-    figures["decision_ns"] = slowest
+    figures = {"aperture_ns": delay, "dynamic_offset_mv": dynamic,
+               "decision_errors": float(errors), "decision_ns": slowest}
     for rng in (0, 1):
         rising = [case[7] for case in cases if case[0] == rng and case[1] == 1]
         figures[f"ripple_r{rng}_mv"] = sum(rising) / len(rising)
@@ -622,7 +659,8 @@ def bench_cmp(folder):
 BENCHES = {"startup": bench_startup, "bias_startup": bench_bias_startup, "buf_pm": bench_buf_pm, "tune": bench_tune,
            "ac": bench_ac, "main": bench_main, "thd": bench_thd, "ring": bench_ring, "psens": bench_psens,
            "tdrift": bench_tdrift, "idd": bench_idd, "noise": bench_noise, "op": bench_op, "core": bench_core,
-           "rf": bench_rf, "cbank": bench_cbank, "cmp": bench_cmp}
+           "rf": bench_rf, "cbank": bench_cbank, "cmp": bench_cmp,
+           "cmp_offset": bench_cmp_offset}
 
 
 def main(argv):

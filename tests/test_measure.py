@@ -572,22 +572,75 @@ def _cases(read_of=lambda target: 1.0 if target > 0 else 0.0, delay=47.0):
         for slope in (1, -1):
             for target in (2.5, -2.5):
                 read = read_of(target)
-                cases.append((rng, slope, target, target + 0.01, read, 1.0 - read, delay, -1.0 * slope, target))
+                cases.append((rng, slope, target, target + 0.01, read, 1.0 - read, delay, -1.0 * slope))
     return cases
 
 
+def _aperture_lines(rise=2.0, fall=4.0, slew=2.0):
+    lines = ["aperture_rise_early = 1", "aperture_rise_late = 0", "aperture_fall_early = 0", "aperture_fall_late = 1"]
+    for slope, flip in (("rise", rise), ("fall", fall)):
+        lines += [f"aperture_{slope}_ns = {flip}", f"aperture_{slope}_width_ns = 0.01",
+                  f"aperture_{slope}_slew_mv_ns = {slew}"]
+    return lines
+
+
+def _values(lines):
+    return {line.split()[0]: float(line.split()[2]) for line in lines}
+
+
 def test_offset_mv_bracketed_keeps_sign():
-    assert measure.offset_mv(0.0, 1.0, -1.25) == -1.25
-    assert measure.offset_mv(0.0, 1.0, 0.7) == 0.7
+    assert measure.offset_mv(0.0, 1.0, -1.25, 0.01) == -1.25
+    assert measure.offset_mv(0.0, 1.0, 0.7, 0.01) == 0.7
 
 
-def test_offset_mv_unbracketed_fails():
+def test_offset_mv_unbracketed_or_open_fails():
     with pytest.raises(measure.MeasureError):
-        measure.offset_mv(1.0, 1.0, 0.0)
+        measure.offset_mv(1.0, 1.0, 0.0, 0.01)
     with pytest.raises(measure.MeasureError):
-        measure.offset_mv(0.0, 0.0, 0.0)
+        measure.offset_mv(0.0, 0.0, 0.0, 0.01)
     with pytest.raises(measure.MeasureError):
-        measure.offset_mv(0.0, 1.0, 19.9988)
+        measure.offset_mv(0.0, 1.0, 19.9988, 0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.offset_mv(0.0, 1.0, 0.5, 2.0)
+
+
+def test_bench_cmp_offset_reads_run_log(tmp_path):
+    lines = ["offset_bracket_low = 0", "offset_bracket_high = 1", "offset_trip_mv = -0.9", "offset_width_mv = 0.01",
+             "idd_active_ua = 19.7", "idd_idle_ua = 0.001", "sign_idle = 0"]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    figures = measure.bench_cmp_offset(tmp_path)
+    assert figures == {"offset_mv": -0.9, "idd_active_ua": 19.7, "idd_idle_ua": 0.001}
+    (tmp_path / "run.log").write_text("\n".join(lines[:-1] + ["sign_idle = 1"]) + "\n")
+    with pytest.raises(measure.MeasureError, match="ACT low"):
+        measure.bench_cmp_offset(tmp_path)
+    (tmp_path / "run.log").write_text("offset_bracket_low = 0\noffset_trip_mv = x\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_cmp_offset(tmp_path)
+
+
+def test_aperture_is_the_mean_flip_and_offset_has_its_sign():
+    # flips at 2 and 4 ns on 2 mV/ns: 3 ns of delay and +2 mV of offset (the falling flip is the later one)
+    delay, dynamic = measure.aperture(_values(_aperture_lines()))
+    assert delay == pytest.approx(3.0)
+    assert dynamic == pytest.approx(2.0)
+    delay, dynamic = measure.aperture(_values(_aperture_lines(rise=4.0, fall=2.0)))
+    assert delay == pytest.approx(3.0)
+    assert dynamic == pytest.approx(-2.0)
+
+
+def test_aperture_refuses_unbracketed_or_open_flips():
+    values = _values(_aperture_lines())
+    values["aperture_fall_late"] = 0.0
+    with pytest.raises(measure.MeasureError, match="bracket"):
+        measure.aperture(values)
+    values = _values(_aperture_lines())
+    values["aperture_rise_width_ns"] = 2000.0
+    with pytest.raises(measure.MeasureError):
+        measure.aperture(values)
+    values = _values(_aperture_lines())
+    del values["aperture_fall_ns"]
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.aperture(values)
 
 
 def test_decision_figures_counts_wrong_and_worst_delay():
@@ -603,8 +656,8 @@ def test_decision_figures_counts_wrong_and_worst_delay():
 
 def test_decision_figures_unprimed_edge_is_an_error():
     cases = _cases()
-    rng, slope, target, diff, read, before, delay, ripple, held = cases[0]
-    cases[0] = (rng, slope, target, diff, read, read, delay, ripple, held)
+    rng, slope, target, diff, read, before, delay, ripple = cases[0]
+    cases[0] = (rng, slope, target, diff, read, read, delay, ripple)
     assert measure.decision_figures(cases)[0] == 1
 
 
@@ -624,13 +677,13 @@ def test_decision_figures_refuses_bad_input():
 
 
 def test_bench_cmp_reads_run_log(tmp_path):
-    lines = ["offset_bracket_low = 0", "offset_bracket_high = 1", "offset_trip_mv = -0.9"]
+    lines = _aperture_lines()
     lines += ["decision " + " ".join(f"{value:g}" for value in case) for case in _cases()]
     (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
     figures = measure.bench_cmp(tmp_path)
-    assert figures["offset_mv"] == -0.9
+    assert figures["aperture_ns"] == pytest.approx(3.0)
     assert figures["decision_errors"] == 0.0
     assert figures["ripple_r0_mv"] == -1.0
-    (tmp_path / "run.log").write_text("offset_bracket_low = 0\noffset_trip_mv = x\n")
-    with pytest.raises(measure.MeasureError):
+    (tmp_path / "run.log").write_text("\n".join(lines + ["decision 0 1 2.5 2.5 1 0 40"]) + "\n")
+    with pytest.raises(measure.MeasureError, match="fields"):
         measure.bench_cmp(tmp_path)
