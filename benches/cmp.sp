@@ -4,9 +4,11 @@
 .param fin=2.5meg amp=0.15 lag=0 tfirst=4u ttest=6u
 
 * supplies and bias
-vdd vdd 0 {vdd}
-vmid mid 0 {vdd/2}
-ven ensrc 0 pwl(0 0 10n {vdd})
+* VDD ramps from zero, so the operating point at t = 0 is the trivial one. With VDD up at t = 0 and
+* every enable low, the floating tail and latch nodes stopped a few mismatch samples at ff_cold.
+vdd vdd 0 pwl(0 0 20n {vdd})
+vmid mid 0 pwl(0 0 20n {vdd/2})
+ven ensrc 0 pwl(0 0 30n 0 40n {vdd})
 ren ensrc en 1k
 iitune itune 0 dc 16u
 xbias vdd 0 en itune mid vc vbn vbp vcasp vcasn ocobpf_bias
@@ -22,7 +24,7 @@ rref refsrc ref 1k
 
 * IN, the filter's OUT through the buffer's 200 ohm, with the ADC's load
 * A cosine from 0.6 us starts at its peak, so the mean carries no start-up term. lag delays it.
-bin insrc 0 v = {vdd/2} + {amp} * cos(6.283185307 * {fin} * (time - 0.6u - {lag}))
+bin insrc 0 v = {vdd/2} * min(1, time / 20n) + {amp} * cos(6.283185307 * {fin} * (time - 0.6u - {lag}))
 + * min(1, max(0, (time - 0.6u) / 5n))
 rbuf insrc in 200
 radc in adc 200

@@ -4,9 +4,11 @@
 .param dx=0 acton=1
 
 * supplies and bias
-vdd vdd 0 {vdd}
-vmid mid 0 {vdd/2}
-ven ensrc 0 pwl(0 0 10n {vdd})
+* VDD ramps from zero, so the operating point at t = 0 is the trivial one. With VDD up at t = 0 and
+* every enable low, the floating tail and latch nodes stopped a few mismatch samples at ff_cold.
+vdd vdd 0 pwl(0 0 20n {vdd})
+vmid mid 0 pwl(0 0 20n {vdd/2})
+ven ensrc 0 pwl(0 0 30n 0 40n {vdd})
 ren ensrc en 1k
 iitune itune 0 dc 16u
 xbias vdd 0 en itune mid vc vbn vbp vcasp vcasn ocobpf_bias
@@ -20,7 +22,7 @@ vref refsrc 0 pwl(0 0 550n 0 551n {vdd*acton} 750n {vdd*acton} 751n 0)
 rref refsrc ref 1k
 
 * IN through the buffer's 200 ohm with the ADC's load, stepped by dx 50 ns before REF
-bin insrc 0 v = {vdd/2} + {dx} * min(1, max(0, (time - 500n) / 1n))
+bin insrc 0 v = {vdd/2} * min(1, time / 20n) + {dx} * min(1, max(0, (time - 500n) / 1n))
 rbuf insrc in 200
 radc in adc 200
 cadc adc 0 5p
