@@ -1,0 +1,78 @@
+* ocobpf_cmp: OUT against its own mean, continuous preamplifier and a latch strobed by REF
+.subckt ocobpf_cmp VDD VSS ACT VBN PRE REF IN SIGN
+
+* precharge inverter
+XMPN PREB PRE VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMPP PREB PRE VDD VDD sg13_hv_pmos w=2u l=0.4u
+
+* mean filter, tau = 2 Mohm x 5 pF = 10 us
+XRM1 IN M1 VSS rhigh w=0.5u l=84u
+XRM2 M2 M1 VSS rhigh w=0.5u l=84u
+XRM3 M2 M3 VSS rhigh w=0.5u l=84u
+XRM4 M4 M3 VSS rhigh w=0.5u l=84u
+XRM5 M4 M5 VSS rhigh w=0.5u l=84u
+XRM6 M6 M5 VSS rhigh w=0.5u l=84u
+XRM7 M6 M7 VSS rhigh w=0.5u l=84u
+XRM8 MEAN M7 VSS rhigh w=0.5u l=84u
+XCM MEAN VSS cap_cmim w=58u l=58u                   $ 5 pF
+
+* precharge of the mean while PRE is high
+XMQN IN PRE MEAN VSS sg13_hv_nmos w=1u l=0.45u
+XMQP IN PREB MEAN VDD sg13_hv_pmos w=1u l=0.4u
+
+* bias, half a VBN unit mirrored into the PMOS tail
+XMB1 NB VBN VSS VSS sg13_hv_nmos w=2.5u l=2u       $ half a unit, 2.5 uA, so the preamplifier gets the rest of 20 uA
+XMB2 BP ACT NB VSS sg13_hv_nmos w=2u l=0.45u       $ breaks the unit while ACT is low
+XMB3 BP BP VDD VDD sg13_hv_pmos w=5u l=2u          $ 2.5 uA diode
+XMB4 BP ACT VDD VDD sg13_hv_pmos w=1u l=0.4u       $ holds the tail off while ACT is low
+
+* preamplifier, 17.5 uA
+* The cascodes keep the latch's kick on DA and DB off the input pair's gates. Without them the kick
+* reached IN and the mean through different impedances and gave 1.3 mV of systematic offset.
+XMT S BP VDD VDD sg13_hv_pmos w=35u l=2u ng=7      $ 7 x the diode
+XM1 PA IN S S sg13_hv_pmos w=160u l=1u ng=16       $ 160 um2 each for 0.5 mV sigma, W/L 160 for gm at little drain area
+XM2 PB MEAN S S sg13_hv_pmos w=160u l=1u ng=16
+XMC1 DA VSS PA PA sg13_hv_pmos w=10u l=0.5u ng=2   $ gate at VSS, so PA sits a Vsg above ground with room for the pair
+XMC2 DB VSS PB PB sg13_hv_pmos w=10u l=0.5u ng=2
+XRA DA VSS VSS rppd w=1u l=160u                    $ 42 kohm, gain near 6.5 and a 3 ns pole
+XRB DB VSS VSS rppd w=1u l=160u
+
+* strobe, STBB = not (REF and ACT)
+XMGN1 STBB REF G1 VSS sg13_hv_nmos w=2u l=0.45u
+XMGN2 G1 ACT VSS VSS sg13_hv_nmos w=2u l=0.45u
+XMGP1 STBB REF VDD VDD sg13_hv_pmos w=2u l=0.4u
+XMGP2 STBB ACT VDD VDD sg13_hv_pmos w=2u l=0.4u
+
+* regenerative latch, PMOS inputs, both outputs reset low
+* DA falls when IN rises, so DA drives the side whose output sets SIGN.
+XML0 LT STBB VDD VDD sg13_hv_pmos w=2u l=2u        $ long, so the tail current stays near 50 uA and the inputs near weak inversion
+XML1 LP DB LT VDD sg13_hv_pmos w=16u l=1u ng=2     $ 16 um2 for a latch offset under the preamplifier's gain
+XML2 LQ DA LT VDD sg13_hv_pmos w=16u l=1u ng=2
+XML3 OA OB LP VDD sg13_hv_pmos w=4u l=1u           $ 4 um2 each, the latch's next offset after its inputs
+XML4 OB OA LQ VDD sg13_hv_pmos w=4u l=1u
+XML5 OA OB VSS VSS sg13_hv_nmos w=2u l=1u
+XML6 OB OA VSS VSS sg13_hv_nmos w=2u l=1u
+XML7 OA STBB VSS VSS sg13_hv_nmos w=1u l=0.45u
+XML8 OB STBB VSS VSS sg13_hv_nmos w=1u l=0.45u
+XML9 LP STBB VSS VSS sg13_hv_nmos w=1u l=0.45u
+XML10 LQ STBB VSS VSS sg13_hv_nmos w=1u l=0.45u
+
+* equal output buffers, so the set-reset latch loads both sides alike
+XMIA1 OAN OA VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMIA2 OAN OA VDD VDD sg13_hv_pmos w=2u l=0.4u
+XMIB1 OBN OB VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMIB2 OBN OB VDD VDD sg13_hv_pmos w=2u l=0.4u
+
+* set-reset latch, OB sets, OA or ACT low resets
+* SIGN = nand(OBN, SB) and SB = nand(OAN, ACT, SIGN)
+XMSA1 SIGN OBN SA1 VSS sg13_hv_nmos w=2u l=0.45u
+XMSA2 SA1 SB VSS VSS sg13_hv_nmos w=2u l=0.45u
+XMSA3 SIGN OBN VDD VDD sg13_hv_pmos w=2u l=0.4u
+XMSA4 SIGN SB VDD VDD sg13_hv_pmos w=2u l=0.4u
+XMSB1 SB OAN SB1 VSS sg13_hv_nmos w=3u l=0.45u
+XMSB2 SB1 ACT SB2 VSS sg13_hv_nmos w=3u l=0.45u
+XMSB3 SB2 SIGN VSS VSS sg13_hv_nmos w=3u l=0.45u
+XMSB4 SB OAN VDD VDD sg13_hv_pmos w=2u l=0.4u
+XMSB5 SB ACT VDD VDD sg13_hv_pmos w=2u l=0.4u
+XMSB6 SB SIGN VDD VDD sg13_hv_pmos w=2u l=0.4u
+.ends ocobpf_cmp
