@@ -1,7 +1,7 @@
 ocobpf lvl: level shifters with the bias, their edges, static currents, VDDD lost and a slow VDD ramp
 .include cells/ocobpf_bias.spice
 
-.param tdrop=100 tramp=1u tend=1 ramped=0
+.param tdrop=100 tramp=1u tend=1 ramped=0 enabled=1
 
 * supplies
 * VDDD can be dropped at tdrop (in us) while VDD stays up. In the ramp case VDDD is up from the start and
@@ -21,8 +21,8 @@ rref vrefin vref 100
 xbias vdd 0 en itune vref vc vbn vbp vcasp vcasn ocobpf_bias
 
 * EN and AUTO rise at 10 us and AUTO toggles at 55 and 60 us. In the ramp case both sources sit at 0 V on
-* a base tied to VDD, so EN and AUTO follow the ramp.
-ven ensrc enbase pwl(0 0 10u 0 10.001u {vdd*(1-ramped)})
+* a base tied to VDD, so EN and AUTO follow the ramp. With enabled=0, EN stays low.
+ven ensrc enbase pwl(0 0 10u 0 10.001u {vdd*(1-ramped)*enabled})
 vauto autosrc enbase pwl(0 0 10u 0 10.001u {vdd*(1-ramped)} 55u {vdd*(1-ramped)} 55.001u 0 60u 0
 + 60.001u {vdd*(1-ramped)})
 rbaseup vdd enbase {0.001+1e12*(1-ramped)}
@@ -96,16 +96,25 @@ set wr_vecnames
 save v(data) v(hsrc) v(auto) v(tune_d) v(ref_d) v(pre_d) v(code_d0) v(code_d1) v(code_d2) v(code_d3)
 + v(code_d4) v(code_d5) v(sign) v(range) v(tune) v(ref) v(pre) v(act) v(code0) v(code1) v(code2)
 + v(code3) v(code4) v(code5) v(en_d) v(range_d) v(sign_d) v(xdut.vgood) v(vdd) v(vddd)
-+ vlvl#branch vdlvl#branch @n.xdut.xprp.nsg13_hv_pmos[ids] @n.xdut.xgtop.nsg13_hv_pmos[ids]
-+ @n.xdut.xgpb.nsg13_hv_pmos[ids] @n.xdut.xgwk.nsg13_hv_pmos[ids]
++ vlvl#branch vdlvl#branch
 tran 1n 65u 0 5n
 wrdata lvl_edges.txt v(data) v(hsrc) v(auto) v(tune_d) v(ref_d) v(pre_d) v(code_d0) v(code_d1) v(code_d2)
 + v(code_d3) v(code_d4) v(code_d5) v(sign) v(range) v(tune) v(ref) v(pre) v(act) v(code0) v(code1) v(code2)
 + v(code3) v(code4) v(code5) v(en_d) v(range_d) v(sign_d) v(xdut.vgood) v(vdd) v(vddd)
-+ vlvl#branch vdlvl#branch @n.xdut.xprp.nsg13_hv_pmos[ids] @n.xdut.xgtop.nsg13_hv_pmos[ids]
-+ @n.xdut.xgpb.nsg13_hv_pmos[ids] @n.xdut.xgwk.nsg13_hv_pmos[ids]
++ vlvl#branch vdlvl#branch
+
+* shifters alone
+* The extracted netlist renames the detectors' devices, so their current cannot be probed and subtracted.
+* Instead EN stays low here, which turns off the bias and with it both detectors, and the inputs toggle as
+* above.
+alterparam enabled=0
+reset
+save vlvl#branch vdlvl#branch v(vdd) v(vddd)
+tran 10n 52u 0 20n
+wrdata lvl_idle.txt vlvl#branch vdlvl#branch v(vdd) v(vddd)
 
 * VDDD lost at 45 us with every input high, VDD and EN up
+alterparam enabled=1
 alterparam tdrop=45
 alterparam tend=0
 reset

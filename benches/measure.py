@@ -670,15 +670,6 @@ def upward_crossings(values, level):
     return int(np.count_nonzero(above[1:] & ~above[:-1]))
 
 
-def shifter_current(total, detectors):
-    """Supply current of the shifters alone: the block's own less its detectors'. It fails where the
-    detectors would carry clearly more than the block draws, which no real run gives."""
-    rest = total - sum(abs(current) for current in detectors)
-    if rest < -max(1e-9, 0.01 * abs(total)):
-        raise MeasureError(f"detectors {sum(map(abs, detectors)):.4g} A exceed the block's {total:.4g} A")
-    return abs(rest)
-
-
 def undefined_count(vectors, names, limit):
     """Outputs whose highest value exceeds limit."""
     return sum(1 for name in names if float(np.max(vector(vectors, name))) > limit)
@@ -686,8 +677,8 @@ def undefined_count(vectors, names, limit):
 
 LVL_UP = ("tune", "ref", "pre", "code0", "code1", "code2", "code3", "code4", "code5")
 LVL_DOWN = ("sign", "range")
-LVL_DETECTORS = ("xprp", "xgtop", "xgpb", "xgwk")
 LVL_STATES = {"low": (8e-6, 9.9e-6), "enabled": (37e-6, 39.9e-6), "high": (47e-6, 49.9e-6)}
+LVL_IDLE_STATES = {"enabled": "inputs_low", "high": "inputs_high"}
 
 
 def bench_lvl(folder):
@@ -717,18 +708,24 @@ def bench_lvl(folder):
     figures["delay_ns"] = max(figures[label] for label, *_ in edges)
 
     # static states
-    detector_names = [f"@n.xdut.{name}.nsg13_hv_pmos[ids]" for name in LVL_DETECTORS]
+    # The VDD side of the shifters is read from the run with EN low, where the bias and the detectors are
+    # off. The VDDD side carries no detector and is read in both runs.
+    totals = {}
     worst = 0.0
     for state, (start, stop) in LVL_STATES.items():
-        total = average(time, vector(vectors, "vlvl#branch"), start, stop)
-        detectors = [average(time, vector(vectors, name), start, stop) for name in detector_names]
+        totals[state] = abs(average(time, vector(vectors, "vlvl#branch"), start, stop))
         low_side = abs(average(time, vector(vectors, "vdlvl#branch"), start, stop))
-        high_side = shifter_current(total, detectors)
-        figures[f"idd_{state}_ua"] = abs(total) * 1e6
-        figures[f"shifters_vdd_{state}_na"] = high_side * 1e9
+        figures[f"idd_{state}_ua"] = totals[state] * 1e6
         figures[f"shifters_vddd_{state}_na"] = low_side * 1e9
-        figures[f"present_detector_{state}_ua"] = abs(detectors[0]) * 1e6
-        figures[f"vgood_detector_{state}_ua"] = sum(abs(current) for current in detectors[1:]) * 1e6
+        worst = max(worst, low_side)
+    idle_time, idle = read_tran(folder / "lvl_idle.txt")
+    for state, label in LVL_IDLE_STATES.items():
+        start, stop = LVL_STATES[state]
+        high_side = abs(average(idle_time, vector(idle, "vlvl#branch"), start, stop))
+        low_side = abs(average(idle_time, vector(idle, "vdlvl#branch"), start, stop))
+        figures[f"shifters_vdd_{label}_na"] = high_side * 1e9
+        figures[f"shifters_vddd_idle_{label}_na"] = low_side * 1e9
+        figures[f"detectors_{state}_ua"] = (totals[state] - high_side) * 1e6
         worst = max(worst, high_side, low_side)
     figures["static_na"] = worst * 1e9
 

@@ -750,7 +750,7 @@ LVL_IN = 40e-6, 50e-6
 LVL_AUTO = 10e-6, 55e-6, 60e-6
 
 
-def write_lvl(folder, delays=None, stuck=(), never=(), vgood_at=2.5, total=12e-6, detectors=(2.5e-6, 6e-6, 3e-6, 0.45e-6)):
+def write_lvl(folder, delays=None, stuck=(), never=(), vgood_at=2.5, total=12e-6, idle=50e-9, idle_low_side=2e-9):
     """Bench files with every output a copy of its input, late by delays[name] (seconds, rise and fall)."""
     delays = delays or {}
     vdd, vddd = 3.3, 1.2
@@ -773,9 +773,9 @@ def write_lvl(folder, delays=None, stuck=(), never=(), vgood_at=2.5, total=12e-6
         vectors[f"v({name})"] = ramp_signal(time, [at + late for at in LVL_AUTO], high)
     vectors["vlvl#branch"] = total * flat
     vectors["vdlvl#branch"] = 2e-9 * flat
-    for name, current in zip(measure.LVL_DETECTORS, detectors):
-        vectors[f"@n.xdut.{name}.nsg13_hv_pmos[ids]"] = -current * flat
     write_tran(folder / "lvl_edges.txt", time, vectors)
+    write_tran(folder / "lvl_idle.txt", time, {"vlvl#branch": idle * flat, "vdlvl#branch": idle_low_side * flat,
+                                               "v(vdd)": vdd * flat, "v(vddd)": vddd * flat})
 
     time = np.linspace(0, 58e-6, 2321)
     off = {name: ramp_signal(time, [40e-6] if name in stuck else [40e-6, 46e-6], vdd)
@@ -822,10 +822,11 @@ def test_rising_at_reads_the_last_rise_and_fails_undecided():
         measure.rising_at(time, np.full_like(time, 3.3), 1.65, supply)
 
 
-def test_shifter_current_subtracts_the_detectors():
-    assert measure.shifter_current(10e-6, [-2.5e-6, 7.45e-6]) == pytest.approx(50e-9)
-    with pytest.raises(measure.MeasureError, match="exceed"):
-        measure.shifter_current(10e-6, [2.5e-6, 8e-6])
+def test_bench_lvl_static_takes_the_worse_side_of_the_idle_run(tmp_path):
+    write_lvl(tmp_path, idle=30e-9, idle_low_side=80e-9)
+    figures = measure.bench_lvl(tmp_path)
+    assert figures["static_na"] == pytest.approx(80.0, rel=1e-3)
+    assert figures["shifters_vdd_inputs_high_na"] == pytest.approx(30.0, rel=1e-3)
 
 
 def test_bench_lvl_known_answer(tmp_path):
@@ -838,7 +839,7 @@ def test_bench_lvl_known_answer(tmp_path):
     assert figures["act_rise_ns"] == pytest.approx(1.5, abs=0.01)
     assert figures["delay_ns"] == pytest.approx(2.0, abs=0.01)
     assert figures["static_na"] == pytest.approx(50.0, rel=1e-3)
-    assert figures["vgood_detector_high_ua"] == pytest.approx(9.45, rel=1e-3)
+    assert figures["detectors_high_ua"] == pytest.approx(11.95, rel=1e-3)
     assert figures["undefined"] == 0
     assert figures["vgood_on_v"] == pytest.approx(2.5, abs=0.01)
 
