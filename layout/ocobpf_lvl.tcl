@@ -117,11 +117,12 @@ set resistor_table {
 # An island is a device, a resistor island (its resistors from the lowest bar up) or a matched group: a
 # finger pattern (A for the first device) and its devices.
 # The VDDD side of the down-shifters and of EN_D shares one row, with every thin device at its left end.
-# The up-shifters stand two to a row, above the rest.
+# The up-shifters stand two to a row, above the rest. GOODB is kept short, because at a VDD of about 0.6 V
+# only picoamperes charge it, and a long track let EN_D pulse on the slow VDD ramp.
 set row_table {
-    {XGBL XGSK XGN2 XGIN}
+    {XGSK XGN2 XGIN XGBL}
     {{XGDR1 XGDR2 XGDR3 XGDR4 XGDR5 XGDR6 XGDR7 XGDR8}}
-    {XGWK XGTOP XGDD XGPB XGIP}
+    {XGTOP XGDD XGIP XGPB XGWK}
     {XPRN XPRE XPRIN XPRBN XACN1 XACN2 XACN3 XACON XENN1 XENN2 XENN3 XENIN}
     {XPRP XPRC XPRIP XPRBP {ABC XACP1 XACP2 XACP3} XACOP {ABC XENP1 XENP2 XENP3} XENIP}
     {XSGP2 XSGN2 XRGP2 XRGN2 XENP5 XENN5 XSGN1 XRGN1 XENN4 XSGP1 XRGP1 XENP4}
