@@ -51,7 +51,7 @@ cadc adc 0 5p
 TRANSIENT = """
 * KLU, and Sparse without a shunt, stalled with "timestep too small" at edges of REF and PRE, where the
 * shifters' and the comparator's latches flip.
-.options sparse rshunt=1e12
+.options sparse rshunt=1e12 cshunt=1e-14 reltol=1e-3
 
 * VREF and VIN sit at mid-supply; the ITUNE pin is left open
 evref vref_src 0 vdd 0 0.5
