@@ -24,8 +24,7 @@ AC_SWEEP = {0: "ac dec 200 300k 6meg", 1: "ac dec 200 600k 12meg"}
 # ngspice to catch up, so the controller reads its inputs up to one analog step late.
 TIME_REVERSAL = r"time reversal .* in Icarus Shim VPI"
 
-# The controller's outputs reach the analog block over about 300 um of Metal2. Without the wire's R and C,
-# the buffers' 50 ps edges stalled ngspice in the PRE shifter's latch ("timestep too small").
+# The controller's outputs reach the analog block over about 300 um of Metal2.
 WIRE_OHMS = 200
 WIRE_FARADS = "30f"
 
@@ -49,8 +48,9 @@ cadc adc 0 5p
 """
 
 TRANSIENT = """
-* KLU, and Sparse without a shunt, stalled with "timestep too small" at edges of REF and PRE, where the
-* shifters' and the comparator's latches flip.
+* At edges of REF and PRE the internal nodes of many devices ring by a fraction of a millivolt from step
+* to step, and with the sign-off's own options ngspice ended in "timestep too small" there. Sparse, a
+* 10 fF shunt on every node and reltol 1e-3 carry it through; each edge still costs about 100 points.
 .options sparse rshunt=1e12 cshunt=1e-14 reltol=1e-3
 
 * VREF and VIN sit at mid-supply; the ITUNE pin is left open
