@@ -228,8 +228,8 @@ Review of the third landing and of the later steps
 
 The landed filter was run beyond its sign-off (a second draw of 20 seeds at ss_hot, ss_cold and
 ff_cold, six more corners, and its waveforms), which found V1 and V2. The plan's later steps were then
-read by hand calculation, which found U1 to U5. U1 to U5 concern the self-tuned mode, which is not built
-yet.
+read by hand calculation, which found U1 to U5. U1 to U5 concern the self-tuned mode, built in the
+sixth step.
 
 .. list-table::
    :header-rows: 1
@@ -272,14 +272,21 @@ yet.
      - serious
      - Latch on the level-shifted ``ref`` edge and count the remaining skew in the lock budget.
      - ``lock``, ``ctrl_sim`` with the latch modelled
-     - Not built yet (self-tuned mode, in the pending list as ``tune_frontend``).
+     - Fixed. The comparator's latch is strobed by the level-shifted REF, the same net that switches
+       the filter's input, and holds its decision until the next edge; the controller reads it eight
+       clocks later. The comparator reads IN 1.6 to 1.9 ns before REF's edge (its own row,
+       ``cmp_aperture``, schematic), and the design notes count that lead with the buffer's lag in the
+       lock budget. ctrl_sim models the latch (decision at the edge, shown 60 ns later).
    * - U2
      - Keeping the first positive code puts the lock between the strobe's zero and one step above it,
        up to +4.5 % at ff_cold, range 1.
      - serious
      - Keep the last negative code and trim the latch instant to centre the lock.
      - ``lock``, ``ctrl_sim``
-     - Not built yet (``tune_frontend``).
+     - Fixed in the controller: the search keeps the code before the first positive vote, and ctrl_sim
+       checks that each lock is the last code under the solved zero. With the transistor DAC's law the
+       model's locks lie within -0.5 to +2.0 % of the carrier (offsets of +/-2.5 mV included). The
+       latch instant is not trimmed; the lock bench at tt gives the transistors' figure.
    * - U3
      - Nothing waits for VDD: with a 1 ms VDD ramp the search ends near 1.6 V, and with VDDD low the
        up-shifters can hold TUNE high while AUTO is low.
@@ -287,20 +294,30 @@ yet.
      - Gate the controller's en with a VDD-good flag and count the wait from it, gate TUNE and the DAC in
        the VDD domain, and define every up-shifter's output while VDDD is low.
      - ``make lock-cases``, ``lock`` from a VDD ramp
-     - Not built yet (``tune_frontend``).
+     - Built. The controller's en is EN and AUTO and VGOOD, which rises at VDD of 2.36 to 2.56 V
+       (schematic) and needs the bias running; the wait counts from it. TUNE, REF, PRE and the DAC are
+       gated by ACT (AUTO and EN and VDDD present) in the VDD domain, and with VDDD at 0 every
+       up-shifter's output is low (``lvl_undefined`` = 0 at every corner). On the drawn level shifters
+       EN_D pulses once near VDD = 0.6 V on a 1 ms ramp at tt, which restarts and parks the controller
+       before VDD is good; the block's rows stand open for it. ``make lock-cases`` has not been run.
    * - U4
      - The comparator's mean starts from 0 V and still sits 30 to 45 mV below OUT at the first vote, so
        every power-up at ss_hot ends in FAIL.
      - serious
      - Precharge the mean to OUT during the wait, and count its ripple as a known term.
      - ``lock`` from power-up at ss_hot, comparator bench
-     - Not built yet (``tune_frontend``).
+     - Fixed. During the wait the controller holds ``ref`` low and raises ``precharge``, which ties the
+       mean to OUT, so the first vote reads the square wave alone. ctrl_sim models it; the lock bench
+       runs at tt in CI, and at ss_hot only by ``make lock-corners``, which has not been run.
    * - U5
      - A 40 MHz CLK in the analog netlist makes the lock run 16 to 23 CPU minutes a corner.
      - serious
      - Keep CLK inside the co-simulation and latch on ``ref``, so the netlist sees only its edges.
      - ``lock`` CPU time printed by CI
-     - Not built yet (``tune_frontend``).
+     - Built as planned: CLK stays in Icarus and the netlist sees only the controller's output edges.
+       The estimate did not hold. The whole filter costs about 45 ms of CPU a time point, and each edge
+       of REF about a hundred points, so a search takes 50 to 70 CPU minutes at tt. CI runs both ranges
+       at tt and prints their CPU time; the other corners are left to ``make lock-corners``.
 
 Review of the margins landing
 -----------------------------
@@ -401,6 +418,12 @@ copy with the patch applied (``signoff sim`` at tt, by hand, except where CI's o
        from +0.32 to +0.67 % in f0, from -2.3 to -22 % in Q and from -0.15 to -2.3 dB in gain, because the
        bank is read as one series R and C at 1.25 MHz, which a nearly open switch does not follow over
        the Itune span (``model`` at tt). Range 1 does not move.
+   * - ``reference_phase_swapped.patch``
+     - The NAND gates that drive the reference switches take each other's phase of REF, in the input
+       block's schematic and drawing, so the filter's input sits on the low tap while REF is high.
+     - ``reference_amplitude`` (configuration of the input block)
+     - The tuning square wave is upside down, and the refwave bench fails its run at every corner.
+       Not yet seen failing in a CI fault run at the time of writing.
    * - ``mid_code_start.patch``
      - The tuning search starts at code 32 instead of code 0.
      - ``logic_bench``

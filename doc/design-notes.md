@@ -695,15 +695,47 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
   4.7 mV at the sine's slew, its charge lands on one side (-1 to -3 mV), and a matched switch on the mean
   pumps the 2 Mohm node by 0.5 to 2 mV. The second cut has no switch at IN or at the mean: a continuous
   preamplifier ahead of a latch strobed by REF (see the comparator below).
-- The lock bench first drove the level shifters straight from the kit's buffers, whose 50 ps edges
-  stalled ngspice in the PRE shifter's latch ("timestep too small"). The controller's outputs now reach
-  the block through a wire of 200 ohm and 30 fF, as the routing from the controller will. The Icarus
-  shim of d_cosim prints "time reversal" whenever ngspice rejects a step after Icarus has run ahead;
-  Icarus then waits for ngspice, so the controller reads its inputs up to one analog step late. The
-  bench lets that one message through and fails on any other error line.
-- The lock bench costs about 37 ms of CPU a time point with the front on its schematic, and the square
-  wave asks for about 150 points a microsecond, so a search in range 0 takes 10 to 15 CPU minutes. CI
-  runs it at tt, and `make lock-corners` records the other corners.
+- The lock bench ended in ngspice's "timestep too small" at an edge of PRE or REF in every variant
+  we tried with the sign-off's own options (KLU or Sparse, gear or trapezoidal, a wire's R and C after
+  the controller's buffers, slower bridge edges, d_cosim delays of 20 and 40 ns, itl4 = 100, a larger
+  gmin, minbreak, cshunt of 1 fF). Saving every node over the first edges showed the internal nodes of
+  many devices (the level shifters, the comparator, the input switches) ringing by a fraction of a
+  millivolt from step to step. Sparse with a 10 fF shunt on every node (`cshunt`) and reltol 1e-3 got
+  through 48 us with the whole front (hand runs in a scratch folder, not kept), and the bench uses
+  those options. A PWL stand-in for the controller with the same netlist also failed at an edge of REF,
+  so the co-simulation is not the cause. The Icarus shim of d_cosim prints "time reversal" whenever
+  ngspice rejects a step after Icarus has run ahead; Icarus then waits for ngspice, so the controller
+  reads its inputs up to one analog step late. The bench lets that one message through and fails on any
+  other error line.
+- The lock bench costs about 45 ms of CPU a time point, and each edge of REF costs about a hundred
+  points over 6 ns (the bridge's 0.1 ns ramp, the buffer, the shifter's latch, REF into the comparator
+  and the input switches). With REF at 2.5 MHz that is about 28 s of CPU a microsecond of search, so a
+  search takes 50 to 70 CPU minutes at tt, against the plan's 3. CI runs both ranges at tt, and `make
+  lock-corners` and `make lock-cases` (not run yet) take an hour of CPU a run.
+- On the drawn level shifters at tt, EN_D pulses once near VDD = 0.6 V on a 1 ms ramp: VGOOD floats at
+  mid-level there and ENB falls, and about 10 fF of wiring on GOODB delayed VGOOD's fall past the VDDD
+  inverter's flip (the schematic wins the race by about 0.05 V). The pulse restarts the controller,
+  which parks again when EN_D falls, but the block's ramp case counts it as a failure. Shortening GOODB
+  cut its capacitance from 9.7 to 8.7 fF, not enough. A fix belongs in the schematic (VGOOD held low
+  until VDD is well above 0.6 V).
+- The level-shifter bench first probed the detectors' currents by instance name, which an extracted
+  netlist renumbers. It now reads the shifters' own current from a run with EN low, where the bias and
+  the detectors are off; that run is slow (10 to 25 minutes at tt under load).
+- Level-shifter drawing: fingers of 0.5 um or less had their gate contact too close to the pads (M1.b,
+  M2.b), and the 0.15 um fingers and the 0.5 um rppd's end pads fell under minimum area (M1.d, M2.d).
+  The script moves those contacts out by 0.18 um and enlarges the pads.
+- DAC drawing: `write_gds` runs the EXTBlock step, which stops on a block with no rppd, so the DAC's
+  script writes its GDS itself. A single ring around each mirror's six rows would leave N+ more than
+  20 um from a substrate tie (LU.b), so each row has its own ring, the units spread over the rows near
+  a common centroid.
+- Comparator, second cut: a plain 80/2 um pair with 8 kohm loads had a gain of 0.56 and a 2.2 ns pole
+  set by the pair's own drain and Miller capacitance; a W/L-160 pair at 1 um with rppd loads and PMOS
+  cascodes fixed it. With a wide tail both latch nodes charged to VDD before regenerating, and the
+  unequal loads of the set-reset latch decided instead of the input; equal buffers, a NAND latch and a
+  2/2 um tail fixed it. The latch's kick on the preamplifier coupled through the pair's Cgd into IN and
+  the mean at different impedances (1.3 mV of offset); the cascodes cut it to 0.04 mV. The comparator
+  reads IN 1.6 to 1.9 ns before REF's edge, because the preamplifier's delay (about 3.5 ns) is larger
+  than the latch's own, so its aperture is a lead.
 - Input layout: Rf's bars are drawn end for end against the schematic, so that A and T leave towards the
   switches; netgen takes an rppd's ends as interchangeable. The row procedures strap neighbouring bars
   that share a net used by nothing else, which would have left VREF without a track if both short bars
