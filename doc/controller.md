@@ -201,19 +201,30 @@ open and VIN sits at VREF. The run stops 1 us after `done` or `fail`. The bench 
 code on the same netlist in normal mode and finds f0 (zero phase from VIN to T) in an AC run. It prints
 the lock error against the carrier, the time from the start of the ramp to `done`, and `fail`.
 
-CI runs both ranges at tt (10 to 15 CPU minutes a range). `make lock-corners` runs every corner and
-writes the table below.
+CI runs both ranges at tt. `make lock-corners` runs every corner and writes the table below.
+
+The bench does not finish a search yet. ngspice stops with "timestep too small" at one of the edges of
+REF, where the internal nodes of many devices ring by a fraction of a millivolt from step to step
+(design notes, Self-tuned mode). With Sparse, a 10 fF shunt on every node and reltol 1e-3 it gets
+further, and at tt in range 1 (a scratch run of `signoff sim signoff/ocobpf.toml lock_r1` at commit
+dd43842 with those options) it showed the mode working as far as it went: EN_D rose at 7.6 us with VDD
+near 2.45 V, TUNE and PRE rose, the wait ended with PRE falling at 39.56 us, REF ran at 2.5 MHz, the first
+vote at code 0 read negative and the code stepped to 8 at 44.7 us. It stopped at 49.3 us, in the second
+vote. Each edge of REF costs about a hundred time points at about 45 ms of CPU each, so a whole search
+would take 50 to 70 CPU minutes at tt. The lock rows stand open in `signoff/pending`.
 
 <!-- lock-corners begin -->
 Not run yet.
 <!-- lock-corners end -->
 
-RESULTS_COMPARE
+Once the lock bench finishes its searches, this section is to set the transistors' locked code beside the
+model loop's at each corner. The model loop locks at codes 25 and 27 at tt, 40 and 42 at ss_hot, 37 and 39
+at ss_cold, and 12 and 14 at ff_cold (range 0 and range 1, ctrl_sim above).
 
 ## User sequences
 
 `make lock-cases` runs the sequences a user will meet, each at tt on the whole filter, and writes the
-table below. A sequence that ends in more than one lock gives each lock's time, code and error.
+table below. It has not been run, since each sequence needs the lock bench to finish its searches. A sequence that ends in more than one lock gives each lock's time, code and error.
 `tune_off` is the highest TUNE seen while the mode or VDDD was off, where it must stay low.
 
 <!-- lock-cases begin -->

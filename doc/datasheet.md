@@ -239,7 +239,18 @@ The DAC's code multiplies Itune by a fixed ratio a bit, 3.2 to 3.6 % a step (1.5
 6.0 to 9.3 uA at code 0 to 48.6 to 74.4 uA at code 63 over the corners (extracted layout, its own
 configuration).
 
-LOCK_TABLE
+The lock on transistors is not characterised yet: the lock bench, which runs the whole filter with the
+controller in Icarus through d_cosim, stops in ngspice at an edge of the reference before a search ends
+(`doc/controller.md`, The loop on transistors). As far as it ran at tt in range 1 the mode started at
+VDD of about 2.45 V, waited 32 us and stepped the code as designed. The lock error's budget, from the
+model's Q and lag and the comparator's offset budget and lead, puts the lock within -1.4 % to +2.9 % of
+the carrier at the four corners (design notes).
+
+| mode | extra supply current, schematic or drawn block, worst corner |
+|---|---|
+| AUTO low | the level shifters' VDDD-present and VDD-good detectors, which run whenever EN is high (8 to 14 uA), and leakage of the DAC and comparator (under 3 nA) |
+| AUTO high, locked | DAC 0.13 to 0.34 times Itune, comparator about 21 uA, level shifters' detectors about 14 uA |
+| AUTO high, tuning | as locked, plus the reference divider (35 to 59 uA) |
 
 The controller's ports:
 
