@@ -30,12 +30,12 @@ XMB4 BP ACT VDD VDD sg13_hv_pmos w=1u l=0.4u       $ holds the tail off while AC
 * The cascodes keep the latch's kick on DA and DB off the input pair's gates. Without them the kick
 * reached IN and the mean through different impedances and gave 1.3 mV of systematic offset.
 XMT S BP VDD VDD sg13_hv_pmos w=35u l=2u ng=7      $ 7 x the diode
-XM1 PA IN S S sg13_hv_pmos w=160u l=1u ng=16       $ 160 um2 each for 0.5 mV sigma, W/L 160 for gm at little drain area
-XM2 PB MEAN S S sg13_hv_pmos w=160u l=1u ng=16
+XM1 PA IN S S sg13_hv_pmos w=160u l=2u ng=16       $ 320 um2 each for 0.36 mV sigma, long to keep PA's drain area small
+XM2 PB MEAN S S sg13_hv_pmos w=160u l=2u ng=16
 XMC1 DA VSS PA PA sg13_hv_pmos w=10u l=0.5u ng=2   $ gate at VSS, so PA sits a Vsg above ground with room for the pair
 XMC2 DB VSS PB PB sg13_hv_pmos w=10u l=0.5u ng=2
-XRA DA VSS VSS rppd w=1u l=160u                    $ 42 kohm, gain near 6.5 and a 3 ns pole
-XRB DB VSS VSS rppd w=1u l=160u
+XRA DA VSS VSS rppd w=1u l=220u                    $ 58 kohm, gain near 9
+XRB DB VSS VSS rppd w=1u l=220u
 
 * strobe, STBB = not (REF and ACT)
 XMGN1 STBB REF G1 VSS sg13_hv_nmos w=2u l=0.45u
@@ -48,10 +48,10 @@ XMGP2 STBB ACT VDD VDD sg13_hv_pmos w=2u l=0.4u
 XML0 LT STBB VDD VDD sg13_hv_pmos w=2u l=2u        $ long, so the tail current stays near 50 uA and the inputs near weak inversion
 XML1 LP DB LT VDD sg13_hv_pmos w=16u l=1u ng=2     $ 16 um2 for a latch offset under the preamplifier's gain
 XML2 LQ DA LT VDD sg13_hv_pmos w=16u l=1u ng=2
-XML3 OA OB LP VDD sg13_hv_pmos w=4u l=1u           $ 4 um2 each, the latch's next offset after its inputs
-XML4 OB OA LQ VDD sg13_hv_pmos w=4u l=1u
-XML5 OA OB VSS VSS sg13_hv_nmos w=2u l=1u
-XML6 OB OA VSS VSS sg13_hv_nmos w=2u l=1u
+XML3 OA OB LP VDD sg13_hv_pmos w=16u l=1u ng=2     $ 16 um2, since the cross-coupled pairs set most of the latch's own offset
+XML4 OB OA LQ VDD sg13_hv_pmos w=16u l=1u ng=2
+XML5 OA OB VSS VSS sg13_hv_nmos w=8u l=2u ng=2
+XML6 OB OA VSS VSS sg13_hv_nmos w=8u l=2u ng=2
 XML7 OA STBB VSS VSS sg13_hv_nmos w=1u l=0.45u
 XML8 OB STBB VSS VSS sg13_hv_nmos w=1u l=0.45u
 XML9 LP STBB VSS VSS sg13_hv_nmos w=1u l=0.45u
