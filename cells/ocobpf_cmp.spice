@@ -37,11 +37,17 @@ XMC2 DB VSS PB PB sg13_hv_pmos w=10u l=0.5u ng=2
 XRA DA VSS VSS rppd w=1u l=220u                    $ 58 kohm, gain near 9
 XRB DB VSS VSS rppd w=1u l=220u
 
-* strobe, STBB = not (REF and ACT)
-XMGN1 STBB REF G1 VSS sg13_hv_nmos w=2u l=0.45u
+* strobe, STBB = not (REF and ACT), late by two slow inverters
+* The preamplifier's delay makes the comparator read IN ahead of REF's edge, and that lead raises the
+* lock. The inverters hold the strobe back by about 3 ns, which centres the lock's window.
+XMGN1 STBN REF G1 VSS sg13_hv_nmos w=2u l=0.45u
 XMGN2 G1 ACT VSS VSS sg13_hv_nmos w=2u l=0.45u
-XMGP1 STBB REF VDD VDD sg13_hv_pmos w=2u l=0.4u
-XMGP2 STBB ACT VDD VDD sg13_hv_pmos w=2u l=0.4u
+XMGP1 STBN REF VDD VDD sg13_hv_pmos w=2u l=0.4u
+XMGP2 STBN ACT VDD VDD sg13_hv_pmos w=2u l=0.4u
+XMDN1 STBD STBN VSS VSS sg13_hv_nmos w=1u l=8u        $ long, for the delay
+XMDP1 STBD STBN VDD VDD sg13_hv_pmos w=2u l=8u
+XMDN2 STBB STBD VSS VSS sg13_hv_nmos w=2u l=0.45u     $ sharp edge into the latch
+XMDP2 STBB STBD VDD VDD sg13_hv_pmos w=4u l=0.4u
 
 * regenerative latch, PMOS inputs, both outputs reset low
 * DA falls when IN rises, so DA drives the side whose output sets SIGN.
