@@ -274,9 +274,9 @@ sixth step.
      - ``lock``, ``ctrl_sim`` with the latch modelled
      - Fixed. The comparator's latch is strobed by the level-shifted REF, the same net that switches
        the filter's input, and holds its decision until the next edge; the controller reads it eight
-       clocks later. The comparator reads IN 1.6 to 1.9 ns before REF's edge (its own row,
-       ``cmp_aperture``, schematic), and the design notes count that lead with the buffer's lag in the
-       lock budget. ctrl_sim models the latch (decision at the edge, shown 60 ns later).
+       clocks later. Its strobe is held back so that it reads IN 0.1 ns before to 3.0 ns after REF's
+       edge (its own row, ``cmp_aperture``, schematic), which centres the lock's window, and the design
+       notes count that aperture against the buffer's lag in the lock budget. ctrl_sim models the latch (decision at the edge, shown 60 ns later).
    * - U2
      - Keeping the first positive code puts the lock between the strobe's zero and one step above it,
        up to +4.5 % at ff_cold, range 1.
@@ -286,7 +286,7 @@ sixth step.
      - Fixed in the controller: the search keeps the code before the first positive vote, and ctrl_sim
        checks that each lock is the last code under the solved zero. With the transistor DAC's law the
        model's locks lie within -0.5 to +2.0 % of the carrier (offsets of +/-2.5 mV included). The
-       latch instant is not trimmed; the lock bench at tt gives the transistors' figure.
+       comparator's strobe is trimmed by a slow inverter pair; the budget's window is -1.7 to +2.5 %.
    * - U3
      - Nothing waits for VDD: with a 1 ms VDD ramp the search ends near 1.6 V, and with VDDD low the
        up-shifters can hold TUNE high while AUTO is low.

@@ -101,11 +101,11 @@ table at each corner, written by its bench, is what the model's testbench uses (
 
 The loop keeps the last code whose strobe reads negative, so the lock lies between the strobe's zero Z
 less one code step and Z itself. Z sits above the carrier for three reasons: the strobe reads zero at the
-damped frequency, about 1/(8Q^2) above f0; the buffer's lag d, and the comparator's lead (it reads IN
-1.6 to 1.9 ns before REF's edge), need a phase lead from the tank, pi*f_ref*d/Q; and the comparator's
-offset Vos moves it by about Vos/((4/pi)*Vsq*|H|)/(2Q). The mean filter's ripple pulls it down by 1/(2*pi*f_ref*tau)/(2Q). The design
-notes give the budget at each corner: Z lands at +1.1 to +2.3 %, and with one code step (1.5 to 2.1 % in
-f0) and the offset budget the lock lies within -1.4 % to +2.9 % of the carrier.
+damped frequency, about 1/(8Q^2) above f0; the buffer's lag d, less the comparator's aperture (it reads
+IN 0.1 ns before to 3.0 ns after REF's edge, by corner), needs a phase lead from the tank,
+pi*f_ref*d/Q; and the comparator's offset Vos moves it by about Vos/((4/pi)*Vsq*|H|)/(2Q). The mean filter's ripple pulls it down by 1/(2*pi*f_ref*tau)/(2Q). The design
+notes give the budget at each corner: Z lands at +0.7 to +1.9 %, and with one code step (1.5 to 2.1 % in
+f0) and the offset budget the lock lies within -1.7 % to +2.5 % of the carrier.
 
 ## Testbench
 

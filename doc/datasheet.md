@@ -243,8 +243,8 @@ The lock on transistors is not characterised yet: the lock bench, which runs the
 controller in Icarus through d_cosim, stops in ngspice at an edge of the reference before a search ends
 (`doc/controller.md`, The loop on transistors). As far as it ran at tt in range 1 the mode started at
 VDD of about 2.45 V, waited 32 us and stepped the code as designed. The lock error's budget, from the
-model's Q and lag and the comparator's offset budget and lead, puts the lock within -1.4 % to +2.9 % of
-the carrier at the four corners (design notes).
+model's Q and lag and the comparator's offset budget and aperture, puts the lock within -1.7 % to +2.5 %
+of the carrier at the four corners (design notes).
 
 | mode | extra supply current, schematic or drawn block, worst corner |
 |---|---|
