@@ -765,6 +765,19 @@ step and the full offset budget.
   the mean at different impedances (1.3 mV of offset); the cascodes cut it to 0.04 mV. The comparator
   reads IN 1.6 to 1.9 ns before REF's edge, because the preamplifier's delay (about 3.5 ns) is larger
   than the latch's own, so its aperture is a lead.
+- Comparator offset, three recorded attempts (20 seeds each, schematic, |mean| + 3 sigma at ff_cold):
+  the second cut (160/1 um pair, 42 kohm loads, 16 um latch inputs, 4/1 and 2/1 um cross-coupled pairs)
+  read 3.36 mV; 320/1 um with 58 kohm loads and 32 um latch inputs read 2.07 mV but pushed the aperture
+  to -5.3 ns at ss_hot, because the slower preamplifier outputs delayed the latch; 160/2 um with 58 kohm
+  loads and 16/1 and 8/2 um cross-coupled pairs reads 1.88 / 1.68 / 1.90 mV (tt / ss_hot / ff_cold,
+  limit 2.5). The cross-coupled pairs, not the latch inputs, had set most of the latch's own offset.
+- In 3 of the 60 offset runs of the third cut one transient stopped with "timestep too small" at an
+  edge of REF, so signoff gives the row no figure; the lock bench stops the same way. A run of the whole
+  filter with a PWL stand-in for the controller went through 20 us of REF edges when the comparator's
+  strobe was tied off and stopped at an edge when it was not, so the comparator's latch is where ngspice
+  loses its way. Holding the strobe back by a slow inverter pair (for the lock's window, above) also
+  gives the latch a slower clock edge.
+
 - Input layout: Rf's bars are drawn end for end against the schematic, so that A and T leave towards the
   switches; netgen takes an rppd's ends as interchangeable. The row procedures strap neighbouring bars
   that share a net used by nothing else, which would have left VREF without a track if both short bars
