@@ -28,6 +28,14 @@ TIME_REVERSAL = r"time reversal .* in Icarus Shim VPI"
 WIRE_OHMS = 200
 WIRE_FARADS = "30f"
 
+# At edges of REF the comparator's latch and the internal nodes of many devices ring by a fraction of a
+# millivolt from step to step, and with the sign-off's own options ngspice ends in "timestep too small"
+# there. Sparse, a 10 fF shunt on every node and reltol 1e-3 carry it through more edges, not yet through
+# a whole search. A 100 fF shunt did, but it loads the followers' inner nodes enough to move f0 by
+# about 12 %, so the AC run, which measures the lock, takes the sign-off's own options.
+OPTIONS = """* options of the lock bench's transient, for the comparator's latch
+.options sparse rshunt=1e12 cshunt=1e-14 reltol=1e-3"""
+
 # controller ports after the kit's buffers, as d_cosim orders them
 OUTPUTS = (["ref", "tune", "pre"] + [f"c{bit}" for bit in reversed(range(CODE_BITS))]
            + ["done", "fail", "settled"])
@@ -48,10 +56,7 @@ cadc adc 0 5p
 """
 
 TRANSIENT = """
-* At edges of REF and PRE the internal nodes of many devices ring by a fraction of a millivolt from step
-* to step, and with the sign-off's own options ngspice ended in "timestep too small" there. Sparse, a
-* 10 fF shunt on every node and reltol 1e-3 carry it through; each edge still costs about 100 points.
-.options sparse rshunt=1e12 cshunt=1e-14 reltol=1e-3
+{options}
 
 * VREF and VIN sit at mid-supply; the ITUNE pin is left open
 evref vref_src 0 vdd 0 0.5
@@ -170,7 +175,8 @@ def transient_deck(header, netlist, vvp, vdd, vddd, name):
     # A single search ends a microsecond after DONE or FAIL, once the code has settled.
     stop_when = f"stop when v(settled_d) > {vddd / 2}" if name in CI_CASES else ""
     return (HEAD.format(title=f"lock: {name}", header=header, netlist=netlist, root=ROOT, stdcells=stdcells())
-            + PINS + TRANSIENT.format(stimulus=stimulus, half=vddd / 2, digital=digital, bridged=bridged, vvp=vvp,
+            + PINS + TRANSIENT.format(options=OPTIONS, stimulus=stimulus, half=vddd / 2, digital=digital,
+                                      bridged=bridged, vvp=vvp,
                                       vddd=vddd, buffers=buffers, saved=saved, stop_when=stop_when, stop=case["stop"],
                                       name=name))
 

@@ -730,9 +730,13 @@ step and the full offset budget.
   gmin, minbreak, cshunt of 1 fF). Saving every node over the first edges showed the internal nodes of
   many devices (the level shifters, the comparator, the input switches) ringing by a fraction of a
   millivolt from step to step. Sparse with a 10 fF shunt on every node (`cshunt`) and reltol 1e-3 got
-  through 48 us with the whole front (hand runs in a scratch folder, not kept), and the bench uses
-  those options. A PWL stand-in for the controller with the same netlist also failed at an edge of REF,
-  so the co-simulation is not the cause. The Icarus shim of d_cosim prints "time reversal" whenever
+  through 48 us with the whole front, but a run at tt in range 1 still stopped at 49.3 us, in the second
+  vote (hand runs in a scratch folder, not kept). A 100 fF shunt carried a whole search through: DONE at
+  81.3 us on code 33 (the second-cut comparator). That shunt loads the followers' inner nodes, though,
+  and the filter without it puts f0 at code 33 at 2.7965 MHz, +11.9 % from the carrier (AC at codes 32,
+  33, 34: +9.7, +11.9, +14.0 %), so that lock says nothing of the real filter. The bench keeps the 10 fF
+  shunt for its transient and measures f0 without it. A PWL stand-in for the controller with the same
+  netlist also failed at an edge of REF, so the co-simulation is not the cause. The Icarus shim of d_cosim prints "time reversal" whenever
   ngspice rejects a step after Icarus has run ahead; Icarus then waits for ngspice, so the controller
   reads its inputs up to one analog step late. The bench lets that one message through and fails on any
   other error line.
