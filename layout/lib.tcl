@@ -372,7 +372,12 @@ proc draw_capacitor {cell width length} {
 
 # Magic writes rppd without its EXTBlock layer, which the kit's DRC and any reader of the GDS need to
 # see the resistors, so a KLayout step adds it on the way to the final file.
-proc write_gds {cell gdsdir root} {
+proc write_gds {cell gdsdir root {resistors 1}} {
+    # A block without rppd gets no EXTBlock, and add_extblock.py refuses it, so Magic writes it directly.
+    if {!$resistors} {
+        gds write [file join $gdsdir $cell.gds]
+        return
+    }
     set magic_gds [file join $gdsdir ${cell}_magic.gds]
     gds write $magic_gds
     exec python3 [file join $root layout/add_extblock.py] $magic_gds [file join $gdsdir $cell.gds] 2>@ stderr

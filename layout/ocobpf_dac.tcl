@@ -199,11 +199,6 @@ foreach net $probed_nets {
 }
 save ocobpf_dac
 
-# The block has no rppd, and write_gds stops when add_extblock.py finds none, so Magic writes the GDS
-# itself.
-proc write_plain_gds {cell gdsdir} {
-    gds write [file join $gdsdir $cell.gds]
-}
-write_plain_gds ocobpf_dac $gdsdir
+write_gds ocobpf_dac $gdsdir $root 0
 puts "ocobpf_dac: [format %.1f $layout_right] x [format %.1f $layout_top] um"
 quit -noprompt

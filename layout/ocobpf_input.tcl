@@ -141,14 +141,7 @@ if {[llength $strap_labels] != 10} {
 flatten ocobpf_input
 load ocobpf_input
 label_ports $layout_top
-foreach net $probe_nets {
-    if {![dict exists $track_boxes $net]} {
-        error "probed net $net has no track"
-    }
-    lassign [dict get $track_boxes $net] x1 y1 x2 y2
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $net c metal3
-}
+label_probes $probe_nets $track_boxes
 foreach {net point} $strap_labels {
     lassign $point x y
     box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]

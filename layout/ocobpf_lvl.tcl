@@ -273,14 +273,7 @@ save ocobpf_lvl_placed
 flatten ocobpf_lvl
 load ocobpf_lvl
 label_ports $layout_top
-foreach net $probe_nets {
-    if {![dict exists $track_boxes $net]} {
-        error "probed net $net has no track"
-    }
-    lassign [dict get $track_boxes $net] x1 y1 x2 y2
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $net c metal3
-}
+label_probes $probe_nets $track_boxes
 save ocobpf_lvl
 
 write_gds ocobpf_lvl $gdsdir $root

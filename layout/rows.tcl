@@ -648,3 +648,15 @@ proc label_ports {layout_top} {
         incr index
     }
 }
+
+# Label each probed net on its first Metal3 track, so that extraction keeps its name.
+proc label_probes {probe_nets track_boxes} {
+    foreach net $probe_nets {
+        if {![dict exists $track_boxes $net]} {
+            error "probed net $net has no track"
+        }
+        lassign [dict get $track_boxes $net] x1 y1 x2 y2
+        box values [um $x1] [um $y1] [um $x2] [um $y2]
+        label $net c metal3
+    }
+}
