@@ -88,25 +88,11 @@ set probe_nets {NG PG SU}
 
 source [file join $root layout rows.tcl]
 
-# draw the islands
-read_tables
-set islands [lmap members $row_table {draw_islands $members}]
-check_placed
-
-# place the islands
-load ocobpf_bias_placed -force
-box values 0 0 0 0
-
-lassign [lay_rows $islands] rows layout_top -> row_right
+# draw and place the islands
+lassign [place_islands ocobpf_bias] islands rows layout_top row_right
 
 # routing
-# Sources and drains drop on Metal2 to Metal3 tracks below their row, gates rise to tracks above it.
-# Ports reach Metal4 trunks right of the rows, and any other net that spans channels is joined by a
-# short Metal4 link over the rows.
-lassign [net_spans $rows] net_pins net_tracks
-set layout_right [place_trunks [expr {$row_right + 1.0}]]
-place_links $net_tracks $net_pins
-lassign [paint_routes $rows] trunk_spans track_boxes
+lassign [route_rows $rows $row_right] layout_right trunk_spans track_boxes
 
 # No device of the block uses VREF, so its trunk is only a pin at the top edge.
 foreach net $ports {

@@ -660,3 +660,27 @@ proc label_probes {probe_nets track_boxes} {
         label $net c metal3
     }
 }
+
+# Draw the block's islands from row_table and lay them out in rows in the placed cell; returns the
+# islands, the rows, the layout's top and the rows' right edge.
+proc place_islands {cell} {
+    global row_table
+    read_tables
+    set islands [lmap members $row_table {draw_islands $members}]
+    check_placed
+    load ${cell}_placed -force
+    box values 0 0 0 0
+    lassign [lay_rows $islands] rows layout_top -> row_right
+    return [list $islands $rows $layout_top $row_right]
+}
+
+# Route the rows: sources and drains drop on Metal2 to Metal3 tracks below their row, gates rise to tracks
+# above it, ports reach Metal4 trunks right of the rows, and any other net that spans channels is joined
+# by a Metal4 link over the rows. Returns the layout's right edge, the trunks' spans and the tracks' boxes.
+proc route_rows {rows row_right} {
+    lassign [net_spans $rows] net_pins net_tracks
+    set layout_right [place_trunks [expr {$row_right + 1.0}]]
+    place_links $net_tracks $net_pins
+    lassign [paint_routes $rows] trunk_spans track_boxes
+    return [list $layout_right $trunk_spans $track_boxes]
+}
