@@ -299,12 +299,12 @@ antenna violation. LVS is not run, because the flow as installed has no LVS deck
 
 ## Layout and area
 
-Every leaf block but the level shifters and the comparator is drawn by a Magic script in `layout/` from
-the kit's device generators, with hand-placed wiring up to Metal4 (the bank's top plates also use
-TopMetal2). Each has its own sign-off configuration, which finds no DRC error in the kit's KLayout decks
-and an LVS match in netgen. The filter's benches run on the extracted blocks and on the schematics of the
-two that are not drawn yet. The areas below are signoff's figures for each drawn cell (`CELL.area_um2`);
-the other two are estimates from their devices.
+Every leaf block but the comparator is drawn by a Magic script in `layout/` from the kit's device
+generators, with hand-placed wiring up to Metal4 (the bank's top plates also use TopMetal2). Each has its
+own sign-off configuration, which finds no DRC error in the kit's KLayout decks and an LVS match in
+netgen. The filter's benches run on the extracted blocks and on the comparator's schematic. The areas
+below are signoff's figures for each drawn cell (`CELL.area_um2`); the comparator's is an estimate from
+its devices.
 
 | block | size (um) | area (um^2) |
 |---|---|---|
@@ -314,17 +314,18 @@ the other two are estimates from their devices.
 | ocobpf_buf | 102.6 x 71.3 | 7,312 |
 | ocobpf_input | 76.3 x 112.8 | 8,601 |
 | ocobpf_dac | 223.0 x 196.5 | 43,727 |
-| sum of the drawn blocks | | 216,564 |
-| ocobpf_lvl, not drawn | | about 4,000 (estimate) |
-| ocobpf_cmp, not drawn | | about 9,000 (estimate) |
-| filter, estimated floorplan | 670 x 378 | about 253,000 |
+| ocobpf_lvl | 117.0 x 227.1 | 26,598 |
+| sum of the drawn blocks | | 243,162 |
+| ocobpf_cmp, not drawn | | about 10,000 (estimate) |
+| filter, estimated floorplan | 670 x 430 | about 288,000 |
 | ocobpf_tune (controller) | 180 x 180 | 32,400, 7,644 of cells |
 
 The top level is not drawn yet. In the floorplan that its wire loads assume, the bank lies along the
 bottom with its ports on its top edge. The core (mirrored so that its ports face down), the input block
 and the buffer (turned half round) stand over the bank's port column, 10 um off it, and the bias stands
-left of the core. The bank is long and flat, so about 88,000 um^2 lie above it, where the DAC, the level
-shifters and the comparator are to stand (an estimate; the front's wiring is not estimated in the top).
+left of the core. The bank is long and flat, and the DAC, the level shifters and the comparator are to
+stand above it beside the core, which takes the floorplan to about 430 um high (an estimate; the front's
+wiring is not estimated in the top).
 
 The bank holds C as a 2 x 6 array of 61.5 um plates (fixed and switched units in common centroid) and
 Cf as a 2 x 4 array of 30 um plates, each array inside a ring of 8 um dummy strips, with the switches,
@@ -333,7 +334,9 @@ and its PMOS mirrors in common centroid with dummies, and the replica with its t
 island of one finger. The buffer draws its input pair and its mirror in common centroid, with the Miller
 capacitor and zero resistor beside the output stage. The DAC draws each mirror as six rows of unit
 fingers with the diode's fingers in the middle and dummies at the ends, so that each ratio's units share
-a centroid. Rf is one serpentine of six rppd bars, strapped on
+a centroid. The level shifters draw one up-shifter's row from a table and repeat it, two to a row, above
+the detectors and the down-shifters, with the thin-oxide devices on VDDD in their own rings. Rf is one
+serpentine of six rppd bars, strapped on
 Metal2 at alternate ends, with a dummy bar at each end tied to VSS. Beside it the input block holds the
 input and reference switches with their drive in two rows, and the divider's ten bars in one island,
 its two halves interleaved on one centre.
@@ -349,3 +352,5 @@ its two halves interleaved on one centre.
 ![ocobpf_input, drawn](plots/ocobpf_input.png)
 
 ![ocobpf_dac, drawn](plots/ocobpf_dac.png)
+
+![ocobpf_lvl, drawn](plots/ocobpf_lvl.png)
