@@ -736,7 +736,10 @@ step and the full offset budget.
   and the filter without it puts f0 at code 33 at 2.7965 MHz, +11.9 % from the carrier (AC at codes 32,
   33, 34: +9.7, +11.9, +14.0 %), so that lock says nothing of the real filter. The bench keeps the 10 fF
   shunt for its transient and measures f0 without it. A PWL stand-in for the controller with the same
-  netlist also failed at an edge of REF, so the co-simulation is not the cause. The Icarus shim of d_cosim prints "time reversal" whenever
+  netlist failed at an edge of REF with the comparator's first cuts, and went through 20 us of edges with
+  the trimmed comparator (10 fF shunt), while the co-simulated run with that comparator still stopped at
+  49.7 us, and at 52.1 us with a d_cosim delay of 40 ns and 20 ns steps (which takes every output by the
+  direct path, with no time reversal). We have not found the cause. The Icarus shim of d_cosim prints "time reversal" whenever
   ngspice rejects a step after Icarus has run ahead; Icarus then waits for ngspice, so the controller
   reads its inputs up to one analog step late. The bench lets that one message through and fails on any
   other error line.
