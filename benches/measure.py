@@ -551,9 +551,10 @@ def worst(values):
 
 
 def square_wave(high, low, reference, amplitude):
-    """Amplitude error (%) against amplitude, and mean offset (mV) from reference, of one square wave."""
-    if not high > low:
-        raise MeasureError(f"the square wave is upside down or flat: high {high:.4g} V, low {low:.4g} V")
+    """Amplitude error (%) against amplitude, and mean offset (mV) from reference, of one square wave.
+    The amplitude is signed by REF's phase, so a wave upside down reads near -200 % and a flat one -100 %."""
+    if not (amplitude > 0 and np.isfinite(high) and np.isfinite(low)):
+        raise MeasureError(f"no square wave to judge: high {high!r}, low {low!r}, amplitude {amplitude!r}")
     return ((high - low) / 2.0 / amplitude - 1.0) * 100.0, ((high + low) / 2.0 - reference) * 1e3
 
 

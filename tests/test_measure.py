@@ -637,12 +637,20 @@ def test_bench_refwave_half_amplitude(tmp_path, monkeypatch):
     assert measure.bench_refwave(tmp_path)["amplitude_error_pct"] == pytest.approx(-50.0, abs=0.01)
 
 
-def test_bench_refwave_upside_down_fails(tmp_path, monkeypatch):
+def test_bench_refwave_upside_down_reads_minus_200(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     time, vectors = refwave_vectors(3.3, loaded=(-1.0, 0.0))
     write_tran(tmp_path / "refwave.txt", time, vectors)
-    with pytest.raises(measure.MeasureError, match="upside down"):
-        measure.bench_refwave(tmp_path)
+    assert measure.bench_refwave(tmp_path)["amplitude_error_pct"] == pytest.approx(-200.0, abs=0.01)
+
+
+def test_square_wave_needs_an_amplitude():
+    assert measure.square_wave(1.7, 1.6, 1.65, 0.05)[0] == pytest.approx(0.0)
+    assert measure.square_wave(1.6, 1.7, 1.65, 0.05)[0] == pytest.approx(-200.0)
+    with pytest.raises(measure.MeasureError, match="no square wave"):
+        measure.square_wave(float("nan"), 1.6, 1.65, 0.05)
+    with pytest.raises(measure.MeasureError, match="no square wave"):
+        measure.square_wave(1.7, 1.6, 1.65, 0.0)
 
 
 def test_bench_refwave_missing_input_fails(tmp_path, monkeypatch):
