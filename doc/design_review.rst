@@ -422,8 +422,9 @@ copy with the patch applied (``signoff sim`` at tt, by hand, except where CI's o
      - The NAND gates that drive the reference switches take each other's phase of REF, in the input
        block's schematic and drawing, so the filter's input sits on the low tap while REF is high.
      - ``reference_amplitude`` (configuration of the input block)
-     - The tuning square wave is upside down, and the refwave bench fails its run at every corner.
-       Not yet seen failing in a CI fault run at the time of writing.
+     - The tuning square wave is upside down, and its amplitude reads about -200 % of VDD/60 against
+       +/-10 % (first CI fault run: the bench stopped without a figure, which signoff does not count as
+       a failure, so the measurement now gives the signed amplitude).
    * - ``mid_code_start.patch``
      - The tuning search starts at code 32 instead of code 0.
      - ``logic_bench``
