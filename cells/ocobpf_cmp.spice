@@ -20,6 +20,15 @@ XCM MEAN VSS cap_cmim w=58u l=58u                   $ 5 pF
 XMQN IN PRE MEAN VSS sg13_hv_nmos w=1u l=0.45u
 XMQP IN PREB MEAN VDD sg13_hv_pmos w=1u l=0.4u
 
+* power-down clamps
+* With the tail off, the pair's common source (also its well) and its drains were held only by leakage,
+* and the filter's operating point failed on them while AUTO was low. These hold them at VSS.
+XMAN ACTB ACT VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMAP ACTB ACT VDD VDD sg13_hv_pmos w=2u l=0.4u
+XMZS S ACTB VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMZA PA ACTB VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMZB PB ACTB VSS VSS sg13_hv_nmos w=1u l=0.45u
+
 * bias, half a VBN unit mirrored into the PMOS tail
 XMB1 NB VBN VSS VSS sg13_hv_nmos w=2.5u l=2u       $ half a unit, 2.5 uA, so the preamplifier gets the rest of 20 uA
 XMB2 BP ACT NB VSS sg13_hv_nmos w=2u l=0.45u       $ breaks the unit while ACT is low
