@@ -778,8 +778,16 @@ step and the full offset budget.
   to -5.3 ns at ss_hot, because the slower preamplifier outputs delayed the latch; 160/2 um with 58 kohm
   loads and 16/1 and 8/2 um cross-coupled pairs reads 1.88 / 1.68 / 1.90 mV (tt / ss_hot / ff_cold,
   limit 2.5). The cross-coupled pairs, not the latch inputs, had set most of the latch's own offset.
+  With the trimmed strobe and the benches on Sparse it reads 2.04 / 1.89 / 2.11 mV (`signoff run
+  signoff/ocobpf_cmp.toml` on a clean clone, before the power-down clamps below were added).
 - In 3 of the 60 offset runs of the third cut one transient stopped with "timestep too small" at an
-  edge of REF, so signoff gives the row no figure; the lock bench stops the same way. A run of the whole
+  edge of REF, so signoff gives the row no figure. Those runs pass with Sparse instead of KLU, and the
+  comparator's configuration now uses Sparse. The lock bench, already on Sparse, still stops at an
+  edge of REF.
+- In the first clean-clone CI run of this step the model bench's whole-filter AC failed its operating
+  point at ss_cold and ff_cold, with the comparator's pair source, its well and its drains held only by
+  leakage while AUTO was low. Clamps to VSS on those nodes (gated by ACT) fixed ss_cold (the same deck
+  rerun by hand). A run of the whole
   filter with a PWL stand-in for the controller went through 20 us of REF edges when the comparator's
   strobe was tied off and stopped at an edge when it was not, so the comparator's latch is where ngspice
   loses its way. Holding the strobe back by a slow inverter pair (for the lock's window, above) also
