@@ -7,9 +7,11 @@ microcontroller on IHP SG13G2 (3.3 V devices). It selects a 1.25 MHz or 2.5 MHz 
 microcontroller's 40 MHz clock (AUTO high). The loop's front end (reference switch, comparator, DAC and
 level shifters) is on transistors. Its controller is RTL with a routed layout, simulated in Icarus with
 the filter's netlist in ngspice through d_cosim. Unless a section says otherwise, the figures below come
-from the clean-clone CI run of `signoff run signoff/ocobpf.toml` at commit CI_COMMIT, with every drawn
-leaf block extracted from its layout and the level shifters and comparator from their schematics. The
-sections on the model and the controller say where their figures come from.
+from the clean-clone CI run of `signoff run signoff/ocobpf.toml` at commit 2461059, before this step added
+the input switch, the reference divider and the front's blocks to the top. With them, the ac bench at tt
+reads Q 3.43 and 3.55 (was 3.41 and 3.53) and the same gains (scratch run of `signoff sim ... ac`); no
+whole sign-off of this step has finished yet. The sections on the model and the controller say where
+their figures come from.
 
 ## How it works
 
