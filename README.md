@@ -282,6 +282,11 @@ ngspice analysis time of every bench. The clean-clone CI run at commit 2461059 t
 beside it, 7 min 55 s in all. The filter's rows take 40.6 minutes of that and its planted faults 1.5
 minutes. An earlier run of the same checks at commit 992a7b0, with the startup bench on KLU and no other
 work on the machine, took 36 min 40 s.
+This step's first clean-clone CI run (commit e62abf2) showed three faults, each mended after it: the
+planted reference slip stopped its bench instead of failing the row, some of the comparator's offset runs
+stopped on KLU, and the model bench's whole-filter operating point failed at ss_cold and ff_cold on the
+comparator's floating nodes while AUTO was low. The block configurations took 114 s (bias) to 1,447 s
+(comparator) in that run; the whole run had not finished when this was written.
 `make crossings` is not part of CI. It writes `doc/crossings.md`, and it exits with an error while any
 crossing misses a row.
 
