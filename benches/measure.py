@@ -206,8 +206,7 @@ def larger_shift(reference, others):
     """Relative shift (%) from reference of the one of others that moves furthest, with its sign."""
     if reference <= 0:
         raise MeasureError("reference must be positive")
-    shifts = [100.0 * (value / reference - 1.0) for value in others]
-    return max(shifts, key=abs)
+    return worst([100.0 * (value / reference - 1.0) for value in others])
 
 
 # benches
@@ -312,7 +311,7 @@ def bench_tdrift(folder):
             found[temperature] = zero_phase(frequency, vector(vectors, "v(xdut.t)"))
         shifts.append(larger_shift(found["nom"], [found["cold"], found["hot"]]))
         figures[f"f0_temp_{rng}_pct"] = shifts[-1]
-    figures["f0_temp_pct"] = max(shifts, key=abs)
+    figures["f0_temp_pct"] = worst(shifts)
     return figures
 
 
