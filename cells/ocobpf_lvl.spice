@@ -19,6 +19,9 @@ XPRBP HOLD PRESENT VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 * down against one VBP unit. The wide diode falls with temperature and the resistor's drop rises with the
 * beta multiplier's current, so the threshold moves little from -40 to 125 C. With the bias off, XGTOP opens
 * the chain, XGBL drains Q and XGWK holds GOODB high, so VGOOD needs a running bias.
+* While VDD is still under the devices' thresholds, GOODB and the inverter float and VGOOD could follow VDD.
+* XGLO takes its gate from VDDD instead, so it holds VGOOD low through that part of the ramp whatever GOODB
+* does. Once GOODB falls, XGIP outdrives it by far.
 XGTOP GS VBP VDD VDD sg13_hv_pmos w=20u l=2u ng=4         $ four VBP units, twice the sink, sits in triode
 XGDD GD GD GS GS sg13_hv_pmos w=32u l=3u ng=4             $ wide, so its drop falls with temperature
 XGDR GD Q VSS rppd w=0.5u l=360u                           $ about 190 kohm, sets the threshold near 2.5 V
@@ -28,6 +31,7 @@ XGN2 GOODB Q VSS VSS sg13_hv_nmos w=10u l=1u ng=2         $ wide, near its thres
 XGPB GOODB VBP VDD VDD sg13_hv_pmos w=5u l=2u ng=1        $ one VBP unit
 XGWK GOODB VSS VDD VDD sg13_hv_pmos w=0.15u l=40u ng=1    $ default with the bias off, far under the unit
 XGIN VGOOD GOODB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1   $ slow node, small inverter
+XGLO VGOOD VDDD VSS VSS sg13_hv_nmos w=0.15u l=10u ng=1   $ weak pull-down, on with VDDD alone
 XGIP VGOOD GOODB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 
 * ACT = AUTO and EN and VDDD present

@@ -62,6 +62,7 @@ set device_table {
     XGPB   pmos   5.0  2.0  1 GOODB   VBP     VDD    VDD
     XGWK   pmos   0.15 40.0 1 GOODB   VSS     VDD    VDD
     XGIN   nmos   0.5  0.45 1 VGOOD   GOODB   VSS    VSS
+    XGLO   nmos   0.15 10.0 1 VGOOD   VDDD    VSS    VSS
     XGIP   pmos   1.0  0.4  1 VGOOD   GOODB   VDD    VDD
 
     XACN1  nmos   2.0  0.45 1 ACTB    EN      ACS1   VSS
@@ -120,7 +121,7 @@ set resistor_table {
 # The up-shifters stand two to a row, above the rest. GOODB is kept short, because at a VDD of about 0.6 V
 # only picoamperes charge it, and a long track let EN_D pulse on the slow VDD ramp.
 set row_table {
-    {XGSK XGN2 XGIN XGBL}
+    {XGSK XGN2 XGIN XGLO XGBL}
     {{XGDR1 XGDR2 XGDR3 XGDR4 XGDR5 XGDR6 XGDR7 XGDR8}}
     {XGTOP XGDD XGIP XGPB XGWK}
     {XPRN XPRE XPRIN XPRBN XACN1 XACN2 XACN3 XACON XENN1 XENN2 XENN3 XENIN}
