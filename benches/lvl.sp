@@ -1,7 +1,7 @@
 ocobpf lvl: level shifters with the bias, their edges, static currents, VDDD lost and a slow VDD ramp
 .include cells/ocobpf_bias.spice
 
-.param tdrop=100 tramp=1u tend=1 ramped=0 enabled=1
+.param tdrop=100 tramp=1u tend=1 ramped=0 enabled=1 ton=10 tdata=40
 
 * supplies
 * VDDD can be dropped at tdrop (in us) while VDD stays up. In the ramp case VDDD is up from the start and
@@ -20,18 +20,19 @@ vrefsrc vrefin 0 pwl(0 0 {tramp} {vdd/2})
 rref vrefin vref 100
 xbias vdd 0 en itune vref vc vbn vbp vcasp vcasn ocobpf_bias
 
-* EN and AUTO rise at 10 us and AUTO toggles at 55 and 60 us. In the ramp case both sources sit at 0 V on
-* a base tied to VDD, so EN and AUTO follow the ramp. With enabled=0, EN stays low.
-ven ensrc enbase pwl(0 0 10u 0 10.001u {vdd*(1-ramped)*enabled})
-vauto autosrc enbase pwl(0 0 10u 0 10.001u {vdd*(1-ramped)} 55u {vdd*(1-ramped)} 55.001u 0 60u 0
-+ 60.001u {vdd*(1-ramped)})
+* EN and AUTO rise at ton (10 us) and AUTO toggles 15 and 20 us after the inputs rise. In the ramp case
+* both sources sit at 0 V on a base tied to VDD, so EN and AUTO follow the ramp. With enabled=0, EN stays
+* low.
+ven ensrc enbase pwl(0 0 {ton*1u} 0 {ton*1u+1n} {vdd*(1-ramped)*enabled})
+vauto autosrc enbase pwl(0 0 {ton*1u} 0 {ton*1u+1n} {vdd*(1-ramped)} {tdata*1u+15u} {vdd*(1-ramped)}
++ {tdata*1u+15.001u} 0 {tdata*1u+20u} 0 {tdata*1u+20.001u} {vdd*(1-ramped)})
 rbaseup vdd enbase {0.001+1e12*(1-ramped)}
 rbasedown enbase 0 {0.001+1e12*ramped}
 renpin ensrc en 1k
 rauto autosrc auto 1k
 
-* controller side: every VDDD input rises at 40 us and falls at 50 us, through the kit's buffer
-vdata data 0 pwl(0 0 40u 0 40.001u {vddd} 50u {vddd} 50.001u 0)
+* controller side: every VDDD input rises at tdata (40 us) and falls 10 us later, through the kit's buffer
+vdata data 0 pwl(0 0 {tdata*1u} 0 {tdata*1u+1n} {vddd} {tdata*1u+10u} {vddd} {tdata*1u+10.001u} 0)
 xbtune tune_d data vddd 0 sg13g2_buf_1
 xbref ref_d data vddd 0 sg13g2_buf_1
 xbpre pre_d data vddd 0 sg13g2_buf_1
@@ -43,7 +44,7 @@ xbc4 code_d4 data vddd 0 sg13g2_buf_1
 xbc5 code_d5 data vddd 0 sg13g2_buf_1
 
 * analog side: SIGN and RANGE at VDD level through 1 kohm
-vhigh hsrc 0 pwl(0 0 40u 0 40.001u {vdd} 50u {vdd} 50.001u 0)
+vhigh hsrc 0 pwl(0 0 {tdata*1u} 0 {tdata*1u+1n} {vdd} {tdata*1u+10u} {vdd} {tdata*1u+10.001u} 0)
 rsign hsrc sign 1k
 rrange hsrc range 1k
 
@@ -93,33 +94,39 @@ set wr_singlescale
 set wr_vecnames
 
 * edges and static states
-save v(data) v(hsrc) v(auto) v(tune_d) v(ref_d) v(pre_d) v(code_d0) v(code_d1) v(code_d2) v(code_d3)
-+ v(code_d4) v(code_d5) v(sign) v(range) v(tune) v(ref) v(pre) v(act) v(code0) v(code1) v(code2)
-+ v(code3) v(code4) v(code5) v(en_d) v(range_d) v(sign_d) v(xdut.vgood) v(vdd) v(vddd)
-+ vlvl#branch vdlvl#branch
-tran 1n 65u 0 5n
-wrdata lvl_edges.txt v(data) v(hsrc) v(auto) v(tune_d) v(ref_d) v(pre_d) v(code_d0) v(code_d1) v(code_d2)
-+ v(code_d3) v(code_d4) v(code_d5) v(sign) v(range) v(tune) v(ref) v(pre) v(act) v(code0) v(code1) v(code2)
-+ v(code3) v(code4) v(code5) v(en_d) v(range_d) v(sign_d) v(xdut.vgood) v(vdd) v(vddd)
-+ vlvl#branch vdlvl#branch
+save v(auto) v(tune_d) v(ref_d) v(pre_d) v(code_d0) v(code_d1) v(code_d2) v(code_d3) v(code_d4) v(code_d5)
++ v(sign) v(range) v(tune) v(ref) v(pre) v(act) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
++ v(en_d) v(range_d) v(sign_d) v(vdd) v(vddd) vlvl#branch vdlvl#branch
+tran 1n 65u 0 10n
+rusage time
+wrdata lvl_edges.txt v(auto) v(tune_d) v(ref_d) v(pre_d) v(code_d0) v(code_d1) v(code_d2) v(code_d3)
++ v(code_d4) v(code_d5) v(sign) v(range) v(tune) v(ref) v(pre) v(act) v(code0) v(code1) v(code2) v(code3)
++ v(code4) v(code5) v(en_d) v(range_d) v(sign_d) v(vdd) v(vddd) vlvl#branch vdlvl#branch
 
 * shifters alone
 * The extracted netlist renames the detectors' devices, so their current cannot be probed and subtracted.
-* Instead EN stays low here, which turns off the bias and with it both detectors, and the inputs toggle as
-* above.
+* Instead EN stays low here, which turns off the bias and with it both detectors. Nothing waits for the
+* bias, so AUTO rises at 2 us, the inputs at 35 us, and the run stops as they fall. Leakage through the
+* detectors' floating nodes takes about 30 us to settle to the 10 pA level on VDD.
 alterparam enabled=0
+alterparam ton=2
+alterparam tdata=35
 reset
 save vlvl#branch vdlvl#branch v(vdd) v(vddd)
-tran 10n 52u 0 20n
+tran 10n 45u 0 100n
+rusage time
 wrdata lvl_idle.txt vlvl#branch vdlvl#branch v(vdd) v(vddd)
 
 * VDDD lost at 45 us with every input high, VDD and EN up
 alterparam enabled=1
+alterparam ton=10
+alterparam tdata=40
 alterparam tdrop=45
 alterparam tend=0
 reset
 save v(tune) v(ref) v(pre) v(act) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(vdd) v(vddd)
-tran 5n 58u 0 20n
+tran 5n 58u 0 100n
+rusage time
 wrdata lvl_vdddoff.txt v(tune) v(ref) v(pre) v(act) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 + v(vdd) v(vddd)
 
@@ -130,8 +137,8 @@ alterparam tramp=1m
 alterparam ramped=1
 reset
 save v(vdd) v(xdut.vgood) v(en_d) v(vddd)
-tran 100n 1.05m 0 100n
-wrdata lvl_ramp.txt v(vdd) v(xdut.vgood) v(en_d) v(vddd)
+tran 250n 1.05m 0 250n
 rusage time
+wrdata lvl_ramp.txt v(vdd) v(xdut.vgood) v(en_d) v(vddd)
 .endc
 .end

@@ -678,7 +678,8 @@ def undefined_count(vectors, names, limit):
 LVL_UP = ("tune", "ref", "pre", "code0", "code1", "code2", "code3", "code4", "code5")
 LVL_DOWN = ("sign", "range")
 LVL_STATES = {"low": (8e-6, 9.9e-6), "enabled": (37e-6, 39.9e-6), "high": (47e-6, 49.9e-6)}
-LVL_IDLE_STATES = {"enabled": "inputs_low", "high": "inputs_high"}
+# the run with EN low, on its own shorter timeline (inputs up at 35 us)
+LVL_IDLE_STATES = {"enabled": ("inputs_low", (32e-6, 34.9e-6)), "high": ("inputs_high", (42e-6, 44.9e-6))}
 
 
 def bench_lvl(folder):
@@ -719,8 +720,7 @@ def bench_lvl(folder):
         figures[f"shifters_vddd_{state}_na"] = low_side * 1e9
         worst = max(worst, low_side)
     idle_time, idle = read_tran(folder / "lvl_idle.txt")
-    for state, label in LVL_IDLE_STATES.items():
-        start, stop = LVL_STATES[state]
+    for state, (label, (start, stop)) in LVL_IDLE_STATES.items():
         high_side = abs(average(idle_time, vector(idle, "vlvl#branch"), start, stop))
         low_side = abs(average(idle_time, vector(idle, "vdlvl#branch"), start, stop))
         figures[f"shifters_vdd_{label}_na"] = high_side * 1e9

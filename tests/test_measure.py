@@ -782,6 +782,8 @@ def write_lvl(folder, delays=None, stuck=(), never=(), vgood_at=2.5, total=12e-6
     vectors["vlvl#branch"] = total * flat
     vectors["vdlvl#branch"] = 2e-9 * flat
     write_tran(folder / "lvl_edges.txt", time, vectors)
+    time = lvl_time(45e-6, [35e-6])
+    flat = np.ones_like(time)
     write_tran(folder / "lvl_idle.txt", time, {"vlvl#branch": idle * flat, "vdlvl#branch": idle_low_side * flat,
                                                "v(vdd)": vdd * flat, "v(vddd)": vddd * flat})
 
@@ -835,6 +837,16 @@ def test_bench_lvl_static_takes_the_worse_side_of_the_idle_run(tmp_path):
     figures = measure.bench_lvl(tmp_path)
     assert figures["static_na"] == pytest.approx(80.0, rel=1e-3)
     assert figures["shifters_vdd_inputs_high_na"] == pytest.approx(30.0, rel=1e-3)
+
+
+def test_bench_lvl_static_waits_for_the_idle_run_to_settle(tmp_path):
+    write_lvl(tmp_path, idle=30e-9)
+    path = tmp_path / "lvl_idle.txt"
+    names, rows = measure.read_table(path)
+    column = names.index("vlvl#branch")
+    rows[rows[:, 0] < 30e-6, column] = 90e-9
+    write_tran(path, rows[:, 0], {name: rows[:, index] for index, name in enumerate(names) if index})
+    assert measure.bench_lvl(tmp_path)["static_na"] == pytest.approx(30.0, rel=1e-3)
 
 
 def test_bench_lvl_known_answer(tmp_path):
