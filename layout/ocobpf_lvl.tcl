@@ -118,8 +118,8 @@ set resistor_table {
 # An island is a device, a resistor island (its resistors from the lowest bar up) or a matched group: a
 # finger pattern (A for the first device) and its devices.
 # The VDDD side of the down-shifters and of EN_D shares one row, with every thin device at its left end.
-# The up-shifters stand two to a row, above the rest. GOODB is kept short, because at a VDD of about 0.6 V
-# only picoamperes charge it, and a long track let EN_D pulse on the slow VDD ramp.
+# The up-shifters stand two to a row, above the rest. The VDD-good detector's inverter and XGLO stand
+# beside XGN2, which keeps GOODB and VGOOD short.
 set row_table {
     {XGSK XGN2 XGIN XGLO XGBL}
     {{XGDR1 XGDR2 XGDR3 XGDR4 XGDR5 XGDR6 XGDR7 XGDR8}}
@@ -141,9 +141,11 @@ if {[llength $shifter_row]} {
 }
 
 # ports in the schematic's order, and their trunks on Metal4 from left to right
+# EN_D runs between EN and AUTO, which only ever move it the way it goes itself. Beside RANGE and SIGN_D
+# it took 25 fF from them, and a rise of both lifted EN_D by 0.2 V while it was held low.
 set ports {VDD VSS VDDD EN AUTO VBN VBP RANGE SIGN TUNE_D REF_D PRE_D CODE_D0 CODE_D1 CODE_D2
     CODE_D3 CODE_D4 CODE_D5 EN_D RANGE_D SIGN_D TUNE REF PRE ACT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5}
-set trunk_order {VBN VBP EN AUTO SIGN RANGE EN_D SIGN_D RANGE_D ACT
+set trunk_order {VBN VBP EN EN_D AUTO SIGN RANGE SIGN_D RANGE_D ACT
     TUNE_D TUNE REF_D REF PRE_D PRE CODE_D0 CODE0 CODE_D1 CODE1 CODE_D2 CODE2
     CODE_D3 CODE3 CODE_D4 CODE4 CODE_D5 CODE5 VSS VDDD VDD}
 set wide_trunks {VDD VSS VDDD}
