@@ -141,11 +141,11 @@ if {[llength $shifter_row]} {
 }
 
 # ports in the schematic's order, and their trunks on Metal4 from left to right
-# EN_D runs between EN and AUTO, which only ever move it the way it goes itself. Beside RANGE and SIGN_D
-# it took 25 fF from them, and a rise of both lifted EN_D by 0.2 V while it was held low.
+# EN_D must not run beside EN or AUTO. There its edge couples back into the VDD-good detector, which has no
+# hysteresis, and EN_D rose twice at ss_cold as VGOOD crossed its threshold.
 set ports {VDD VSS VDDD EN AUTO VBN VBP RANGE SIGN TUNE_D REF_D PRE_D CODE_D0 CODE_D1 CODE_D2
     CODE_D3 CODE_D4 CODE_D5 EN_D RANGE_D SIGN_D TUNE REF PRE ACT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5}
-set trunk_order {VBN VBP EN EN_D AUTO SIGN RANGE SIGN_D RANGE_D ACT
+set trunk_order {VBN VBP EN AUTO SIGN RANGE EN_D SIGN_D RANGE_D ACT
     TUNE_D TUNE REF_D REF PRE_D PRE CODE_D0 CODE0 CODE_D1 CODE1 CODE_D2 CODE2
     CODE_D3 CODE3 CODE_D4 CODE4 CODE_D5 CODE5 VSS VDDD VDD}
 set wide_trunks {VDD VSS VDDD}
