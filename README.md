@@ -233,8 +233,7 @@ the same way, each by its own script (`layout/ocobpf_<block>.tcl`). The scripts 
 helpers in `layout/lib.tcl` and the row placement and routing in `layout/rows.tcl`, and each block has
 its own configuration of kind analog, `signoff/ocobpf_<block>.toml`, with DRC, LVS and rows of our own on
 the block alone. The comparator has its configuration and rows too, on its schematic; its rows stand
-open in `signoff/pending` until it is drawn, and so do the level shifters' rows at tt (EN_D pulses once
-on the slow VDD ramp of the extracted layout).
+open in `signoff/pending` until it is drawn.
 
 | block | size (um) | area (um2) | drawing | own rows |
 |---|---|---|---|---|
@@ -243,7 +242,7 @@ on the slow VDD ramp of the extracted layout).
 | ocobpf_buf | 102.6 x 71.3 | 7,312 | the input pair and the mirror in common centroid, the Miller capacitor and zero resistor beside the output stage | `buffer_alone_phase_margin`: at least 55 deg into 200 ohm and 5 pF |
 | ocobpf_input | 76.3 x 112.8 | 8,601 | Rf as one serpentine of six rppd bars strapped on Metal2, the switches and their drive in two rows, the divider's ten bars interleaved on one centre | `rf_drawn`, `input_switch` (at most 1 % of Rf), `reference_amplitude` (within 10 % of VDD/60), `reference_mean` (within 2.5 mV of VREF) |
 | ocobpf_dac | 223.0 x 196.5 | 43,727 | each mirror in six rows of unit fingers, the diode's in the middle, dummies at the ends | `dac_monotonic`, `dac_step` (at most 4 %), `dac_low` and `dac_high` (the span), `dac_off` |
-| ocobpf_lvl | 117.0 x 227.1 | 26,598 | one up-shifter's row repeated, two to a row, above the detectors and the down-shifters; thin-oxide devices on VDDD in their own rings | `lvl_delay_ns` (at most 6.25 ns), `lvl_static_na`, `lvl_undefined`, `vgood_on_v` (at most 2.65 V) |
+| ocobpf_lvl | 117.2 x 227.7 | 26,692 | one up-shifter's row repeated, two to a row, above the detectors and the down-shifters; thin-oxide devices on VDDD in their own rings | `lvl_delay_ns` (at most 6.25 ns), `lvl_static_na`, `lvl_undefined`, `vgood_on_v` (at most 2.65 V) |
 
 ![ocobpf_cbank](doc/plots/ocobpf_cbank.png)
 

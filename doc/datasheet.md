@@ -316,8 +316,8 @@ its devices.
 | ocobpf_buf | 102.6 x 71.3 | 7,312 |
 | ocobpf_input | 76.3 x 112.8 | 8,601 |
 | ocobpf_dac | 223.0 x 196.5 | 43,727 |
-| ocobpf_lvl | 117.0 x 227.1 | 26,598 |
-| sum of the drawn blocks | | 243,162 |
+| ocobpf_lvl | 117.2 x 227.7 | 26,692 |
+| sum of the drawn blocks | | 243,256 |
 | ocobpf_cmp, not drawn | | about 10,000 (estimate) |
 | filter, estimated floorplan | 670 x 430 | about 288,000 |
 | ocobpf_tune (controller) | 180 x 180 | 32,400, 7,644 of cells |

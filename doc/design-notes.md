@@ -748,15 +748,24 @@ step and the full offset budget.
   and the input switches). With REF at 2.5 MHz that is about 28 s of CPU a microsecond of search, so a
   search takes 50 to 70 CPU minutes at tt, against the plan's 3. CI runs both ranges at tt, and `make
   lock-corners` and `make lock-cases` (not run yet) take an hour of CPU a run.
-- On the drawn level shifters at tt, EN_D pulses once near VDD = 0.6 V on a 1 ms ramp: VGOOD floats at
-  mid-level there and ENB falls, and about 10 fF of wiring on GOODB delayed VGOOD's fall past the VDDD
-  inverter's flip (the schematic wins the race by about 0.05 V). The pulse restarts the controller,
-  which parks again when EN_D falls, but the block's ramp case counts it as a failure. Shortening GOODB
-  cut its capacitance from 9.7 to 8.7 fF, not enough. A fix belongs in the schematic (VGOOD held low
-  until VDD is well above 0.6 V).
+- On the drawn level shifters at tt, EN_D pulsed once near VDD = 0.6 V on a 1 ms ramp. While VDD is
+  under the thresholds, GOODB and the VGOOD inverter float, and VGOOD follows VDD (0.48 V at VDD =
+  0.51 V even on the schematic); about 10 fF of wiring on GOODB then let VGOOD win the race against the
+  VDDD inverter. Shortening GOODB (9.7 to 8.7 fF) was not enough. XGLO, a 0.15/10 um NMOS from VGOOD to
+  VSS with its gate on VDDD, now holds VGOOD low whatever GOODB does; it draws 0.45 uA only while VGOOD
+  is high and leaves the threshold where it was (2.4456 V at tt, schematic). EN_D then rises once at
+  every corner, at VGOOD's rise (extracted, `signoff run signoff/ocobpf_lvl.toml`).
+- Moving EN_D's trunk beside EN and AUTO made EN_D rise twice at ss_cold: its edge coupled back into the
+  VDD-good detector through the bias, and the detector has no hysteresis. The trunk is back beside
+  RANGE and SIGN_D, where it picks up 12 and 13 fF; the bench's SIGN and RANGE edges at 40 us, with VDD
+  still at 0.1 V, put a 0.2 to 0.26 V bump on EN_D, under VDDD/2. Hysteresis in the detector would
+  remove that coupling path and is not built.
 - The level-shifter bench first probed the detectors' currents by instance name, which an extracted
   netlist renumbers. It now reads the shifters' own current from a run with EN low, where the bias and
-  the detectors are off; that run is slow (10 to 25 minutes at tt under load).
+  the detectors are off. With KLU that run took 27 minutes at tt, because on the extracted netlist KLU
+  needed 13 to 15 Newton iterations a point wherever VDD was low or EN off, against about 2 with Sparse;
+  the schematic converged normally. The block's configuration uses Sparse (figures within 4 to 5 digits
+  of KLU), the idle run is 45 us long, and the configuration takes about two minutes.
 - Level-shifter drawing: fingers of 0.5 um or less had their gate contact too close to the pads (M1.b,
   M2.b), and the 0.15 um fingers and the 0.5 um rppd's end pads fell under minimum area (M1.d, M2.d).
   The script moves those contacts out by 0.18 um and enlarges the pads.
