@@ -28,13 +28,18 @@ TIME_REVERSAL = r"time reversal .* in Icarus Shim VPI"
 WIRE_OHMS = 200
 WIRE_FARADS = "30f"
 
-# At edges of REF the comparator's latch and the internal nodes of many devices ring by a fraction of a
-# millivolt from step to step, and with the sign-off's own options ngspice ends in "timestep too small"
-# there. Sparse, a 10 fF shunt on every node and reltol 1e-3 carry it through more edges, not yet through
-# a whole search. A 100 fF shunt did, but it loads the followers' inner nodes enough to move f0 by
-# about 12 %, so the AC run, which measures the lock, takes the sign-off's own options.
-OPTIONS = """* options of the lock bench's transient, for the comparator's latch
-.options sparse rshunt=1e12 cshunt=1e-14 reltol=1e-3"""
+# XSPICE lowers trtol from 7 to 1 whenever an A device is present, which took about five times the
+# time points; xtrtol puts back the sign-off's own. The AC run, which measures the lock, has no A device.
+OPTIONS = """* truncation tolerance of the sign-off's other transients
+.options xtrtol=7"""
+
+# The controller's outputs leave d_cosim 40 ns after its clock edge, more than the largest analog step
+# (MAX_STEP), so d_cosim never has to cut a step short for an output that Icarus made in the past. The
+# bridges' edges are the plan's 1 ns for logic pins, which the kit's buffers sharpen. With 0.1 ns edges
+# or the 1 ns default delay, ngspice stopped at an edge of REF in every search tried (design notes).
+COSIM_DELAY = "40n"
+BRIDGE_EDGE = "1n"
+MAX_STEP = "20n"
 
 # controller ports after the kit's buffers, as d_cosim orders them
 OUTPUTS = (["ref", "tune", "pre"] + [f"c{bit}" for bit in reversed(range(CODE_BITS))]
@@ -66,16 +71,16 @@ evin vin_src 0 vdd 0 0.5
 abridge_in [sign_d en_d range_d start rst_n] [sign_q en_q range_q start_q rst_q] from_vddd
 .model from_vddd adc_bridge in_low={half} in_high={half}
 acontroller [sign_q en_q range_q start_q rst_q] [{digital}] controller
-.model controller d_cosim simulation="ivlng" sim_args=["{vvp}"]
+.model controller d_cosim simulation="ivlng" delay={delay} sim_args=["{vvp}"]
 abridge_out [{digital}] [{bridged}] to_vddd
-.model to_vddd dac_bridge out_low=0 out_high={vddd} t_rise=0.1n t_fall=0.1n
+.model to_vddd dac_bridge out_low=0 out_high={vddd} t_rise={edge} t_fall={edge}
 {buffers}
 .control
 set wr_singlescale
 set wr_vecnames
 save {saved}
 {stop_when}
-tran 5n {stop}u 0 50n
+tran 5n {stop}u 0 {max_step}
 wrdata {name}.txt {saved}
 rusage time
 .endc
@@ -176,8 +181,8 @@ def transient_deck(header, netlist, vvp, vdd, vddd, name):
     stop_when = f"stop when v(settled_d) > {vddd / 2}" if name in CI_CASES else ""
     return (HEAD.format(title=f"lock: {name}", header=header, netlist=netlist, root=ROOT, stdcells=stdcells())
             + PINS + TRANSIENT.format(options=OPTIONS, stimulus=stimulus, half=vddd / 2, digital=digital,
-                                      bridged=bridged, vvp=vvp,
-                                      vddd=vddd, buffers=buffers, saved=saved, stop_when=stop_when, stop=case["stop"],
+                                      bridged=bridged, vvp=vvp, delay=COSIM_DELAY, edge=BRIDGE_EDGE,
+                                      max_step=MAX_STEP, vddd=vddd, buffers=buffers, saved=saved, stop_when=stop_when, stop=case["stop"],
                                       name=name))
 
 

@@ -191,9 +191,9 @@ applies it to a copy of the project and ctrl_sim must fail.
 
 ## The loop on transistors
 
-The command benches `lock_r0` and `lock_r1` run the whole filter, every drawn block extracted and the
-front blocks from their schematics where they are not drawn yet, with the controller in Icarus through
-d_cosim (`benches/lock_cosim.sv` around `rtl/ocobpf_tune.sv`, one input and one output vector). CLK and
+The command benches `lock_r0` and `lock_r1` run the whole filter, every block extracted, with the
+controller in Icarus through d_cosim (`benches/lock_cosim.sv` around `rtl/ocobpf_tune.sv`, one input and
+one output vector). CLK and
 the controller's flops stay inside Icarus, so the analog netlist sees only the edges of the controller's
 ports. Its outputs reach the block through the kit's `sg13g2_buf_1` at VDDD and a wire of 200 ohm and
 30 fF. VDD ramps from 0 in 10 us with EN and AUTO tied to it, VDDD is up from the start, the ITUNE pin is
@@ -203,15 +203,15 @@ the lock error against the carrier, the time from the start of the ramp to `done
 
 CI runs both ranges at tt. `make lock-corners` runs every corner and writes the table below.
 
-The bench does not finish a search yet. ngspice stops with "timestep too small" at one of the edges of
-REF, where the internal nodes of many devices ring by a fraction of a millivolt from step to step
-(design notes, Self-tuned mode). With Sparse, a 10 fF shunt on every node and reltol 1e-3 it gets
-further, and at tt in range 1 (a scratch run of `signoff sim signoff/ocobpf.toml lock_r1` at commit
-dd43842 with those options) it showed the mode working as far as it went: EN_D rose at 7.6 us with VDD
-near 2.45 V, TUNE and PRE rose, the wait ended with PRE falling at 39.56 us, REF ran at 2.5 MHz, the first
-vote at code 0 read negative and the code stepped to 8 at 44.7 us. It stopped at 49.3 us, in the second
-vote. Each edge of REF costs about a hundred time points at about 45 ms of CPU each, so a whole search
-would take 50 to 70 CPU minutes at tt. The lock rows stand open in `signoff/pending`.
+The controller's outputs leave d_cosim 40 ns after its clock edge, so REF reaches the comparator about
+40 ns after the controller's own ref, and `sign` is sampled about 160 ns after it (the comparator decides
+within 18 ns). The bridges' edges are 1 ns and the largest analog step is 20 ns; with shorter edges or
+d_cosim's default delay ngspice stopped with "timestep too small" at an edge of REF in every search
+tried (design notes, Self-tuned mode). In a scratch run at tt in range 1 with these settings (the
+comparator's schematic with its mended strobe, the other blocks extracted) EN_D rose with VDD near
+2.45 V, the wait ended at 39.6 us, the coarse steps read negative up to code 24 and positive at 32, the
+fine steps from 25 read positive at 29, and the loop held code 28 with `done` at 91.5 us. The AC run at
+code 28 puts f0 at +1.69 % from the 2.5 MHz carrier. The run took 50 CPU minutes. The rows come from CI.
 
 <!-- lock-corners begin -->
 Not run yet.

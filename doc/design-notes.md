@@ -724,30 +724,35 @@ step and the full offset budget.
   4.7 mV at the sine's slew, its charge lands on one side (-1 to -3 mV), and a matched switch on the mean
   pumps the 2 Mohm node by 0.5 to 2 mV. The second cut has no switch at IN or at the mean: a continuous
   preamplifier ahead of a latch strobed by REF (see the comparator below).
-- The lock bench ended in ngspice's "timestep too small" at an edge of PRE or REF in every variant
-  we tried with the sign-off's own options (KLU or Sparse, gear or trapezoidal, a wire's R and C after
-  the controller's buffers, slower bridge edges, d_cosim delays of 20 and 40 ns, itl4 = 100, a larger
-  gmin, minbreak, cshunt of 1 fF). Saving every node over the first edges showed the internal nodes of
-  many devices (the level shifters, the comparator, the input switches) ringing by a fraction of a
-  millivolt from step to step. Sparse with a 10 fF shunt on every node (`cshunt`) and reltol 1e-3 got
-  through 48 us with the whole front, but a run at tt in range 1 still stopped at 49.3 us, in the second
-  vote (hand runs in a scratch folder, not kept). A 100 fF shunt carried a whole search through: DONE at
-  81.3 us on code 33 (the second-cut comparator). That shunt loads the followers' inner nodes, though,
-  and the filter without it puts f0 at code 33 at 2.7965 MHz, +11.9 % from the carrier (AC at codes 32,
-  33, 34: +9.7, +11.9, +14.0 %), so that lock says nothing of the real filter. The bench keeps the 10 fF
-  shunt for its transient and measures f0 without it. A PWL stand-in for the controller with the same
-  netlist failed at an edge of REF with the comparator's first cuts, and went through 20 us of edges with
-  the trimmed comparator (10 fF shunt), while the co-simulated run with that comparator still stopped at
-  49.7 us, and at 52.1 us with a d_cosim delay of 40 ns and 20 ns steps (which takes every output by the
-  direct path, with no time reversal). We have not found the cause. The Icarus shim of d_cosim prints "time reversal" whenever
-  ngspice rejects a step after Icarus has run ahead; Icarus then waits for ngspice, so the controller
-  reads its inputs up to one analog step late. The bench lets that one message through and fails on any
-  other error line.
-- The lock bench costs about 45 ms of CPU a time point, and each edge of REF costs about a hundred
-  points over 6 ns (the bridge's 0.1 ns ramp, the buffer, the shifter's latch, REF into the comparator
-  and the input switches). With REF at 2.5 MHz that is about 28 s of CPU a microsecond of search, so a
-  search takes 50 to 70 CPU minutes at tt, against the plan's 3. CI runs both ranges at tt, and `make
-  lock-corners` and `make lock-cases` (not run yet) take an hour of CPU a run.
+- The lock bench ended in ngspice's "timestep too small" at an edge of REF in every variant first
+  tried (KLU or Sparse, gear or trapezoidal, slower bridge edges, d_cosim delays of 20 and 40 ns, itl4 =
+  100, a larger gmin, minbreak, shunts of 1 to 10 fF), after 10 to 60 us of search. A 100 fF shunt on
+  every node carried one search to DONE on code 33, but at that code the filter without the shunt sits
+  at +11.9 %, so that lock said nothing of the real filter.
+- Each failure came at the first step after the dac_bridge's event for an edge of REF: the last
+  accepted point looked ordinary (every node within the rails, the largest step-to-step change 10 mV on
+  the comparator's preamplifier), and the step then failed down to delmin/8 with "cause unrecorded".
+  Scratch runs in range 1 at tt (decks from the bench's own generator, each run to its first
+  stop) narrowed it down:
+  - The same netlist driven by PWL copies of the controller's outputs from a failed run, or by a
+    d_source replay of its events through the same bridges, went past the edge where the co-simulation
+    had stopped. They ran only a few edges further, so they do not prove the co-simulation guilty.
+  - A gate-level copy of the controller (yosys to XSPICE d_and, d_dff and so on, no Icarus) stopped the
+    same way at 45 and 56 us, so d_cosim itself is not the cause.
+  - The comparator's strobe node STBD swung 1.9 V past the rails on each edge of REF (see the comparator
+    below). With it mended the run still stopped, on the very edge as before (59.4 us with KLU).
+  - XSPICE lowers trtol from 7 to 1 whenever an A device is present, which took about five times the
+    time points. `.options xtrtol=7` puts back the sign-off's own, and the runs reached the same edges in
+    a fifth of the CPU time.
+  - With 1 ns bridge edges (the plan's figure for logic pins, which the kit's buffers sharpen) and a
+    d_cosim delay of 40 ns over a largest step of 20 ns, the search ran through: DONE at 91.5 us on code
+    28 in range 1 with the sign-off's own options and xtrtol 7 (50 CPU minutes), and at 96.8 us on code
+    29 with Sparse, a 10 fF shunt and reltol 1e-3. The AC run at codes 28, 29 and 30 puts f0 at +1.69,
+    +3.69 and +5.66 % from the carrier, so the 10 fF shunt alone moved the lock by one code and out of
+    the 3 % row. The bench has no shunt and uses the sign-off's own options with xtrtol 7, 1 ns bridge
+    edges, a 40 ns d_cosim delay and 20 ns steps.
+  We have not found which element fails at those edges, and a change in the netlist can bring the stop
+  back. The bench fails on any stop, so CI will show it.
 - On the drawn level shifters at tt, EN_D pulsed once near VDD = 0.6 V on a 1 ms ramp. While VDD is
   under the thresholds, GOODB and the VGOOD inverter float, and VGOOD follows VDD (0.48 V at VDD =
   0.51 V even on the schematic); about 10 fF of wiring on GOODB then let VGOOD win the race against the
