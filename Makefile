@@ -4,7 +4,7 @@ CONFIG := signoff/ocobpf.toml
 PYTHON ?= python3
 
 # the drawn leaf blocks, each with its own layout script and sign-off configuration
-BLOCKS := ocobpf_core ocobpf_cbank ocobpf_bias ocobpf_buf ocobpf_input ocobpf_dac ocobpf_lvl
+BLOCKS := ocobpf_core ocobpf_cbank ocobpf_bias ocobpf_buf ocobpf_input ocobpf_dac ocobpf_lvl ocobpf_cmp
 
 .PHONY: all sim test unit pending cputime plots clean
 

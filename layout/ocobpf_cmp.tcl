@@ -1,0 +1,312 @@
+# ocobpf_cmp layout: run by Magic in batch from the project root (make layout-ocobpf_cmp)
+
+set root [pwd]
+source [file join $root layout lib.tcl]
+start_block ocobpf_cmp
+
+# devices
+# name, kind, finger width, length, fingers, drain, gate, source, body
+# In the series stacks (XMGN, XMSA, XMSB) drain and source are swapped where that lets neighbours share
+# a column. Each cascode sits in a well of its own on its source, so XMC1 and XMC2 are drawn as two single-finger
+# halves each (XMC1A and XMC1B, XMC2A and XMC2B), which netgen merges back.
+set device_table {
+    XMPN   nmos 1.0  0.45  1 PREB  PRE   VSS   VSS
+    XMQN   nmos 1.0  0.45  1 IN    PRE   MEAN  VSS
+    XMAN   nmos 1.0  0.45  1 ACTB  ACT   VSS   VSS
+    XMZS   nmos 1.0  0.45  1 S     ACTB  VSS   VSS
+    XMZA   nmos 1.0  0.45  1 PA    ACTB  VSS   VSS
+    XMZB   nmos 1.0  0.45  1 PB    ACTB  VSS   VSS
+    XMB1   nmos 2.5  2.0   1 NB    VBN   VSS   VSS
+    XMB2   nmos 2.0  0.45  1 BP    ACT   NB    VSS
+    XMGN1  nmos 2.0  0.45  1 G1    REF   STBN  VSS
+    XMGN2  nmos 2.0  0.45  1 G1    ACT   VSS   VSS
+    XMDN1  nmos 1.0  8.0   1 STBD  STBN  VSS   VSS
+    XMDN2  nmos 2.0  0.45  1 STBB  STBD  VSS   VSS
+    XML5   nmos 4.0  2.0   2 OA    OB    VSS   VSS
+    XML6   nmos 4.0  2.0   2 OB    OA    VSS   VSS
+    XML7   nmos 1.0  0.45  1 OA    STBB  VSS   VSS
+    XML8   nmos 1.0  0.45  1 OB    STBB  VSS   VSS
+    XML9   nmos 1.0  0.45  1 LP    STBB  VSS   VSS
+    XML10  nmos 1.0  0.45  1 LQ    STBB  VSS   VSS
+    XMIA1  nmos 1.0  0.45  1 OAN   OA    VSS   VSS
+    XMIB1  nmos 1.0  0.45  1 OBN   OB    VSS   VSS
+    XMSA1  nmos 2.0  0.45  1 SA1   OBN   SIGN  VSS
+    XMSA2  nmos 2.0  0.45  1 SA1   SB    VSS   VSS
+    XMSB1  nmos 3.0  0.45  1 SB1   OAN   SB    VSS
+    XMSB2  nmos 3.0  0.45  1 SB1   ACT   SB2   VSS
+    XMSB3  nmos 3.0  0.45  1 VSS   SIGN  SB2   VSS
+    XMPP   pmos 2.0  0.4   1 PREB  PRE   VDD   VDD
+    XMQP   pmos 1.0  0.4   1 IN    PREB  MEAN  VDD
+    XMAP   pmos 2.0  0.4   1 ACTB  ACT   VDD   VDD
+    XMB3   pmos 5.0  2.0   1 BP    BP    VDD   VDD
+    XMB4   pmos 1.0  0.4   1 BP    ACT   VDD   VDD
+    XMT    pmos 5.0  2.0   7 S     BP    VDD   VDD
+    XM1    pmos 10.0 2.0  16 PA    IN    S     S
+    XM2    pmos 10.0 2.0  16 PB    MEAN  S     S
+    XMC1A  pmos 5.0  0.5   1 DA    VSS   PA    PA
+    XMC1B  pmos 5.0  0.5   1 DA    VSS   PA    PA
+    XMC2A  pmos 5.0  0.5   1 DB    VSS   PB    PB
+    XMC2B  pmos 5.0  0.5   1 DB    VSS   PB    PB
+    XMGP1  pmos 2.0  0.4   1 STBN  REF   VDD   VDD
+    XMGP2  pmos 2.0  0.4   1 STBN  ACT   VDD   VDD
+    XMDP1  pmos 2.0  8.0   1 STBD  STBN  VDD   VDD
+    XMDP2  pmos 4.0  0.4   1 STBB  STBD  VDD   VDD
+    XML0   pmos 2.0  2.0   1 LT    STBB  VDD   VDD
+    XML1   pmos 8.0  1.0   2 LP    DB    LT    VDD
+    XML2   pmos 8.0  1.0   2 LQ    DA    LT    VDD
+    XML3   pmos 8.0  1.0   2 OA    OB    LP    VDD
+    XML4   pmos 8.0  1.0   2 OB    OA    LQ    VDD
+    XMIA2  pmos 2.0  0.4   1 OAN   OA    VDD   VDD
+    XMIB2  pmos 2.0  0.4   1 OBN   OB    VDD   VDD
+    XMSA3  pmos 2.0  0.4   1 SIGN  OBN   VDD   VDD
+    XMSA4  pmos 2.0  0.4   1 SIGN  SB    VDD   VDD
+    XMSB4  pmos 2.0  0.4   1 SB    OAN   VDD   VDD
+    XMSB5  pmos 2.0  0.4   1 SB    ACT   VDD   VDD
+    XMSB6  pmos 2.0  0.4   1 SB    SIGN  VDD   VDD
+}
+
+# resistors, turned so that their bars lie along x
+# name, width, length, left net, right net, body
+# The mean filter's eight rhigh bars are in series, so their ends alternate sides. Each 220 um load is
+# drawn as two 110 um rppd bars in series, which netgen merges back into one, and the four bars stand
+# ABBA between two dummies with both ends on VSS.
+set resistor_table {
+    XRM1   0.5 84.0  IN     M1     VSS
+    XRM2   0.5 84.0  M2     M1     VSS
+    XRM3   0.5 84.0  M2     M3     VSS
+    XRM4   0.5 84.0  M4     M3     VSS
+    XRM5   0.5 84.0  M4     M5     VSS
+    XRM6   0.5 84.0  M6     M5     VSS
+    XRM7   0.5 84.0  M6     M7     VSS
+    XRM8   0.5 84.0  MEAN   M7     VSS
+    XRD1   1.0 110.0 VSS    VSS    VSS
+    XRA1   1.0 110.0 RA     DA     VSS
+    XRB1   1.0 110.0 RB     DB     VSS
+    XRB2   1.0 110.0 RB     VSS    VSS
+    XRA2   1.0 110.0 RA     VSS    VSS
+    XRD2   1.0 110.0 VSS    VSS    VSS
+}
+set rhigh_resistors {XRM1 XRM2 XRM3 XRM4 XRM5 XRM6 XRM7 XRM8}
+
+# MIM capacitor, drawn by the kit's cap_cmim generator over the first rows
+# name, width, length, top plate net, bottom plate net
+set capacitor_table {
+    XCM    58.0 58.0 MEAN VSS
+}
+
+# rows, bottom to top
+# An island is a device, a resistor island (its resistors from the lowest bar up) or a matched group: a
+# finger pattern (d for a dummy, A for the first device, | for a break in the diffusion) and its devices.
+# The preamplifier stands in the top rows: the pair as ABBA in one well on S, the cascodes' halves
+# ABBA in four wells under it with the PA and PB clamps at the ends, and the loads under them, so that
+# DA and DB stay short down to the latch's inputs. The latch's pairs are ABBA too; its cross-coupled
+# PMOS have no net in common, so their diffusion breaks between the halves.
+set row_table {
+    {{XRM1 XRM2 XRM3 XRM4 XRM5 XRM6 XRM7 XRM8}}
+    {
+        {AB XMGN1 XMGN2} XMDN1 XMDN2 {AB XML9 XML10} {AB XML7 XML8} {dABBAd XML5 XML6}
+        {AB XMIA1 XMIB1} {AB XMSA1 XMSA2} {ABC XMSB1 XMSB2 XMSB3}
+    }
+    {
+        {AB XMGP1 XMGP2} XMDP1 XMDP2 XML0 {dABBAd XML1 XML2} {dA|BB|Ad XML3 XML4}
+        {AB XMIA2 XMIB2} {AB XMSA3 XMSA4} {ABC XMSB4 XMSB5 XMSB6}
+    }
+    {{XRD1 XRA1 XRB1 XRB2 XRA2 XRD2}}
+    {XMZA XMC1A XMC2A XMC2B XMC1B XMZB}
+    {{dABBAABBAABBAABBAABBAABBAABBAABBAd XM1 XM2}}
+    {XMB1 XMB2 XMZS {AB XMPN XMAN} XMQN XMQP {AB XMPP XMAP} XMB4 XMB3 XMT}
+}
+
+# ports in the schematic's order, and their trunks on Metal4 from left to right
+set ports {VDD VSS ACT VBN PRE REF IN SIGN}
+set trunk_order {IN VBN ACT PRE REF SIGN VSS VDD}
+set wide_trunks {VDD VSS}
+set wide_nets {}
+
+# inner nets that benches probe or that are named for debugging
+set probe_nets {MEAN S PA PB DA DB OA OB LT STBB STBD}
+
+source [file join $root layout rows.tcl]
+
+# rhigh islands
+# lib.tcl draws rppd only. The mean filter's bars take the kit's rhigh generator here, with the same
+# straps and the same geometry record, read from its xpolyres bars.
+rename draw_resistors draw_rppd_resistors
+proc draw_resistors {cell width length count {straps {}}} {
+    global rhigh_resistors
+    if {[string range $cell 10 end] ni $rhigh_resistors} {
+        return [draw_rppd_resistors $cell $width $length $count $straps]
+    }
+    set parameters [dict merge [sg13g2::rhigh_defaults] [list w $width l $length nx $count bar 0 doports 0]]
+
+    set bare [expr {[llength $straps] ? "${cell}_bare" : $cell}]
+    load $bare -force
+    box values 0 0 0 0
+    sg13g2::rhigh_draw $parameters
+    save $bare
+    set rects [read_rects $bare]
+
+    set bar_x [lsort -real -decreasing [lmap r [layer_rects $rects xpolyres] \
+        {expr {([lindex $r 0] + [lindex $r 2]) / 2.0}}]]
+    if {[llength $straps]} {
+        load $cell -force
+        box values 0 0 0 0
+        sg13g2::rhigh_draw $parameters
+        set pads [layer_rects $rects metal2]
+        foreach strap $straps {
+            lassign $strap index side
+            set here [lmap r $pads {if {([lindex $r 1] > 0) == ($side eq "right")} {set r} continue}]
+            lassign [bounds $here] -> pad_y1 -> pad_y2
+            paint_rect metal2 [lindex $bar_x $index] $pad_y1 [lindex $bar_x [expr {$index + 1}]] $pad_y2
+        }
+        save $cell
+    }
+
+    if {[llength $bar_x] != $count} {
+        error "$cell: [llength $bar_x] bars drawn for $count resistors"
+    }
+    set top_contacts [lmap r [layer_rects $rects polycont] {if {[lindex $r 1] > 0} {set r} continue}]
+    lassign [bounds $top_contacts] -> contact_y1 -> contact_y2
+    set terminal [expr {($contact_y1 + $contact_y2) / 2.0}]
+    set pads [lmap r [layer_rects $rects metal2] {if {[lindex $r 1] > 0} {set r} continue}]
+    lassign [bounds $pads] -> pad_y1 -> pad_y2
+    lassign [bounds [layer_rects $rects psubdiffcont]] rx1 ry1 rx2 ry2
+    return [dict create cell $cell \
+        bars [lmap x $bar_x {expr {-$x}}] \
+        terminal_x $terminal \
+        pad_half [expr {max($pad_y2 - $terminal, $terminal - $pad_y1)}] \
+        ring [list $ry1 [expr {-$rx2}] $ry2 [expr {-$rx1}]]]
+}
+
+# draw and place the islands
+lassign [place_islands ocobpf_cmp] islands rows layout_top row_right
+set capacitors [draw_capacitors]
+load ocobpf_cmp_placed
+
+# the mean filter's island as placed
+set widest [tcl::mathfunc::max {*}[lmap row $islands {lindex [row_extent $row] 0}]]
+lassign [row_extent [lindex $islands 0]] -> middle
+lassign [place_row [lindex $islands 0] [snap [expr {$widest / 2.0 - $middle}]]] placed
+set filter ""
+foreach island $placed {
+    if {[lindex [dict get $island names] 0] in $rhigh_resistors} {
+        set filter $island
+    }
+}
+if {$filter eq ""} {
+    error "the mean filter's island is not in the first row"
+}
+set filter_x [dict get $filter x]
+set filter_y [dict get [lindex $rows 0] y]
+
+# The 0.5 um bars' end pads are under the Metal2 minimum area (M2.d) where no strap joins them, so
+# those are enlarged.
+foreach name [dict get $filter names] bar_y [dict get $filter bars] {
+    foreach side {left right} sign {-1 1} {
+        if {[list $name $side] in [dict get $filter joined]} continue
+        set x [expr {$filter_x + $sign * [dict get $filter terminal_x]}]
+        set y [expr {$filter_y + $bar_y}]
+        paint_rect metal2 [expr {$x - 0.25}] [expr {$y - 0.18}] [expr {$x + 0.25}] [expr {$y + 0.18}]
+    }
+}
+
+# routing
+lassign [net_spans $rows] net_pins net_tracks
+set layout_right [place_trunks [expr {$row_right + 1.0}]]
+set links [place_links $net_tracks $net_pins]
+lassign [paint_routes $rows] trunk_spans track_boxes
+set trunk_reach [paint_trunks $trunk_spans $layout_top]
+
+# capacitor
+# The plate stands on the bottom edge over the mean filter and the latch's NMOS, away from DA and DB.
+# Nothing of ours runs on Metal5 or TopMetal1 there. A TopMetal1 tab leaves the top plate upward, past
+# the bottom plate, and drops through TopVia1 and Via4 onto MEAN's link.
+set tab_half 1.0
+set drop_space 1.0
+set strap_height 3.0
+set record [dict get $capacitors XCM]
+set top_net [dict get $record top]
+if {$top_net ni [dict keys $links]} {
+    error "XCM: the top plate's net $top_net has no link"
+}
+set cap [dict get $record geometry]
+lassign [dict get $cap bottom] bx1 by1 bx2 by2
+lassign [dict get $cap top] tx1 ty1 tx2 ty2
+set link_x [dict get $trunk_x $top_net]
+set x_origin [snap [expr {max(-$bx1, $link_x + $tab_half - $tx2)}]]
+if {$link_x - $tab_half < $x_origin + $tx1} {
+    error "XCM: the link of $top_net at x $link_x is left of the plate's room"
+}
+set y_origin [snap [expr {-$by1}]]
+set plate_right [expr {$x_origin + $bx2}]
+if {$plate_right > $row_right} {
+    error "XCM: the plate runs past the rows"
+}
+box values [um $x_origin] [um $y_origin] [um $x_origin] [um $y_origin]
+getcell [dict get $cap cell] child 0 0
+
+set plate_top [expr {$y_origin + $by2}]
+set pad_y1 [expr {$plate_top + $drop_space}]
+set pad_y2 [expr {$pad_y1 + 2.0}]
+lassign [dict get $trunk_reach $top_net] link_low link_high
+if {$link_low > $pad_y1 || $link_high < $pad_y2} {
+    error "XCM: the link of $top_net does not pass the plate's top edge"
+}
+plate_tab $link_x [expr {$y_origin + $ty2}] $pad_y1 $pad_y2
+
+# The bottom plate joins the VSS trunk on a Metal5 strap, which drops on it through a column of Via4.
+set net [dict get $record bottom]
+lassign [dict get $trunk_reach $net] trunk_low
+set strap_y1 [snap [expr {max($y_origin + $by1, $trunk_low) + 1.0}]]
+set strap_y2 [expr {$strap_y1 + $strap_height}]
+if {$strap_y2 > $plate_top} {
+    error "no room for the strap of $net"
+}
+set tx [dict get $trunk_x $net]
+set half [expr {[dict get $trunk_width $net] / 2.0}]
+paint_rect metal5 [expr {$x_origin + $bx1}] $strap_y1 [expr {$tx + $half}] $strap_y2
+for {set y [expr {$strap_y1 + 0.4}]} {$y < $strap_y2 - 0.3} {set y [expr {$y + 0.5}]} {
+    paint_via via4 $tx $y
+}
+save ocobpf_cmp_placed
+
+lassign [dict get $filter ring] rx1 ry1 rx2 ry2
+set rhigh_box [list [expr {$filter_x + $rx1}] [expr {$filter_y + $ry1}] [expr {$filter_x + $rx2}] \
+    [expr {$filter_y + $ry2}]]
+
+# flatten and label the ports, then the probed nets on their first track
+flatten ocobpf_cmp
+load ocobpf_cmp
+label_ports $layout_top
+label_probes $probe_nets $track_boxes
+save ocobpf_cmp
+
+# GDS
+# Magic writes rhigh without its nSD (7/0) as well as without EXTBlock. write_gds adds EXTBlock over
+# every poly resistor, and nSD is added here over the poly of the resistors inside the mean filter's
+# ring, 0.18 um around it as Magic's own rule for the layer has it.
+write_gds ocobpf_cmp $gdsdir $root
+set gds [file join $gdsdir ocobpf_cmp.gds]
+exec python3 - $gds {*}[lmap value $rhigh_box {format %.3f $value}] << {
+import sys
+import klayout.db as kdb
+
+path = sys.argv[1]
+x1, y1, x2, y2 = (float(value) for value in sys.argv[2:6])
+layout = kdb.Layout()
+layout.read(path)
+top = layout.top_cell()
+to_dbu = lambda um: int(round(um / layout.dbu))
+window = kdb.Region(kdb.Box(to_dbu(x1), to_dbu(y1), to_dbu(x2), to_dbu(y2)))
+poly = kdb.Region(top.begin_shapes_rec(layout.layer(5, 0)))
+marker = kdb.Region(top.begin_shapes_rec(layout.layer(128, 0)))
+bars = (poly + marker).merged().interacting(marker) & window
+if bars.is_empty():
+    sys.exit(f"{path}: no rhigh in the mean filter's ring")
+top.shapes(layout.layer(7, 0)).insert(bars.sized(to_dbu(0.18)).merged())
+layout.write(path)
+print(f"{path}: nSD over {bars.count()} rhigh bars")
+} 2>@ stderr
+
+puts "ocobpf_cmp: [format %.1f $layout_right] x [format %.1f $layout_top] um"
+quit -noprompt
