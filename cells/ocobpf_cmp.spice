@@ -49,12 +49,16 @@ XRB DB VSS VSS rppd w=1u l=220u
 * strobe, STBB = not (REF and ACT), late by two slow inverters
 * The preamplifier's delay makes the comparator read IN ahead of REF's edge, and that lead raises the
 * lock. The inverters hold the strobe back by about 3 ns, which centres the lock's window.
+* The delay was first taken from 8 um gates on STBN. On each edge of STBN their channel charge went into
+* STBD, which swung to VDD + 1.9 V and to -2.3 V, forward-biased the drains and stopped ngspice with
+* "timestep too small" at edges of REF. The gates are now 2 um long, and STBD carries a MOS capacitor.
 XMGN1 STBN REF G1 VSS sg13_hv_nmos w=2u l=0.45u
 XMGN2 G1 ACT VSS VSS sg13_hv_nmos w=2u l=0.45u
 XMGP1 STBN REF VDD VDD sg13_hv_pmos w=2u l=0.4u
 XMGP2 STBN ACT VDD VDD sg13_hv_pmos w=2u l=0.4u
-XMDN1 STBD STBN VSS VSS sg13_hv_nmos w=1u l=8u        $ long, for the delay
-XMDP1 STBD STBN VDD VDD sg13_hv_pmos w=2u l=8u
+XMDN1 STBD STBN VSS VSS sg13_hv_nmos w=1u l=2u        $ 2 um, a quarter of the channel charge of 8 um
+XMDP1 STBD STBN VDD VDD sg13_hv_pmos w=2u l=2u
+XMCD VSS STBD VSS VSS sg13_hv_nmos w=12u l=4u ng=3   $ sets the delay, and takes the rest of the charge within 0.2 V of the rails
 XMDN2 STBB STBD VSS VSS sg13_hv_nmos w=2u l=0.45u     $ sharp edge into the latch
 XMDP2 STBB STBD VDD VDD sg13_hv_pmos w=4u l=0.4u
 
