@@ -35,49 +35,49 @@ csign sign 0 10f
 set wr_singlescale
 save v(in) v(ref) v(sign) v(mid) v(xdut.mean) i(vdut)
 
-* bracket ends first
-* The trip point is taken as IN - mean at REF's 50 % crossing, so the precharge pedestal on the mean
-* (the PRE switch's charge) stays out of the comparator's offset.
-alterparam dx = -0.02
-reset
-tran 2n 760n
-let sg = -1
-let hv = 0
-meas tran sg find v(sign) at=750n
-meas tran hv find v(mid) at=750n
-set half = "$&hv"
-let side = sg / (2 * $half)
-echo "offset_bracket_low = $&side"
-let edge = -1
-let pedestal = 0
-meas tran pedestal find v(xdut.mean) at=490n
-meas tran edge when v(ref)=$half rise=1
-set edgev = "$&edge"
-let pedestalmv = 1000 * (pedestal - $half)
-echo "mean_pedestal_mv = $&pedestalmv"
-alterparam dx = 0.02
-reset
-tran 2n 760n
-let sg = -1
-let idd = 0
-meas tran sg find v(sign) at=750n
-meas tran idd avg i(vdut) from=400n to=500n
-let iddua = 1e6 * idd
-let side = sg / (2 * $half)
-echo "offset_bracket_high = $&side"
-echo "idd_active_ua = $&iddua"
-
 * twelve halvings of the 40 mV bracket in the step
+* The trip point is taken as IN - mean at REF's 50 % crossing, so the precharge pedestal on the mean
+* (the PRE switch's charge) stays out of the comparator's offset. A trip point outside the bracket
+* leaves one side without a trial, and measure.py then refuses the figure. Each run counts as complete
+* only if its transient reached its end.
 set lo = -0.02
 set hi = 0.02
 set difflo = -1
 set diffhi = 1
+set runs = 0
+set complete = 0
+set lows = 0
+set highs = 0
 repeat 12
   let trial = ($lo + $hi) / 2
   set trialv = "$&trial"
   alterparam dx = $trialv
   reset
   tran 2n 760n
+  let last = time[length(time) - 1]
+  let next = $runs + 1
+  set runs = "$&next"
+  let next = $complete + (last gt 759.9e-9)
+  set complete = "$&next"
+
+  * supply level, REF's edge, pedestal and supply current, all ahead of the step, from the first run
+  if $runs = 1
+    let hv = 0
+    let edge = -1
+    let pedestal = 0
+    let idd = 0
+    meas tran hv find v(mid) at=750n
+    set half = "$&hv"
+    meas tran edge when v(ref)=$half rise=1
+    set edgev = "$&edge"
+    meas tran pedestal find v(xdut.mean) at=490n
+    let pedestalmv = 1000 * (pedestal - $half)
+    echo "mean_pedestal_mv = $&pedestalmv"
+    meas tran idd avg i(vdut) from=400n to=500n
+    let iddua = 1e6 * idd
+    echo "idd_active_ua = $&iddua"
+  end
+
   let sg = -1
   let vin = 0
   let vmean = 0
@@ -85,25 +85,35 @@ repeat 12
   echo "trial $trialv $&sg"
   meas tran vin find v(in) at=$edgev
   meas tran vmean find v(xdut.mean) at=$edgev
+  let diff = vin - vmean
   if sg > $half
     set hi = "$trialv"
-    let diff = vin - vmean
     set diffhi = "$&diff"
+    let next = $highs + 1
+    set highs = "$&next"
   else
     set lo = "$trialv"
-    let diff = vin - vmean
     set difflo = "$&diff"
+    let next = $lows + 1
+    set lows = "$&next"
   end
 end
 let trip = 1000 * ($difflo + $diffhi) / 2
 let width = 1000 * ($diffhi - $difflo)
 echo "offset_trip_mv = $&trip"
 echo "offset_width_mv = $&width"
+echo "offset_trials_low = $lows"
+echo "offset_trials_high = $highs"
 
 * supply and SIGN with ACT low
 alterparam acton = 0
 reset
 tran 2n 760n
+let last = time[length(time) - 1]
+let next = $runs + 1
+set runs = "$&next"
+let next = $complete + (last gt 759.9e-9)
+set complete = "$&next"
 let idd = 1
 let sg = -1
 meas tran idd avg i(vdut) from=400n to=750n
@@ -112,5 +122,7 @@ let iddua = 1e6 * idd
 let side = sg / (2 * $half)
 echo "idd_idle_ua = $&iddua"
 echo "sign_idle = $&side"
+echo "offset_runs = $runs"
+echo "offset_runs_complete = $complete"
 .endc
 .end

@@ -790,25 +790,31 @@ def require(values, names, source="run.log"):
     return [values[name] for name in names]
 
 
-def offset_mv(low, high, trip, width):
-    """The bisection's trip point, only when SIGN read 0 at the low end and 1 at the high end."""
-    if not (low < 0.2 and high > 0.8):
-        raise MeasureError(f"the bisection did not bracket the trip point (SIGN {low:.3g} and {high:.3g} of VDD)")
+# The offset bench bisects a step within +/- this bracket (mV).
+OFFSET_BRACKET_MV = 20.0
+
+
+def offset_mv(lows, highs, trip, width):
+    """The bisection's trip point, only when trials fell on both sides of it and it ended inside the bracket."""
+    if lows < 1 or highs < 1:
+        raise MeasureError(f"the bisection did not bracket the trip point ({lows:g} trials low, {highs:g} high)")
     if not 0 <= width < 0.1:
         raise MeasureError(f"the bisection ended {width:.3g} mV wide")
-    if abs(trip) >= 19.9:
+    if abs(trip) >= OFFSET_BRACKET_MV - 0.1:
         raise MeasureError(f"trip point {trip:.4g} mV at the end of the bracket")
     return trip
 
 
 def bench_cmp_offset(folder):
     values, _ = read_printed(folder / "run.log")
-    low, high, trip, width, active, idle, sign = require(values, (
-        "offset_bracket_low", "offset_bracket_high", "offset_trip_mv", "offset_width_mv",
-        "idd_active_ua", "idd_idle_ua", "sign_idle"))
+    runs, complete, lows, highs, trip, width, active, idle, sign = require(values, (
+        "offset_runs", "offset_runs_complete", "offset_trials_low", "offset_trials_high", "offset_trip_mv",
+        "offset_width_mv", "idd_active_ua", "idd_idle_ua", "sign_idle"))
+    if runs < 1 or complete != runs:
+        raise MeasureError(f"{runs - complete:g} of {runs:g} transients stopped before their end")
     if sign > 0.2:
         raise MeasureError(f"SIGN sits at {sign:.3g} of VDD with ACT low")
-    return {"offset_mv": offset_mv(low, high, trip, width), "idd_active_ua": active, "idd_idle_ua": idle}
+    return {"offset_mv": offset_mv(lows, highs, trip, width), "idd_active_ua": active, "idd_idle_ua": idle}
 
 
 # The bisection of the flip must end this narrow, in ns, or it was not a clean flip.

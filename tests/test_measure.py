@@ -919,32 +919,49 @@ def _values(lines):
 
 
 def test_offset_mv_bracketed_keeps_sign():
-    assert measure.offset_mv(0.0, 1.0, -1.25, 0.01) == -1.25
-    assert measure.offset_mv(0.0, 1.0, 0.7, 0.01) == 0.7
+    assert measure.offset_mv(5, 6, -1.25, 0.01) == -1.25
+    assert measure.offset_mv(6, 5, 0.7, 0.01) == 0.7
 
 
 def test_offset_mv_unbracketed_or_open_fails():
-    with pytest.raises(measure.MeasureError):
-        measure.offset_mv(1.0, 1.0, 0.0, 0.01)
-    with pytest.raises(measure.MeasureError):
-        measure.offset_mv(0.0, 0.0, 0.0, 0.01)
-    with pytest.raises(measure.MeasureError):
-        measure.offset_mv(0.0, 1.0, 19.9988, 0.01)
-    with pytest.raises(measure.MeasureError):
-        measure.offset_mv(0.0, 1.0, 0.5, 2.0)
+    with pytest.raises(measure.MeasureError, match="bracket"):
+        measure.offset_mv(0, 12, 0.0, 0.01)
+    with pytest.raises(measure.MeasureError, match="bracket"):
+        measure.offset_mv(12, 0, 0.0, 0.01)
+    with pytest.raises(measure.MeasureError, match="end of the bracket"):
+        measure.offset_mv(1, 11, 19.995, 0.01)
+    with pytest.raises(measure.MeasureError, match="wide"):
+        measure.offset_mv(5, 6, 0.5, 2.0)
+
+
+def _offset_lines(runs=13, complete=13, sign=0):
+    return ["offset_trip_mv = -0.9", "offset_width_mv = 0.01", "offset_trials_low = 6", "offset_trials_high = 6",
+            "idd_active_ua = 19.7", "idd_idle_ua = 0.001", f"sign_idle = {sign}", f"offset_runs = {runs}",
+            f"offset_runs_complete = {complete}"]
 
 
 def test_bench_cmp_offset_reads_run_log(tmp_path):
-    lines = ["offset_bracket_low = 0", "offset_bracket_high = 1", "offset_trip_mv = -0.9", "offset_width_mv = 0.01",
-             "idd_active_ua = 19.7", "idd_idle_ua = 0.001", "sign_idle = 0"]
-    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    (tmp_path / "run.log").write_text("\n".join(_offset_lines()) + "\n")
     figures = measure.bench_cmp_offset(tmp_path)
     assert figures == {"offset_mv": -0.9, "idd_active_ua": 19.7, "idd_idle_ua": 0.001}
-    (tmp_path / "run.log").write_text("\n".join(lines[:-1] + ["sign_idle = 1"]) + "\n")
+    (tmp_path / "run.log").write_text("\n".join(_offset_lines(sign=1)) + "\n")
     with pytest.raises(measure.MeasureError, match="ACT low"):
         measure.bench_cmp_offset(tmp_path)
-    (tmp_path / "run.log").write_text("offset_bracket_low = 0\noffset_trip_mv = x\n")
+    (tmp_path / "run.log").write_text("offset_trials_low = 0\noffset_trip_mv = x\n")
     with pytest.raises(measure.MeasureError):
+        measure.bench_cmp_offset(tmp_path)
+
+
+def test_bench_cmp_offset_stopped_transient_fails(tmp_path):
+    # a transient that stopped early still leaves its trial's figures behind, so it must be caught
+    (tmp_path / "run.log").write_text("\n".join(_offset_lines(complete=12)) + "\n")
+    with pytest.raises(measure.MeasureError, match="1 of 13 transients"):
+        measure.bench_cmp_offset(tmp_path)
+    (tmp_path / "run.log").write_text("\n".join(_offset_lines(runs=0, complete=0)) + "\n")
+    with pytest.raises(measure.MeasureError, match="stopped"):
+        measure.bench_cmp_offset(tmp_path)
+    (tmp_path / "run.log").write_text("\n".join(line for line in _offset_lines() if "runs_complete" not in line) + "\n")
+    with pytest.raises(measure.MeasureError, match="missing"):
         measure.bench_cmp_offset(tmp_path)
 
 
