@@ -6,9 +6,9 @@ start_block ocobpf_cmp
 
 # devices
 # name, kind, finger width, length, fingers, drain, gate, source, body
-# In the series stacks (XMGN, XMSA, XMSB) drain and source are swapped where that lets neighbours share
-# a column. Each cascode sits in a well of its own on its source, so XMC1 and XMC2 are drawn as two single-finger
-# halves each (XMC1A and XMC1B, XMC2A and XMC2B), which netgen merges back.
+# In the series stacks (XMGN, XMSA, XMSB, and XML1 with XML3 and XML2 with XML4) drain and source are
+# swapped where that lets neighbours share a column. The cascodes and the latch's PMOS are drawn as two
+# single-finger halves each (XMC1A and XMC1B and so on), which netgen merges back.
 set device_table {
     XMPN   nmos 1.0  0.45  1 PREB  PRE   VSS   VSS
     XMQN   nmos 1.0  0.45  1 IN    PRE   MEAN  VSS
@@ -20,7 +20,8 @@ set device_table {
     XMB2   nmos 2.0  0.45  1 BP    ACT   NB    VSS
     XMGN1  nmos 2.0  0.45  1 G1    REF   STBN  VSS
     XMGN2  nmos 2.0  0.45  1 G1    ACT   VSS   VSS
-    XMDN1  nmos 1.0  8.0   1 STBD  STBN  VSS   VSS
+    XMDN1  nmos 1.0  2.0   1 STBD  STBN  VSS   VSS
+    XMCD   nmos 4.0  4.0   3 VSS   STBD  VSS   VSS
     XMDN2  nmos 2.0  0.45  1 STBB  STBD  VSS   VSS
     XML5   nmos 4.0  2.0   2 OA    OB    VSS   VSS
     XML6   nmos 4.0  2.0   2 OB    OA    VSS   VSS
@@ -49,13 +50,17 @@ set device_table {
     XMC2B  pmos 5.0  0.5   1 DB    VSS   PB    PB
     XMGP1  pmos 2.0  0.4   1 STBN  REF   VDD   VDD
     XMGP2  pmos 2.0  0.4   1 STBN  ACT   VDD   VDD
-    XMDP1  pmos 2.0  8.0   1 STBD  STBN  VDD   VDD
+    XMDP1  pmos 2.0  2.0   1 STBD  STBN  VDD   VDD
     XMDP2  pmos 4.0  0.4   1 STBB  STBD  VDD   VDD
     XML0   pmos 2.0  2.0   1 LT    STBB  VDD   VDD
-    XML1   pmos 8.0  1.0   2 LP    DB    LT    VDD
-    XML2   pmos 8.0  1.0   2 LQ    DA    LT    VDD
-    XML3   pmos 8.0  1.0   2 OA    OB    LP    VDD
-    XML4   pmos 8.0  1.0   2 OB    OA    LQ    VDD
+    XML1A  pmos 8.0  1.0   1 LP    DB    LT    VDD
+    XML1B  pmos 8.0  1.0   1 LP    DB    LT    VDD
+    XML2A  pmos 8.0  1.0   1 LQ    DA    LT    VDD
+    XML2B  pmos 8.0  1.0   1 LQ    DA    LT    VDD
+    XML3A  pmos 8.0  1.0   1 LP    OB    OA    VDD
+    XML3B  pmos 8.0  1.0   1 LP    OB    OA    VDD
+    XML4A  pmos 8.0  1.0   1 LQ    OA    OB    VDD
+    XML4B  pmos 8.0  1.0   1 LQ    OA    OB    VDD
     XMIA2  pmos 2.0  0.4   1 OAN   OA    VDD   VDD
     XMIB2  pmos 2.0  0.4   1 OBN   OB    VDD   VDD
     XMSA3  pmos 2.0  0.4   1 SIGN  OBN   VDD   VDD
@@ -97,23 +102,28 @@ set capacitor_table {
 # rows, bottom to top
 # An island is a device, a resistor island (its resistors from the lowest bar up) or a matched group: a
 # finger pattern (d for a dummy, A for the first device, | for a break in the diffusion) and its devices.
-# The preamplifier stands in the top rows: the pair as ABBA in one well on S, the cascodes' halves
-# ABBA in four wells under it with the PA and PB clamps at the ends, and the loads under them, so that
-# DA and DB stay short down to the latch's inputs. The latch's pairs are ABBA too; its cross-coupled
-# PMOS have no net in common, so their diffusion breaks between the halves.
+# The preamplifier stands in the top rows: the pair in common centroid in one well on S, the cascodes'
+# halves ABBA in four wells under it with the PA and PB clamps at the ends, and the loads under them, so
+# that DA and DB stay short down to the latch's inputs. The latch's PMOS inputs and cross-coupled pair
+# stand in common centroid over two mirrored islands, and its NMOS pair stands ABBA. Each input has one
+# finger beside a dummy in each island, so that the dummies' gates (on LT) couple to DA and DB alike.
+# A dummy takes the net of the column beside it and loads that net with its diffusion. Every pattern
+# here puts the dummies on a source that both sides share (S, LT, VSS), since dummies on one side's
+# drain made PA, LP and OA up to 22 fF heavier than their twins, and the latch then decided against a
+# 190 mV input.
 set row_table {
     {{XRM1 XRM2 XRM3 XRM4 XRM5 XRM6 XRM7 XRM8}}
     {
-        {AB XMGN1 XMGN2} XMDN1 XMDN2 {AB XML9 XML10} {AB XML7 XML8} {dABBAd XML5 XML6}
+        {AB XMGN1 XMGN2} XMDN1 XMCD XMDN2 {AB XML9 XML10} {AB XML7 XML8} {dA|BB|Ad XML5 XML6}
         {AB XMIA1 XMIB1} {AB XMSA1 XMSA2} {ABC XMSB1 XMSB2 XMSB3}
     }
     {
-        {AB XMGP1 XMGP2} XMDP1 XMDP2 XML0 {dABBAd XML1 XML2} {dA|BB|Ad XML3 XML4}
+        {AB XMGP1 XMGP2} XMDP1 XMDP2 XML0 {dAC|DBd XML1A XML2A XML3A XML4A} {dBD|CAd XML1B XML2B XML3B XML4B}
         {AB XMIA2 XMIB2} {AB XMSA3 XMSA4} {ABC XMSB4 XMSB5 XMSB6}
     }
     {{XRD1 XRA1 XRB1 XRB2 XRA2 XRD2}}
     {XMZA XMC1A XMC2A XMC2B XMC1B XMZB}
-    {{dABBAABBAABBAABBAABBAABBAABBAABBAd XM1 XM2}}
+    {{dAABBAABBAABBAABBBBAABBAABBAABBAAd XM1 XM2}}
     {XMB1 XMB2 XMZS {AB XMPN XMAN} XMQN XMQP {AB XMPP XMAP} XMB4 XMB3 XMT}
 }
 
@@ -178,8 +188,36 @@ proc draw_resistors {cell width length count {straps {}}} {
         ring [list $ry1 [expr {-$rx2}] $ry2 [expr {-$rx1}]]]
 }
 
+# latch tracks
+# In every channel the latch's nets take their tracks in mirror order (OA LP LT LQ OB, those present)
+# after all others, so that LT, which rises at the strobe, has the same neighbours on both sides of the
+# latch, and the strobe's tracks stand further off. In the order of their pins LT lay beside LP alone
+# and loaded it 1.5 fF more than LQ.
+set mirror_nets {OA LP LT LQ OB}
+rename pin_nets plain_pin_nets
+proc pin_nets {pins {nets {}}} {
+    global mirror_nets
+    set nets [plain_pin_nets $pins $nets]
+    set present [lmap net $mirror_nets {expr {$net in $nets ? $net : [continue]}}]
+    if {[llength $present] < 2} {
+        return $nets
+    }
+    set others [lmap net $nets {expr {$net in $present ? [continue] : $net}}]
+    return [concat $others $present]
+}
+
 # draw and place the islands
-lassign [place_islands ocobpf_cmp] islands rows layout_top row_right
+# DA and DB take the outermost gate tracks, beside each other and away from LT, OA and OB. With LT's
+# track (the latch dummies' gates) next to DB, LT's rise at the strobe kicked DB 40 mV more than DA and
+# gave 5 mV of offset. ACT, which does not move while the comparator works, screens DB from the tracks
+# further in.
+set outer_nets {ACT DB DA}
+read_tables
+set islands [lmap members $row_table {draw_islands $members}]
+check_placed
+load ocobpf_cmp_placed -force
+box values 0 0 0 0
+lassign [lay_rows $islands $outer_nets] rows layout_top row_right
 set capacitors [draw_capacitors]
 load ocobpf_cmp_placed
 
@@ -213,30 +251,87 @@ foreach name [dict get $filter names] bar_y [dict get $filter bars] {
 # routing
 lassign [net_spans $rows] net_pins net_tracks
 set layout_right [place_trunks [expr {$row_right + 1.0}]]
-set links [place_links $net_tracks $net_pins]
+
+# MEAN runs on a trunk of its own at the left edge, since a link over the rows passed through the
+# latch, took 2.5 fF from LP (1.2 fF from LQ) and was kicked by it when the latch fired.
+set mean_x [snap [expr {-$trunk_space - $track_width / 2.0}]]
+dict set trunk_x MEAN $mean_x
+dict set trunk_width MEAN $track_width
+
+# STBB's link takes the pin of XML9 and XML10's gates, which lies halfway between the links of LP and
+# LQ. At its pins' mean it ran beside LP's link alone and kicked LP 0.45 fF harder than LQ.
+set link_pins $net_pins
+set middle_pins [lmap x [dict get $net_pins STBB] {expr {abs($x - 52.825) < 0.01 ? $x : [continue]}}]
+if {[llength $middle_pins] != 1} {
+    error "STBB has no pin between the links of LP and LQ"
+}
+dict set link_pins STBB $middle_pins
+set links [place_links $net_tracks $link_pins]
 lassign [paint_routes $rows] trunk_spans track_boxes
 set trunk_reach [paint_trunks $trunk_spans $layout_top]
 
+# track balance
+# LP and LQ, OA and OB, and DA and DB must carry the same wiring, since an extra femtofarad on LP alone
+# moved the offset by about 1.2 mV (0.5 mV on OA, 0.3 mV on DA). In each channel where both nets of a
+# pair have a track, the shorter track is lengthened at both ends to the length of the longer one.
+# The stubs still differ, because the two tracks of a pair lie at different distances from the row, so
+# the first channel that holds a pair lengthens one track by a further amount (um), taken from the
+# extracted wiring.
+set balanced_pairs {{LP LQ} {OA OB} {DA DB}}
+set balance_extra {LP 1.0}
+set balance_done {}
+proc track_span {row pins_key net} {
+    global trunk_x trunk_width stub_width
+    set xs [lmap pin [dict get $row $pins_key] {expr {[lindex $pin 0] eq $net ? [lindex $pin 1] : [continue]}}]
+    if {[dict exists $trunk_x $net]} {
+        set half [expr {[dict get $trunk_width $net] / 2.0}]
+        lappend xs [expr {[dict get $trunk_x $net] - $half}] [expr {[dict get $trunk_x $net] + $half}]
+    }
+    return [list [expr {[tcl::mathfunc::min {*}$xs] - $stub_width / 2.0}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + $stub_width / 2.0}]]
+}
+foreach row $rows {
+    foreach {pins_key tracks_key} {sd_pins sd_tracks gate_pins gate_tracks} {
+        set tracks [dict get $row $tracks_key]
+        foreach pair $balanced_pairs {
+            if {![dict exists $tracks [lindex $pair 0]] || ![dict exists $tracks [lindex $pair 1]]} continue
+            set spans [dict create]
+            foreach net $pair {
+                lassign [track_span $row $pins_key $net] low high
+                dict set spans $net [list $low $high [expr {$high - $low}]]
+            }
+            set longest [tcl::mathfunc::max {*}[lmap net $pair {lindex [dict get $spans $net] 2}]]
+            foreach net $pair {
+                lassign [dict get $spans $net] low high length
+                set grow [expr {($longest - $length) / 2.0}]
+                if {[dict exists $balance_extra $net] && $net ni $balance_done} {
+                    lappend balance_done $net
+                    set grow [expr {$grow + [dict get $balance_extra $net] / 2.0}]
+                }
+                if {$grow <= 0.0} continue
+                set y [dict get $tracks $net]
+                set half [track_half $net]
+                paint_rect metal3 [expr {$low - $grow}] [expr {$y - $half}] [expr {$high + $grow}] [expr {$y + $half}]
+            }
+        }
+    }
+}
+
 # capacitor
-# The plate stands on the bottom edge over the mean filter and the latch's NMOS, away from DA and DB.
-# Nothing of ours runs on Metal5 or TopMetal1 there. A TopMetal1 tab leaves the top plate upward, past
-# the bottom plate, and drops through TopVia1 and Via4 onto MEAN's link.
+# The plate stands on the bottom left corner over the mean filter and the latch's NMOS, away from DA and
+# DB, with its top plate's left edge at MEAN's trunk. Nothing of ours runs on Metal5 or TopMetal1
+# there. A TopMetal1 tab leaves the top plate upward, past the bottom plate, and drops through TopVia1
+# and Via4 onto the trunk.
 set tab_half 1.0
 set drop_space 1.0
 set strap_height 3.0
 set record [dict get $capacitors XCM]
 set top_net [dict get $record top]
-if {$top_net ni [dict keys $links]} {
-    error "XCM: the top plate's net $top_net has no link"
-}
 set cap [dict get $record geometry]
 lassign [dict get $cap bottom] bx1 by1 bx2 by2
 lassign [dict get $cap top] tx1 ty1 tx2 ty2
 set link_x [dict get $trunk_x $top_net]
-set x_origin [snap [expr {max(-$bx1, $link_x + $tab_half - $tx2)}]]
-if {$link_x - $tab_half < $x_origin + $tx1} {
-    error "XCM: the link of $top_net at x $link_x is left of the plate's room"
-}
+set x_origin [snap [expr {$link_x - $tab_half - $tx1}]]
 set y_origin [snap [expr {-$by1}]]
 set plate_right [expr {$x_origin + $bx2}]
 if {$plate_right > $row_right} {
@@ -250,7 +345,7 @@ set pad_y1 [expr {$plate_top + $drop_space}]
 set pad_y2 [expr {$pad_y1 + 2.0}]
 lassign [dict get $trunk_reach $top_net] link_low link_high
 if {$link_low > $pad_y1 || $link_high < $pad_y2} {
-    error "XCM: the link of $top_net does not pass the plate's top edge"
+    error "XCM: the trunk of $top_net does not pass the plate's top edge"
 }
 plate_tab $link_x [expr {$y_origin + $ty2}] $pad_y1 $pad_y2
 
@@ -287,7 +382,7 @@ save ocobpf_cmp
 # ring, 0.18 um around it as Magic's own rule for the layer has it.
 write_gds ocobpf_cmp $gdsdir $root
 set gds [file join $gdsdir ocobpf_cmp.gds]
-exec python3 - $gds {*}[lmap value $rhigh_box {format %.3f $value}] << {
+set size [exec python3 - $gds {*}[lmap value $rhigh_box {format %.3f $value}] << {
 import sys
 import klayout.db as kdb
 
@@ -305,8 +400,9 @@ if bars.is_empty():
     sys.exit(f"{path}: no rhigh in the mean filter's ring")
 top.shapes(layout.layer(7, 0)).insert(bars.sized(to_dbu(0.18)).merged())
 layout.write(path)
-print(f"{path}: nSD over {bars.count()} rhigh bars")
-} 2>@ stderr
+box = top.dbbox()
+print(f"{box.width():.1f} x {box.height():.1f}")
+} 2>@ stderr]
 
-puts "ocobpf_cmp: [format %.1f $layout_right] x [format %.1f $layout_top] um"
+puts "ocobpf_cmp: $size um"
 quit -noprompt
