@@ -58,7 +58,7 @@ XMGP1 STBN REF VDD VDD sg13_hv_pmos w=2u l=0.4u
 XMGP2 STBN ACT VDD VDD sg13_hv_pmos w=2u l=0.4u
 XMDN1 STBD STBN VSS VSS sg13_hv_nmos w=1u l=2u        $ 2 um, a quarter of the channel charge of 8 um
 XMDP1 STBD STBN VDD VDD sg13_hv_pmos w=2u l=2u
-XMCD VSS STBD VSS VSS sg13_hv_nmos w=12u l=4u ng=3   $ sets the delay, and takes the rest of the charge within 0.2 V of the rails
+XMCD VSS STBD VSS VSS sg13_hv_nmos w=9u l=3u ng=3    $ sets the delay with the drawn wiring, and holds STBD within 0.3 V of the rails
 XMDN2 STBB STBD VSS VSS sg13_hv_nmos w=2u l=0.45u     $ sharp edge into the latch
 XMDP2 STBB STBD VDD VDD sg13_hv_pmos w=4u l=0.4u
 

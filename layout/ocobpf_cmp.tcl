@@ -21,7 +21,7 @@ set device_table {
     XMGN1  nmos 2.0  0.45  1 G1    REF   STBN  VSS
     XMGN2  nmos 2.0  0.45  1 G1    ACT   VSS   VSS
     XMDN1  nmos 1.0  2.0   1 STBD  STBN  VSS   VSS
-    XMCD   nmos 4.0  4.0   3 VSS   STBD  VSS   VSS
+    XMCD   nmos 3.0  3.0   3 VSS   STBD  VSS   VSS
     XMDN2  nmos 2.0  0.45  1 STBB  STBD  VSS   VSS
     XML5   nmos 4.0  2.0   2 OA    OB    VSS   VSS
     XML6   nmos 4.0  2.0   2 OB    OA    VSS   VSS
@@ -258,15 +258,29 @@ set mean_x [snap [expr {-$trunk_space - $track_width / 2.0}]]
 dict set trunk_x MEAN $mean_x
 dict set trunk_width MEAN $track_width
 
-# STBB's link takes the pin of XML9 and XML10's gates, which lies halfway between the links of LP and
-# LQ. At its pins' mean it ran beside LP's link alone and kicked LP 0.45 fF harder than LQ.
-set link_pins $net_pins
-set middle_pins [lmap x [dict get $net_pins STBB] {expr {abs($x - 52.825) < 0.01 ? $x : [continue]}}]
-if {[llength $middle_pins] != 1} {
-    error "STBB has no pin between the links of LP and LQ"
+# STBB's link keeps at least 5 um from the links of LP and LQ, found by a first placement. At its pins'
+# mean it ran beside LP's link alone and kicked LP 0.45 fF harder than LQ.
+set trunks_before [list $trunk_x $trunk_width]
+place_links $net_tracks $net_pins
+set latch_links [lmap net {LP LQ} {dict get $trunk_x $net}]
+lassign $trunks_before trunk_x trunk_width
+set far_pins {}
+foreach x [dict get $net_pins STBB] {
+    if {[tcl::mathfunc::min {*}[lmap link $latch_links {expr {abs($x - $link)}}]] >= 5.0} {
+        lappend far_pins $x
+    }
 }
-dict set link_pins STBB $middle_pins
+if {![llength $far_pins]} {
+    error "STBB has no pin 5 um away from the links of LP and LQ"
+}
+set link_pins $net_pins
+dict set link_pins STBB $far_pins
 set links [place_links $net_tracks $link_pins]
+foreach net {LP LQ} link $latch_links {
+    if {[dict get $trunk_x $net] != $link} {
+        error "the link of $net moved from $link to [dict get $trunk_x $net]"
+    }
+}
 lassign [paint_routes $rows] trunk_spans track_boxes
 set trunk_reach [paint_trunks $trunk_spans $layout_top]
 
@@ -274,12 +288,7 @@ set trunk_reach [paint_trunks $trunk_spans $layout_top]
 # LP and LQ, OA and OB, and DA and DB must carry the same wiring, since an extra femtofarad on LP alone
 # moved the offset by about 1.2 mV (0.5 mV on OA, 0.3 mV on DA). In each channel where both nets of a
 # pair have a track, the shorter track is lengthened at both ends to the length of the longer one.
-# The stubs still differ, because the two tracks of a pair lie at different distances from the row, so
-# the first channel that holds a pair lengthens one track by a further amount (um), taken from the
-# extracted wiring.
 set balanced_pairs {{LP LQ} {OA OB} {DA DB}}
-set balance_extra {LP 1.0}
-set balance_done {}
 proc track_span {row pins_key net} {
     global trunk_x trunk_width stub_width
     set xs [lmap pin [dict get $row $pins_key] {expr {[lindex $pin 0] eq $net ? [lindex $pin 1] : [continue]}}]
@@ -304,10 +313,6 @@ foreach row $rows {
             foreach net $pair {
                 lassign [dict get $spans $net] low high length
                 set grow [expr {($longest - $length) / 2.0}]
-                if {[dict exists $balance_extra $net] && $net ni $balance_done} {
-                    lappend balance_done $net
-                    set grow [expr {$grow + [dict get $balance_extra $net] / 2.0}]
-                }
                 if {$grow <= 0.0} continue
                 set y [dict get $tracks $net]
                 set half [track_half $net]
