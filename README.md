@@ -102,9 +102,8 @@ figures. `rtl/ocobpf_tune.sv` is the tuning-loop controller, which locks f0 to t
 clock through the DAC's code. Its front end is on transistors: the reference switch and divider in
 `ocobpf_input`, the comparator `ocobpf_cmp`, the DAC `ocobpf_dac` and the level shifters `ocobpf_lvl`.
 The command benches `lock_r0` and `lock_r1` run the whole filter with the controller in Icarus through
-d_cosim, from a VDD ramp, and are to measure f0 at the locked code; they do not finish a search yet,
-because ngspice stops at an edge of the reference (`doc/controller.md`, and the lock rows in
-`signoff/pending`). The controller's testbench runs it around
+d_cosim, from a VDD ramp, and measure f0 at the locked code in an AC run (`doc/controller.md`). The
+controller's testbench runs it around
 the model with the transistor DAC's law at all four corners, and the stock OpenROAD flow takes it to a
 routed layout on ihp-sg13g2. The controller is described in `doc/controller.md` and its layout in
 `doc/controller-layout.md`.
@@ -228,12 +227,11 @@ schematic core was not run in these decks after the clamps were added.
 
 ### The other blocks
 
-The bias, the capacitor banks, the buffer, the input block, the DAC and the level shifters are drawn in
-the same way, each by its own script (`layout/ocobpf_<block>.tcl`). The scripts share the drawing
+The bias, the capacitor banks, the buffer, the input block, the DAC, the level shifters and the
+comparator are drawn in the same way, each by its own script (`layout/ocobpf_<block>.tcl`). The scripts share the drawing
 helpers in `layout/lib.tcl` and the row placement and routing in `layout/rows.tcl`, and each block has
 its own configuration of kind analog, `signoff/ocobpf_<block>.toml`, with DRC, LVS and rows of our own on
-the block alone. The comparator has its configuration and rows too, on its schematic; its rows stand
-open in `signoff/pending` until it is drawn.
+the block alone.
 
 | block | size (um) | area (um2) | drawing | own rows |
 |---|---|---|---|---|
@@ -243,6 +241,7 @@ open in `signoff/pending` until it is drawn.
 | ocobpf_input | 76.3 x 112.8 | 8,601 | Rf as one serpentine of six rppd bars strapped on Metal2, the switches and their drive in two rows, the divider's ten bars interleaved on one centre | `rf_drawn`, `input_switch` (at most 1 % of Rf), `reference_amplitude` (within 10 % of VDD/60), `reference_mean` (within 2.5 mV of VREF) |
 | ocobpf_dac | 223.0 x 196.5 | 43,727 | each mirror in six rows of unit fingers, the diode's in the middle, dummies at the ends | `dac_monotonic`, `dac_step` (at most 4 %), `dac_low` and `dac_high` (the span), `dac_off` |
 | ocobpf_lvl | 117.2 x 227.7 | 26,692 | one up-shifter's row repeated, two to a row, above the detectors and the down-shifters; thin-oxide devices on VDDD in their own rings | `lvl_delay_ns` (at most 6.25 ns), `lvl_static_na`, `lvl_undefined`, `vgood_on_v` (at most 2.65 V) |
+| ocobpf_cmp | 123.3 x 142.9 | 17,614 | the preamplifier's pair, cascodes and loads and the latch's inputs and cross-coupled pairs interdigitated with dummies on shared sources, the latch in two mirrored islands with balanced tracks, the mean's rhigh bars and capacitor on the left with MEAN on its own trunk | `cmp_offset` (3 sigma within 2.5 mV), `cmp_aperture`, `cmp_decision`, `cmp_decision_time` |
 
 ![ocobpf_cbank](doc/plots/ocobpf_cbank.png)
 

@@ -241,10 +241,10 @@ The DAC's code multiplies Itune by a fixed ratio a bit, 3.2 to 3.6 % a step (1.5
 6.0 to 9.3 uA at code 0 to 48.6 to 74.4 uA at code 63 over the corners (extracted layout, its own
 configuration).
 
-The lock on transistors is not characterised yet: the lock bench, which runs the whole filter with the
-controller in Icarus through d_cosim, stops in ngspice at an edge of the reference before a search ends
-(`doc/controller.md`, The loop on transistors). As far as it ran at tt in range 1 the mode started at
-VDD of about 2.45 V, waited 32 us and stepped the code as designed. The lock error's budget, from the
+The lock on transistors is characterised at tt only. In a scratch run of the lock bench in range 1
+(`doc/controller.md`, The loop on transistors) the mode started at VDD of about 2.45 V, waited 32 us,
+and locked on code 28 at 91.5 us, where an AC run of the same netlist puts f0 at +1.69 % from the
+2.5 MHz carrier. The lock error's budget, from the
 model's Q and lag and the comparator's offset budget and aperture, puts the lock within -1.7 % to +2.5 %
 of the carrier at the four corners (design notes).
 
@@ -301,12 +301,11 @@ antenna violation. LVS is not run, because the flow as installed has no LVS deck
 
 ## Layout and area
 
-Every leaf block but the comparator is drawn by a Magic script in `layout/` from the kit's device
+Every leaf block is drawn by a Magic script in `layout/` from the kit's device
 generators, with hand-placed wiring up to Metal4 (the bank's top plates also use TopMetal2). Each has its
 own sign-off configuration, which finds no DRC error in the kit's KLayout decks and an LVS match in
-netgen. The filter's benches run on the extracted blocks and on the comparator's schematic. The areas
-below are signoff's figures for each drawn cell (`CELL.area_um2`); the comparator's is an estimate from
-its devices.
+netgen. The filter's benches run on the extracted blocks. The areas below are signoff's figures for each drawn
+cell (`CELL.area_um2`).
 
 | block | size (um) | area (um^2) |
 |---|---|---|
@@ -317,8 +316,8 @@ its devices.
 | ocobpf_input | 76.3 x 112.8 | 8,601 |
 | ocobpf_dac | 223.0 x 196.5 | 43,727 |
 | ocobpf_lvl | 117.2 x 227.7 | 26,692 |
-| sum of the drawn blocks | | 243,256 |
-| ocobpf_cmp, not drawn | | about 10,000 (estimate) |
+| ocobpf_cmp | 123.3 x 142.9 | 17,614 |
+| sum of the drawn blocks | | 260,870 |
 | filter, estimated floorplan | 670 x 430 | about 288,000 |
 | ocobpf_tune (controller) | 180 x 180 | 32,400, 7,644 of cells |
 

@@ -794,6 +794,34 @@ step and the full offset budget.
   limit 2.5). The cross-coupled pairs, not the latch inputs, had set most of the latch's own offset.
   With the trimmed strobe and the benches on Sparse it reads 2.04 / 1.89 / 2.11 mV (`signoff run
   signoff/ocobpf_cmp.toml` on a clean clone, before the power-down clamps below were added).
+- Comparator strobe: the slow inverter pair first took its delay from 8 um gates on STBN. On each edge
+  of STBN their channel charge went into STBD, which has little capacitance of its own, and STBD swung
+  to VDD + 1.9 V and VSS - 2.3 V (+5.2 / -2.3 V at tt, +5.8 / -2.4 V at ff_cold), forward-biasing the
+  drains. In CI that stopped 3 of the 60 offset runs with "timestep too small" ("trouble with node pre"
+  was misleading). The gates are 2 um long and a MOS capacitor (XMCD, 9/3 um, three fingers) on STBD
+  sets the delay; drawn, STBD stays within 0.08 V above VDD and 0.15 V below VSS. The schematic alone now
+  holds the strobe back 1.1 to 1.6 ns less than before; XMCD is sized so that the drawn aperture lands
+  near the old schematic's (0.29, 2.90, 0.47 and -0.58 ns at tt, ss_hot, ss_cold and ff_cold, extracted,
+  against 0.68, 2.96, 1.01 and -0.10). The first XMCD (12/4 um) put the drawn aperture at 5.34 ns at
+  ss_hot, over the 5 ns row.
+- Comparator drawing: ABBA dummies first took the net of the neighbouring column, one side's drain, so
+  PA, LP and OA carried up to 22 fF more than their twins and the latch decided against a 190 mV input.
+  Every pattern now puts its dummies on a shared source (S, LT or VSS). The extracted layout then read
+  -5.3 mV of systematic offset: a femtofarad on LP alone is worth about 1.2 mV, and LT's dummy-gate
+  track beside DB, MEAN's link through the latch, STBB's link beside LP and unequal tracks each added
+  some. DA and DB on the outer tracks screened by ACT, two mirrored latch islands, mirrored track order,
+  MEAN on its own trunk, STBB's link 5 um from LP and LQ, and balanced track lengths took it to -0.06,
+  -0.02 and -0.06 mV (tt, ss_hot, ff_cold, no mismatch); over 20 seeds the mean +/- 3 sigma lies within
+  -1.76 and +1.56 mV (sigma 0.52 to 0.56 mV, against 0.71 to 0.78 on the schematic). The rhigh bars'
+  free end pads were under Metal2's minimum area (M2.d) and are enlarged. Series stacks share a column
+  only through the same terminal, so drain and source are swapped in the device table for XMGN, XMSA,
+  XMSB, XML1 and XML3. Note that the kit's EXTBlock step covers rhigh but not its nSD layer, which the
+  script adds after the GDS is written.
+- The offset bench counts its transients and the ones that reached their end, and the measurement
+  refuses a figure when any stopped early (a stopped run still leaves a value in the log) or when the
+  trials did not fall on both sides of the trip point. It dropped the two bracket-end runs (13
+  transients a sample instead of 15). A +/-10 mV bracket failed at ss_hot, where the precharge pedestal
+  of about 10 mV moves the trip point to the bracket's end, so the bracket stays at +/-20 mV.
 - In 3 of the 60 offset runs of the third cut one transient stopped with "timestep too small" at an
   edge of REF, so signoff gives the row no figure. Those runs pass with Sparse instead of KLU, and the
   comparator's configuration now uses Sparse. The lock bench, already on Sparse, still stops at an
