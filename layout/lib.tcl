@@ -307,24 +307,32 @@ proc draw_island {cell kind width length pieces} {
 # Draw a resistor island in its own cell and return its geometry as placed, turned a quarter clockwise:
 # the bars from the lowest up, each bar's terminals at -terminal_x (left) and +terminal_x (right), the
 # half width of the Metal2 pad on each terminal, and the ring. Each strap (a bar's index and a side)
-# joins that terminal to the same one of the next bar up on Metal2.
+# joins that terminal to the same one of the next bar up on Metal2. The bars are rppd, or rhigh where the
+# island's first device is named in the global list rhigh_resistors.
 proc draw_resistors {cell width length count {straps {}}} {
-    set parameters [dict merge [sg13g2::rppd_defaults] [list w $width l $length nx $count bar 0 doports 0]]
+    global rhigh_resistors
+    set kind rppd
+    set bar_layer ppolyres
+    if {[info exists rhigh_resistors] && [string range $cell [string length resistors_] end] in $rhigh_resistors} {
+        set kind rhigh
+        set bar_layer xpolyres
+    }
+    set parameters [dict merge [sg13g2::${kind}_defaults] [list w $width l $length nx $count bar 0 doports 0]]
 
     # The straps are drawn on a second copy because Magic warns when a saved cell is saved again.
     set bare [expr {[llength $straps] ? "${cell}_bare" : $cell}]
     load $bare -force
     box values 0 0 0 0
-    sg13g2::rppd_draw $parameters
+    sg13g2::${kind}_draw $parameters
     save $bare
     set rects [read_rects $bare]
 
-    set bar_x [lsort -real -decreasing [lmap r [layer_rects $rects ppolyres] \
+    set bar_x [lsort -real -decreasing [lmap r [layer_rects $rects $bar_layer] \
         {expr {([lindex $r 0] + [lindex $r 2]) / 2.0}}]]
     if {[llength $straps]} {
         load $cell -force
         box values 0 0 0 0
-        sg13g2::rppd_draw $parameters
+        sg13g2::${kind}_draw $parameters
         set pads [layer_rects $rects metal2]
         foreach strap $straps {
             lassign $strap index side

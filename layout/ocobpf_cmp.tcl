@@ -138,56 +138,6 @@ set probe_nets {MEAN S PA PB DA DB OA OB LT STBB STBD}
 
 source [file join $root layout rows.tcl]
 
-# rhigh islands
-# lib.tcl draws rppd only. The mean filter's bars take the kit's rhigh generator here, with the same
-# straps and the same geometry record, read from its xpolyres bars.
-rename draw_resistors draw_rppd_resistors
-proc draw_resistors {cell width length count {straps {}}} {
-    global rhigh_resistors
-    if {[string range $cell 10 end] ni $rhigh_resistors} {
-        return [draw_rppd_resistors $cell $width $length $count $straps]
-    }
-    set parameters [dict merge [sg13g2::rhigh_defaults] [list w $width l $length nx $count bar 0 doports 0]]
-
-    set bare [expr {[llength $straps] ? "${cell}_bare" : $cell}]
-    load $bare -force
-    box values 0 0 0 0
-    sg13g2::rhigh_draw $parameters
-    save $bare
-    set rects [read_rects $bare]
-
-    set bar_x [lsort -real -decreasing [lmap r [layer_rects $rects xpolyres] \
-        {expr {([lindex $r 0] + [lindex $r 2]) / 2.0}}]]
-    if {[llength $straps]} {
-        load $cell -force
-        box values 0 0 0 0
-        sg13g2::rhigh_draw $parameters
-        set pads [layer_rects $rects metal2]
-        foreach strap $straps {
-            lassign $strap index side
-            set here [lmap r $pads {if {([lindex $r 1] > 0) == ($side eq "right")} {set r} continue}]
-            lassign [bounds $here] -> pad_y1 -> pad_y2
-            paint_rect metal2 [lindex $bar_x $index] $pad_y1 [lindex $bar_x [expr {$index + 1}]] $pad_y2
-        }
-        save $cell
-    }
-
-    if {[llength $bar_x] != $count} {
-        error "$cell: [llength $bar_x] bars drawn for $count resistors"
-    }
-    set top_contacts [lmap r [layer_rects $rects polycont] {if {[lindex $r 1] > 0} {set r} continue}]
-    lassign [bounds $top_contacts] -> contact_y1 -> contact_y2
-    set terminal [expr {($contact_y1 + $contact_y2) / 2.0}]
-    set pads [lmap r [layer_rects $rects metal2] {if {[lindex $r 1] > 0} {set r} continue}]
-    lassign [bounds $pads] -> pad_y1 -> pad_y2
-    lassign [bounds [layer_rects $rects psubdiffcont]] rx1 ry1 rx2 ry2
-    return [dict create cell $cell \
-        bars [lmap x $bar_x {expr {-$x}}] \
-        terminal_x $terminal \
-        pad_half [expr {max($pad_y2 - $terminal, $terminal - $pad_y1)}] \
-        ring [list $ry1 [expr {-$rx2}] $ry2 [expr {-$rx1}]]]
-}
-
 # latch tracks
 # In every channel the latch's nets take their tracks in mirror order (OA LP LT LQ OB, those present)
 # after all others, so that LT, which rises at the strobe, has the same neighbours on both sides of the
