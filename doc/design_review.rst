@@ -315,9 +315,10 @@ sixth step.
      - Keep CLK inside the co-simulation and latch on ``ref``, so the netlist sees only its edges.
      - ``lock`` CPU time printed by CI
      - Built as planned: CLK stays in Icarus and the netlist sees only the controller's output edges.
-       The estimate did not hold. The whole filter costs about 45 ms of CPU a time point, and each edge
-       of REF about a hundred points, so a search takes 50 to 70 CPU minutes at tt. CI runs both ranges
-       at tt and prints their CPU time; the other corners are left to ``make lock-corners``.
+       The estimate did not hold. XSPICE lowers trtol to 1 when an A device is present, which took
+       about five times the time points; with ``xtrtol = 7`` a search in range 1 took 50 CPU minutes at
+       tt (scratch run; the whole filter costs 45 to 75 ms of CPU a time point). CI runs both ranges at
+       tt and prints their CPU time; the other corners are left to ``make lock-corners``.
 
 Review of the margins landing
 -----------------------------

@@ -211,7 +211,9 @@ tried (design notes, Self-tuned mode). In a scratch run at tt in range 1 with th
 comparator's schematic with its mended strobe, the other blocks extracted) EN_D rose with VDD near
 2.45 V, the wait ended at 39.6 us, the coarse steps read negative up to code 24 and positive at 32, the
 fine steps from 25 read positive at 29, and the loop held code 28 with `done` at 91.5 us. The AC run at
-code 28 puts f0 at +1.69 % from the 2.5 MHz carrier. The run took 50 CPU minutes. The rows come from CI.
+code 28 puts f0 at +1.69 % from the 2.5 MHz carrier. The run took 50 CPU minutes. In the clean-clone CI
+run at commit 786f0de, with the comparator drawn, the same bench in range 1 stopped at 49.5 us, on the
+50th edge of REF, in the vote at code 8; the lock rows stand open in `signoff/pending`.
 
 <!-- lock-corners begin -->
 Not run yet.
