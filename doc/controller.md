@@ -212,8 +212,9 @@ comparator's schematic with its mended strobe, the other blocks extracted) EN_D 
 2.45 V, the wait ended at 39.6 us, the coarse steps read negative up to code 24 and positive at 32, the
 fine steps from 25 read positive at 29, and the loop held code 28 with `done` at 91.5 us. The AC run at
 code 28 puts f0 at +1.69 % from the 2.5 MHz carrier. The run took 50 CPU minutes. In the clean-clone CI
-run at commit 786f0de, with the comparator drawn, the same bench in range 1 stopped at 49.5 us, on the
-50th edge of REF, in the vote at code 8; the lock rows stand open in `signoff/pending`.
+run at commit 786f0de, with the comparator drawn, the same bench stopped at an edge of REF in both
+ranges, at 49.5 us in range 1 and 54.5 us in range 0, each in the vote at code 8; the lock rows stand open
+in `signoff/pending`.
 
 <!-- lock-corners begin -->
 Not run yet.

@@ -753,7 +753,8 @@ step and the full offset budget.
     edges, a 40 ns d_cosim delay and 20 ns steps.
   We have not found which element fails at those edges, and a change in the netlist can bring the stop
   back. It did: with the comparator drawn (its extracted layout in place of the schematic) the clean-clone
-  CI run at commit 786f0de stopped in range 1 at 49.5 us, on the 50th edge of REF.
+  CI run at commit 786f0de stopped at 49.5 us in range 1 and at 54.5 us in range 0 (3,700 CPU seconds),
+  each in the vote at code 8.
 - On the drawn level shifters at tt, EN_D pulsed once near VDD = 0.6 V on a 1 ms ramp. While VDD is
   under the thresholds, GOODB and the VGOOD inverter float, and VGOOD follows VDD (0.48 V at VDD =
   0.51 V even on the schematic); about 10 fF of wiring on GOODB then let VGOOD win the race against the
