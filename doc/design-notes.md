@@ -874,12 +874,12 @@ step and the full offset budget.
 ## Open notes
 
 - In the clean-clone CI run at commit 786f0de, with every block of the front drawn and AUTO low, the
-  main and idd benches at tt lost the whole filter's operating point: gmin and source stepping failed
+  main bench at every corner and the idd bench (tt) lost the whole filter's operating point: gmin and source stepping failed
   after singular-matrix warnings on internal nodes of the DAC's and the level shifters' devices, and the
   transient fallback stopped with "timestep too small". The main carrier and reject rows and the supply
   current got no value. Scratch reruns of the main bench at tt fail the same way with the comparator on
   its old or new schematic and with the old level shifters, so neither change of that step is the cause
-  alone. The other corners reached their operating points. Not mended yet.
+  alone. Not mended yet.
 - The core's power-down clamps are drawn (see Layout). In the clean-clone CI run at commit a5faca5 the
   main, idd and startup benches on the extracted core reach every operating point without ngspice's
   transient fallback at all four corners, and the idle current comes from the idd bench's transient.
