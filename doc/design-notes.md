@@ -878,8 +878,8 @@ step and the full offset budget.
   after singular-matrix warnings on internal nodes of the DAC's and the level shifters' devices, and the
   transient fallback stopped with "timestep too small". The main carrier and reject rows and the supply
   current got no value. Scratch reruns of the main bench at tt fail the same way with the comparator on
-  its old or new schematic and with the old level shifters, so neither change of that step is the cause
-  alone. Not mended yet.
+  its old or new schematic, with the old level shifters, and at commit ff2a15f, before the comparator was
+  drawn and the level shifters mended. Not mended yet.
 - The core's power-down clamps are drawn (see Layout). In the clean-clone CI run at commit a5faca5 the
   main, idd and startup benches on the extracted core reach every operating point without ngspice's
   transient fallback at all four corners, and the idle current comes from the idd bench's transient.
