@@ -285,7 +285,10 @@ This step's first clean-clone CI run (commit e62abf2) showed three faults, each 
 planted reference slip stopped its bench instead of failing the row, some of the comparator's offset runs
 stopped on KLU, and the model bench's whole-filter operating point failed at ss_cold and ff_cold on the
 comparator's floating nodes while AUTO was low. The block configurations took 114 s (bias) to 1,447 s
-(comparator) in that run; the whole run had not finished when this was written.
+(comparator) in that run; the whole run had not finished when this was written. The second (commit
+786f0de) took 8,013 s. Every block configuration ended in SIGNOFF PASS, and the filter's failed: the main
+and idd benches lost the whole filter's operating point, and both lock benches stopped at an edge of the
+reference (design notes, Open notes and Self-tuned mode).
 `make crossings` is not part of CI. It writes `doc/crossings.md`, and it exits with an error while any
 crossing misses a row.
 
