@@ -182,8 +182,8 @@ def transient_deck(header, netlist, vvp, vdd, vddd, name):
     return (HEAD.format(title=f"lock: {name}", header=header, netlist=netlist, root=ROOT, stdcells=stdcells())
             + PINS + TRANSIENT.format(options=OPTIONS, stimulus=stimulus, half=vddd / 2, digital=digital,
                                       bridged=bridged, vvp=vvp, delay=COSIM_DELAY, edge=BRIDGE_EDGE,
-                                      max_step=MAX_STEP, vddd=vddd, buffers=buffers, saved=saved, stop_when=stop_when, stop=case["stop"],
-                                      name=name))
+                                      max_step=MAX_STEP, vddd=vddd, buffers=buffers, saved=saved,
+                                      stop_when=stop_when, stop=case["stop"], name=name))
 
 
 def ac_deck(header, netlist, vdd, vddd, rng, code, name):
