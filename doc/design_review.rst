@@ -274,8 +274,8 @@ sixth step.
      - ``lock``, ``ctrl_sim`` with the latch modelled
      - Fixed. The comparator's latch is strobed by the level-shifted REF, the same net that switches
        the filter's input, and holds its decision until the next edge; the controller reads it eight
-       clocks later. Its strobe is held back so that it reads IN 0.1 ns before to 3.0 ns after REF's
-       edge (its own row, ``cmp_aperture``, schematic), which centres the lock's window, and the design
+       clocks later. Its strobe is held back so that it reads IN 0.58 ns before to 2.90 ns after REF's
+       edge (its own row, ``cmp_aperture``, extracted layout), which centres the lock's window, and the design
        notes count that aperture against the buffer's lag in the lock budget. ctrl_sim models the latch (decision at the edge, shown 60 ns later).
    * - U2
      - Keeping the first positive code puts the lock between the strobe's zero and one step above it,
@@ -298,8 +298,9 @@ sixth step.
        (schematic) and needs the bias running; the wait counts from it. TUNE, REF, PRE and the DAC are
        gated by ACT (AUTO and EN and VDDD present) in the VDD domain, and with VDDD at 0 every
        up-shifter's output is low (``lvl_undefined`` = 0 at every corner). On the drawn level shifters
-       EN_D pulses once near VDD = 0.6 V on a 1 ms ramp at tt, which restarts and parks the controller
-       before VDD is good; the block's rows stand open for it. ``make lock-cases`` has not been run.
+       EN_D first pulsed once near VDD = 0.6 V on a 1 ms ramp at tt; a weak pull-down on VGOOD gated by
+       VDDD now holds it low, and every row of the block is met on its extracted layout at all four
+       corners (`signoff run signoff/ocobpf_lvl.toml`). ``make lock-cases`` has not been run.
    * - U4
      - The comparator's mean starts from 0 V and still sits 30 to 45 mV below OUT at the first vote, so
        every power-up at ss_hot ends in FAIL.
