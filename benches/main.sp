@@ -5,12 +5,17 @@ vcarrier vin_src vin_mid dc 0 sin(0 50m 1.25e6)
 vtone vin_mid vin_dc dc 0 sin(0 50m 625e3)
 ven en 0 dc {vdd} pulse(0 {vdd} 1u 1n 1n 1 2)
 
+* With every block of the front in the filter, KLU does not find the EN-low operating point that the
+* transient starts from (gmin and source stepping and the transient fallback all fail, at every corner),
+* while it finds the same state as a plain op; Sparse finds it by dynamic gmin stepping, so this deck
+* keeps Sparse.
+.options method=gear reltol=1e-4 sparse
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vin_src) v(xdut.t) v(vdd)
-op
-let rail = v(vdd)
+let rail = @vdd[dc]
 set rail = "$&rail"
 
 * range 0
@@ -27,6 +32,9 @@ wrdata main_r0.txt v(out) v(vin_src)
 * range 1
 alter vrange dc = $rail
 set carrier = 2.5e6
+* range 1 starts from range 0's current times their typical ratio
+let start = $itune * 1.07
+set itune_start = "$&start"
 .endc
 .include benches/place.inc
 .control
