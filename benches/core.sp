@@ -30,8 +30,7 @@ set wr_singlescale
 set wr_vecnames
 set tank = t
 save v(t) i(vsense) v(vdd)
-op
-let rail = v(vdd)
+let rail = @vdd[dc]
 set rail = "$&rail"
 
 * range 0

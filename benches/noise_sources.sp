@@ -12,8 +12,7 @@ set wr_singlescale
 set wr_vecnames
 set filetype = binary
 save all
-op
-let rail = v(vdd)
+let rail = @vdd[dc]
 set rail = "$&rail"
 
 alter vrange dc = 0
@@ -33,6 +32,9 @@ write sources_r0.raw
 
 alter vrange dc = $rail
 set carrier = 2.5e6
+* range 1 starts from range 0's current times their typical ratio
+let start = $itune * 1.07
+set itune_start = "$&start"
 .endc
 .include benches/place.inc
 .control

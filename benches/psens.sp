@@ -7,8 +7,7 @@ ven en 0 {vdd}
 set wr_singlescale
 set wr_vecnames
 save v(xdut.t) v(vdd)
-op
-let rail = v(vdd)
+let rail = @vdd[dc]
 set rail = "$&rail"
 
 alter vrange dc = 0

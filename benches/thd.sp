@@ -8,8 +8,7 @@ ven en 0 {vdd}
 set wr_singlescale
 set wr_vecnames
 save v(out) v(xdut.t) v(vdd)
-op
-let rail = v(vdd)
+let rail = @vdd[dc]
 set rail = "$&rail"
 
 alter vrange dc = 0
@@ -24,6 +23,9 @@ wrdata thd_r0.txt v(out)
 
 alter vrange dc = $rail
 set carrier = 2.5e6
+* range 1 starts from range 0's current times their typical ratio
+let start = $itune * 1.07
+set itune_start = "$&start"
 .endc
 .include benches/place.inc
 .control

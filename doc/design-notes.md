@@ -394,6 +394,17 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
   give a `.nodeset` of T, P and the switched plates near VREF, and all 20 samples pass in both ranges.
   The guess is not put in the shared fixture: after `alter vdd` the guess is stale, and the psens and
   tdrift benches then reached their operating points only through the transient fallback.
+- With every block of the front in the filter, each operating point of the whole filter takes about
+  12 s of one core (tt, `rusage all`: 12,422 equations and 1,224 Newton iterations of dynamic gmin
+  stepping, 11.4 s of it in device loads), against about 4 s for the 112 points of one search sweep.
+  Newton alone never converges there: the first iteration meets a singular matrix on an internal node
+  of a kit rppd (`nr1#i1`), with or without a shunt on every node. So the Itune search now starts at
+  20 uA and steps on f0 ~ Itune^0.6, then by secant on ln f0 against ln Itune, instead of reading both
+  ends of the span first (the tune bench reads those), and the decks take the supply from the VDD
+  source's own value instead of an operating point. At tt the ac bench went from 196 s to 112 s of one
+  core, with Itune 19.471 / 20.845 uA against 19.506 / 20.841 uA before, Q 3.4262 / 3.5526 against
+  3.4297 / 3.5522 and gain -0.4134 / -0.3115 dB against -0.4140 / -0.3114 dB (range 0 / 1, every block
+  drawn, `signoff sim ... ac --corner tt --samples 0`); the search still stops within 0.1 % of the carrier.
 - With the model, the controller's bench and its flow in CI, the clean-clone run took 30.5 minutes. The
   ac bench's final sweep went from 400 to 200 points a decade: on the four corners' ac runs of that CI
   run, taking every second point moves f0 by under 1e-6, Q by under 3e-5 and the gain at f0 by under
@@ -874,12 +885,18 @@ step and the full offset budget.
 ## Open notes
 
 - In the clean-clone CI run at commit 786f0de, with every block of the front drawn and AUTO low, the
-  main bench at every corner and the idd bench (tt) lost the whole filter's operating point: gmin and source stepping failed
-  after singular-matrix warnings on internal nodes of the DAC's and the level shifters' devices, and the
-  transient fallback stopped with "timestep too small". The main carrier and reject rows and the supply
-  current got no value. Scratch reruns of the main bench at tt fail the same way with the comparator on
-  its old or new schematic, with the old level shifters, and at commit ff2a15f, before the comparator was
-  drawn and the level shifters mended. Not mended yet.
+  main bench at every corner and the idd bench (tt) lost the whole filter's operating point: gmin and
+  source stepping failed after singular-matrix warnings on internal nodes of the DAC's and the level
+  shifters' devices, and the transient fallback stopped with "timestep too small". Cause: both decks
+  start their transient with EN low (a pulse source), and KLU does not find that powered-down state as
+  the transient's operating point, at any corner, whichever block is drawn or on its schematic, and
+  whatever gmin, itl1 or gmin-step count is set. The same EN-low state converges as a plain `op` on KLU,
+  and as the transient's operating point on Sparse, which reaches it by dynamic gmin stepping (scratch
+  runs at tt). Fix: the main and idd decks set Sparse for themselves. With it, `signoff sim` of each at
+  tt (schematic of no block, every block drawn) gives main carrier gain -0.45 / -0.34 dB and f0/2
+  rejection 14.36 / 14.65 dB in range 0 / 1, and a supply current of 0.761 mA; main took 717 s and idd
+  423 s of one core. The nodes that float while EN is low (the DAC's mirrors, the level shifters'
+  bias) are not clamped; clamps like the core's would let KLU find the state too, and are not drawn.
 - The core's power-down clamps are drawn (see Layout). In the clean-clone CI run at commit a5faca5 the
   main, idd and startup benches on the extracted core reach every operating point without ngspice's
   transient fallback at all four corners, and the idle current comes from the idd bench's transient.
