@@ -35,7 +35,7 @@ csign sign 0 10f
 set wr_singlescale
 save v(in) v(ref) v(sign) v(mid) v(xdut.mean) i(vdut)
 
-* twelve halvings of the 40 mV bracket in the step
+* ten halvings of the 40 mV bracket in the step, to 0.04 mV
 * The trip point is taken as IN - mean at REF's 50 % crossing, so the precharge pedestal on the mean
 * (the PRE switch's charge) stays out of the comparator's offset. A trip point outside the bracket
 * leaves one side without a trial, and measure.py then refuses the figure. Each run counts as complete
@@ -48,7 +48,7 @@ set runs = 0
 set complete = 0
 set lows = 0
 set highs = 0
-repeat 12
+repeat 10
   let trial = ($lo + $hi) / 2
   set trialv = "$&trial"
   alterparam dx = $trialv
