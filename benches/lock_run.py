@@ -31,7 +31,10 @@ WIRE_FARADS = "30f"
 # XSPICE lowers trtol from 7 to 1 whenever an A device is present, which took about five times the
 # time points; xtrtol puts back the sign-off's own. The AC run, which measures the lock, has no A device.
 OPTIONS = """* truncation tolerance of the sign-off's other transients
-.options xtrtol=7"""
+.options xtrtol=7
+* Sparse: with every block drawn, KLU stopped at an edge of REF in both ranges at tt, and Sparse carried
+* range 0 through to DONE (range 1 still stops)
+.options method=gear reltol=1e-4 sparse"""
 
 # The controller's outputs leave d_cosim 40 ns after its clock edge, more than the largest analog step
 # (MAX_STEP), so d_cosim never has to cut a step short for an output that Icarus made in the past. The

@@ -102,8 +102,8 @@ figures. `rtl/ocobpf_tune.sv` is the tuning-loop controller, which locks f0 to t
 clock through the DAC's code. Its front end is on transistors: the reference switch and divider in
 `ocobpf_input`, the comparator `ocobpf_cmp`, the DAC `ocobpf_dac` and the level shifters `ocobpf_lvl`.
 The command benches `lock_r0` and `lock_r1` run the whole filter with the controller in Icarus through
-d_cosim, from a VDD ramp, and measure f0 at the locked code in an AC run; a search has run through in
-a scratch run, and in CI the bench still stops at an edge of the reference (`doc/controller.md`). The
+d_cosim, from a VDD ramp, and measure f0 at the locked code in an AC run. With every block drawn, range 0
+locks at tt and range 1 still stops in ngspice at an edge of the reference (`doc/controller.md`). The
 controller's testbench runs it around
 the model with the transistor DAC's law at all four corners, and the stock OpenROAD flow takes it to a
 routed layout on ihp-sg13g2. The controller is described in `doc/controller.md` and its layout in

@@ -213,15 +213,18 @@ comparator's schematic with its mended strobe, the other blocks extracted) EN_D 
 fine steps from 25 read positive at 29, and the loop held code 28 with `done` at 91.5 us. The AC run at
 code 28 puts f0 at +1.69 % from the 2.5 MHz carrier. The run took 50 CPU minutes. In the clean-clone CI
 run at commit 786f0de, with the comparator drawn, the same bench stopped at an edge of REF in both
-ranges, at 49.5 us in range 1 and 54.5 us in range 0, each in the vote at code 8; the lock rows stand open
-in `signoff/pending`.
+ranges, at 49.5 us in range 1 and 54.5 us in range 0, each in the vote at code 8. The bench has used
+Sparse since. With it, every block drawn, range 0 at tt ran through (`signoff sim signoff/ocobpf.toml
+lock_r0 --corner tt`): `done` at 111.9 us on code 25, where the AC run puts f0 at -0.21 % from the
+1.25 MHz carrier, `fail` low, in 58 CPU minutes. Range 1 still stops, at 41.9 us at an edge of REF, and
+its rows stand open in `signoff/pending`.
 
 <!-- lock-corners begin -->
 Not run yet.
 <!-- lock-corners end -->
 
 Once the lock bench finishes its searches, this section is to set the transistors' locked code beside the
-model loop's at each corner. The model loop locks at codes 25 and 27 at tt, 40 and 42 at ss_hot, 37 and 39
+model loop's at each corner. So far only range 0 at tt has run through, on code 25, the model loop's code. The model loop locks at codes 25 and 27 at tt, 40 and 42 at ss_hot, 37 and 39
 at ss_cold, and 12 and 14 at ff_cold (range 0 and range 1, ctrl_sim above).
 
 ## User sequences

@@ -244,8 +244,9 @@ configuration).
 The lock on transistors is characterised at tt only. In a scratch run of the lock bench in range 1
 (`doc/controller.md`, The loop on transistors) the mode started at VDD of about 2.45 V, waited 32 us,
 and locked on code 28 at 91.5 us, where an AC run of the same netlist puts f0 at +1.69 % from the
-2.5 MHz carrier. With the comparator drawn, the bench stopped at an edge of the reference in the
-clean-clone CI run, so the lock rows have no CI figure yet. The lock error's budget, from the
+2.5 MHz carrier. With every block drawn, range 0 at tt locked on code 25 at 111.9 us with f0 at -0.21 %
+from the 1.25 MHz carrier and FAIL low (`signoff sim`, the bench's own settings), while range 1 stops at
+an edge of the reference in ngspice, so its rows have no figure yet. The lock error's budget, from the
 model's Q and lag and the comparator's offset budget and aperture, puts the lock within -1.7 % to +2.5 %
 of the carrier at the four corners (design notes).
 

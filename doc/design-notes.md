@@ -394,6 +394,14 @@ ff_cold. The last two rows are the project row `sat_margin_hot_2v7`.
   give a `.nodeset` of T, P and the switched plates near VREF, and all 20 samples pass in both ranges.
   The guess is not put in the shared fixture: after `alter vdd` the guess is stale, and the psens and
   tdrift benches then reached their operating points only through the transient fallback.
+- The clean-clone CI run at commit 786f0de took 8,013 s, and the next one did not finish in the CI's
+  2 hours. Its time went mostly into the 64 ac and 24 ring runs, which spend most of theirs on
+  operating points (below), into two lock runs of about an hour each, and into main and idd runs that
+  failed slowly. With the Itune search below, one run of one core at tt takes
+  112 s (ac), 259 s (ring), 674 s (main, Sparse), 423 s (idd, Sparse), 846 s (thd, before the new
+  search), 1,137 s (startup), 334 s (noise), 218 s (op) and 3,497 s (lock_r0), each beside other runs
+  on the same machine. The comparator's offset bench now ends its bisection after ten halvings (0.04 mV
+  wide, 36 s a run at tt).
 - With every block of the front in the filter, each operating point of the whole filter takes about
   12 s of one core (tt, `rusage all`: 12,422 equations and 1,224 Newton iterations of dynamic gmin
   stepping, 11.4 s of it in device loads), against about 4 s for the 112 points of one search sweep.
@@ -766,6 +774,18 @@ step and the full offset budget.
   back. It did: with the comparator drawn (its extracted layout in place of the schematic) the clean-clone
   CI run at commit 786f0de stopped at 49.5 us in range 1 and at 54.5 us in range 0 (3,700 CPU seconds),
   each in the vote at code 8.
+- With every block drawn, at tt (`signoff sim ... lock_r0 / lock_r1 --corner tt`, decks otherwise as in
+  CI), each solver setting stopped range 1 at an edge of the controller's outputs (a falling edge of REF
+  or a change of code), always with the step cut to an
+  eighth of delmin on a failed Newton solve ("cause unrecorded"). Range 1 stopped at 41.88 us on
+  Sparse, at 41.88 us on Sparse with itl4 = 100, at 49.48 us on KLU with itl4 = 100, at 44.73 us on KLU
+  with rshunt = 1e12 and itl4 = 100, at 49.93 us with the trapezoidal method, at 61.88 us with reltol
+  1e-3, and at 82.28 us on Sparse with rshunt = 1e12 (on code 28, where the run with the schematic
+  comparator locked). Range 0 on Sparse ran through: DONE at 111.9 us on code 25, f0 at -0.21 % from the
+  carrier, FAIL low, in 3,469 CPU seconds. The bench now uses Sparse, so CI locks range 0 and range 1's
+  rows stay open. The stops move with any change in tolerance or time grid, so we still read them as
+  a fault in the event-driven side of ngspice at a bridge's event, not in the filter, but have not
+  shown it.
 - On the drawn level shifters at tt, EN_D pulsed once near VDD = 0.6 V on a 1 ms ramp. While VDD is
   under the thresholds, GOODB and the VGOOD inverter float, and VGOOD follows VDD (0.48 V at VDD =
   0.51 V even on the schematic); about 10 fF of wiring on GOODB then let VGOOD win the race against the
