@@ -21,11 +21,12 @@ unit:
 
 # what CI runs: unit tests, the drawn blocks and our own rule check on them, then every sign-off whole
 # The blocks' own configurations are short and run two cores' worth beside the filter's, one after
-# another, each into its own log. Every configuration runs even when one fails, so that CI prints every
-# verdict and wall time.
-# every configuration in signoff/: the filter's, and one for each leaf block, drawn or not yet
-BLOCK_CONFIGS := $(sort $(filter-out ocobpf,$(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))))
-CONFIGS := $(BLOCK_CONFIGS) ocobpf
+# another, each into its own log. The lock's configuration runs two cores' worth beside both from the
+# start, since its two runs are the longest. Every configuration runs even when one fails, so that CI
+# prints every verdict and wall time.
+# every configuration in signoff/: the filter's, the self-tuned lock's, and one for each leaf block
+BLOCK_CONFIGS := $(sort $(filter-out ocobpf ocobpf_lock,$(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))))
+CONFIGS := $(BLOCK_CONFIGS) ocobpf_lock ocobpf
 
 test: unit layout rules
 	@mkdir -p build/times && rm -f build/times/* build/signoff-*.log
@@ -35,6 +36,10 @@ test: unit layout rules
 	    echo $$? > build/times/$$config.exit; \
 	    echo "  $$config: $$(( $$(date +%s) - start )) s" > build/times/$$config; \
 	  done ) & \
+	( start=$$(date +%s); \
+	  $(SIGNOFF) run signoff/ocobpf_lock.toml -j 2 > build/signoff-ocobpf_lock.log 2>&1; \
+	  echo $$? > build/times/ocobpf_lock.exit; \
+	  echo "  ocobpf_lock: $$(( $$(date +%s) - start )) s" > build/times/ocobpf_lock ) & \
 	start=$$(date +%s); \
 	$(SIGNOFF) run signoff/ocobpf.toml -j $$(nproc) > build/signoff-ocobpf.log 2>&1; \
 	echo $$? > build/times/ocobpf.exit; \
@@ -134,6 +139,7 @@ dac-law:
 	$(PYTHON) benches/dac_law.py build/dac-law model/params
 
 # the lock bench at every corner (CI runs tt), and the user sequences of the self-tuned mode at tt
+LOCK_CONFIG := signoff/ocobpf_lock.toml
 LOCK_CORNERS := tt ss_hot ss_cold ff_cold
 LOCK_CASES := lock_vddd_late lock_slow_ramp lock_drops lock_range_change lock_start lock_dac_ends
 
@@ -143,7 +149,7 @@ lock-corners: layout
 	for corner in $(LOCK_CORNERS); do for bench in lock_r0 lock_r1; do echo $$bench $$corner; done; done | \
 	  xargs -P 3 -L 1 sh -c ' \
 	  folder=build/lock-corners/$$0/$$1; mkdir -p $$folder; \
-	  $(SIGNOFF) sim $(CONFIG) $$0 --corner $$1 --samples 0 -j 1 --out $$folder/sim > $$folder/signoff.log 2>&1; \
+	  $(SIGNOFF) sim $(LOCK_CONFIG) $$0 --corner $$1 --samples 0 -j 1 --out $$folder/sim > $$folder/signoff.log 2>&1; \
 	  echo $$? > $$folder/exit; echo "$$0 $$1: exit $$(cat $$folder/exit)"'
 	$(PYTHON) benches/lock_record.py corners build/lock-corners
 

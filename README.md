@@ -101,7 +101,8 @@ point of the model's tables, and the model interpolates the bank's series R and 
 figures. `rtl/ocobpf_tune.sv` is the tuning-loop controller, which locks f0 to the microcontroller's
 clock through the DAC's code. Its front end is on transistors: the reference switch and divider in
 `ocobpf_input`, the comparator `ocobpf_cmp`, the DAC `ocobpf_dac` and the level shifters `ocobpf_lvl`.
-The command benches `lock_r0` and `lock_r1` run the whole filter with the controller in Icarus through
+The command benches `lock_r0` and `lock_r1` (configuration `signoff/ocobpf_lock.toml`, which CI starts
+beside the filter's since its two runs are the longest) run the whole filter with the controller in Icarus through
 d_cosim, from a VDD ramp, and measure f0 at the locked code in an AC run. With every block drawn, range 0
 locks at tt and range 1 still stops in ngspice at an edge of the reference (`doc/controller.md`). The
 controller's testbench runs it around
@@ -288,7 +289,9 @@ comparator's floating nodes while AUTO was low. The block configurations took 11
 (comparator) in that run; the whole run had not finished when this was written. The second (commit
 786f0de) took 8,013 s. Every block configuration ended in SIGNOFF PASS, and the filter's failed: the main
 and idd benches lost the whole filter's operating point, and both lock benches stopped at an edge of the
-reference (design notes, Open notes and Self-tuned mode).
+reference (design notes, Open notes and Self-tuned mode). After it, the Itune search and the
+comparator's offset bisection took fewer operating points, the main and idd benches moved to Sparse, and
+the lock benches moved to a configuration of their own that CI starts at once beside the filter's.
 `make crossings` is not part of CI. It writes `doc/crossings.md`, and it exits with an error while any
 crossing misses a row.
 
@@ -298,7 +301,7 @@ crossing misses a row.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block, and the core and top levels |
 | `benches/` | ngspice decks, the shared fixture and Itune search, `measure.py` (every deck bench's figures come from it), `op_run.py` (the op bench, which writes its deck from the netlist that sign-off supplies), the model bench with its parameter extraction (`model_run.py`, `model_params.py`), the model's sweeps (`model_sweeps.py`), the noise breakdown, `ctrl_sim.py`, the lock bench (`lock_run.py`, `lock_cosim.sv`) with its user sequences (`lock_cases.toml`) and their record (`lock_record.py`), the DAC law's copier (`dac_law.py`), and the crossings configuration with its table script |
-| `signoff/` | the locked limits (copied unchanged), one configuration per leaf block and one for the filter, and the pending list |
+| `signoff/` | the locked limits (copied unchanged), one configuration per leaf block, one for the filter and one for its self-tuned lock, and the pending list |
 | `layout/` | one Magic script per drawn block, the shared drawing and row procedures (`lib.tcl`, `rows.tcl`), the EXTBlock step, our own rule check and the plot script |
 | `model/` | the real-number model, its Icarus benches for the model bench and the sweeps, and the parameter files of the four corners (generated) |
 | `rtl/` | the tuning-loop controller and its testbench around the model |

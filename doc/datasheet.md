@@ -256,6 +256,9 @@ of the carrier at the four corners (design notes).
 | AUTO high, locked | DAC 0.13 to 0.34 times Itune, comparator about 21 uA, level shifters' detectors about 14 uA |
 | AUTO high, tuning | as locked, plus the reference divider (35 to 59 uA) |
 
+In the range-0 lock run at tt above, the whole filter drew 0.820 mA from VDD over the last 20 us of the
+search and 0.762 mA over the 0.4 us after DONE (every block drawn, the lock bench's own figures).
+
 The controller's ports:
 
 | port | direction | description |
