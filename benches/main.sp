@@ -5,11 +5,10 @@ vcarrier vin_src vin_mid dc 0 sin(0 50m 1.25e6)
 vtone vin_mid vin_dc dc 0 sin(0 50m 625e3)
 ven en 0 dc {vdd} pulse(0 {vdd} 1u 1n 1n 1 2)
 
-* With every block of the front in the filter, KLU does not find the EN-low operating point that the
-* transient starts from (gmin and source stepping and the transient fallback all fail, at every corner),
-* while it finds the same state as a plain op; Sparse finds it by dynamic gmin stepping, so this deck
-* keeps Sparse.
-.options method=gear reltol=1e-4 sparse
+* Each transient starts from rest (uic) with EN low, and EN starts the filter at 1 us. The transient's
+* own operating point takes EN's dc value (high) and then drops EN at the first step, and with every
+* block of the front in the filter it failed: on KLU at every corner, and on Sparse in range 1 at ss_cold
+* (gmin and source stepping and the transient fallback all failed; design notes, Benches).
 
 .control
 set wr_singlescale
@@ -26,7 +25,7 @@ set carrier = 1.25e6
 .control
 let microamps = $itune * 1e6
 echo "itune_r0_ua = $&microamps"
-tran 10n 33.8u 0 10n
+tran 10n 33.8u 0 10n uic
 wrdata main_r0.txt v(out) v(vin_src)
 
 * range 1
@@ -42,7 +41,7 @@ let microamps = $itune * 1e6
 echo "itune_r1_ua = $&microamps"
 alter @vcarrier[sin] = [ 0 50m 2.5e6 ]
 alter @vtone[sin] = [ 0 50m 1.25e6 ]
-tran 5n 27.4u 0 5n
+tran 5n 27.4u 0 5n uic
 wrdata main_r1.txt v(out) v(vin_src)
 rusage time
 .endc

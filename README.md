@@ -290,8 +290,13 @@ comparator's floating nodes while AUTO was low. The block configurations took 11
 786f0de) took 8,013 s. Every block configuration ended in SIGNOFF PASS, and the filter's failed: the main
 and idd benches lost the whole filter's operating point, and both lock benches stopped at an edge of the
 reference (design notes, Open notes and Self-tuned mode). After it, the Itune search and the
-comparator's offset bisection took fewer operating points, the main and idd benches moved to Sparse, and
-the lock benches moved to a configuration of their own that CI starts at once beside the filter's.
+comparator's offset bisection took fewer operating points, the idd bench moved to Sparse, and
+the lock benches moved to a configuration of their own that CI starts at once beside the filter's. The
+third (commit 2c2b09b) took 5,140 s: the filter's configuration 5,102 s and the lock's 5,051 s, beside
+it, with four scratch runs on the same cores for most of it. Every block configuration ended in SIGNOFF
+PASS; the filter's failed at ss_cold only, where the main bench lost range 1's operating point and the
+startup bench passed its time-out, and the lock's stayed open on range 1's rows. The main deck now starts
+its transients from rest and the startup bench has 90 minutes (design notes, Open notes).
 `make crossings` is not part of CI. It writes `doc/crossings.md`, and it exits with an error while any
 crossing misses a row.
 

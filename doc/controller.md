@@ -215,7 +215,7 @@ code 28 puts f0 at +1.69 % from the 2.5 MHz carrier. The run took 50 CPU minutes
 run at commit 786f0de, with the comparator drawn, the same bench stopped at an edge of REF in both
 ranges, at 49.5 us in range 1 and 54.5 us in range 0, each in the vote at code 8. The bench has used
 Sparse since. With it, every block drawn, range 0 at tt ran through (`signoff sim signoff/ocobpf.toml
-lock_r0 --corner tt`): `done` at 111.9 us on code 25, where the AC run puts f0 at -0.21 % from the
+lock_r0 --corner tt`, before the lock benches moved to `signoff/ocobpf_lock.toml`): `done` at 111.9 us on code 25, where the AC run puts f0 at -0.21 % from the
 1.25 MHz carrier, `fail` low, in 58 CPU minutes. Range 1 still stops, at 41.9 us at an edge of REF, and
 its rows stand open in `signoff/pending`.
 

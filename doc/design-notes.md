@@ -786,6 +786,14 @@ step and the full offset budget.
   rows stay open. The stops move with any change in tolerance or time grid, so we still read them as
   a fault in the event-driven side of ngspice at a bridge's event, not in the filter, but have not
   shown it.
+- Range 1 at tt on Sparse, rerun with every vector saved (the bench's deck by hand, `ngspice -b`, commit
+  2c2b09b), stopped again at 41.8775 us, the dac_bridge's event for a falling edge of REF, with the code
+  still 0. Every node at the last accepted point lay within 5 mV of the same node at the falling edge of
+  REF 400 ns before (41.4775 us), which the run passed, and the steps that led up to both edges were the
+  same (20 ns, then about 13.5 ns onto the event). The state of the filter and the step history therefore
+  do not tell the failing edge from a passing one. Three more tolerance settings on the same deck each
+  stopped at a falling edge of REF: abstol = 1e-10 at 39.88 us, abstol = 1e-10 with vntol = 1e-5 at 67.88
+  us (analysis time 3,280 s), and abstol = 1e-9 with chgtol = 1e-15 at 55.13 us (2,897 s).
 - On the drawn level shifters at tt, EN_D pulsed once near VDD = 0.6 V on a 1 ms ramp. While VDD is
   under the thresholds, GOODB and the VGOOD inverter float, and VGOOD follows VDD (0.48 V at VDD =
   0.51 V even on the schematic); about 10 fF of wiring on GOODB then let VGOOD win the race against the
@@ -917,6 +925,18 @@ step and the full offset budget.
   rejection 14.36 / 14.65 dB in range 0 / 1, and a supply current of 0.761 mA; main took 717 s and idd
   423 s of one core. The nodes that float while EN is low (the DAC's mirrors, the level shifters'
   bias) are not clamped; clamps like the core's would let KLU find the state too, and are not drawn.
+- In the clean-clone CI run at commit 2c2b09b the main bench at ss_cold lost range 1's transient
+  operating point on Sparse as well (dynamic and true gmin stepping, source stepping and the transient
+  fallback all failed; range 0's came only through the fallback, after 27 minutes of its transient).
+  That operating point was never the state the bench means: ngspice takes EN's dc value (high) for it,
+  and EN then drops to 0 at the first step and rises again at 1 us. Fix: each of the deck's transients
+  starts from rest (`uic`), so EN low at t = 0 is the real starting state and EN starts the filter at
+  1 us, and the deck is back on the sign-off's KLU. `signoff sim signoff/ocobpf.toml main` (every block
+  drawn) gives at tt carrier gain -0.449 / -0.344 dB and f0/2 rejection 14.33 / 14.64 dB in range 0 / 1
+  (within 0.01 dB of the Sparse deck's) in 414 s, and at ss_cold -0.813 / -0.645 dB and 15.48 /
+  15.84 dB in 377 s. In the same CI run the startup bench at ss_cold passed its 30-minute time-out in
+  its seventh transient, with CI's three sign-offs and four scratch runs sharing the eight cores; its
+  time-out is now 90 minutes.
 - The core's power-down clamps are drawn (see Layout). In the clean-clone CI run at commit a5faca5 the
   main, idd and startup benches on the extracted core reach every operating point without ngspice's
   transient fallback at all four corners, and the idle current comes from the idd bench's transient.
