@@ -927,16 +927,23 @@ step and the full offset budget.
   bias) are not clamped; clamps like the core's would let KLU find the state too, and are not drawn.
 - In the clean-clone CI run at commit 2c2b09b the main bench at ss_cold lost range 1's transient
   operating point on Sparse as well (dynamic and true gmin stepping, source stepping and the transient
-  fallback all failed; range 0's came only through the fallback, after 27 minutes of its transient).
-  That operating point was never the state the bench means: ngspice takes EN's dc value (high) for it,
-  and EN then drops to 0 at the first step and rises again at 1 us. Fix: each of the deck's transients
-  starts from rest (`uic`), so EN low at t = 0 is the real starting state and EN starts the filter at
-  1 us, and the deck is back on the sign-off's KLU. `signoff sim signoff/ocobpf.toml main` (every block
-  drawn) gives at tt carrier gain -0.449 / -0.344 dB and f0/2 rejection 14.33 / 14.64 dB in range 0 / 1
-  (within 0.01 dB of the Sparse deck's) in 414 s, and at ss_cold -0.813 / -0.645 dB and 15.48 /
-  15.84 dB in 377 s. In the same CI run the startup bench at ss_cold passed its 30-minute time-out in
-  its seventh transient, with CI's three sign-offs and four scratch runs sharing the eight cores; its
-  time-out is now 90 minutes.
+  fallback all failed; range 0's came only through the fallback, after 27 minutes of its transient). That
+  operating point was never the state the bench means: ngspice takes EN's dc value (high) for it, and EN
+  then drops to 0 at the first step and rises again at 1 us. A first fix started each transient from rest
+  (`uic`) with VDD already up, on the sign-off's KLU. At tt and ss_cold it ran (`signoff sim
+  signoff/ocobpf.toml main`, every block drawn: at tt -0.449 / -0.344 dB and 14.33 / 14.64 dB, within
+  0.01 dB of the Sparse deck's, in 414 s), but in the next clean-clone CI run (commit 7f7edd1) its first
+  step at ff_cold failed ("timestep too small" at 0.1 ns, trouble with node ITUNE), and so it did with
+  Itune ramped from zero or with ITUNE's initial voltage set; an EN-low operating point failed on KLU as
+  on Sparse (3 us scratch runs of the CI's decks). Fix: VDD also starts from rest and rises over 0.5 us,
+  with EN low, and EN starts the filter at 1 us; 3 us scratch runs started both ranges at all four
+  corners, and `signoff sim signoff/ocobpf.toml main` at each corner (every block drawn, 415 to 483 s of
+  analysis) gives carrier gain and f0/2 rejection in range 0 / 1 of -0.449 / -0.344 dB and 14.33 / 14.64
+  dB at tt, -0.913 / -0.619 dB and 15.58 / 16.05 dB at ss_hot, -0.813 / -0.645 dB and 15.48 / 15.84 dB at
+  ss_cold, and -0.211 / -0.110 dB and 12.90 / 13.19 dB at ff_cold, each within 0.01 dB of the Sparse
+  deck's where that ran. In the CI run at 2c2b09b the startup bench at ss_cold passed its 30-minute
+  time-out in its seventh transient, with CI's three sign-offs and four scratch runs sharing the eight
+  cores; its time-out is now 90 minutes.
 - The core's power-down clamps are drawn (see Layout). In the clean-clone CI run at commit a5faca5 the
   main, idd and startup benches on the extracted core reach every operating point without ngspice's
   transient fallback at all four corners, and the idle current comes from the idd bench's transient.
