@@ -38,7 +38,10 @@ Every row of the filter runs with all five leaf blocks (core, banks, bias, buffe
 their drawn layouts. Figures are from the clean-clone CI run of `.ci/run` at commit 2461059
 (`signoff run signoff/ocobpf.toml`, SIGNOFF PASS), worst over the four corners tt, ss_hot, ss_cold and
 ff_cold unless the row names fewer. The locked mismatch rows are 20 fixed seeds at tt, and our own rows
-add 20 seeds at ss_hot and ff_cold.
+add 20 seeds at ss_hot and ff_cold. The clean-clone CI run at commit a9e5cce, with all eight leaf blocks
+drawn and extracted and AUTO low, also ends in SIGNOFF PASS for the filter (43 of 43 rows); the table
+below has not been refreshed from it, except that the main bench there reads the same carrier gain and
+rejection at all four corners within 0.01 dB (design notes, Open notes).
 
 | row | limit | worst | where |
 |---|---|---|---|
@@ -296,7 +299,17 @@ third (commit 2c2b09b) took 5,140 s: the filter's configuration 5,102 s and the 
 it, with four scratch runs on the same cores for most of it. Every block configuration ended in SIGNOFF
 PASS; the filter's failed at ss_cold only, where the main bench lost range 1's operating point and the
 startup bench passed its time-out, and the lock's stayed open on range 1's rows. The main deck now starts
-its transients from rest and the startup bench has 90 minutes (design notes, Open notes).
+its transients from rest, VDD included, and the startup bench has 90 minutes (design notes, Open notes).
+A run at commit 7f7edd1, with VDD already up at the start, was stopped after 26 minutes once the main
+bench's first step had failed at ff_cold. The fourth (commit a9e5cce) took 4,858 s on 8 cores with
+nothing else on the machine: the filter's configuration 4,563 s, ending in SIGNOFF PASS (43 of 43 rows;
+the stretch noise row missed), the lock's 4,821 s beside it, ending in SIGNOFF OPEN on range 1's three
+rows (range 0 locked on code 25 at -0.21 % from the carrier, DONE at 111.9 us), and the block
+configurations 14 s (buffer) to 2,607 s (comparator), each in SIGNOFF PASS. The lock bench took
+4,801 s of ngspice analysis time in range 0 and 484 s in range 1 before its stop; the ac bench 7,155 s
+over its 64 runs and the ring bench 6,311 s over 24. `make test` prints "0.0 s in 0 runs" for a
+command bench whose logs hold no "Total analysis time" line (the comparator's, the input's rf, the
+controller's flow and testbench), which is not a time of zero.
 `make crossings` is not part of CI. It writes `doc/crossings.md`, and it exits with an error while any
 crossing misses a row.
 
