@@ -319,7 +319,9 @@ sixth step.
        The estimate did not hold. XSPICE lowers trtol to 1 when an A device is present, which took
        about five times the time points; with ``xtrtol = 7`` a search in range 1 took 50 CPU minutes at
        tt (scratch run; the whole filter costs 45 to 75 ms of CPU a time point). CI runs both ranges at
-       tt and prints their CPU time; the other corners are left to ``make lock-corners``.
+       tt and prints their CPU time (4,801 s of ngspice analysis time for range 0's search and its AC
+       run, and 484 s for range 1 up to its stop, in the clean-clone CI run at commit a9e5cce); the
+       other corners are left to ``make lock-corners``.
 
 Review of the margins landing
 -----------------------------
