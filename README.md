@@ -56,7 +56,7 @@ rejection at all four corners within 0.01 dB (design notes, Open notes).
 | ringing, late over early, range 0 / 1 | at most -40 dB | -140 / -130 dB | tt |
 | the same over 20 seeds at tt, range 0 / 1 | at most -40 dB | -141 / -145 dB | tt seeds |
 | THD, 100 mV peak, range 0 / 1 | at most -40 dBc | -46.1 / -45.7 dBc | tt |
-| f0 shift from 3.3 V to 2.7 V or 3.6 V, range 0 / 1 | within 3 % | -2.81 / -2.92 % | tt, -40 C |
+| f0 shift from 3.3 V to 2.7 V or 3.6 V, fixed Itune placed on the carrier at 3.3 V and held, range 0 / 1 | within 3 % | -2.81 / -2.92 % | tt, -40 C |
 | supply current, Itune placed | at most 2.4 mA | 0.75 mA | tt |
 | buffer phase margin into 200 ohm and 5 pF | at least 55 deg | 74.0 deg | ff_cold |
 | bias start-up | at most 20 us | 0.14 us | ss_hot |
@@ -76,7 +76,9 @@ corner but ff_cold in range 0 (145 uVrms). `make noise-sources` breaks it down b
 mirrors with their degeneration resistors and its level shifters give about three quarters of the noise
 power, since the shifters' bias is filtered. It stands in `signoff/pending` with the spread of the
 inductor's series loss over seeds, which misses our own budget at tt and ff_cold, and with the tuning
-loop's transistor-level front.
+loop's transistor-level front. The supply row holds for a fixed Itune placed on the carrier at 3.3 V
+and held; elsewhere in the 5 uA to 50 uA span, or from a sink that is not cascoded, the shift is larger
+(datasheet, Characteristics).
 
 Drawing the banks, the bias, the buffer and Rf moved the filter's figures little. Over the seeds at
 ff_cold the lowest Q rose from 2.64 to 2.69 (range 0) and from 2.70 to 2.79 (range 1), and the highest

@@ -49,7 +49,7 @@ the pins a chip sees, the second the nets between the two parts.
 | VDDD | supply | | 1.08 V to 1.32 V, the controller's supply and the low side of the level shifters |
 | VIN | input | analog | signal, DC at VREF; disconnected while the loop tunes |
 | VREF | input | analog | mid-supply reference (VDD/2); gates, hold switches and the tuning reference's divider |
-| ITUNE | input | analog | tuning current drawn out of the pin into VSS, 5 uA to 50 uA, with AUTO low; open with AUTO high |
+| ITUNE | input | analog | tuning current drawn out of the pin into VSS, 5 uA to 50 uA, with AUTO low; open with AUTO high. The pin sits about one PMOS Vsg below VDD and follows the supply, so the supply figure holds for a fixed Itune; a sink's output resistance adds to the shift, so the sink must be cascoded |
 | RANGE | input | VDD | low selects 1.25 MHz, high 2.5 MHz |
 | EN | input | VDD | low powers the filter and the loop down |
 | AUTO | input | VDD | high: the DAC sets Itune and the loop tunes; low: Itune from the ITUNE pin |
@@ -128,9 +128,12 @@ X stages and the voltage follower's shifters most of the rest.
 | Rf, banks, buffer, bias and the rest | 1.4 % | 1.2 % | 1.4 % | 1.5 % |
 | total (uVrms) | 218.3 | 277.0 | 200.5 | 176.7 |
 
-At tt only: the supply current with Itune placed is 0.75 mA (limit 2.4 mA), read from a transient. At
-fixed Itune, f0 moves by -2.81 % (range 0) and -2.92 % (range 1) from 3.3 V to 2.7 V at -40 C, and by
--2.04 % and -2.20 % at 125 C (limit 3 %). From 27 C to the temperature ends f0 moves by at most -16.1 %
+At tt only: the supply current with Itune placed is 0.75 mA (limit 2.4 mA), read from a transient. With
+a fixed Itune, placed on the carrier at 3.3 V and held, f0 moves by -2.81 % (range 0) and -2.92 %
+(range 1) from 3.3 V to 2.7 V at -40 C, and by -2.04 % and -2.20 % at 125 C (limit 3 %); elsewhere in
+the 5 uA to 50 uA span the shift is larger. ITUNE sits about one PMOS Vsg below VDD and follows the
+supply, so a sink whose current depends on its voltage moves Itune with VDD: its output resistance adds
+to the shift, and the sink must be cascoded. From 27 C to the temperature ends f0 moves by at most -16.1 %
 (stretch limit 20 %). With tt and ff devices at 125 C and 2.7 V the least Vds - Vdsat is 126 mV and
 84 mV.
 
