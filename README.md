@@ -76,9 +76,8 @@ corner but ff_cold in range 0 (145 uVrms). `make noise-sources` breaks it down b
 mirrors with their degeneration resistors and its level shifters give about three quarters of the noise
 power, since the shifters' bias is filtered. It stands in `signoff/pending` with the spread of the
 inductor's series loss over seeds, which misses our own budget at tt and ff_cold, and with the tuning
-loop's transistor-level front. The supply row holds for a fixed Itune placed on the carrier at 3.3 V
-and held; elsewhere in the 5 uA to 50 uA span, or from a sink that is not cascoded, the shift is larger
-(datasheet, Characteristics).
+loop's transistor-level front. Elsewhere in the 5 uA to 50 uA span, or from an Itune sink that is not
+cascoded, the supply row's shift is larger (datasheet, Characteristics).
 
 Drawing the banks, the bias, the buffer and Rf moved the filter's figures little. Over the seeds at
 ff_cold the lowest Q rose from 2.64 to 2.69 (range 0) and from 2.70 to 2.79 (range 1), and the highest
