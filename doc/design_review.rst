@@ -387,6 +387,27 @@ found W1 to W4. Each was answered in the step that draws the remaining blocks.
        other blocks extracted. The bank's parasitic capacitance on P accounts for about 3 ohm of it,
        and the rest was not traced to a layout element (design notes, The rest drawn).
 
+Review of the datasheet
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 16 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - The supply figure omits its conditions: an uncascoded Itune sink, or Itune held off its 3.3 V
+       placement, shifts f0 by more than 3 %.
+     - minor
+     - State both conditions.
+     - reading the datasheet
+     - Fixed (cases 1 and 2): Pins table, Characteristics, README row.
+
 Planted faults
 --------------
 
